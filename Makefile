@@ -1,0 +1,21 @@
+CONFIG := signoff/tyrinjectclock.toml
+CORNER ?= tt
+SIM := signoff sim $(CONFIG)
+
+.PHONY: test signoff loop loop-ci osc inj pfd divider pulse buffer duty
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the whole transistor loop from the preset start until it has settled
+loop:
+	LOOP_CYCLES=$(or $(CYCLES),120) $(SIM) loop --corner $(CORNER)
+
+loop-ci:
+	$(SIM) loop --corner $(CORNER)
+
+osc inj pfd divider pulse buffer duty:
+	$(SIM) $@ --corner $(CORNER)

@@ -1,0 +1,254 @@
+"""Loop bench: the whole transistor loop from a preset band code and vctrl, reference 60 ps early."""
+
+import importlib.util
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tyrinjectclock import measure, ngspice  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("osc", ROOT / "benches/osc.py")
+osc = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(osc)
+
+RATIO = 16
+F_REF = 250e6
+PERIOD = 1 / F_REF
+TARGET = RATIO * F_REF
+EARLY = 60e-12
+CYCLES = int(os.environ.get("LOOP_CYCLES", "40"))
+JUDGED = 10
+MEASURED = 8
+PHASE_LIMIT = 30e-12
+VCTRL_DRIFT = 5e-3
+KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
+
+BENCH = """
+.include {kit}
+.include {load}
+.include {top}
+.param code={code} start={vctrl}
+vsupply vdd 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+vsource vdd_source 0 {{vdd}}
+
+* reference and controls through kit buffers
+vreference reference 0 {reference}
+xreference 0 vdd_source reference ref_in BUFx2_ASAP7_75t_R
+venable enable_in 0 {{vdd}}
+xenable 0 vdd_source enable_in enable BUFx2_ASAP7_75t_R
+vinject inject_in 0 {inject}
+xinject 0 vdd_source inject_in inject BUFx2_ASAP7_75t_R
+vcode0 b0 0 {{vdd*{bit0}}}
+vcode1 b1 0 {{vdd*{bit1}}}
+vcode2 b2 0 {{vdd*{bit2}}}
+vcode3 b3 0 {{vdd*{bit3}}}
+vcode4 b4 0 {{vdd*{bit4}}}
+vratio ratio16 0 {{vdd}}
+vhold_low hold_low 0 0
+vhold_high hold_high 0 0
+
+xdut ref_in clk_out div4 phase_ok b0 b1 b2 b3 b4 ratio16 inject enable hold_low hold_high vdd 0
++ tyrinjectclock
+xserializer clk_out vdd_load 0 serializer_load_lite
+xcounter 0 vdd_source div4 div4_load INVx1_ASAP7_75t_R
+xstatus 0 vdd_source phase_ok phase_ok_load INVx1_ASAP7_75t_R
+
+* preset vctrl, the latch of the oscillator, and both detector inputs low
+.ic v(xdut.vctrl)={{start}} v(xdut.xloop_filter.nz)={{start}} v(xdut.xico.lat_a)={{vdd}}
++ v(xdut.xico.lat_b)=0 v(xdut.xdiv_latch.qb)={{vdd}} v(xdut.xref_latch.qb)={{vdd}}
++ v(xdut.xreplica_outp.qb)={{vdd}}
+.tran {step:g} {stop:g} 0 {step:g}
+.control
+option method=trap
+run
+wrdata {name}.txt v(xdut.outp) v(clk_out) v(xdut.ref_edge) v(xdut.div_edge) v(xdut.vctrl)
++ v(xdut.inj) v(phase_ok) i(vsupply) v(ref_in)
+.endc
+"""
+
+TRACES = ("outp", "clk_out", "ref_edge", "div_edge", "vctrl", "inj", "phase_ok", "supply", "ref_in")
+
+
+def preset(corner, paths):
+    """Band code and vctrl for the target from the oscillator alone, as the search would pick."""
+    def measure_at(points):
+        name = f"preset_{len(runs)}"
+        runs.append(name)
+        ngspice.run(name, osc.deck(corner, paths, points, step=2e-12))
+        found = {}
+        for code, control, label in points:
+            time, (wave,) = ngspice.read_table(ngspice.folder() / f"{label}.txt", 1)
+            found[(code, control)] = osc.frequency(time, wave, corner["vdd"])[0]
+        return found
+
+    runs = []
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        value = measure_at([(middle, 0.20, f"search_{middle}")])[(middle, 0.20)]
+        if value <= TARGET * (1 - 0.006):
+            low = middle
+        else:
+            high = middle - 1
+    code = low
+    ends = measure_at([(code, 0.20, "end_low"), (code, 0.45, "end_high")])
+    bottom, top = ends[(code, 0.20)], ends[(code, 0.45)]
+    if not bottom <= TARGET <= top:
+        raise ngspice.SimulationError(
+            f"code {code} spans {bottom / 1e9:.3f}-{top / 1e9:.3f} GHz, not {TARGET / 1e9:.1f}")
+    control = 0.20 + 0.25 * (TARGET - bottom) / (top - bottom)
+    for _ in range(2):
+        value = measure_at([(code, round(control, 4), f"trim_{len(runs)}")])[(code, round(control, 4))]
+        gain = (top - bottom) / 0.25
+        control = min(max(control + (TARGET - value) / gain, 0.20), 0.45)
+    return code, control, (top - bottom) / 0.25
+
+
+def deck(corner, paths, code, control, reference, inject, stop, name, step=1e-12):
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+    return BENCH.format(kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
+                        top=ROOT / "ip/tyrinjectclock.sp", code=code, vctrl=f"{control:.5f}",
+                        reference=reference, inject=inject, step=step, stop=stop, name=name,
+                        **bits)
+
+
+def traces(name):
+    time, waves = ngspice.read_table(ngspice.folder() / f"{name}.txt", len(TRACES))
+    return time, dict(zip(TRACES, waves))
+
+
+def crossings(time, wave, level, rising=True):
+    try:
+        return measure.edges(time, wave, level, rising=rising)
+    except ValueError:
+        return np.array([])
+
+
+def align(corner, paths, code, control):
+    """The first divided edge, and the reference-to-ref_edge delay, from one pre-run."""
+    vdd = corner["vdd"]
+    late = 6e-9
+    reference = f"pwl(0 0 {late:g} 0 {late + 20e-12:g} {vdd})"
+    ngspice.run("align", deck(corner, paths, code, control, reference, "{vdd}", late + 0.6e-9,
+                              "align"))
+    time, wave = traces("align")
+    divided = crossings(time, wave["div_edge"], vdd / 2)
+    divided = divided[divided < late]
+    source = crossings(time, wave["ref_in"], vdd / 2)
+    replica = crossings(time, wave["ref_edge"], vdd / 2)
+    replica = replica[replica > late]
+    if not len(divided) or not len(source) or not len(replica):
+        raise ngspice.SimulationError("pre-run gave no divided edge or no reference edge")
+    delay = replica[0] - source[0]
+    return divided, delay
+
+
+def cycles(time, wave, vdd, last):
+    """Per reference cycle: outp count, phase error at the detector, vctrl, injection point."""
+    reference = crossings(time, wave["ref_edge"], vdd / 2)
+    divided = crossings(time, wave["div_edge"], vdd / 2)
+    outp = crossings(time, wave["outp"], vdd / 2)
+    pulses = crossings(time, wave["inj"], vdd / 2)
+    rows = []
+    for index in range(len(reference) - 1):
+        start, stop = reference[index], reference[index + 1]
+        if stop > last:
+            break
+        count = int(np.sum((outp >= start) & (outp < stop)))
+        nearest = divided[np.argmin(abs(divided - start))] if len(divided) else np.nan
+        pulse = pulses[(pulses > start - PERIOD / 2) & (pulses < start + PERIOD / 2)]
+        tphi = np.nan
+        if len(pulse):
+            edge = outp[np.argmin(abs(outp - pulse[0]))]
+            tphi = pulse[0] - edge
+        rows.append({"start": start, "count": count, "error": nearest - start,
+                     "vctrl": float(np.interp(start, time, wave["vctrl"])), "tphi": tphi})
+    return rows
+
+
+def settled(rows):
+    """First cycle from which the count is exact, the phase inside the window and vctrl still."""
+    for first in range(len(rows) - JUDGED + 1):
+        tail = rows[first:]
+        if all(row["count"] == RATIO and abs(row["error"]) <= PHASE_LIMIT for row in tail) \
+                and abs(tail[-1]["vctrl"] - tail[-min(JUDGED, len(tail))]["vctrl"]) <= VCTRL_DRIFT:
+            return first
+    return None
+
+
+def main():
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    paths = {"kit": osc.kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
+    (where / "cells_read").write_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:80])
+
+    code, control, gain = preset(corner, paths)
+    divided, delay = align(corner, paths, code, control)
+    first = divided[0] if divided[0] - EARLY - delay > 0.1e-9 else divided[1]
+    start = first - EARLY - delay
+    stop = start + (CYCLES + 0.5) * PERIOD
+    reference = (f"pulse(0 {vdd} {start - 10e-12:g} 20p 20p {PERIOD / 2 - 20e-12:g} "
+                 f"{PERIOD:g})")
+
+    before = os.times()
+    ngspice.run("loop", deck(corner, paths, code, control, reference, "{vdd}", stop, "loop"),
+                timeout=24 * 3600)
+    after = os.times()
+    spent = (after.children_user + after.children_system
+             - before.children_user - before.children_system)
+
+    time, wave = traces("loop")
+    rows = cycles(time, wave, vdd, time[-1])
+    if len(rows) < JUDGED + MEASURED:
+        raise ngspice.SimulationError(f"only {len(rows)} reference cycles in the loop run")
+    for index, row in enumerate(rows):
+        print(f"cycle {index:3d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
+              f"vctrl {row['vctrl']:.4f} tphi_ps {row['tphi'] * 1e12:7.2f}")
+    begin = settled(rows)
+    locked = int(begin is not None)
+
+    # jitter, spur and power over the last whole reference cycles
+    window = (rows[-MEASURED]["start"], rows[-1]["start"] + PERIOD)
+    edges = crossings(time, wave["clk_out"], vdd / 2)
+    edges = edges[(edges >= window[0]) & (edges < window[1])]
+    jitter = measure.dj_pp(edges, F_REF)
+    spur = measure.spur_dbc(edges, F_REF)
+    keep = (time >= window[0]) & (time <= window[1])
+    power = -vdd * np.trapezoid(wave["supply"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    tphi = np.array([row["tphi"] for row in rows])
+    ok = wave["phase_ok"][keep]
+
+    print(f"run: loop at {corner['name']}, whole transistor loop, N = {RATIO}, "
+          f"{F_REF / 1e6:g} MHz, {len(rows)} reference cycles from code {code} and vctrl "
+          f"{control:.4f} V, reference {EARLY * 1e12:g} ps early; jitter, spur and power over the "
+          f"last {MEASURED} cycles")
+    print(f"preset_code = {code}")
+    print(f"preset_vctrl = {control:.4f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"replica_delay_ps = {delay * 1e12:.2f}")
+    print(f"start_error_ps = {rows[0]['error'] * 1e12:.2f}")
+    print(f"locked = {locked}")
+    print(f"settle_cycles = {begin if locked else len(rows)}")
+    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"tphi_ps = {np.nanmean(tphi[-MEASURED:]) * 1e12:.2f}")
+    print(f"tphi_min_ps = {np.nanmin(tphi) * 1e12:.2f}")
+    print(f"phase_error_ps = {np.mean([row['error'] for row in rows[-MEASURED:]]) * 1e12:.2f}")
+    print(f"vctrl_final = {rows[-1]['vctrl']:.4f}")
+    print(f"phase_ok_high_pct = {100 * np.mean(ok > vdd / 2):.1f}")
+    print(f"cpu_s_per_cycle = {spent / len(rows):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        sys.exit(1)

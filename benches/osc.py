@@ -1,0 +1,303 @@
+"""Oscillator bench: ico with band_dac, vtoi and bias over every code and the tuning window."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tyrinjectclock import ngspice  # noqa: E402
+
+CODES = range(32)
+CONTROLS = (0.20, 0.325, 0.45)
+BAND = (2.8, 4.8)
+TARGETS = {16: (4.0, 4.5), 12: (3.0, 3.375)}
+WINDOW = 48
+KIT = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
+SETTLE = 0.3e-9
+STOP = 3.5e-9
+SOLVERS = ("", ".option gmin=1e-10", ".option noopiter")
+PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
+
+CIRCUIT = """
+.include {kit}
+.include {bypass}
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 control=0.325
+
+* the bias loop needs help at the operating point, and gmin stepping trips a
+* singular matrix in the latch, so source stepping is used instead
+.option gminsteps=0
+vsupply vdd 0 {{vdd}}
+
+* enable through a kit buffer
+venable enable_in 0 {enable}
+xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+
+vcode0 b0 0 {{bit0*vdd}}
+vcode1 b1 0 {{bit1*vdd}}
+vcode2 b2 0 {{bit2*vdd}}
+vcode3 b3 0 {{bit3*vdd}}
+vcode4 b4 0 {{bit4*vdd}}
+vcontrol vctrl 0 {{control}}
+
+xbias bias_en nbias icp vlow vhigh vdd 0 bias
+xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
+xvtoi vctrl itune nbias vdd 0 vtoi
+Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
+
+* no injection: inj held low
+xico itune 0 bias_en outp outn vdd 0 {core}
+
+* outp and outn each see an out_buffer input and a tspc clock input
+xbuffer_p 0 vdd outp buffer_p INVx2_ASAP7_75t_R
+xclock_p 0 vdd outp clock_p INVx1_ASAP7_75t_R
+xbuffer_n 0 vdd outn buffer_n INVx2_ASAP7_75t_R
+xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
+"""
+
+
+def kit_cells(where, names):
+    """The named kit cells and their parasitic subcircuits, with devices as OSDI instances."""
+    source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    wanted = {name.lower() for name in names}
+    lines, keep = [], False
+    for line in source.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1].lower()
+            keep = name in wanted or name.split("%")[0].removeprefix("pm_") in wanted
+        if keep:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            lines.append(line)
+        if line.lower().startswith(".ends"):
+            keep = False
+    found = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
+    if not wanted <= found:
+        raise ngspice.SimulationError(f"kit cells not found: {sorted(wanted - found)}")
+    path = where / "kit_cells.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def check_bypass(cells, bypass):
+    """The bypassed core must equal ico except for the pull-down and set gates."""
+    def body(text, name):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise ngspice.SimulationError(f"no subcircuit {name}")
+        rows = []
+        for line in match.group(0).splitlines()[1:]:
+            line = line.split("$")[0].strip()
+            if line and not line.startswith("*") and not re.match(r"n(pull|set)_", line, re.I):
+                rows.append(" ".join(line.split()).lower())
+        return rows
+    if body(cells, "ico") != body(bypass, "ico_bypass"):
+        raise ngspice.SimulationError("benches/ico_bypass.sp no longer matches ip/ico.sp")
+
+
+def deck(corner, paths, points, core="ico", probes=("outp",), enable="{vdd}", initial=None,
+         stop=STOP, step=1e-12):
+    """One ngspice run over (code, control, name) points, each written to its own table."""
+    initial = initial or {"lat_a": 0.9 * corner["vdd"], "lat_b": 0.1 * corner["vdd"]}
+    lines = [CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core=core,
+                            enable=enable)]
+    lines.append(".ic " + " ".join(f"v(xico.{node})={value:.4f}" for node, value in initial.items()))
+    lines.append(f".tran {step:g} {stop:g} 0 {step:g}")
+    lines.append(".control")
+    lines.append("option method=trap")
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    for code, control, name in points:
+        for bit in range(5):
+            lines.append(f"alterparam bit{bit}={(code >> bit) & 1}")
+        lines.append(f"alterparam control={control}")
+        lines.append("reset")
+        lines.append("run")
+        lines.append(f"wrdata {name}.txt {vectors}")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def run_preset(name, make, temp):
+    """Run a deck built by make(high, low), the latch preset as fractions of vdd.
+
+    The operating point can stop on a singular matrix, or fail outright, depending on the
+    starting point and the solver's stepping alone, so other presets and solver settings
+    are tried in a fixed order.
+    """
+    last = None
+    for option in SOLVERS:
+        for high, low in PRESETS:
+            text = make(high, low).replace(".control", option + "\n.control", 1)
+            try:
+                return ngspice.run(name, text, temp=temp, timeout=1500)
+            except ngspice.SimulationError as failure:
+                if "ran past" in str(failure):
+                    raise
+                last = failure
+    raise last
+
+
+def rising(time, wave, level, after):
+    above = wave >= level
+    index = np.where(~above[:-1] & above[1:])[0]
+    cross = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
+        wave[index + 1] - wave[index])
+    return cross[cross > after]
+
+
+def frequency(time, wave, vdd):
+    """Mean frequency from the rising edges after settling, and the drift between halves."""
+    edges = rising(time, wave, vdd / 2, SETTLE)
+    if len(edges) < 3:
+        return 0.0, 0.0
+    periods = np.diff(edges)
+    half = len(periods) // 2
+    drift = abs(periods[:half].mean() - periods[half:].mean()) / periods.mean()
+    return (len(edges) - 1) / (edges[-1] - edges[0]), drift
+
+
+def edge_rate(time, wave):
+    """Mean 20-80% rising slope of a waveform over its own swing, in V/s."""
+    keep = time > SETTLE
+    time, wave = time[keep], wave[keep]
+    low, high = wave.min(), wave.max()
+    if high - low < 0.05:
+        raise ngspice.SimulationError("pull-down gate does not swing")
+    lower = rising(time, wave, low + 0.2 * (high - low), 0)
+    upper = rising(time, wave, low + 0.8 * (high - low), 0)
+    rates = []
+    for start in lower:
+        later = upper[upper > start]
+        if len(later):
+            rates.append(0.6 * (high - low) / (later[0] - start))
+    if len(rates) < 2:
+        raise ngspice.SimulationError("too few edges at the pull-down gate")
+    return float(np.median(rates))
+
+
+def band_pairs(table, low, high):
+    """Adjacent codes k, k+1 where either band reaches into low..high GHz."""
+    pairs = []
+    for code in CODES[:-1]:
+        bands = [(table[k][0], table[k][-1]) for k in (code, code + 1)]
+        if any(bottom <= high and top >= low for bottom, top in bands):
+            pairs.append(code)
+    return pairs
+
+
+def main():
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    bypass = ROOT / "benches/ico_bypass.sp"
+    check_bypass(cells, bypass.read_text())
+    paths = {"kit": kit_cells(where, KIT), "bypass": bypass}
+    temp = corner["temp"]
+
+    # every code and window point, one run a code, 50 steps a cycle at 10 GHz
+    points = [(code, control, f"sweep_{code}_{index}")
+              for code in CODES for index, control in enumerate(CONTROLS)]
+    for code in CODES:
+        mine = [point for point in points if point[0] == code]
+        run_preset(f"osc_code{code}", lambda high, low: deck(
+            corner, paths, mine, step=2e-12,
+            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+    table, drift = {}, 0.0
+    for code, control, name in points:
+        time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
+        value, change = frequency(time, wave, vdd)
+        if value <= 0:
+            raise ngspice.SimulationError(f"no oscillation at code {code}, vctrl {control}")
+        table.setdefault(code, []).append(value / 1e9)
+        drift = max(drift, change)
+
+    bottom = {code: table[code][0] for code in CODES}
+    top = {code: table[code][-1] for code in CODES}
+    fmin = min(min(row) for row in table.values())
+    fmax = max(max(row) for row in table.values())
+
+    # overlap of adjacent bands inside the required range
+    shares = []
+    for code in band_pairs(table, *BAND):
+        step = bottom[code + 1] - bottom[code]
+        shares.append((top[code] - bottom[code + 1]) / step)
+    if not shares:
+        print(f"no band reaches {BAND[0]} to {BAND[1]} GHz")
+
+    # band steps and overlaps in search counts near each ratio's targets
+    counts = {}
+    for ratio, (low, high) in TARGETS.items():
+        count = 4 / (ratio * WINDOW)
+        pairs = band_pairs(table, low, high)
+        if not pairs:
+            print(f"no band reaches {low} to {high} GHz")
+            continue
+        counts[f"step{ratio}_min_counts"] = min(
+            (bottom[k + 1] - bottom[k]) / bottom[k] / count for k in pairs)
+        counts[f"overlap{ratio}_min_counts"] = min(
+            (top[k] - bottom[k + 1]) / bottom[k + 1] / count for k in pairs)
+
+    # fine gain and the seb edge rate at the code nearest 4.0 GHz
+    nearest = min(CODES, key=lambda code: abs(table[code][1] - 4.0))
+    kvco = (top[nearest] - bottom[nearest]) / (CONTROLS[-1] - CONTROLS[0])
+    probes = ("xico.seb_a", "xico.ramp_a", "outp")
+    for name, core in (("seb", "ico"), ("bypass", "ico_bypass")):
+        run_preset(f"osc_{name}", lambda high, low: deck(
+            corner, paths, [(nearest, CONTROLS[1], name)], core=core, probes=probes,
+            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+    rates = {}
+    for name, gate in (("seb", 0), ("bypass", 1)):
+        time, waves = ngspice.read_table(where / f"{name}.txt", 3)
+        rates[name] = edge_rate(time, waves[gate])
+        rates[name + "_ghz"] = frequency(time, waves[2], vdd)[0] / 1e9
+    ratio = rates["seb"] / rates["bypass"]
+
+    # start from the dead state: both ramps high, both latch nodes low, then enable
+    # the bias cell takes up to 15 ns to start at ss, so the run is long
+    enable = "pwl(0 0 0.2n 0 0.22n {vdd})"
+    run_preset("osc_start", lambda high, low: deck(
+        corner, paths, [(nearest, CONTROLS[1], "start")], enable=enable, stop=30e-9, step=2e-12,
+        initial={"ramp_a": high * vdd, "ramp_b": high * vdd, "lat_a": low * vdd,
+                 "lat_b": low * vdd}), temp)
+    time, (wave,) = ngspice.read_table(where / "start.txt", 1)
+    edges = rising(time, wave, vdd / 2, 0.2e-9)
+    late = edges[edges > time[-1] - 2e-9]
+    # the bias is still settling at ss and -40 C, so the frequency is only roughly checked
+    started = len(late) >= 4 and abs(
+        (len(late) - 1) / (late[-1] - late[0]) / 1e9 / table[nearest][1] - 1) < 0.1
+    start_ns = (edges[2] - 0.2e-9) * 1e9 if len(edges) > 2 else 0.0
+
+    lines = [f"f(code, vctrl) in GHz at {temp:g} C, vctrl {' '.join(f'{c:.3f}' for c in CONTROLS)}"]
+    lines += [f"code {code:2d} " + " ".join(f"{value:.4f}" for value in table[code]) for code in CODES]
+    (where / f"osc_table_{temp:g}C.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line.replace("=", " "))
+
+    print(f"fmin_ghz = {fmin:.4f}")
+    print(f"fmax_ghz = {fmax:.4f}")
+    if shares:
+        print(f"overlap_min_steps = {min(shares):.4f}")
+    for name, value in counts.items():
+        print(f"{name} = {value:.3f}")
+    print(f"seb_slope_ratio = {ratio:.3f}")
+    print(f"seb_edge_v_per_ps = {rates['seb'] * 1e-12:.4f}")
+    print(f"bypass_edge_v_per_ps = {rates['bypass'] * 1e-12:.4f}")
+    print(f"bypass_ghz = {rates['bypass_ghz']:.4f}")
+    print(f"kvco_code = {nearest}")
+    print(f"kvco_ghz_per_v = {kvco:.4f}")
+    print(f"settle_drift_pct = {100 * drift:.4f}")
+    print(f"startup_ok = {int(started)}")
+    print(f"startup_ns = {start_ns:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ngspice.SimulationError as failure:
+        print(f"osc: {failure}", file=sys.stderr)
+        sys.exit(1)

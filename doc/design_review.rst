@@ -1,0 +1,145 @@
+Design review
+=============
+
+The architecture plan was reviewed before design by reading only, against the specification, and
+then a second time by working the cases below through the plan and the specification; nothing of
+either review was simulated. Each finding was checked against the plan's own equations. The table
+keeps the failing case, its severity, the fix (or the reason for none) and the test or run that
+covers it. A finding whose test belongs to a part not built yet stands in ``signoff/pending`` under
+that part's key until the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Injection into both ramp nodes: a pulse arriving just before ``ramp_a`` starts hits
+       ``ramp_b`` near its threshold and costs tens of picoseconds instead of about 1.5 ps, in 11 to
+       34% of cycles at tt with 2 ps offset and 2.5 ps rms noise.
+     - serious
+     - Both ramp nodes carry an identical injection NMOS; only the one on ``ramp_a`` is driven, the
+       gate on ``ramp_b`` is tied to ``vss``.
+     - ``inj`` bench: D(t_phi) from -30 to +60 ps, ``d_early_ps`` and ``inj_monotonic``; ``loop``
+       bench starts 60 ps early.
+   * - R2
+     - Enabling injection at zero detuning walks the pulse early, and with 40 uA the injection-on
+       tracking loop takes 80 (tt) to 170 (ss) cycles per time constant.
+     - serious
+     - With R1 an early pulse is harmless; the pump current rises by four with ``inj_en``.
+     - Model enable transient at every corner (model not built: pending ``model``). See also L1
+       below.
+   * - R3
+     - The replica path missed the delay from the ramp start to the retimer output, so the lock
+       point moves by about 3 ps over corners.
+     - serious
+     - The replica path carries a dummy injection gate, a copy of the loaded ``outp`` node, a copy of
+       the retimer and the same ``edge_latch``; one added delay is a trim only.
+     - ``loop`` bench prints ``tphi_ps`` and ``tphi_min_ps`` and the replica delay; the crossings
+       are pending (``crossings``).
+   * - R4
+     - Kit flip-flops would be clocked by a 6 to 14 ps pulse and could miss or randomly capture.
+     - serious
+     - ``edge_latch`` turns the short edge into a full-width edge on both detector inputs.
+     - ``pfd`` bench: both inputs through ``edge_latch`` with the shortest pulse, errors of +/-5,
+       +/-20, +/-40 and +/-200 ps at tt, ss and ff.
+   * - R5
+     - Count quantisation and DAC mismatch ignored in the band-search margin; at ss near 4.5 GHz a
+       band top can miss the target.
+     - serious
+     - Fine range 2.5 LSB (about 1.5 steps of overlap); overlap at least margin plus two counts plus
+       0.1%; DAC unit sized for its MSB carry.
+     - ``osc`` bench prints the least step and overlap in search counts near each ratio's targets;
+       ``band_overlap_mismatch`` row (pending).
+   * - R6
+     - Five search counts cannot tell a legitimate end code from band fail, and a dead oscillator
+       passes every step.
+     - serious
+     - One more count at code 0 or 31, and a floor of half the target on every count.
+     - cocotb cases in the logic bench (logic not built: pending ``logic``).
+   * - R7
+     - A start 60 ps early could lock on the wrong ramp.
+     - serious
+     - Removed by R1; the loop run starts with the reference early.
+     - ``loop`` bench at every corner starts 60 ps early; the model's start from +/-60 ps is
+       pending (``model``).
+   * - R8
+     - The closed transistor loop cannot run in CI at every corner.
+     - serious
+     - The CPU time per reference cycle is measured first; the CI ``loop`` bench is the whole
+       transistor loop where it fits, the two-run substitute where it does not.
+     - ``loop`` bench prints ``cpu_s_per_cycle``; ``make loop CORNER=tt`` records the whole run.
+   * - R9
+     - The injection budget lines did not fit together (beta 0.5, t_p 14 ps, t_phi 6 ps gives 6.5 ps).
+     - serious
+     - One controlling line, beta * (t_phi,max + t_p / 2) at most 3.5 ps with beta at least 0.21.
+     - Model prints the detuning at every corner (pending ``model``); the DJ rows hold it.
+   * - R10
+     - One ``phase_ok`` miss would restart the sequence.
+     - serious
+     - 30 ps window, loss of lock on 4 misses in 16 cycles or a count miss.
+     - Logic bench (pending ``logic``).
+   * - R11
+     - The counting clock can run faster than stated (``div4`` near 2.1 GHz at ff).
+     - minor
+     - The flow constrains ``div4`` at the fast corner's fmax / 4 plus 10%.
+     - Flow slack rows (pending ``flow``).
+   * - R12
+     - The tracking step was too short at the slow corner.
+     - minor
+     - Up to 200 tracking cycles; worst total 624 cycles (2.50 us).
+     - Model lock-time row (pending ``model``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - An exact count across the ``div4`` synchroniser reads 127 or 129 in a perfect lock, so a
+       healthy lock restarts and a start-up can be blocked.
+     - serious
+     - Lock qualification and loss detection accept one count either way; ``doc/control.rst``.
+     - cocotb case with jittered window edges on the ``div4`` edge (pending ``logic``).
+   * - S2
+     - ``phase_ok`` as "UP and DN low 30 ps after the reference edge" is blind to any early divided
+       edge.
+     - serious
+     - Two samples in the phase detector: late divided edge and early divided edge each clear it.
+     - ``pfd`` bench, both signs at +/-40 and +/-200 ps.
+   * - S3
+     - Both ramps high is a stable dead state that power-up can enter and restart cannot clear.
+     - serious
+     - While ``bias_en`` is low a small NMOS holds ``ramp_b`` at ``vss`` (a matching off device on
+       ``ramp_a``), and the bias cell removes the tuning current.
+     - ``osc`` bench start from both ramps high, then ``bias_en`` (``startup_ok``).
+   * - S4
+     - A search at the window bottom can leave no room to tune down, so later drift breaks DJ.
+     - serious
+     - Search with ``vctrl`` mid-window and size the fine range for drift; ``doc/control.rst``.
+     - Run that picks the code at one temperature end and locks at the other (pending ``drift``).
+   * - S5
+     - A ten-cycle run reports the DJ and spur of its preset ``vctrl``, not of the settled loop.
+     - serious
+     - The CI ``loop`` bench takes DJ and spur from the settled end of one transistor run where it
+       fits in CI; a ten-cycle substitute must start from the interpolated zero-charge ``vctrl``.
+     - ``loop`` bench.
+   * - S6
+     - The step-agreement row compares the model with an oscillator fitted from the same data.
+     - serious
+     - The 20 ps step is applied in a run on transistors alone; ``doc/control.rst``.
+     - ``step_agreement`` row (pending).

@@ -1,0 +1,266 @@
+.subckt pfd ref_edge div_edge up upb dn dnb phase_ok vdd vss
+Nrefa_n ref_b ref_edge vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ input buffer
+Nrefa_p ref_b ref_edge vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ input buffer
+Nreff_n ref_f ref_b vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ fast edge into the set stack
+Nreff_p ref_f ref_b vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ fast edge into the set stack
+Nrefw0_n ref_w0 ref_b vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Nrefw0_p ref_w0 ref_b vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Nrefw1_n ref_w ref_w0 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Nrefw1_p ref_w ref_w0 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Nrefs_n ref_sb ref_edge vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Nrefs_p ref_sb ref_edge vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Nrefs2_n ref_s ref_sb vss vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Nrefs2_p ref_s ref_sb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Ndiva_n div_b div_edge vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ input buffer
+Ndiva_p div_b div_edge vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ input buffer
+Ndivf_n div_f div_b vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ fast edge into the set stack
+Ndivf_p div_f div_b vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ fast edge into the set stack
+Ndivw0_n div_w0 div_b vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Ndivw0_p div_w0 div_b vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Ndivw1_n div_w div_w0 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Ndivw1_p div_w div_w0 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ set window
+Ndivs_n div_sb div_edge vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Ndivs_p div_sb div_edge vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Ndivs2_n div_s div_sb vss vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Ndivs2_p div_s div_sb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ sampler buffer
+Nust_a u_qb ref_f u_m vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ sets on the rising edge
+Nust_b u_m ref_w vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ open for the set window only
+Nurs u_qb rstb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: beats the keeper
+Nuq_n u_q u_qb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ latch output
+Nuq_p u_q u_qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ latch output
+Nuk_n u_qb u_q vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper
+Nuk_p u_qb u_q vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: weak, set overrides it
+Ndst_a d_qb div_f d_m vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ sets on the rising edge
+Ndst_b d_m div_w vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ open for the set window only
+Ndrs d_qb rstb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: beats the keeper
+Ndq_n d_q d_qb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ latch output
+Ndq_p d_q d_qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ latch output
+Ndk_n d_qb d_q vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper
+Ndk_p d_qb d_q vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: weak, set overrides it
+Nrsn_na rst_0 u_q rsn_m vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ both set
+Nrsn_nb rsn_m d_q vss vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ both set
+Nrsn_pa rst_0 u_q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ both set
+Nrsn_pb rst_0 d_q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ both set
+Nrsd0_n rst_1 rst_0 vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ reset delay
+Nrsd0_p rst_1 rst_0 vdd vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ reset delay
+Nrsd1_n rstb rst_1 vss vss nmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ reset delay
+Nrsd1_p rstb rst_1 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ reset delay
+Nupo_n upb u_q vss vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: drives the up switches
+Nupo_p upb u_q vdd vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: drives the up switches
+Nupt_n u_qb vdd up_x vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the upb inverter delay
+Nupt_p u_qb vss up_x vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the upb inverter delay
+Nupd_n up up_x vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ up, true polarity
+Nupd_p up up_x vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ up, true polarity
+Ndnt_n d_qb vdd dn_x vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the q inverter delay
+Ndnt_p d_qb vss dn_x vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the q inverter delay
+Ndno_n dn dn_x vss vss nmos_lvt l=20n nfin=10 asej=7.29f adej=7.29f psej=594n pdej=594n $ drives the dn switches
+Ndno_p dn dn_x vdd vdd pmos_lvt l=20n nfin=7 asej=5.103f adej=5.103f psej=432n pdej=432n $ 7 fins: evens the up and dn widths
+Ndnd_n dnb d_q vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: dnb, mirrors upb
+Ndnd_p dnb d_q vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: dnb, mirrors upb
+Nrcld_n rcl_a ref_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Nrcld_p rcl_a ref_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Rrcl rcl_a rcl_c {30k*rscale}
+Crcl rcl_c vss {2.2f*cscale}
+Nrclr_n rcl_r rcl_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrclr_p rcl_r rcl_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrclo_n ck_late rcl_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrclo_p ck_late rcl_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Ntdl0_n tdl_0 div_sb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl0_p tdl_0 div_sb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl1_n tdl_1 tdl_0 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl1_p tdl_1 tdl_0 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl2_n tdl_2 tdl_1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl2_p tdl_2 tdl_1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl3_n tdl_3 tdl_2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl3_p tdl_3 tdl_2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl4_n tdl_4 tdl_3 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl4_p tdl_4 tdl_3 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl5_n tdl_5 tdl_4 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl5_p tdl_5 tdl_4 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl6_n d_late tdl_5 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Ntdl6_p d_late tdl_5 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
+Nrced_n rce_a div_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Nrced_p rce_a div_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Rrce rce_a rce_c {30k*rscale}
+Crce rce_c vss {4.6f*cscale}
+Nrcer_n rce_r rce_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrcer_p rce_r rce_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrceo_n d_early rce_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nrceo_p d_early rce_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Ntce0_n tce_0 ref_sb vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce0_p tce_0 ref_sb vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce1_n tce_1 tce_0 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce1_p tce_1 tce_0 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce2_n tce_2 tce_1 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce2_p tce_2 tce_1 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce3_n tce_3 tce_2 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce3_p tce_3 tce_2 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce4_n tce_4 tce_3 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce4_p tce_4 tce_3 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce5_n tce_5 tce_4 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce5_p tce_5 tce_4 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce6_n tce_6 tce_5 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce6_p tce_6 tce_5 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce7_n tce_7 tce_6 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce7_p tce_7 tce_6 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce8_n tce_8 tce_7 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce8_p tce_8 tce_7 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce9_n tce_9 tce_8 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce9_p tce_9 tce_8 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce10_n ck_early tce_9 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Ntce10_p ck_early tce_9 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Nflci_n fl_cb ck_late vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nflci_p fl_cb ck_late vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nflcd_n fl_cd fl_cb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nflcd_p fl_cd fl_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nflmt_n d_late fl_cb fl_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
+Nflmt_p d_late fl_cd fl_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
+Nflmi_n fl_m2 fl_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
+Nflmi_p fl_m2 fl_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
+Nflmf_pa fl_mp fl_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nflmf_pb fl_m1 fl_cb fl_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nflmf_na fl_m1 fl_cd fl_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nflmf_nb fl_mn fl_m2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nflst_n fl_m2 fl_cd fl_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
+Nflst_p fl_m2 fl_cb fl_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
+Nflsi_n late fl_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
+Nflsi_p late fl_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
+Nflsf_pa fl_sp late vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nflsf_pb fl_s1 fl_cd fl_sp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nflsf_na fl_s1 fl_cb fl_sn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nflsf_nb fl_sn late vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfeci_n fe_cb ck_early vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfeci_p fe_cb ck_early vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfecd_n fe_cd fe_cb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfecd_p fe_cd fe_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfemt_n d_early fe_cb fe_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
+Nfemt_p d_early fe_cd fe_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
+Nfemi_n fe_m2 fe_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
+Nfemi_p fe_m2 fe_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
+Nfemf_pa fe_mp fe_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfemf_pb fe_m1 fe_cb fe_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfemf_na fe_m1 fe_cd fe_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfemf_nb fe_mn fe_m2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfest_n fe_m2 fe_cd fe_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
+Nfest_p fe_m2 fe_cb fe_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
+Nfesi_n early fe_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
+Nfesi_p early fe_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
+Nfesf_pa fe_sp early vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfesf_pb fe_s1 fe_cd fe_sp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfesf_na fe_s1 fe_cb fe_sn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfesf_nb fe_sn early vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Neai_n early_b early vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample
+Neai_p early_b early vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample
+Nokn_na ok_n late okn_m vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokn_nb okn_m early_b vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokn_pa ok_n late vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokn_pb ok_n early_b vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokc_n ok_ck ref_s vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ falling-edge clock
+Nokc_p ok_ck ref_s vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ falling-edge clock
+Nfoci_n fo_cb ok_ck vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfoci_p fo_cb ok_ck vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfocd_n fo_cd fo_cb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfocd_p fo_cd fo_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
+Nfomt_n ok_n fo_cb fo_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
+Nfomt_p ok_n fo_cd fo_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
+Nfomi_n fo_m2 fo_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
+Nfomi_p fo_m2 fo_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
+Nfomf_pa fo_mp fo_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfomf_pb fo_m1 fo_cb fo_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfomf_na fo_m1 fo_cd fo_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfomf_nb fo_mn fo_m2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
+Nfost_n fo_m2 fo_cd fo_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, slave
+Nfost_p fo_m2 fo_cb fo_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, slave
+Nfosi_n ok_q fo_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, slave
+Nfosi_p ok_q fo_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, slave
+Nfosf_pa fo_sp ok_q vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfosf_pb fo_s1 fo_cd fo_sp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfosf_na fo_s1 fo_cb fo_sn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Nfosf_nb fo_sn ok_q vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
+Noko_n phase_ok ok_q vss vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ output
+Noko_p phase_ok ok_q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ output
+Cw_ref_b ref_b vss {cwire}
+Cw_ref_f ref_f vss {cwire}
+Cw_ref_w0 ref_w0 vss {cwire}
+Cw_ref_w ref_w vss {cwire}
+Cw_ref_sb ref_sb vss {cwire}
+Cw_ref_s ref_s vss {cwire}
+Cw_div_b div_b vss {cwire}
+Cw_div_f div_f vss {cwire}
+Cw_div_w0 div_w0 vss {cwire}
+Cw_div_w div_w vss {cwire}
+Cw_div_sb div_sb vss {cwire}
+Cw_div_s div_s vss {cwire}
+Cw_u_qb u_qb vss {cwire}
+Cw_u_m u_m vss {cwire}
+Cw_u_q u_q vss {cwire}
+Cw_d_qb d_qb vss {cwire}
+Cw_d_m d_m vss {cwire}
+Cw_d_q d_q vss {cwire}
+Cw_rst_0 rst_0 vss {cwire}
+Cw_rst_1 rst_1 vss {cwire}
+Cw_rsn_m rsn_m vss {cwire}
+Cw_rstb rstb vss {cwire}
+Cw_up_x up_x vss {cwire}
+Cw_dn_x dn_x vss {cwire}
+Cw_rcl_a rcl_a vss {cwire}
+Cw_rcl_c rcl_c vss {cwire}
+Cw_rcl_r rcl_r vss {cwire}
+Cw_ck_late ck_late vss {cwire}
+Cw_tdl_0 tdl_0 vss {cwire}
+Cw_tdl_1 tdl_1 vss {cwire}
+Cw_tdl_2 tdl_2 vss {cwire}
+Cw_tdl_3 tdl_3 vss {cwire}
+Cw_tdl_4 tdl_4 vss {cwire}
+Cw_tdl_5 tdl_5 vss {cwire}
+Cw_d_late d_late vss {cwire}
+Cw_rce_a rce_a vss {cwire}
+Cw_rce_c rce_c vss {cwire}
+Cw_rce_r rce_r vss {cwire}
+Cw_d_early d_early vss {cwire}
+Cw_tce_0 tce_0 vss {cwire}
+Cw_tce_1 tce_1 vss {cwire}
+Cw_tce_2 tce_2 vss {cwire}
+Cw_tce_3 tce_3 vss {cwire}
+Cw_tce_4 tce_4 vss {cwire}
+Cw_tce_5 tce_5 vss {cwire}
+Cw_tce_6 tce_6 vss {cwire}
+Cw_tce_7 tce_7 vss {cwire}
+Cw_tce_8 tce_8 vss {cwire}
+Cw_tce_9 tce_9 vss {cwire}
+Cw_ck_early ck_early vss {cwire}
+Cw_fl_cb fl_cb vss {cwire}
+Cw_fl_cd fl_cd vss {cwire}
+Cw_fl_m1 fl_m1 vss {cwire}
+Cw_fl_m2 fl_m2 vss {cwire}
+Cw_fl_mp fl_mp vss {cwire}
+Cw_fl_mn fl_mn vss {cwire}
+Cw_fl_s1 fl_s1 vss {cwire}
+Cw_fl_sp fl_sp vss {cwire}
+Cw_fl_sn fl_sn vss {cwire}
+Cw_late late vss {cwire}
+Cw_fe_cb fe_cb vss {cwire}
+Cw_fe_cd fe_cd vss {cwire}
+Cw_fe_m1 fe_m1 vss {cwire}
+Cw_fe_m2 fe_m2 vss {cwire}
+Cw_fe_mp fe_mp vss {cwire}
+Cw_fe_mn fe_mn vss {cwire}
+Cw_fe_s1 fe_s1 vss {cwire}
+Cw_fe_sp fe_sp vss {cwire}
+Cw_fe_sn fe_sn vss {cwire}
+Cw_early early vss {cwire}
+Cw_early_b early_b vss {cwire}
+Cw_ok_n ok_n vss {cwire}
+Cw_okn_m okn_m vss {cwire}
+Cw_ok_ck ok_ck vss {cwire}
+Cw_fo_cb fo_cb vss {cwire}
+Cw_fo_cd fo_cd vss {cwire}
+Cw_fo_m1 fo_m1 vss {cwire}
+Cw_fo_m2 fo_m2 vss {cwire}
+Cw_fo_mp fo_mp vss {cwire}
+Cw_fo_mn fo_mn vss {cwire}
+Cw_fo_s1 fo_s1 vss {cwire}
+Cw_fo_sp fo_sp vss {cwire}
+Cw_fo_sn fo_sn vss {cwire}
+Cw_ok_q ok_q vss {cwire}
+.ends

@@ -1,0 +1,100 @@
+"""ngspice runs for the command benches, inside the run folder that signoff gives."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner signoff set for this run, as a dict of floats and names."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+            "cscale": float(os.environ["SIGNOFF_CSCALE"]),
+            "cwire": float(os.environ["SIGNOFF_CWIRE"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not started by signoff: {missing} is unset") from None
+
+
+def folder():
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def _spiceinit(where):
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"missing device model {osdi}")
+    (where / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {osdi}\n")
+
+
+def run(name, body, temp=None, timeout=1800):
+    """Run one deck that includes signoff's header and cells; return the log text.
+
+    body holds the bench's own lines, its analysis and a .control block.
+    temp, where given, overrides the corner's temperature (the oscillator
+    rows are held at both ends of the range).
+    """
+    where = folder()
+    _spiceinit(where)
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        raise SimulationError("SIGNOFF_HEADER or SIGNOFF_NETLIST is unset")
+    lines = [f"* {name}", f".include {header}", f".include {cells}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    deck = where / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    # ngspice can exit 0 after an aborted run, so the log is read as well
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)
+           and "no error" not in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed: {(bad or [log[-400:]])[0].strip()}")
+    return log
+
+
+def values(log, names):
+    """The 'name = number' lines of a log for the given names; a missing one is an error."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file as a list of column arrays (time, value, time, value ...)."""
+    import numpy as np
+
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] < 2 * columns:
+        raise SimulationError(f"{path}: {data.shape} is not {columns} traces")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

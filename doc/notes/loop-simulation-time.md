@@ -1,0 +1,14 @@
+# Simulation time of the whole loop
+
+The first whole-loop runs at tt took about 33 Newton iterations a time point, and 0.5 ns of the
+loop cost 61 s (44295 iterations, 1360 accepted and 401 rejected points). Removing blocks one at a
+time pointed at the edge latches, but each of them was static in that window. The cause was the
+default absolute current tolerance of 1 pA: the leakage of the slvt and lvt devices and the 1 GOhm
+shunts keep many nodes from meeting it. With `abstol=1e-10` the same 0.5 ns took 2.6 s (1398
+iterations, 508 points). Raising the iteration limit or the charge tolerance changed nothing
+(scratch runs at tt, all with `rshunt=1e9`). The configuration's `[spice]` options now carry
+`abstol=1e-10`; 100 pA stays far below every bias and pump current of the IP.
+
+The earlier runs started with `uic`, where the bias cell takes 10 to 20 ns to come up and the
+oscillator does not run, so their times said nothing about the loop. The loop bench now starts from
+the operating point with the oscillator's latch, `vctrl` and the edge latches preset by `.ic`.

@@ -1,0 +1,19 @@
+# pfd: own flip-flops instead of kit cells
+
+The first pfd used kit DFFASRHQNx1 flops for UP and DN and kit DFFHQNx1 flops for the phase_ok
+sampler. In the whole loop their extracted parasitic netlists, together with the default current
+tolerance, cost about 20 Newton iterations a time step. The pfd is now built from its own devices:
+two edge-set latches (a set stack open for a short window after the input's rising edge, a weak
+keeper, and a reset pmos) with a NAND and two inverters as reset delay. The phase_ok sampler uses
+three static transmission-gate master-slave flops. The rest of the cost came from the current
+tolerance (doc/notes/loop-simulation-time.md).
+
+A window made only of inverter delays scales by 1.5x at ss and 0.7x at ff, so no size passes +/-20 ps
+and fails +/-40 ps at all three corners. Each sample now puts an RC delay (ideal R and C, which scale
+by 1.32x at ss and 0.72x at ff) on one input and an inverter chain on the other. The chain cancels
+part of the transistor delay in the RC path. With 30k/2.2f on the late side and 30k/4.6f with 11
+inverters of 40 nm on the early side, the edges sit between 28-32 / 32-36 ps at tt, 32-36 / 28-32 ps
+at ss and 20-24 / 24-28 ps at ff.
+
+The edge latch driven by a kit INVx1 misses 6 ps and 9 ps set pulses at ss and catches 12 ps, so the
+pfd bench uses 12 ps pulses.
