@@ -61,7 +61,7 @@ xstatus 0 vdd_source phase_ok phase_ok_load INVx1_ASAP7_75t_R
 * preset vctrl, the latch of the oscillator, and both detector inputs low
 .ic v(xdut.vctrl)={{start}} v(xdut.xloop_filter.nz)={{start}} v(xdut.xico.lat_a)={{vdd}}
 + v(xdut.xico.lat_b)=0 v(xdut.xdiv_latch.qb)={{vdd}} v(xdut.xref_latch.qb)={{vdd}}
-+ v(xdut.xreplica_outp.qb)={{vdd}}
++ v(xdut.xreplica_outp.qb)={{vdd}} v(xdut.xinj_latch.qb)={{vdd}}
 .tran {step:g} {stop:g} 0 {step:g}
 .control
 option method=trap
@@ -79,7 +79,7 @@ def preset(corner, paths):
     def measure_at(points):
         name = f"preset_{len(runs)}"
         runs.append(name)
-        ngspice.run(name, osc.deck(corner, paths, points, step=2e-12))
+        ngspice.run_settling(name, osc.deck(corner, paths, points, step=2e-12))
         found = {}
         for code, control, label in points:
             time, (wave,) = ngspice.read_table(ngspice.folder() / f"{label}.txt", 1)
@@ -134,7 +134,7 @@ def align(corner, paths, code, control):
     vdd = corner["vdd"]
     late = 6e-9
     reference = f"pwl(0 0 {late:g} 0 {late + 20e-12:g} {vdd})"
-    ngspice.run("align", deck(corner, paths, code, control, reference, "{vdd}", late + 0.6e-9,
+    ngspice.run_settling("align", deck(corner, paths, code, control, reference, "{vdd}", late + 0.6e-9,
                               "align"))
     time, wave = traces("align")
     divided = crossings(time, wave["div_edge"], vdd / 2)
@@ -181,6 +181,27 @@ def settled(rows):
     return None
 
 
+def plot(rows, corner, path):
+    """Per-cycle phase error and vctrl of the run, for the datasheet."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    index = np.arange(len(rows))
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    upper.plot(index, [row["error"] * 1e12 for row in rows], marker=".", color="tab:blue")
+    upper.axhspan(-PHASE_LIMIT * 1e12, PHASE_LIMIT * 1e12, color="0.9")
+    upper.set_ylabel("div_edge - ref_edge (ps)")
+    lower.plot(index, [row["vctrl"] for row in rows], marker=".", color="tab:red")
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("reference cycle")
+    upper.set_title(f"whole transistor loop, {corner}, N = {RATIO}, reference 60 ps early")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
@@ -197,7 +218,7 @@ def main():
                  f"{PERIOD:g})")
 
     before = os.times()
-    ngspice.run("loop", deck(corner, paths, code, control, reference, "{vdd}", stop, "loop"),
+    ngspice.run_settling("loop", deck(corner, paths, code, control, reference, "{vdd}", stop, "loop"),
                 timeout=24 * 3600)
     after = os.times()
     spent = (after.children_user + after.children_system
@@ -210,6 +231,7 @@ def main():
     for index, row in enumerate(rows):
         print(f"cycle {index:3d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
               f"vctrl {row['vctrl']:.4f} tphi_ps {row['tphi'] * 1e12:7.2f}")
+    plot(rows, corner["name"], where / "lock_transient.png")
     begin = settled(rows)
     locked = int(begin is not None)
 

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import ngspice  # noqa: E402
+from tyrinjectclock import mismatch, ngspice  # noqa: E402
 
 CODES = range(32)
 CONTROLS = (0.20, 0.325, 0.45)
@@ -21,6 +21,8 @@ SETTLE = 0.3e-9
 STOP = 3.5e-9
 SOLVERS = ("", ".option gmin=1e-10", ".option noopiter")
 PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
+SEEDS = range(1, 21)
+CARRIES = (15, 7, 23)
 
 CIRCUIT = """
 .include {kit}
@@ -189,6 +191,52 @@ def band_pairs(table, low, high):
     return pairs
 
 
+def carry_overlaps(corner, paths, cells, bottom, temp):
+    """Overlap at the band DAC's carries with threshold mismatch in band_dac, one run a seed.
+
+    Each seed's cells go in place of the plain ones for its run alone.
+    """
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    start, end = CONTROLS[0], CONTROLS[-1]
+    points = []
+    for carry in CARRIES:
+        points += [(carry, start, f"carry_{carry}_start"), (carry, end, f"carry_{carry}_end"),
+                   (carry + 1, start, f"carry_{carry}_next")]
+    # four periods of the slowest band after settling leave three edges under mismatch
+    stop = SETTLE + 4 / (min(bottom[carry] for carry in CARRIES) * 1e9)
+    plain = os.environ["SIGNOFF_NETLIST"]
+    results = []
+    for seed in SEEDS:
+        text, _ = mismatch.add_threshold_mismatch(cells, ["band_dac"], seed)
+        path = where / f"cells_seed{seed}.spice"
+        path.write_text(text)
+        for _, _, name in points:
+            (where / f"{name}.txt").unlink(missing_ok=True)
+        os.environ["SIGNOFF_NETLIST"] = str(path)
+        try:
+            run_preset(f"osc_seed{seed}", lambda high, low: deck(
+                corner, paths, points, stop=stop, step=2e-12,
+                initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+        finally:
+            os.environ["SIGNOFF_NETLIST"] = plain
+        f = {}
+        for code, control, name in points:
+            time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
+            value = frequency(time, wave, vdd)[0]
+            if value <= 0:
+                raise ngspice.SimulationError(
+                    f"no oscillation at seed {seed}, code {code}, vctrl {control}")
+            f[code, control] = value / 1e9
+        for carry in CARRIES:
+            step = f[carry + 1, start] - f[carry, start]
+            lsb = (bottom[carry] - bottom[carry - 1] + bottom[carry + 2] - bottom[carry + 1]) / 2
+            # a band that starts below the one before it breaks the search: counted as no overlap
+            share = (f[carry, end] - f[carry + 1, start]) / step if step > 0 else 0.0
+            results.append((seed, carry, share, step / lsb))
+    return results
+
+
 def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
@@ -293,6 +341,19 @@ def main():
     print(f"settle_drift_pct = {100 * drift:.4f}")
     print(f"startup_ok = {int(started)}")
     print(f"startup_ns = {start_ns:.3f}")
+
+    # the slow corner has the smallest steps near 4.5 GHz, so mismatch is run there alone
+    if corner["name"] != "ss":
+        return
+    results = carry_overlaps(corner, paths, cells, bottom, temp)
+    for seed in SEEDS:
+        mine = [row for row in results if row[0] == seed]
+        _, carry, share, step = min(mine, key=lambda row: row[2])
+        print(f"seed {seed:2d} worst overlap {share:.4f} steps at carry {carry}-{carry + 1}, "
+              f"step {step:.3f} lsb")
+    print(f"overlap_mismatch_min_steps = {min(row[2] for row in results):.4f}")
+    print(f"carry_step_min_lsb = {min(row[3] for row in results):.3f}")
+    print(f"carry_step_max_lsb = {max(row[3] for row in results):.3f}")
 
 
 if __name__ == "__main__":

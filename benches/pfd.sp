@@ -20,7 +20,7 @@ xcp up upb dn dnb 0 0 0 icp vlow vhigh vcp vdd 0 charge_pump
 vmeas vcp vctrl 0
 xlf vctrl 0 loop_filter
 xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
-.ic v(vctrl)=0.325 v(xlf.nz)=0.325
+.ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={vdd} v(xldiv.qb)={vdd} v(xpfd.u_qb)={vdd} v(xpfd.d_qb)={vdd}
 .tran 0.5p 52.0n
 .options method=trap
 .control

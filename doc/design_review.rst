@@ -34,14 +34,16 @@ First review
        tracking loop takes 80 (tt) to 170 (ss) cycles per time constant.
      - serious
      - With R1 an early pulse is harmless; the pump current rises by four with ``inj_en``.
-     - Model enable transient at every corner (model not built: pending ``model``). See also L1
-       below.
+     - Model enable transient at every corner (model not built: pending ``model``). The
+       behavioural loop at tt settled in about 7 cycles with the step (``doc/notes/loop-behavioural.md``).
    * - R3
      - The replica path missed the delay from the ramp start to the retimer output, so the lock
        point moves by about 3 ps over corners.
      - serious
      - The replica path carries a dummy injection gate, a copy of the loaded ``outp`` node, a copy of
-       the retimer and the same ``edge_latch``; one added delay is a trim only.
+       the retimer and the same ``edge_latch``. The trim delay is an ``edge_latch`` in the injection
+       path, which matches the replica's first ``edge_latch`` at every corner
+       (``doc/notes/loop-lock-point.md``).
      - ``loop`` bench prints ``tphi_ps`` and ``tphi_min_ps`` and the replica delay; the crossings
        are pending (``crossings``).
    * - R4

@@ -47,16 +47,14 @@ Nrsd1_n rstb rst_1 vss vss nmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=16
 Nrsd1_p rstb rst_1 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ reset delay
 Nupo_n upb u_q vss vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: drives the up switches
 Nupo_p upb u_q vdd vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: drives the up switches
-Nupt_n u_qb vdd up_x vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the upb inverter delay
-Nupt_p u_qb vss up_x vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the upb inverter delay
-Nupd_n up up_x vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ up, true polarity
-Nupd_p up up_x vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ up, true polarity
-Ndnt_n d_qb vdd dn_x vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the q inverter delay
-Ndnt_p d_qb vss dn_x vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ matches the q inverter delay
-Ndno_n dn dn_x vss vss nmos_lvt l=20n nfin=10 asej=7.29f adej=7.29f psej=594n pdej=594n $ drives the dn switches
-Ndno_p dn dn_x vdd vdd pmos_lvt l=20n nfin=7 asej=5.103f adej=5.103f psej=432n pdej=432n $ 7 fins: evens the up and dn widths
-Ndnd_n dnb d_q vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: dnb, mirrors upb
-Ndnd_p dnb d_q vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: dnb, mirrors upb
+Nupd_n up upb vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from upb: pump on before dummy off
+Nupd_p up upb vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from upb: pump on before dummy off
+Ndnt_n d_qb vdd dn_x vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ non-inverting stage
+Ndnt_p d_qb vss dn_x vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ non-inverting stage
+Ndno_n dn dn_x vss vss nmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: late dn fall, evens the up and dn charge
+Ndno_p dn dn_x vdd vdd pmos_lvt l=20n nfin=10 asej=7.29f adej=7.29f psej=594n pdej=594n $ 10 fins: early dn rise, evens the up and dn charge
+Ndnd_n dnb dn vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from dn: pump on before dummy off
+Ndnd_p dnb dn vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from dn: pump on before dummy off
 Nrcld_n rcl_a ref_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
 Nrcld_p rcl_a ref_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
 Rrcl rcl_a rcl_c {30k*rscale}
@@ -201,7 +199,6 @@ Cw_rst_0 rst_0 vss {cwire}
 Cw_rst_1 rst_1 vss {cwire}
 Cw_rsn_m rsn_m vss {cwire}
 Cw_rstb rstb vss {cwire}
-Cw_up_x up_x vss {cwire}
 Cw_dn_x dn_x vss {cwire}
 Cw_rcl_a rcl_a vss {cwire}
 Cw_rcl_c rcl_c vss {cwire}

@@ -77,6 +77,27 @@ def run(name, body, temp=None, timeout=1800):
     return log
 
 
+SOLVERS = ("", ".option gmin=1e-10", ".option noopiter", ".option gminsteps=0")
+
+
+def run_settling(name, body, temp=None, timeout=1800):
+    """Run a deck, and again with other operating-point settings where the first one fails.
+
+    A latch can leave the operating point on a singular matrix or an aborted stepping run,
+    depending on the solver's stepping alone; the settings are tried in a fixed order.
+    """
+    failure = None
+    for option in SOLVERS:
+        text = body.replace(".control", option + "\n.control", 1) if option else body
+        try:
+            return run(name, text, temp=temp, timeout=timeout)
+        except SimulationError as error:
+            if "ran past" in str(error):
+                raise
+            failure = error
+    raise failure
+
+
 def values(log, names):
     """The 'name = number' lines of a log for the given names; a missing one is an error."""
     found = {}

@@ -17,3 +17,13 @@ at ss and 20-24 / 24-28 ps at ff.
 
 The edge latch driven by a kit INVx1 misses 6 ps and 9 ps set pulses at ss and catches 12 ps, so the
 pfd bench uses 12 ps pulses.
+
+Into the current-steering pump, the twin outputs `up` and `dnb` came through their own paths from the
+latch nodes and switched about 6 ps before `upb` and `dn`. At the start of UP the dummy switch opened
+before the pump switch closed, so the source node charged up and its charge went into `vctrl`: +0.36 fC
+at zero error at tt, of which only about 0.15 fC was width mismatch. `up` is now an inverter on `upb`
+and `dnb` an inverter on `dn`, so each pump switch closes before its dummy opens; the dn driver is
+6 nmos / 10 pmos fins. With the pump and loop filter as load (bench `pfd`), the net charge at zero error
+is +0.04 fC at tt, -0.08 fC at ss and +0.10 fC at ff (about 1, -2 and 2.5 ps of phase), and UP minus DN
+width is 1.2, -1.8 and 3.2 ps. The bench presets the edge latches and the detector latches cleared with
+`.ic`, since the operating point could start them set.
