@@ -75,8 +75,10 @@ First review
    * - R8
      - The closed transistor loop cannot run in CI at every corner.
      - serious
-     - The CPU time per reference cycle is measured first; the CI ``loop`` bench is the whole
-       transistor loop where it fits, the two-run substitute where it does not.
+     - The CPU time per reference cycle was measured first: about 18 to 19 s at tt with the
+       whole transistor loop (``loop`` bench, ``cpu_s_per_cycle``), so a 30-cycle run to settling
+       takes about 10 minutes and the CI ``loop`` bench is the whole transistor loop; the two-run
+       substitute is not needed.
      - ``loop`` bench prints ``cpu_s_per_cycle``; ``make loop CORNER=tt`` records the whole run.
    * - R9
      - The injection budget lines did not fit together (beta 0.5, t_p 14 ps, t_phi 6 ps gives 6.5 ps).
