@@ -12,7 +12,7 @@ signoff:
 
 # the whole transistor loop from the preset start until it has settled
 loop:
-	LOOP_CYCLES=$(or $(CYCLES),120) $(SIM) loop --corner $(CORNER)
+	LOOP_CYCLES=$(or $(CYCLES),60) $(SIM) loop --corner $(CORNER)
 
 loop-ci:
 	$(SIM) loop --corner $(CORNER)

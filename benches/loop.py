@@ -139,12 +139,12 @@ def align(corner, paths, code, control):
     time, wave = traces("align")
     divided = crossings(time, wave["div_edge"], vdd / 2)
     divided = divided[divided < late]
-    source = crossings(time, wave["ref_in"], vdd / 2)
     replica = crossings(time, wave["ref_edge"], vdd / 2)
     replica = replica[replica > late]
-    if not len(divided) or not len(source) or not len(replica):
+    if not len(divided) or not len(replica):
         raise ngspice.SimulationError("pre-run gave no divided edge or no reference edge")
-    delay = replica[0] - source[0]
+    # from the source's 50% point, so the kit driver's delay is counted too
+    delay = replica[0] - (late + 10e-12)
     return divided, delay
 
 

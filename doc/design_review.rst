@@ -124,13 +124,15 @@ Second review
        edge.
      - serious
      - Two samples in the phase detector: late divided edge and early divided edge each clear it.
-     - ``pfd`` bench, both signs at +/-40 and +/-200 ps.
+     - ``pfd`` bench, both signs at +/-5, +/-20, +/-40 and +/-200 ps at tt, ss and ff, kept as the
+       project's own row ``pfd_both_signs``.
    * - S3
      - Both ramps high is a stable dead state that power-up can enter and restart cannot clear.
      - serious
      - While ``bias_en`` is low a small NMOS holds ``ramp_b`` at ``vss`` (a matching off device on
        ``ramp_a``), and the bias cell removes the tuning current.
-     - ``osc`` bench start from both ramps high, then ``bias_en`` (``startup_ok``).
+     - ``osc`` bench start from both ramps high, then ``bias_en``, kept as the project's own row
+       ``osc_dead_state_start``.
    * - S4
      - A search at the window bottom can leave no room to tune down, so later drift breaks DJ.
      - serious
@@ -139,11 +141,80 @@ Second review
    * - S5
      - A ten-cycle run reports the DJ and spur of its preset ``vctrl``, not of the settled loop.
      - serious
-     - The CI ``loop`` bench takes DJ and spur from the settled end of one transistor run where it
-       fits in CI; a ten-cycle substitute must start from the interpolated zero-charge ``vctrl``.
+     - The CI ``loop`` bench is one whole transistor run from the preset start, and takes DJ and
+       spur from its last eight cycles after the loop has settled; a ten-cycle substitute, where one
+       is ever needed, must start from the interpolated zero-charge ``vctrl``.
      - ``loop`` bench.
    * - S6
      - The step-agreement row compares the model with an oscillator fitted from the same data.
      - serious
      - The 20 ps step is applied in a run on transistors alone; ``doc/control.rst``.
      - ``step_agreement`` row (pending).
+
+Review of the changes made for the first loop
+---------------------------------------------
+
+Three changes were made while the first transistor loop was built: the phase detector of the IP's
+own devices, the current-steering charge pump with a buffered dummy node, and an ``edge_latch`` in
+the injection path with a trim capacitor in the replica path. They were reviewed afterwards by
+reading only, against the specification and the plan; nothing of this review was simulated. Each
+finding below stands open in ``signoff/pending`` under its key until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The reset pulse (38 ps at tt, about 53 ps at ss) times the pump mismatch (about 9% at the
+       window ends) gives 3.4 to 4.8 ps of static phase offset against a budget of 2 ps; with the
+       slope of D(t_phi) at the lock point this can take DJ past 5 ps at ss.
+     - serious
+     - Shorten the reset path (the steered sources need no turn-on time) and hold DN to UP across
+       the window, for example by servoing the NMOS bias from the dummy buffer's current.
+     - Pump and detector bench: charge per cycle against phase error at three ``vctrl`` points and
+       three corners with mismatch seeds (pending ``review_pump_offset``).
+   * - C2
+     - The plan's line Delta = beta * (t_phi + t_p / 2) does not describe the transistors: D(0) is
+       about 6 ps at tt, so the lock point has to sit on the rising part of D(t_phi), where the
+       slope and the injection bandwidth must still be shown.
+     - serious
+     - Take D(t_phi) from the injection bench at every corner; set pulse width, injection device
+       and trim so that the slope at the lock point is at least 0.21 and Delta at most 3.5 ps over
+       the spread of t_phi.
+     - Injection bench at every corner printing the slope at the loop's t_phi; the 20 ps step's
+       decay in the loop (pending ``review_injection_slope``).
+   * - C3
+     - With injection on, the dummy buffer must carry DN minus UP all the time; at the window ends
+       this (about 14 uA at tt) nears its 20 uA source, and with mismatch it can run out, pulling
+       the dummy node away from ``vctrl``.
+     - serious
+     - A class-AB output or a larger source, or the servo of C1.
+     - Pump bench with ``inj_en`` high at the window ends, ss and ff, with seeds, printing the
+       dummy error (pending ``review_dummy_buffer``).
+   * - C4
+     - The buffer's slvt pmos pair has little headroom at the top of the window at 0.665 V, and
+       less when cold.
+     - serious
+     - A complementary input pair, or a lower window top with the fine range re-derived.
+     - Buffer sweep of ``vctrl`` from 0.18 to 0.47 V at every corner and the crossings (pending
+       ``review_buffer_headroom``).
+   * - C5
+     - The injection path (edge_latch, then pulse_gen) and the replica path (pulse_gen, then an
+       edge_latch set by a pulse) are not copies of each other; the pulse-set latch slows near its
+       minimum set width, and at ff the 5 ps replica pulse is at that limit.
+     - minor
+     - Make the replica path ref, edge_latch copy, pulse_gen copy with its closing input held, a
+       dummy injection gate, the ``outp`` copy, the retimer copy and the edge_latch.
+     - Path-difference bench at every corner; the loop at ff (pending ``review_replica_order``).
+   * - C6
+     - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
+       scales with both rscale and cscale; at ff it is near the 24 ps floor.
+     - minor
+     - Build both delays the same way and state the window per corner.
+     - Detector bench sweeping the error in 2 ps steps at every corner (pending
+       ``review_phase_ok_window``).

@@ -51,7 +51,7 @@ each part not yet built.
 |---|---|
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run` on the whole configuration |
-| `make loop CORNER=tt` | the whole transistor loop from the preset start, 120 reference cycles (`CYCLES=` sets the count) |
+| `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count) |
 | `make loop-ci CORNER=tt` | the `loop` bench as CI runs it |
 | `make osc`, `inj`, `pfd`, `divider`, `pulse`, `buffer`, `duty` | one bench at `CORNER` through `signoff sim` |
 
