@@ -6,6 +6,7 @@ analyse: python3 loop_compose.py table DATA [--period 4n] [--settle 10]
 """
 
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -13,7 +14,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PDK = pathlib.Path("/opt/pdk/asap7")
+PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7"
 BLOCKS = ["ico", "band_dac", "vtoi", "bias", "divider", "retimer", "edge_latch", "pulse_gen",
           "replica_load", "pfd", "charge_pump", "out_buffer", "ref_buffer"]
 CORNERS = {
