@@ -10,7 +10,9 @@ The whole loop was run in ngspice at tt with every block behavioural (`benches/b
 | all behavioural | 40 uA | count 16 throughout, but the error stalls near 25 ps with the pulse 26 ps before the ramp start, and creeps to 9 ps by cycle 58 | 1.64 s |
 | all behavioural | 40 uA on `vctrl` plus 120 uA on C1 only | error 0 ps from cycle 17, pulse within 1 ps of the ramp start, `vctrl` 0.2592 V | 1.82 s |
 
-No block has been swapped for transistors yet.
+The planned swap of one block at a time was not carried out. After the behavioural loop locked, the
+whole loop was run on transistors directly, and the failures it met are in loop-simulation-time.md,
+loop-lock-point.md, pfd-own-flops.md and charge_pump-steering.md.
 
 ## Failures and fixes
 

@@ -13,9 +13,13 @@ depends on a gate delay that moves with the corner: in lock, t_phi equals minus 
 zero-error offset plus the short delay from the ramp start to the `outp` edge. The same run then
 gave `tphi_ps` = +6.2 with the detector settling at -5.6 ps, and the injection carries the phase.
 
-That exposed the next problem. The deterministic jitter is 6.8 ps and the spur -30.1 dBc (loop
-bench, tt, 30 cycles), against 5 ps and -30 dBc. The injection characteristic has a large offset:
-at t_phi = 0 the delay D is already about 6 ps (injection bench, tt), not beta * t_p / 2 = 1.6 ps as
-the plan assumed, because during the 11 ps pulse the injection device also takes the steering
-current that should start the ramp. Not fixed yet: the lock point has to move into the rising part
-of D(t_phi), about half a pulse width before the ramp start, and the pulse should be narrower.
+That exposed the next problem: the deterministic jitter was 6.8 ps and the spur -30.1 dBc (loop
+bench, tt, 30 cycles), because the injection characteristic has a large offset. At t_phi = 0 the
+delay D is already about 6 ps (injection bench, tt), not beta * t_p / 2 = 1.6 ps as the plan
+assumed, since during the 11 ps pulse the injection device also takes the steering current that
+should start the ramp. The lock point therefore has to sit on the rising part of D(t_phi), before
+the ramp starts. Two changes put it there: the detector's outputs were balanced (its zero-error
+offset went from about 10 ps to about 1 ps, doc/notes/pfd-own-flops.md), and a 1.5 fF trim
+capacitor on the replica's `outp` copy delays the replica edge. The loop bench at tt then gives
+`tphi_ps` = -5.9, 2.74 ps of deterministic jitter and -38.3 dBc (sign-off run of commit 07683f5).
+How this lock point moves over corners, with mismatch, is open (design review C1, C2 and C5).
