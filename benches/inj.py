@@ -65,26 +65,6 @@ xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
 """
 
 
-def kit_cells(where, names):
-    """The named kit cells and their parasitic subcircuits, with devices as OSDI instances."""
-    source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
-    wanted = {name.lower() for name in names}
-    lines, keep = [], False
-    for line in source.read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            name = line.split()[1].lower()
-            keep = name in wanted or name.split("%")[0].removeprefix("pm_") in wanted
-        if keep:
-            if line[:1] in ("M", "m"):
-                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
-            lines.append(line)
-        if line.lower().startswith(".ends"):
-            keep = False
-    path = where / "inj_kit_cells.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def deck(kit, vdd, points, stop, probes=("outp", "inj")):
     """One ngspice run over (code, control, tref, name) points, each to its own table."""
     lines = [CIRCUIT.format(kit=kit)]
@@ -141,7 +121,7 @@ def main():
     corner = ngspice.corner()
     vdd, temp = corner["vdd"], corner["temp"]
     where = ngspice.folder()
-    kit = kit_cells(where, KIT)
+    kit = ngspice.kit_cells(where, KIT)
     never = 1.0  # a reference edge after the run: no pulse
 
     # short frequency search: two codes at mid window, interpolated, then the window ends;

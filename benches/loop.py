@@ -206,7 +206,7 @@ def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
     where = ngspice.folder()
-    paths = {"kit": osc.kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
+    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
     (where / "cells_read").write_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:80])
 
     code, control, gain = preset(corner, paths)

@@ -61,29 +61,6 @@ xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
 """
 
 
-def kit_cells(where, names):
-    """The named kit cells and their parasitic subcircuits, with devices as OSDI instances."""
-    source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
-    wanted = {name.lower() for name in names}
-    lines, keep = [], False
-    for line in source.read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            name = line.split()[1].lower()
-            keep = name in wanted or name.split("%")[0].removeprefix("pm_") in wanted
-        if keep:
-            if line[:1] in ("M", "m"):
-                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
-            lines.append(line)
-        if line.lower().startswith(".ends"):
-            keep = False
-    found = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
-    if not wanted <= found:
-        raise ngspice.SimulationError(f"kit cells not found: {sorted(wanted - found)}")
-    path = where / "kit_cells.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def check_bypass(cells, bypass):
     """The bypassed core must equal ico except for the pull-down and set gates."""
     def body(text, name):
@@ -244,7 +221,7 @@ def main():
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bypass = ROOT / "benches/ico_bypass.sp"
     check_bypass(cells, bypass.read_text())
-    paths = {"kit": kit_cells(where, KIT), "bypass": bypass}
+    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": bypass}
     temp = corner["temp"]
 
     # every code and window point, one run a code, 50 steps a cycle at 10 GHz

@@ -112,6 +112,29 @@ def values(log, names):
     return {name: found[name.lower()] for name in names}
 
 
+def kit_cells(where, names):
+    """The named kit cells and their parasitic subcircuits, with devices as OSDI instances."""
+    source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    wanted = {name.lower() for name in names}
+    lines, keep = [], False
+    for line in source.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1].lower()
+            keep = name in wanted or name.split("%")[0].removeprefix("pm_") in wanted
+        if keep:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            lines.append(line)
+        if line.lower().startswith(".ends"):
+            keep = False
+    found = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
+    if not wanted <= found:
+        raise SimulationError(f"kit cells not found: {sorted(wanted - found)}")
+    path = where / "kit_cells.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def read_table(path, columns):
     """Rows of a wrdata file as a list of column arrays (time, value, time, value ...)."""
     import numpy as np
