@@ -2,7 +2,7 @@ CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci osc inj pfd divider pulse buffer duty
+.PHONY: test signoff loop loop-ci osc inj pfd pump divider pulse buffer duty junction
 
 test:
 	python3 -m pytest -q tests
@@ -17,5 +17,5 @@ loop:
 loop-ci:
 	$(SIM) loop --corner $(CORNER)
 
-osc inj pfd divider pulse buffer duty:
+osc inj pfd pump divider pulse buffer duty junction:
 	$(SIM) $@ --corner $(CORNER)

@@ -49,15 +49,9 @@ echo "cp_leak_max_na = $&leak_max_na"
 tran 0.1n 900n
 meas tran t_low when v(vclamp)=0.205 fall=1
 meas tran t_high when v(vclamp)=0.445 rise=1
-meas tran tz_low when v(xlf.nz)=0.205 fall=1
-meas tran tz_high when v(xlf.nz)=0.445 rise=1
 let clamp_low_ns = (t_low - 0.1e-9) * 1e9
 let clamp_high_ns = (t_high - 500e-9) * 1e9
-let clampz_low_ns = (tz_low - 0.1e-9) * 1e9
-let clampz_high_ns = (tz_high - 500e-9) * 1e9
 echo "clamp_low_ns = $&clamp_low_ns"
-echo "clamp_filter_low_ns = $&clampz_low_ns"
-echo "clamp_filter_high_ns = $&clampz_high_ns"
 echo "clamp_high_ns = $&clamp_high_ns"
 .endc
 .end

@@ -98,7 +98,7 @@ each part not yet built.
 | `make signoff` | `signoff run` on the whole configuration |
 | `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count) |
 | `make loop-ci CORNER=tt` | the `loop` bench as CI runs it |
-| `make osc`, `inj`, `pfd`, `divider`, `pulse`, `buffer`, `duty` | one bench at `CORNER` through `signoff sim` |
+| `make osc`, `inj`, `pfd`, `pump`, `divider`, `pulse`, `buffer`, `duty`, `junction` | one bench at `CORNER` through `signoff sim` |
 
 The specification's targets `make model`, `make noise`, `make wireload` and `make datasheet` do not
 exist yet; they stand in `signoff/pending`.
