@@ -88,7 +88,7 @@ each part not yet built.
 | `tyrinjectclock/` | measurement code (edges, periods, TIE, deterministic jitter, reference spur) and the ngspice runner of the command benches |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the control logic's rules, and one note a design failure |
+| `doc/` | the design review table, the control logic's rules, one note a design failure (`doc/notes/`), and the plots (`doc/plots/`), each written by the script named beside it above |
 
 ## Make targets
 
