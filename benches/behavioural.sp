@@ -40,6 +40,12 @@ Bstate q vss i = -2m*((v(vdd)-v(q))*hi(v(set))*lo(v(setd))
 Cstate q vss 1f
 .ends
 
+* set while the pulse is high, cleared while clr is high
+.subckt pulse_latch pulse clr q vdd vss
+Bstate q vss i = -2m*((v(vdd)-v(q))*hi(v(pulse)) - v(q)*hi(v(clr)))
+Cstate q vss 1f
+.ends
+
 .subckt bias bias_en nbias icp vlow vhigh vdd vss
 Rnbias_out nbias_ideal nbias 200
 Bnbias nbias_ideal vss v = 0.3*hi(v(bias_en))

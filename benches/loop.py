@@ -79,13 +79,15 @@ def preset(corner, paths):
     def measure_at(points):
         name = f"preset_{len(runs)}"
         runs.append(name)
-        ngspice.run_settling(name, osc.deck(corner, paths, points, step=2e-12))
+        ngspice.run_settling(name, osc.deck(corner, paths, points, step=2e-12, stop=stop))
         found = {}
         for code, control, label in points:
             time, (wave,) = ngspice.read_table(ngspice.folder() / f"{label}.txt", 1)
             found[(code, control)] = osc.frequency(time, wave, corner["vdd"])[0]
         return found
 
+    # eight periods at the target after the oscillator's settling time
+    stop = osc.SETTLE + 8 / TARGET
     runs = []
     low, high = 0, 31
     while low < high:
@@ -109,7 +111,7 @@ def preset(corner, paths):
     return code, control, (top - bottom) / 0.25
 
 
-def deck(corner, paths, code, control, reference, inject, stop, name, step=1e-12):
+def deck(corner, paths, code, control, reference, inject, stop, name, step=2e-12):
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
     return BENCH.format(kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
                         top=ROOT / "ip/tyrinjectclock.sp", code=code, vctrl=f"{control:.5f}",

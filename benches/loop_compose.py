@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7"
 BLOCKS = ["ico", "band_dac", "vtoi", "bias", "divider", "retimer", "edge_latch", "pulse_gen",
-          "replica_load", "pfd", "charge_pump", "out_buffer", "ref_buffer"]
+          "pulse_latch", "replica_load", "pfd", "charge_pump", "out_buffer", "ref_buffer"]
 CORNERS = {
     "tt": dict(model="7nm_TT.pm", vdd=0.700, temp=25, scale=1.00, cwire="0.15f"),
     "ss": dict(model="7nm_SS.pm", vdd=0.665, temp=125, scale=1.15, cwire="0.1725f"),

@@ -19,7 +19,7 @@ WINDOW = 48
 KIT = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 SETTLE = 0.3e-9
 STOP = 3.5e-9
-SOLVERS = ("", ".option gmin=1e-10", ".option noopiter")
+PERIODS = 6
 PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
 SEEDS = range(1, 21)
 CARRIES = (15, 7, 23)
@@ -103,21 +103,12 @@ def deck(corner, paths, points, core="ico", probes=("outp",), enable="{vdd}", in
 def run_preset(name, make, temp):
     """Run a deck built by make(high, low), the latch preset as fractions of vdd.
 
-    The operating point can stop on a singular matrix, or fail outright, depending on the
-    starting point and the solver's stepping alone, so other presets and solver settings
+    Where the operating point fails, the other presets and then the other solver settings
     are tried in a fixed order.
     """
-    last = None
-    for option in SOLVERS:
-        for high, low in PRESETS:
-            text = make(high, low).replace(".control", option + "\n.control", 1)
-            try:
-                return ngspice.run(name, text, temp=temp, timeout=1500)
-            except ngspice.SimulationError as failure:
-                if "ran past" in str(failure):
-                    raise
-                last = failure
-    raise last
+    decks = (ngspice.with_solver(make(high, low), option)
+             for option in ngspice.SOLVERS for high, low in PRESETS)
+    return ngspice.run_first(name, decks, temp=temp, timeout=1500)
 
 
 def rising(time, wave, level, after):
@@ -193,7 +184,7 @@ def carry_overlaps(corner, paths, cells, bottom, temp):
         os.environ["SIGNOFF_NETLIST"] = str(path)
         try:
             run_preset(f"osc_seed{seed}", lambda high, low: deck(
-                corner, paths, points, stop=stop, step=2e-12,
+                corner, paths, points, stop=stop, step=4e-12,
                 initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
         finally:
             os.environ["SIGNOFF_NETLIST"] = plain
@@ -214,62 +205,11 @@ def carry_overlaps(corner, paths, cells, bottom, temp):
     return results
 
 
-def main():
-    corner = ngspice.corner()
-    vdd = corner["vdd"]
+def slope(corner, paths, nearest, table):
+    """Edge rate with and without the slope-enhancement block, and the start from both ramps high."""
+    vdd, temp = corner["vdd"], corner["temp"]
     where = ngspice.folder()
-    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    bypass = ROOT / "benches/ico_bypass.sp"
-    check_bypass(cells, bypass.read_text())
-    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": bypass}
-    temp = corner["temp"]
-
-    # every code and window point, one run a code, 50 steps a cycle at 10 GHz
-    points = [(code, control, f"sweep_{code}_{index}")
-              for code in CODES for index, control in enumerate(CONTROLS)]
-    for code in CODES:
-        mine = [point for point in points if point[0] == code]
-        run_preset(f"osc_code{code}", lambda high, low: deck(
-            corner, paths, mine, step=2e-12,
-            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
-    table, drift = {}, 0.0
-    for code, control, name in points:
-        time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
-        value, change = frequency(time, wave, vdd)
-        if value <= 0:
-            raise ngspice.SimulationError(f"no oscillation at code {code}, vctrl {control}")
-        table.setdefault(code, []).append(value / 1e9)
-        drift = max(drift, change)
-
-    bottom = {code: table[code][0] for code in CODES}
-    top = {code: table[code][-1] for code in CODES}
-    fmin = min(min(row) for row in table.values())
-    fmax = max(max(row) for row in table.values())
-
-    # overlap of adjacent bands inside the required range
-    shares = []
-    for code in band_pairs(table, *BAND):
-        step = bottom[code + 1] - bottom[code]
-        shares.append((top[code] - bottom[code + 1]) / step)
-    if not shares:
-        print(f"no band reaches {BAND[0]} to {BAND[1]} GHz")
-
-    # band steps and overlaps in search counts near each ratio's targets
-    counts = {}
-    for ratio, (low, high) in TARGETS.items():
-        count = 4 / (ratio * WINDOW)
-        pairs = band_pairs(table, low, high)
-        if not pairs:
-            print(f"no band reaches {low} to {high} GHz")
-            continue
-        counts[f"step{ratio}_min_counts"] = min(
-            (bottom[k + 1] - bottom[k]) / bottom[k] / count for k in pairs)
-        counts[f"overlap{ratio}_min_counts"] = min(
-            (top[k] - bottom[k + 1]) / bottom[k + 1] / count for k in pairs)
-
-    # fine gain and the seb edge rate at the code nearest 4.0 GHz
-    nearest = min(CODES, key=lambda code: abs(table[code][1] - 4.0))
-    kvco = (top[nearest] - bottom[nearest]) / (CONTROLS[-1] - CONTROLS[0])
+    # the seb edge rate at the code nearest 4.0 GHz
     probes = ("xico.seb_a", "xico.ramp_a", "outp")
     for name, core in (("seb", "ico"), ("bypass", "ico_bypass")):
         run_preset(f"osc_{name}", lambda high, low: deck(
@@ -297,6 +237,71 @@ def main():
         (len(late) - 1) / (late[-1] - late[0]) / 1e9 / table[nearest][1] - 1) < 0.1
     start_ns = (edges[2] - 0.2e-9) * 1e9 if len(edges) > 2 else 0.0
 
+    print(f"seb_slope_ratio = {ratio:.3f}")
+    print(f"seb_edge_v_per_ps = {rates['seb'] * 1e-12:.4f}")
+    print(f"bypass_edge_v_per_ps = {rates['bypass'] * 1e-12:.4f}")
+    print(f"bypass_ghz = {rates['bypass_ghz']:.4f}")
+    print(f"startup_ok = {int(started)}")
+    print(f"startup_ns = {start_ns:.3f}")
+
+
+def main():
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    bypass = ROOT / "benches/ico_bypass.sp"
+    check_bypass(cells, bypass.read_text())
+    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": bypass}
+    temp = corner["temp"]
+
+    # every code and window point, one run a code, 50 steps a cycle at 5 GHz; each run
+    # lasts six periods of the band below it, since the bands rise with the code
+    table, drift, stop = {}, 0.0, STOP
+    for code in CODES:
+        mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(CONTROLS)]
+        run_preset(f"osc_code{code}", lambda high, low: deck(
+            corner, paths, mine, step=4e-12, stop=stop,
+            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+        for _, control, name in mine:
+            time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
+            value, change = frequency(time, wave, vdd)
+            if value <= 0:
+                raise ngspice.SimulationError(f"no oscillation at code {code}, vctrl {control}")
+            table.setdefault(code, []).append(value / 1e9)
+            drift = max(drift, change)
+        stop = min(SETTLE + PERIODS / (table[code][0] * 1e9), STOP)
+
+    bottom = {code: table[code][0] for code in CODES}
+    top = {code: table[code][-1] for code in CODES}
+    fmin = min(min(row) for row in table.values())
+    fmax = max(max(row) for row in table.values())
+
+    # overlap of adjacent bands inside the required range
+    shares = []
+    for code in band_pairs(table, *BAND):
+        step = bottom[code + 1] - bottom[code]
+        shares.append((top[code] - bottom[code + 1]) / step)
+    if not shares:
+        print(f"no band reaches {BAND[0]} to {BAND[1]} GHz")
+
+    # band steps and overlaps in search counts near each ratio's targets
+    counts = {}
+    for ratio, (low, high) in TARGETS.items():
+        count = 4 / (ratio * WINDOW)
+        pairs = band_pairs(table, low, high)
+        if not pairs:
+            print(f"no band reaches {low} to {high} GHz")
+            continue
+        counts[f"step{ratio}_min_counts"] = min(
+            (bottom[k + 1] - bottom[k]) / bottom[k] / count for k in pairs)
+        counts[f"overlap{ratio}_min_counts"] = min(
+            (top[k] - bottom[k + 1]) / bottom[k + 1] / count for k in pairs)
+
+    # fine gain at the code nearest 4.0 GHz
+    nearest = min(CODES, key=lambda code: abs(table[code][1] - 4.0))
+    kvco = (top[nearest] - bottom[nearest]) / (CONTROLS[-1] - CONTROLS[0])
+
     lines = [f"f(code, vctrl) in GHz at {temp:g} C, vctrl {' '.join(f'{c:.3f}' for c in CONTROLS)}"]
     lines += [f"code {code:2d} " + " ".join(f"{value:.4f}" for value in table[code]) for code in CODES]
     (where / f"osc_table_{temp:g}C.txt").write_text("\n".join(lines) + "\n")
@@ -309,15 +314,17 @@ def main():
         print(f"overlap_min_steps = {min(shares):.4f}")
     for name, value in counts.items():
         print(f"{name} = {value:.3f}")
-    print(f"seb_slope_ratio = {ratio:.3f}")
-    print(f"seb_edge_v_per_ps = {rates['seb'] * 1e-12:.4f}")
-    print(f"bypass_edge_v_per_ps = {rates['bypass'] * 1e-12:.4f}")
-    print(f"bypass_ghz = {rates['bypass_ghz']:.4f}")
     print(f"kvco_code = {nearest}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     print(f"settle_drift_pct = {100 * drift:.4f}")
-    print(f"startup_ok = {int(started)}")
-    print(f"startup_ns = {start_ns:.3f}")
+
+    # the rows on the slope-enhancement block, the start and mismatch are judged at the
+    # corner's own temperature alone, so the other temperatures leave them out
+    if not ngspice.own_temperature():
+        print(f"at {temp:g} C only the sweep is run: the other rows are judged at the "
+              "corner's own temperature")
+        return
+    slope(corner, paths, nearest, table)
 
     # the slow corner has the smallest steps near 4.5 GHz, so mismatch is run there alone
     if corner["name"] != "ss":

@@ -1,6 +1,7 @@
-* pulse_gen, edge_latch and replica_load: pulse width and shape, enable gating, set-to-q delay from a pulse and from a full edge
+* pulse_gen, edge_latch, pulse_latch and replica_load: pulse width and shape, enable gating, the replica's set-to-q delay from its pulse, and edge_latch's from a full edge
 .include ../ip/pulse_gen.sp
 .include ../ip/edge_latch.sp
+.include ../ip/pulse_latch.sp
 .include ../ip/replica_load.sp
 .param tref=4n t0=1n
 .csparam supply={vdd}
@@ -27,9 +28,11 @@ xinj_load inj outc_inj vdd 0 replica_load
 cinj inj 0 {1f*cscale}
 xoutc_inj 0 vdd vdd outc_inj INVx1_ASAP7_75t_R
 
-* replica path: pulse sets an edge_latch, as at the top level
-xrep ref vdd rpulse vdd 0 pulse_gen
-xlatch_p rpulse refb qp vdd 0 edge_latch
+* replica path as at the top level: edge_latch into the pulse_gen copy, pulse_latch onto the outp copy
+xrep_latch ref refb rref vdd 0 edge_latch
+cw_rref rref 0 {cwire}
+xrep rref vdd rpulse vdd 0 pulse_gen
+xlatch_p rpulse refb qp vdd 0 pulse_latch
 xrep_load rpulse qp vdd 0 replica_load
 cw_rpulse rpulse 0 {cwire}
 xff_p 0 vdd qp dp qnp DFFHQNx1_ASAP7_75t_R
@@ -86,7 +89,10 @@ let enlate = (enf-enr)*1e12
 meas tran wr trig v(rpulse) val=$&half rise=2 targ v(rpulse) val=$&half fall=2
 meas tran er trig v(edge) val=$&lo rise=2 targ v(edge) val=$&hi rise=2
 meas tran qr trig v(qp) val=$&lo rise=2 targ v(qp) val=$&hi rise=2
-meas tran dc trig v(refb) val=$&half rise=2 targ v(qp) val=$&half fall=2
+* the replica's clear, from the falling reference edge after the settled set
+meas tran rbr when v(refb)=$&half rise=1 td=$&ah
+meas tran qpf when v(qp)=$&half fall=1 td=$&ah
+let dc = qpf-rbr
 meas tran qplow min v(qp) from=$&al to=$&bl
 meas tran qphigh min v(qp) from=$&ah to=$&bh
 let width = w0*1e12
@@ -99,7 +105,6 @@ let cut = abs(w1-w0)*1e12
 let off = max(pk2,pk3)*1000
 let lpulse = dp*1e12
 let ledge = de*1e12
-let lmatch = (dp-de)*1e12
 let rwidth = wr*1e12
 let eedge = er*1e12
 let qedge = qr*1e12
@@ -114,10 +119,9 @@ echo "ref_edge_ps = $&refedge"
 echo "pulse_cut_ps = $&cut"
 echo "enable_after_ref_ps = $&enlate"
 echo "pulse_off_mv = $&off"
-echo "latch_pulse_width_ps = $&rwidth"
-echo "latch_set_pulse_ps = $&lpulse"
+echo "replica_pulse_width_ps = $&rwidth"
+echo "replica_set_ps = $&lpulse"
 echo "latch_set_edge_ps = $&ledge"
-echo "latch_match_ps = $&lmatch"
 echo "latch_edge_rise_ps = $&eedge"
 echo "latch_q_rise_ps = $&qedge"
 echo "latch_clear_ps = $&lclear"

@@ -208,9 +208,11 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        edge_latch set by a pulse) are not copies of each other; the pulse-set latch slows near its
        minimum set width, and at ff the 5 ps replica pulse is at that limit.
      - minor
-     - Make the replica path ref, edge_latch copy, pulse_gen copy with its closing input held, a
-       dummy injection gate, the ``outp`` copy, the retimer copy and the edge_latch.
-     - Path-difference bench at every corner; the loop at ff (pending ``review_replica_order``).
+     - Done in a changed form (see D1 to D5 below): one edge_latch sets both pulse generators,
+       and the replica pulse sets ``pulse_latch``, whose gate is the pulse itself, onto the
+       ``outp`` copy.
+     - ``pulse`` bench at tt, ss and ff (run outside sign-off, no rows); the ``loop`` bench at ff
+       in the sign-off run.
    * - C6
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
@@ -218,3 +220,60 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - Build both delays the same way and state the window per corner.
      - Detector bench sweeping the error in 2 ps steps at every corner (pending
        ``review_phase_ok_window``).
+
+Review of the replica path change
+---------------------------------
+
+The replica path was changed for C5: the injection path's ``edge_latch`` now sets both pulse
+generators, and a new cell, ``pulse_latch``, turns the replica pulse into the ``outp`` copy
+(``doc/notes/replica-pulse-latch.md``). Before the change was committed it was reviewed against the
+specification and a short description of the new paths with their measured delays. The reviewer
+worked the cases on paper and on a rebuild of the cells from the stated sizes (its own decks, no
+junction areas). An earlier form of the change had one ``edge_latch`` in each path; D3 led to the
+shared one. The results of the project's own runs are in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - With t_phi equal to minus the ``pulse_latch`` set delay (8.6 ps at ff) and a 6.4 ps pulse,
+       the pulse would end before the ``outp`` edge at ff, where injection does no work.
+     - major
+     - None yet. The loop at ff locked with ``tphi_ps`` = -1.5 ps, since the detector settles 3.9
+       ps off zero there, so the pulse overlaps the ramp start (``loop`` bench at ff through
+       ``signoff sim``, 24 cycles). The slope of D at that point is not shown.
+     - ``loop`` bench at ff in the sign-off run; the slope at the lock point stays pending under
+       ``review_injection_slope``.
+   * - D2
+     - A lock point on the foot of D(t_phi) has a slope near beta / 2, which gives about 6 MHz of
+       injection bandwidth against the 8 MHz that the plan assumes.
+     - major
+     - Same case as C2; the slope is to be taken from the injection bench at the loop's t_phi.
+     - Pending ``review_injection_slope``.
+   * - D3
+     - Random offsets of the unshared stages (two ``edge_latch`` cells ahead of the pulse
+       generators, the pulse generator pair, ``pulse_latch`` against the oscillator, the retimers
+       and latches after ``outp``) add 1 to 2.7 ps at 1 sigma to the 2 ps static offset budget.
+     - major
+     - One ``edge_latch`` now sets both pulse generators. The other pairs remain and are to be
+       shown with seeds.
+     - 20-seed run of the two paths at three corners (pending ``review_replica_mismatch``); the
+       model's ``dj_mismatch`` row.
+   * - D4
+     - The description gave a pulse latency shorter than the ``edge_latch`` set delay ahead of it.
+     - minor
+     - Wrong as stated: the latency was of ``pulse_gen`` alone from the reference, in its own
+       bench. The ``pulse`` bench prints the replica's pulse width and set delay at each corner.
+     - ``pulse`` bench at tt, ss and ff (``doc/notes/replica-pulse-latch.md``).
+   * - D5
+     - The replica pulse also drives the 6-fin set gate of ``pulse_latch``, so it is 0.27 to
+       0.45 ps later than the injection pulse, with 0.18 ps of spread over corners.
+     - minor
+     - No fix: the spread is well inside the offset budget and is counted with D3.
+     - The D3 run.

@@ -11,7 +11,7 @@ Nclk_nb clk_b vdd vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108
 Nclk_nc clk_x outc clk_e vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ divider clock gate
 Nclk_ne clk_e vss vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off, as the divider's output device
 * lock point trim: delays the replica edge so that the pulse lands on the rising part of d(t_phi)
-Ctrim outc vss {1.5f*cscale}
+Ctrim outc vss {0.5f*cscale}
 Cw_ramp ramp vss {cwire}
 Cw_buf buf vss {cwire}
 Cw_clk_x clk_x vss {cwire}

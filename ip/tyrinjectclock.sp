@@ -2,6 +2,7 @@
 + hold_low hold_high vdd vss
 
 * reference and injection
+* one edge_latch sets both pulse generators, so the two paths share its delay and mismatch
 xref_buffer ref_in ref refb vdd vss ref_buffer
 xinj_latch ref refb inj_ref vdd vss edge_latch
 xpulse_inj inj_ref inj_en inj vdd vss pulse_gen
@@ -19,9 +20,10 @@ xdivider outp ratio16 divout div4 vdd vss divider
 xretimer outp divout vss div_retimed vdd vss retimer
 xdiv_latch div_retimed refb div_edge vdd vss edge_latch
 
-* reference replica path
-xpulse_replica ref vdd replica_pulse vdd vss pulse_gen
-xreplica_outp replica_pulse refb replica_outp vdd vss edge_latch
+* reference replica path: a pulse_gen copy, then pulse_latch as the ramp start and the outp copy
+* with outp's loads
+xpulse_replica inj_ref vdd replica_pulse vdd vss pulse_gen
+xreplica_outp replica_pulse refb replica_outp vdd vss pulse_latch
 xreplica_load replica_pulse replica_outp vdd vss replica_load
 xreplica_retimer replica_outp vdd refb replica_retimed vdd vss retimer
 xref_latch replica_retimed refb ref_edge vdd vss edge_latch

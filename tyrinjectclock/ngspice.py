@@ -28,6 +28,23 @@ def corner():
         raise SimulationError(f"not started by signoff: {missing} is unset") from None
 
 
+def own_temperature(limits=None):
+    """True where the run is at its corner's own temperature in the limits file.
+
+    Rows with no temperature list are judged at the corner's own temperature alone, so a
+    bench can leave out the parts that serve only those rows at the other temperatures.
+    """
+    import tomllib
+
+    path = pathlib.Path(limits or pathlib.Path(__file__).resolve().parents[1]
+                        / "signoff/tyrinjectclock.limits.toml")
+    name = corner()["name"]
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        if entry["name"] == name:
+            return abs(float(entry["temp"]) - corner()["temp"]) < 1e-6
+    raise SimulationError(f"corner {name} is not in {path}")
+
+
 def folder():
     path = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path.mkdir(parents=True, exist_ok=True)
@@ -81,22 +98,54 @@ def run(name, body, temp=None, timeout=1800):
 SOLVERS = ("", ".option gmin=1e-10", ".option noopiter", ".option gminsteps=0")
 
 
-def run_settling(name, body, temp=None, timeout=1800):
-    """Run a deck, and again with other operating-point settings where the first one fails.
+def with_solver(body, option):
+    """The deck with one operating-point setting placed before its control block."""
+    return body.replace(".control", option + "\n.control", 1) if option else body
+
+
+def solver_variants(body):
+    """The deck with each operating-point setting in turn."""
+    return [with_solver(body, option) for option in SOLVERS]
+
+
+def operating_point_failed(name, body):
+    """True where the last run of a deck failed before its transient began.
+
+    A time-step failure, or a single-run deck that printed its initial solution, failed in the
+    transient, and another operating-point setting would only repeat the run.
+    """
+    log = (folder() / f"{name}.log")
+    text = log.read_text() if log.exists() else ""
+    if re.search(r"timestep too small", text, re.I):
+        return False
+    runs = len(re.findall(r"^\s*run\s*$", body, re.M))
+    return not (runs == 1 and "Initial Transient Solution" in text)
+
+
+def run_first(name, decks, temp=None, timeout=1800):
+    """Run the first of several decks whose operating point converges; return its log.
 
     A latch can leave the operating point on a singular matrix or an aborted stepping run,
-    depending on the solver's stepping alone; the settings are tried in a fixed order.
+    depending on the solver's stepping and the starting point alone, so the decks (other
+    settings or latch presets) are tried in a fixed order. A transient failure or a time-out
+    ends the search at once.
     """
     failure = None
-    for option in SOLVERS:
-        text = body.replace(".control", option + "\n.control", 1) if option else body
+    for text in decks:
         try:
             return run(name, text, temp=temp, timeout=timeout)
         except SimulationError as error:
-            if "ran past" in str(error):
+            if "ran past" in str(error) or not operating_point_failed(name, text):
                 raise
             failure = error
+    if failure is None:
+        raise SimulationError(f"{name}: no deck to run")
     raise failure
+
+
+def run_settling(name, body, temp=None, timeout=1800):
+    """Run a deck, and again with other operating-point settings where its start fails."""
+    return run_first(name, solver_variants(body), temp=temp, timeout=timeout)
 
 
 def values(log, names):

@@ -9,13 +9,13 @@ tracking loop stays closed with injection on, holding the free-running frequency
 injection does almost no work. A 5-bit band code sets the coarse frequency.
 
 ```
- ref_in ─► ref_buffer ─┬─► edge_latch ─► pulse_gen ── inj ──► ico (ramp_a only) ─► outp ─► out_buffer ─► clk_out
-                       │                                   ▲            └─► outn ─► equal dummy load
-                       │                      band_dac ────┤ itune ◄── band[4:0]
-                       │                      vtoi ◄── loop_filter ◄── charge_pump ◄── pfd ◄── ref_edge
-                       │                                                                 ▲
-                       │                              div_edge ◄── edge_latch ◄── retimer ◄── divider ◄── outp
-                       ├─► pulse_gen (replica) ─► edge_latch ─► replica_load ─► retimer copy ─► edge_latch ─► ref_edge
+ ref_in ─► ref_buffer ─┬─► edge_latch ─┬─► pulse_gen ── inj ──► ico (ramp_a only) ─► outp ─► out_buffer ─► clk_out
+                       │               │                          ▲           └─► outn ─► equal dummy load
+                       │               │             band_dac ────┤ itune ◄── band[4:0]
+                       │               │             vtoi ◄── loop_filter ◄── charge_pump ◄── pfd ◄── ref_edge
+                       │               │                                                        ▲
+                       │               │             div_edge ◄── edge_latch ◄── retimer ◄── divider ◄── outp
+                       │               └─► pulse_gen (replica) ─► pulse_latch ─► outp copy ─► retimer copy ─► edge_latch ─► ref_edge
                        └─► control logic (not built yet)
 ```
 

@@ -12,3 +12,9 @@ iterations, 508 points). Raising the iteration limit or the charge tolerance cha
 The earlier runs started with `uic`, where the bias cell takes 10 to 20 ns to come up and the
 oscillator does not run, so their times said nothing about the loop. The loop bench now starts from
 the operating point with the oscillator's latch, `vctrl` and the edge latches preset by `.ic`.
+
+The loop bench first ran with a 1 ps time-step limit, which cost 35.7 s of CPU a reference cycle
+at tt on the sign-off machine. With a 2 ps limit the same 24-cycle run at tt took 21.7 s a cycle
+and gave 2.445 ps of deterministic jitter against 2.463 ps, a spur of -39.26 dBc against -39.32
+dBc, and the same lock point within 0.01 ps (`loop` bench through `signoff sim`, schematic). The
+truncation-error control still shortens the step on every edge, so the bench now runs at 2 ps.
