@@ -255,13 +255,13 @@ def main():
     paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": bypass}
     temp = corner["temp"]
 
-    # every code and window point, one run a code, 50 steps a cycle at 5 GHz; each run
+    # every code and window point, one run a code, 50 steps a cycle at 10 GHz; each run
     # lasts six periods of the band below it, since the bands rise with the code
     table, drift, stop = {}, 0.0, STOP
     for code in CODES:
         mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(CONTROLS)]
         run_preset(f"osc_code{code}", lambda high, low: deck(
-            corner, paths, mine, step=4e-12, stop=stop,
+            corner, paths, mine, step=2e-12, stop=stop,
             initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
         for _, control, name in mine:
             time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
