@@ -23,38 +23,39 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
 
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
 estimated wire loads); nothing is extracted from a layout. Unless named otherwise, the run is the
-whole sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit 07683f5
-(verdict `SIGNOFF OPEN`).
+whole sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit 4d7d804
+(verdict `SIGNOFF OPEN`, 15 minutes on 8 cores).
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| oscillator lowest frequency | at most 2.8 GHz | 2.53 GHz | ff, 125 C | `osc` bench, schematic |
-| oscillator highest frequency | at least 4.8 GHz | 4.87 GHz | ss, -40 C | `osc` bench, schematic |
-| band overlap | at least 1/3 step | 1.26 steps | ss, -40 C | `osc` bench, schematic |
-| band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 0.74 steps | ss | `osc` bench, schematic |
-| slope-enhancement ratio at 4.0 GHz | at least 3 | 13.6 | ss | `osc` bench, schematic |
+| oscillator lowest frequency | at most 2.8 GHz | 2.53 GHz | ff, 125 C | `osc` bench |
+| oscillator highest frequency | at least 4.8 GHz | 4.87 GHz | ss, -40 C | `osc` bench |
+| band overlap | at least 1/3 step | 1.26 steps | ss, -40 C | `osc` bench |
+| band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 0.74 steps | ss | `osc` bench |
+| slope-enhancement ratio at 4.0 GHz | at least 3 | 13.6 (ss), 20.0 (tt), 27.6 (ff) | every corner | `osc` bench |
 | lock at tt from a 60 ps early start | locked | locked in 2 cycles | tt | `loop` bench, whole transistor loop, 24 cycles |
-| lock at every corner | locked | tt and ss locked, ff does not start | tt, ss, ff | `loop` bench (open, see `signoff/pending`) |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 2.74 ps (tt), 2.69 ps (ss) | tt, ss | `loop` bench, last 8 of 24 cycles |
-| reference spur at 4.0 GHz | at most -30 dBc | -38.3 dBc (tt), -38.9 dBc (ss) | tt, ss | `loop` bench, from the period sequence |
+| lock at every corner | locked | locked in 2 (tt), 4 (ss) and 1 (ff) cycles | tt, ss, ff | `loop` bench |
+| deterministic jitter at 4.0 GHz | at most 5 ps | 2.49 ps (tt), 2.58 ps (ss), 2.32 ps (ff) | every corner | `loop` bench, last 8 of 24 cycles |
+| reference spur at 4.0 GHz | at most -30 dBc | -39.4 dBc (tt), -39.3 dBc (ss), -39.7 dBc (ff) | every corner | `loop` bench, from the period sequence |
 | power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 0.35 mW | tt | `loop` bench, last 8 cycles |
-| output duty cycle, 20 mismatch seeds | 46 to 54% | 49.3 to 50.8% | ss | `duty` bench, schematic |
+| output duty cycle, 20 mismatch seeds | 46 to 54% | 49.3 to 50.8% | ss | `duty` bench |
 | random jitter, lock time, model agreement, logic, flow | | not built | | `signoff/pending` |
 
-In lock at tt the injection pulse lands 5.9 ps before the `outp` edge that starts `ramp_a`
-(`tphi_ps`), the lowest point it reached from the 60 ps early start was -64 ps, and the detector
-settles within 0.1 ps of zero. The whole transistor loop costs about 23 s of CPU per reference
-cycle at tt (`cpu_s_per_cycle`), so the CI `loop` bench runs it whole at every corner and the
-specification's two-run substitute is not used.
+In lock the injection pulse lands 6.5 ps (tt), 12.9 ps (ss) and 1.5 ps (ff) before the `outp`
+edge that starts `ramp_a` (`tphi_ps`), and the detector settles at -0.6, +2.9 and -3.9 ps. The
+whole transistor loop costs about 22 s of CPU per reference cycle with its 2 ps time-step limit
+(`cpu_s_per_cycle`), so the CI `loop` bench runs it whole at every corner and the specification's
+two-run substitute is not used.
 
 `make loop CORNER=tt` ran the same whole transistor loop for 60 reference cycles from the same
-start, on the circuits and benches of commit 07683f5 (through `signoff sim`). It locked within
-2 cycles and held: count 16 in every cycle from cycle 1, the detector error within 1 ps of zero from
-cycle 8, deterministic jitter 2.99 ps and spur -37.4 dBc over the last 8 cycles, `tphi_ps` -5.2 ps,
-0.35 mW, and 20.4 s of CPU per reference cycle (about 20 minutes for the run). `vctrl` still
-creeps by 0.2 mV over the last 50 cycles, the slow tail of the injection-on tracking loop. The
-target's exit status is that of `signoff sim`, which is non-zero while the `step_agreement` row has
-no figure. The picture is written by `benches/loop.py`:
+start, on the circuits and benches of commit 4e36ffe, whose loop bench and circuits are those of
+4d7d804 (through `signoff sim`). It locked within 2 cycles and held: count 16 in every cycle from
+cycle 1, the detector error between -1.1 and +0.4 ps from cycle 10, deterministic jitter 2.65 ps
+and spur -38.7 dBc over the last 8 cycles, `tphi_ps` -6.0 ps, 0.35 mW, and 22.6 s of CPU per
+reference cycle (24 minutes for the run). `vctrl` still creeps by 0.3 mV over the last 50 cycles,
+the slow tail of the injection-on tracking loop. The target's exit status is that of `signoff sim`,
+which is non-zero while the `step_agreement` row has no figure. The picture is written by
+`benches/loop.py`:
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -86,7 +87,7 @@ each part not yet built.
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `tyrinjectclock` that only wires them |
 | `benches/` | ngspice decks and command benches (Python) that signoff runs, and bench-only cells |
 | `tyrinjectclock/` | measurement code (edges, periods, TIE, deterministic jitter, reference spur) and the ngspice runner of the command benches |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code and of the bench runner's retry and corner rules |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | the design review table, the control logic's rules, one note a design failure (`doc/notes/`), and the plots (`doc/plots/`), each written by the script named beside it above |
 
