@@ -104,10 +104,11 @@ def run_preset(name, make, temp):
     """Run a deck built by make(high, low), the latch preset as fractions of vdd.
 
     Where the operating point fails, the other presets and then the other solver settings
-    are tried in a fixed order.
+    are tried in a fixed order; a setting that the deck already holds is not tried again.
     """
     decks = (ngspice.with_solver(make(high, low), option)
-             for option in ngspice.SOLVERS for high, low in PRESETS)
+             for option in ngspice.SOLVERS if not option or option not in CIRCUIT
+             for high, low in PRESETS)
     return ngspice.run_first(name, decks, temp=temp, timeout=1500)
 
 

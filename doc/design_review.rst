@@ -246,8 +246,8 @@ shared one. The results of the project's own runs are in the last column.
        the pulse would end before the ``outp`` edge at ff, where injection does no work.
      - major
      - None yet. The loop at ff locked with ``tphi_ps`` = -1.5 ps, since the detector settles 3.9
-       ps off zero there, so the pulse overlaps the ramp start (``loop`` bench at ff through
-       ``signoff sim``, 24 cycles). The slope of D at that point is not shown.
+       ps off zero there, so the pulse overlaps the ramp start (``loop`` bench at ff, 24 cycles,
+       schematic, sign-off run of commit 4d7d804). The slope of D at that point is not shown.
      - ``loop`` bench at ff in the sign-off run; the slope at the lock point stays pending under
        ``review_injection_slope``.
    * - D2

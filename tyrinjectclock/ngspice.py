@@ -28,7 +28,7 @@ def corner():
         raise SimulationError(f"not started by signoff: {missing} is unset") from None
 
 
-def own_temperature(limits=None):
+def own_temperature():
     """True where the run is at its corner's own temperature in the limits file.
 
     Rows with no temperature list are judged at the corner's own temperature alone, so a
@@ -36,13 +36,12 @@ def own_temperature(limits=None):
     """
     import tomllib
 
-    path = pathlib.Path(limits or pathlib.Path(__file__).resolve().parents[1]
-                        / "signoff/tyrinjectclock.limits.toml")
-    name = corner()["name"]
+    path = pathlib.Path(__file__).resolve().parents[1] / "signoff/tyrinjectclock.limits.toml"
+    this = corner()
     for entry in tomllib.loads(path.read_text()).get("corner", []):
-        if entry["name"] == name:
-            return abs(float(entry["temp"]) - corner()["temp"]) < 1e-6
-    raise SimulationError(f"corner {name} is not in {path}")
+        if entry["name"] == this["name"]:
+            return abs(float(entry["temp"]) - this["temp"]) < 1e-6
+    raise SimulationError(f"corner {this['name']} is not in {path}")
 
 
 def folder():

@@ -16,5 +16,6 @@ the operating point with the oscillator's latch, `vctrl` and the edge latches pr
 The loop bench first ran with a 1 ps time-step limit, which cost 35.7 s of CPU a reference cycle
 at tt on the sign-off machine. With a 2 ps limit the same 24-cycle run at tt took 21.7 s a cycle
 and gave 2.445 ps of deterministic jitter against 2.463 ps, a spur of -39.26 dBc against -39.32
-dBc, and the same lock point within 0.01 ps (`loop` bench through `signoff sim`, schematic). The
+dBc, and the same lock point within 0.01 ps (`loop` bench through `signoff sim`, schematic, both
+on the circuits of commit 4e36ffe except for a second `edge_latch` in the replica path). The
 truncation-error control still shortens the step on every edge, so the bench now runs at 2 ps.

@@ -21,7 +21,7 @@ the two paths also share that latch's delay and mismatch.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| replica pulse width | 11.7 ps | 18.4 ps | 6.6 ps | `pulse` bench, schematic, 0.5 ps step |
-| `pulse_latch` set delay (pulse 50% to `outp` copy 50%) | 7.2 ps | 10.0 ps | 5.4 ps | `pulse` bench, schematic |
-| `tphi_ps` in lock | -6.6 ps | -12.9 ps | -1.5 ps | `loop` bench, 24 cycles (tt: one `edge_latch` a path and a 1 ps step; ss, ff: the shared latch and a 2 ps step) |
-| deterministic jitter, spur | 2.46 ps, -39.3 dBc | 2.58 ps, -39.3 dBc | 2.32 ps, -39.7 dBc | `loop` bench, last 8 cycles, same runs |
+| replica pulse width | 11.7 ps | 18.4 ps | 6.6 ps | `pulse` bench through `signoff sim`, schematic, circuits of commit 4e36ffe, 0.5 ps step |
+| `pulse_latch` set delay (pulse 50% to `outp` copy 50%) | 7.2 ps | 10.0 ps | 5.4 ps | same runs |
+| `tphi_ps` in lock | -6.5 ps | -12.9 ps | -1.5 ps | `loop` bench, 24 cycles, sign-off run of commit 4d7d804 |
+| deterministic jitter, spur | 2.49 ps, -39.4 dBc | 2.58 ps, -39.3 dBc | 2.32 ps, -39.7 dBc | same run, last 8 cycles |

@@ -1,19 +1,21 @@
 # Sign-off time of the oscillator bench
 
-The sign-off run in CI stopped on the oscillator bench at ss and -40 C, which had not finished
-after 30 minutes. signoff runs a bench once for each temperature in a row's list and once more at
-the corner's own temperature, so the oscillator bench ran nine times, and at ss the 20 mismatch
-seeds ran in all three of those runs. On this machine one such run at ss and -40 C took 12.8
-minutes of CPU, 5.3 of them for the 96-point sweep and about 7 for the seeds.
+The sign-off run in CI stopped on the oscillator bench at ss and -40 C, which had not finished after
+30 minutes (sign-off run in CI of commit f7aa830). signoff runs a bench once for each temperature in
+a row's list and once more at the corner's own temperature, so the oscillator bench ran nine times,
+and at ss the 20 mismatch seeds ran in all three of those runs. On this machine one such run
+(`signoff sim` of the oscillator bench at commit f7aa830) at ss and -40 C took 12.8 minutes of CPU,
+5.3 of them for the 96-point sweep and about 7 for the seeds.
 
 The slope-enhancement runs, the start from both ramps high and the mismatch seeds now run only at
-the corner's own temperature, since the rows that use them have no temperature list. Each code's
-run lasts six periods of the band below it instead of a fixed 3.5 ns. Against the old sweep at ss
-and -40 C this moved no band edge by more than 0.011%, and the run took 3.9 minutes instead of
-5.3. A 4 ps time-step limit would have saved another third, but it moved band edges near the top
-of the range by up to 0.16% and the least overlap at ss and -40 C from 1.26 to 1.16 steps (sign-off
-run of commit 4e36ffe), so the sweep keeps its 2 ps limit. The mismatch seeds use the 4 ps limit:
-they compare the bands at the DAC's carries, whose nine points (2.1 to 4.2 GHz at ss and -40 C)
-it moved by at most 0.031%, and the least overlap under mismatch at ss and 125 C stayed at 0.74
-steps. The full run
-at ss and 125 C, seeds included, took 6.0 minutes.
+the corner's own temperature, since the rows that use them have no temperature list. Each code's run
+lasts six periods of the band below it instead of a fixed 3.5 ns. Against the old sweep at ss and
+-40 C (`signoff sim` runs of the oscillator bench before and after that change) this moved no band
+edge by more than 0.011%, and the run took 3.9 minutes instead of 5.3. A 4 ps time-step limit would
+have saved another third, but it moved band edges near the top of the range by up to 0.16% and the
+least overlap at ss and -40 C from 1.26 to 1.16 steps (sign-off run of commit 4e36ffe), so the sweep
+keeps its 2 ps limit. The mismatch seeds use the 4 ps limit: they compare the bands at the DAC's
+carries, whose nine points (2.1 to 4.2 GHz at ss and -40 C) it moved by at most 0.031%, and the
+least overlap under mismatch at ss and 125 C stayed at 0.74 steps. The full run at ss and 125 C,
+seeds included, took 6.0 minutes (`signoff sim`, the bench of commit 4e36ffe). The figures in this
+note are from the schematic.
