@@ -46,11 +46,12 @@ Bstate q vss i = -2m*((v(vdd)-v(q))*hi(v(pulse)) - v(q)*hi(v(clr)))
 Cstate q vss 1f
 .ends
 
-.subckt bias bias_en nbias icp vlow vhigh vdd vss
+.subckt bias bias_en nbias icp vlow vmid vhigh vdd vss
 Rnbias_out nbias_ideal nbias 200
 Bnbias nbias_ideal vss v = 0.3*hi(v(bias_en))
 Bicp icp vss i = 10u*hi(v(bias_en))
 Vlow vlow vss 0.2
+Vmid vmid vss 0.325
 Vhigh vhigh vss 0.45
 .ends
 
@@ -163,7 +164,7 @@ Rok_out phase_ok_ideal phase_ok 200
 Bok phase_ok_ideal vss v = v(vdd)
 .ends
 
-.subckt charge_pump up upb dn dnb inj_en hold_low hold_high icp vlow vhigh vctrl vdd vss
+.subckt charge_pump up upb dn dnb inj_en hold_low hold_mid hold_high icp vlow vmid vhigh vctrl vdd vss
 * the bias current needs a diode-like load, or icp runs away
 Ricp vdd icp 35k
 Bpump vctrl vss i = -(beh_icp + beh_step*hi(v(inj_en)))*(hi(v(up)) - hi(v(dn)))

@@ -16,58 +16,32 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import ngspice  # noqa: E402
+from tyrinjectclock import ngspice, tuning  # noqa: E402
 
 TARGET = 4.0e9
 PHASES = np.arange(-30, 61, 5) * 1e-12
 CONTROL_LOW, CONTROL_HIGH = 0.20, 0.45
 SETTLE = 0.35e-9
 PROBE = 0.1e-9
-KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
 FLAT = 0.05e-12
 LINEAR = (0.0, 20e-12)
 
-CIRCUIT = """
-.include {kit}
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 control=0.325 tref=10n
-* gmin stepping trips a singular matrix in the latch, as in the oscillator bench
-.option gminsteps=0
-vsupply vdd 0 {{vdd}}
-
-venable enable_in 0 {{vdd}}
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
-vcode0 b0 0 {{bit0*vdd}}
-vcode1 b1 0 {{bit1*vdd}}
-vcode2 b2 0 {{bit2*vdd}}
-vcode3 b3 0 {{bit3*vdd}}
-vcode4 b4 0 {{bit4*vdd}}
-vcontrol vctrl 0 {{control}}
-
-xbias bias_en nbias icp vlow vhigh vdd 0 bias
-xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
-xvtoi vctrl itune nbias vdd 0 vtoi
-Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
+PULSE = """
+.param tref=10n
 
 * one reference edge at tref, through a kit buffer, the reference buffer and pulse_gen
-vref ref_src 0 pwl(0 0 {{tref}} 0 {{tref+40p}} {{vdd}})
+vref ref_src 0 pwl(0 0 {tref} 0 {tref+40p} {vdd})
 xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
 xref_buffer ref_in ref refb vdd 0 ref_buffer
 xpulse ref vdd inj vdd 0 pulse_gen
-cinj inj 0 {{1f*cscale}}
-
-xico itune inj bias_en outp outn vdd 0 ico
-
-* outp and outn each see an out_buffer input and a tspc clock input
-xbuffer_p 0 vdd outp buffer_p INVx2_ASAP7_75t_R
-xclock_p 0 vdd outp clock_p INVx1_ASAP7_75t_R
-xbuffer_n 0 vdd outn buffer_n INVx2_ASAP7_75t_R
-xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
+cinj inj 0 {1f*cscale}
 """
 
 
-def deck(kit, vdd, points, stop, probes=("outp", "inj")):
+def deck(paths, vdd, points, stop, probes=("outp", "inj")):
     """One ngspice run over (code, control, tref, name) points, each to its own table."""
-    lines = [CIRCUIT.format(kit=kit)]
+    lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
+                                   enable="{vdd}", inj="inj"), PULSE]
     lines.append(".ic v(xico.lat_a)={:.4f} v(xico.lat_b)={:.4f}".format(0.9 * vdd, 0.1 * vdd))
     lines.append(f".tran 1p {stop:g} 0 1p")
     lines.append(".control")
@@ -96,9 +70,9 @@ def crossings(time, wave, level, rising=True):
         wave[index + 1] - wave[index])
 
 
-def simulate(name, kit, vdd, points, stop, temp):
+def simulate(name, paths, vdd, points, stop, temp):
     """Run the points in one deck and read their tables."""
-    body = deck(kit, vdd, points, stop)
+    body = deck(paths, vdd, points, stop)
     log = ngspice.run(name, body, temp=temp, timeout=1500)
     where = ngspice.folder()
     tables = {}
@@ -121,7 +95,7 @@ def main():
     corner = ngspice.corner()
     vdd, temp = corner["vdd"], corner["temp"]
     where = ngspice.folder()
-    kit = ngspice.kit_cells(where, KIT)
+    paths = tuning.paths(where)
     never = 1.0  # a reference edge after the run: no pulse
 
     # short frequency search: two codes at mid window, interpolated, then the window ends;
@@ -129,7 +103,7 @@ def main():
     middle = (CONTROL_LOW + CONTROL_HIGH) / 2
     sweep_stop = SETTLE + 0.8e-9
     guesses = (8, 16)
-    _, tables = simulate("inj_search", kit, vdd,
+    _, tables = simulate("inj_search", paths, vdd,
                          [(guess, middle, PROBE, f"search_{guess}") for guess in guesses],
                          sweep_stop, None)
     rates = [free_frequency(tables[f"search_{guess}"], vdd) for guess in guesses]
@@ -140,7 +114,7 @@ def main():
         raise ngspice.SimulationError("oscillator frequency does not rise with the code")
     code = int(round(guesses[0] + (TARGET - rates[0]) / slope))
     code = min(max(code, 0), 31)
-    _, tables = simulate("inj_window", kit, vdd,
+    _, tables = simulate("inj_window", paths, vdd,
                          [(code, CONTROL_LOW, PROBE, "window_low"),
                           (code, CONTROL_HIGH, PROBE, "window_high")], sweep_stop, None)
     f_low = free_frequency(tables["window_low"], vdd)
@@ -152,7 +126,7 @@ def main():
     control = min(max(control, CONTROL_LOW), CONTROL_HIGH)
 
     # reference run, no pulse
-    _, tables = simulate("inj_reference", kit, vdd,
+    _, tables = simulate("inj_reference", paths, vdd,
                          [(code, control, never, "reference")], sweep_stop, None)
     time, (outp, _) = tables["reference"]
     freq = free_frequency(tables["reference"], vdd)
@@ -165,7 +139,7 @@ def main():
     # one pulse a run, placed at each t_phi
     points = [(code, control, start + phase - latency, f"phase_{index}")
               for index, phase in enumerate(PHASES)]
-    _, tables = simulate("inj_sweep", kit, vdd, points, stop, None)
+    _, tables = simulate("inj_sweep", paths, vdd, points, stop, None)
     phis, delays, widths = [], [], []
     for index in range(len(PHASES)):
         time, (outp, inj) = tables[f"phase_{index}"]

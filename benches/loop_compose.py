@@ -84,9 +84,10 @@ def deck(args):
               f"Vinj inj_en 0 {{{'vdd' if args.inj else 0}}}",
               "Vbias bias_en 0 {vdd}",
               "Vhl hold_low 0 0",
+              "Vhm hold_mid 0 0",
               "Vhh hold_high 0 0",
               "xdut ref_in clk_out div4 phase_ok b0 b1 b2 b3 b4 ratio16 inj_en bias_en "
-              "hold_low hold_high vdd 0 tyrinjectclock",
+              "hold_low hold_mid hold_high vdd 0 tyrinjectclock",
               "Cload clk_out 0 20f",
               "Cdiv4 div4 0 1f"]
     if args.step_integral:

@@ -9,56 +9,17 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import mismatch, ngspice  # noqa: E402
+from tyrinjectclock import mismatch, ngspice, tuning  # noqa: E402
+from tyrinjectclock.tuning import CONTROLS, SETTLE, STOP, deck, frequency, rising, run_preset  # noqa: E402
 
 CODES = range(32)
-CONTROLS = (0.20, 0.325, 0.45)
 BAND = (2.8, 4.8)
 TARGETS = {16: (4.0, 4.5), 12: (3.0, 3.375)}
 WINDOW = 48
-KIT = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
-SETTLE = 0.3e-9
-STOP = 3.5e-9
 PERIODS = 6
-PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
 SEEDS = range(1, 21)
 CARRIES = (15, 7, 23)
-
-CIRCUIT = """
-.include {kit}
-.include {bypass}
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 control=0.325
-
-* the bias loop needs help at the operating point, and gmin stepping trips a
-* singular matrix in the latch, so source stepping is used instead
-.option gminsteps=0
-vsupply vdd 0 {{vdd}}
-
-* enable through a kit buffer
-venable enable_in 0 {enable}
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
-
-vcode0 b0 0 {{bit0*vdd}}
-vcode1 b1 0 {{bit1*vdd}}
-vcode2 b2 0 {{bit2*vdd}}
-vcode3 b3 0 {{bit3*vdd}}
-vcode4 b4 0 {{bit4*vdd}}
-vcontrol vctrl 0 {{control}}
-
-xbias bias_en nbias icp vlow vhigh vdd 0 bias
-xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
-xvtoi vctrl itune nbias vdd 0 vtoi
-Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
-
-* no injection: inj held low
-xico itune 0 bias_en outp outn vdd 0 {core}
-
-* outp and outn each see an out_buffer input and a tspc clock input
-xbuffer_p 0 vdd outp buffer_p INVx2_ASAP7_75t_R
-xclock_p 0 vdd outp clock_p INVx1_ASAP7_75t_R
-xbuffer_n 0 vdd outn buffer_n INVx2_ASAP7_75t_R
-xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
-"""
+ENDS = (CONTROLS[0], CONTROLS[-1])
 
 
 def check_bypass(cells, bypass):
@@ -75,60 +36,6 @@ def check_bypass(cells, bypass):
         return rows
     if body(cells, "ico") != body(bypass, "ico_bypass"):
         raise ngspice.SimulationError("benches/ico_bypass.sp no longer matches ip/ico.sp")
-
-
-def deck(corner, paths, points, core="ico", probes=("outp",), enable="{vdd}", initial=None,
-         stop=STOP, step=1e-12):
-    """One ngspice run over (code, control, name) points, each written to its own table."""
-    initial = initial or {"lat_a": 0.9 * corner["vdd"], "lat_b": 0.1 * corner["vdd"]}
-    lines = [CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core=core,
-                            enable=enable)]
-    lines.append(".ic " + " ".join(f"v(xico.{node})={value:.4f}" for node, value in initial.items()))
-    lines.append(f".tran {step:g} {stop:g} 0 {step:g}")
-    lines.append(".control")
-    lines.append("option method=trap")
-    vectors = " ".join(f"v({probe})" for probe in probes)
-    for code, control, name in points:
-        for bit in range(5):
-            lines.append(f"alterparam bit{bit}={(code >> bit) & 1}")
-        lines.append(f"alterparam control={control}")
-        lines.append("reset")
-        lines.append("run")
-        lines.append(f"wrdata {name}.txt {vectors}")
-        lines.append("destroy all")
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def run_preset(name, make, temp):
-    """Run a deck built by make(high, low), the latch preset as fractions of vdd.
-
-    Where the operating point fails, the other presets and then the other solver settings
-    are tried in a fixed order; a setting that the deck already holds is not tried again.
-    """
-    decks = (ngspice.with_solver(make(high, low), option)
-             for option in ngspice.SOLVERS if not option or option not in CIRCUIT
-             for high, low in PRESETS)
-    return ngspice.run_first(name, decks, temp=temp, timeout=1500)
-
-
-def rising(time, wave, level, after):
-    above = wave >= level
-    index = np.where(~above[:-1] & above[1:])[0]
-    cross = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
-        wave[index + 1] - wave[index])
-    return cross[cross > after]
-
-
-def frequency(time, wave, vdd):
-    """Mean frequency from the rising edges after settling, and the drift between halves."""
-    edges = rising(time, wave, vdd / 2, SETTLE)
-    if len(edges) < 3:
-        return 0.0, 0.0
-    periods = np.diff(edges)
-    half = len(periods) // 2
-    drift = abs(periods[:half].mean() - periods[half:].mean()) / periods.mean()
-    return (len(edges) - 1) / (edges[-1] - edges[0]), drift
 
 
 def edge_rate(time, wave):
@@ -148,6 +55,11 @@ def edge_rate(time, wave):
     if len(rates) < 2:
         raise ngspice.SimulationError("too few edges at the pull-down gate")
     return float(np.median(rates))
+
+
+def middle(table, code):
+    """A band's frequency at mid-window, taken as the mean of its two ends."""
+    return (table[code][0] + table[code][-1]) / 2
 
 
 def band_pairs(table, low, high):
@@ -235,7 +147,7 @@ def slope(corner, paths, nearest, table):
     late = edges[edges > time[-1] - 2e-9]
     # the bias is still settling at ss and -40 C, so the frequency is only roughly checked
     started = len(late) >= 4 and abs(
-        (len(late) - 1) / (late[-1] - late[0]) / 1e9 / table[nearest][1] - 1) < 0.1
+        (len(late) - 1) / (late[-1] - late[0]) / 1e9 / middle(table, nearest) - 1) < 0.1
     start_ns = (edges[2] - 0.2e-9) * 1e9 if len(edges) > 2 else 0.0
 
     print(f"seb_slope_ratio = {ratio:.3f}")
@@ -253,14 +165,14 @@ def main():
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bypass = ROOT / "benches/ico_bypass.sp"
     check_bypass(cells, bypass.read_text())
-    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": bypass}
+    paths = tuning.paths(where)
     temp = corner["temp"]
 
-    # every code and window point, one run a code, 50 steps a cycle at 10 GHz; each run
+    # every code at both window ends, one run a code, 50 steps a cycle at 10 GHz; each run
     # lasts six periods of the band below it, since the bands rise with the code
     table, drift, stop = {}, 0.0, STOP
     for code in CODES:
-        mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(CONTROLS)]
+        mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(ENDS)]
         run_preset(f"osc_code{code}", lambda high, low: deck(
             corner, paths, mine, step=2e-12, stop=stop,
             initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
@@ -300,10 +212,10 @@ def main():
             (top[k] - bottom[k + 1]) / bottom[k + 1] / count for k in pairs)
 
     # fine gain at the code nearest 4.0 GHz
-    nearest = min(CODES, key=lambda code: abs(table[code][1] - 4.0))
+    nearest = min(CODES, key=lambda code: abs(middle(table, code) - 4.0))
     kvco = (top[nearest] - bottom[nearest]) / (CONTROLS[-1] - CONTROLS[0])
 
-    lines = [f"f(code, vctrl) in GHz at {temp:g} C, vctrl {' '.join(f'{c:.3f}' for c in CONTROLS)}"]
+    lines = [f"f(code, vctrl) in GHz at {temp:g} C, vctrl {' '.join(f'{c:.3f}' for c in ENDS)}"]
     lines += [f"code {code:2d} " + " ".join(f"{value:.4f}" for value in table[code]) for code in CODES]
     (where / f"osc_table_{temp:g}C.txt").write_text("\n".join(lines) + "\n")
     for line in lines:

@@ -24,7 +24,7 @@ def main(table, output, label):
     rows = read(table)
     codes = [code for code, _ in rows]
     figure, axes = pyplot.subplots(figsize=(6, 3.8), dpi=100)
-    for index, name in enumerate(("vctrl 0.20 V", "vctrl 0.325 V", "vctrl 0.45 V")):
+    for index, name in enumerate(("vctrl 0.20 V", "vctrl 0.45 V")):
         axes.plot(codes, [values[index] for _, values in rows], marker=".", label=name)
     axes.axhspan(2.8, 4.8, color="0.92", label="2.8 to 4.8 GHz")
     axes.set_xlabel("band code")

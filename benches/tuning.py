@@ -33,7 +33,7 @@ vcode3 b3 0 0
 vcode4 b4 0 0
 vcontrol vctrl 0 0.325
 
-xbias bias_en nbias icp vlow vhigh vdd 0 bias
+xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
 xdac itune_dac b0 b1 b2 b3 b4 nbias vdd 0 band_dac
 xvtoi vctrl itune_vtoi nbias vdd 0 vtoi
 

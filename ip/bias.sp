@@ -1,4 +1,4 @@
-.subckt bias bias_en nbias icp vlow vhigh vdd vss
+.subckt bias bias_en nbias icp vlow vmid vhigh vdd vss
 
 * enable
 Nenable_n disable bias_en vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
@@ -10,10 +10,11 @@ Rreference_bottom reference reference_foot {100k*rscale}
 Nreference_switch reference_foot bias_en vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ foot switch: off, the amplifier input rises and cuts its own path
 Creference reference vss {20f*cscale}
 
-* window ends, ratiometric to vdd like the reference, so the v-to-i zero tracks vlow
+* window ends and middle, ratiometric to vdd like the reference, so the v-to-i zero tracks vlow
 Nwindow_switch window_top disable vdd vdd pmos_lvt l=20n nfin=16 asej=11.66f adej=11.66f psej=918n pdej=918n $ 16 fins: about 0.45 kohm, taken off the top resistor
 Rwindow_top window_top vhigh {3.8k*rscale}
-Rwindow_middle vhigh vlow {4.25k*rscale}
+Rwindow_upper vhigh vmid {2.125k*rscale}
+Rwindow_lower vmid vlow {2.125k*rscale}
 Rwindow_bottom vlow vss {3.4k*rscale}
 
 * current reference, I = vreference/Rset

@@ -1,4 +1,4 @@
-.subckt charge_pump up upb dn dnb inj_en hold_low hold_high icp vlow vhigh vctrl vdd vss
+.subckt charge_pump up upb dn dnb inj_en hold_low hold_mid hold_high icp vlow vmid vhigh vctrl vdd vss
 
 * mirrors from the bias current at icp
 Npdiode icp icp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ unit: 4 fins at 10 ua
@@ -7,9 +7,11 @@ Nndiode nleg nleg vss vss nmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270
 
 * enables
 Nrun_na run hold_low vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
+Nrun_nm run hold_mid vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
 Nrun_nb run hold_high vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
-Nrun_pa run_m hold_low vdd vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
-Nrun_pb run hold_high run_m vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
+Nrun_pa run_m hold_low vdd vdd pmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ three in series: 2 fins each
+Nrun_pm run_n hold_mid run_m vdd pmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ three in series
+Nrun_pb run hold_high run_n vdd pmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ three in series
 Nheld_n held run vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nheld_p held run vdd vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nstepb_na stepb inj_en stepb_m vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nand: step only while running
@@ -59,7 +61,7 @@ Nbuf_out dummy buffer_out vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f 
 Nbuf_src dummy icp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ output source, two units: covers the up and dn mismatch
 Cdummy dummy vss {1p*cscale}
 
-* clamps to the window ends
+* clamps to the window ends and middle
 Nlow_n vctrl hold_low vlow vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: few kohm on 16 pf
 Nlow_p vctrl hold_lowb vlow vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins
 Nlowb_n hold_lowb hold_low vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
@@ -68,11 +70,16 @@ Nhigh_n vctrl hold_high vhigh vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f 
 Nhigh_p vctrl hold_highb vhigh vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins
 Nhighb_n hold_highb hold_high vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nhighb_p hold_highb hold_high vdd vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
+Nmid_n vctrl hold_mid vmid vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins, as the end clamps
+Nmid_p vctrl hold_midb vmid vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins
+Nmidb_n hold_midb hold_mid vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
+Nmidb_p hold_midb hold_mid vdd vdd pmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 
 * wire loads
 Cw_nleg nleg vss {cwire}
 Cw_run run vss {cwire}
 Cw_run_m run_m vss {cwire}
+Cw_run_n run_n vss {cwire}
 Cw_held held vss {cwire}
 Cw_stepb stepb vss {cwire}
 Cw_stepb_m stepb_m vss {cwire}
@@ -91,4 +98,5 @@ Cw_buffer_in buffer_in vss {cwire}
 Cw_buffer_out buffer_out vss {cwire}
 Cw_hold_lowb hold_lowb vss {cwire}
 Cw_hold_highb hold_highb vss {cwire}
+Cw_hold_midb hold_midb vss {cwire}
 .ends

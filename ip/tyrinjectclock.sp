@@ -1,5 +1,5 @@
 .subckt tyrinjectclock ref_in clk_out div4 phase_ok b0 b1 b2 b3 b4 ratio16 inj_en bias_en
-+ hold_low hold_high vdd vss
++ hold_low hold_mid hold_high vdd vss
 
 * reference and injection
 * one edge_latch sets both pulse generators, so the two paths share its delay and mismatch
@@ -8,7 +8,7 @@ xinj_latch ref refb inj_ref vdd vss edge_latch
 xpulse_inj inj_ref inj_en inj vdd vss pulse_gen
 
 * oscillator and tuning
-xbias bias_en nbias icp vlow vhigh vdd vss bias
+xbias bias_en nbias icp vlow vmid vhigh vdd vss bias
 xband_dac itune b0 b1 b2 b3 b4 nbias vdd vss band_dac
 xvtoi vctrl itune nbias vdd vss vtoi
 xico itune inj bias_en outp outn vdd vss ico
@@ -30,7 +30,8 @@ xref_latch replica_retimed refb ref_edge vdd vss edge_latch
 
 * tracking loop
 xpfd ref_edge div_edge up upb dn dnb phase_ok vdd vss pfd
-xcharge_pump up upb dn dnb inj_en hold_low hold_high icp vlow vhigh vctrl vdd vss charge_pump
+xcharge_pump up upb dn dnb inj_en hold_low hold_mid hold_high icp vlow vmid vhigh vctrl vdd vss
++ charge_pump
 xloop_filter vctrl vss loop_filter
 
 * wire loads
@@ -41,6 +42,7 @@ Cw_inj inj vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_icp icp vss {cwire}
 Cw_vlow vlow vss {cwire}
+Cw_vmid vmid vss {cwire}
 Cw_vhigh vhigh vss {cwire}
 Cw_itune itune vss {cwire}
 Cw_vctrl vctrl vss {cwire}

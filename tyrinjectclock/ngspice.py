@@ -4,12 +4,17 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+# cpu time of the last run of each deck name, in seconds
+CPU_SECONDS = {}
 
 
 def corner():
@@ -77,19 +82,28 @@ def run(name, body, temp=None, timeout=1800):
         lines.append(f".temp {temp}")
     deck = where / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (where / f"{name}.log").write_text(log)
+    path = where / f"{name}.log"
+    with open(path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=where, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            expired = not timer.is_alive()
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    if expired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+    log = path.read_text(errors="replace")
     # ngspice can exit 0 after an aborted run, so the log is read as well; a singular-matrix
     # warning during gmin stepping that the solver recovers from is not a failure
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|timestep too small|aborted|failed", line, re.I)
            and not re.search(r"no error|gmin stepping failed|source stepping failed", line, re.I)]
-    if done.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: {(bad or [log[-400:]])[0].strip()}")
     return log
 
