@@ -2,7 +2,7 @@ CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci osc inj pfd pump divider pulse buffer duty junction
+.PHONY: test signoff loop loop-ci noise logic osc inj pfd pump divider pulse buffer duty junction
 
 test:
 	python3 -m pytest -q tests
@@ -19,3 +19,13 @@ loop-ci:
 
 osc inj pfd pump divider pulse buffer duty junction:
 	$(SIM) $@ --corner $(CORNER)
+
+# random-jitter estimate at every corner; the tt plot goes to the docs
+noise:
+	$(SIM) noise --corner ss
+	$(SIM) noise --corner ff
+	$(SIM) noise --corner tt
+	cp build/signoff/tyrinjectclock.sim.noise/spec/noise/tt/phase_noise.png doc/plots/phase_noise_tt.png
+
+logic:
+	$(SIM) logic --corner tt

@@ -1,6 +1,6 @@
 """Loop bench: the whole transistor loop from a preset band code and vctrl, reference 60 ps early."""
 
-import importlib.util
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -9,22 +9,23 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import measure, ngspice  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("osc", ROOT / "benches/osc.py")
-osc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(osc)
+from tyrinjectclock import blocks, measure, model, ngspice, tuning  # noqa: E402
 
 RATIO = 16
 F_REF = 250e6
 PERIOD = 1 / F_REF
 TARGET = RATIO * F_REF
 EARLY = 60e-12
-CYCLES = int(os.environ.get("LOOP_CYCLES", "24"))
+CYCLES = int(os.environ.get("LOOP_CYCLES", "20"))
 JUDGED = 10
 MEASURED = 8
 PHASE_LIMIT = 30e-12
-VCTRL_DRIFT = 5e-3
+DJ_LIMIT = 5e-12
+TIME_STEP = 4e-12
+STEP = 20e-12
+STEP_AT = 5
+STEP_CYCLES = 8
+STEP_PARTS = ("tuning", "injection", "detector", "pump", "window", "filter")
 KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
 
 BENCH = """
@@ -50,9 +51,11 @@ vcode3 b3 0 {{vdd*{bit3}}}
 vcode4 b4 0 {{vdd*{bit4}}}
 vratio ratio16 0 {{vdd}}
 vhold_low hold_low 0 0
+vhold_mid hold_mid 0 0
 vhold_high hold_high 0 0
 
-xdut ref_in clk_out div4 phase_ok b0 b1 b2 b3 b4 ratio16 inject enable hold_low hold_high vdd 0
+xdut ref_in clk_out div4 phase_ok b0 b1 b2 b3 b4 ratio16 inject enable hold_low hold_mid hold_high
++ vdd 0
 + tyrinjectclock
 xserializer clk_out vdd_load 0 serializer_load_lite
 xcounter 0 vdd_source div4 div4_load INVx1_ASAP7_75t_R
@@ -79,15 +82,15 @@ def preset(corner, paths):
     def measure_at(points):
         name = f"preset_{len(runs)}"
         runs.append(name)
-        ngspice.run_settling(name, osc.deck(corner, paths, points, step=2e-12, stop=stop))
+        ngspice.run_settling(name, tuning.deck(corner, paths, points, step=2e-12, stop=stop))
         found = {}
         for code, control, label in points:
             time, (wave,) = ngspice.read_table(ngspice.folder() / f"{label}.txt", 1)
-            found[(code, control)] = osc.frequency(time, wave, corner["vdd"])[0]
+            found[(code, control)] = tuning.frequency(time, wave, corner["vdd"])[0]
         return found
 
     # eight periods at the target after the oscillator's settling time
-    stop = osc.SETTLE + 8 / TARGET
+    stop = tuning.SETTLE + 8 / TARGET
     runs = []
     low, high = 0, 31
     while low < high:
@@ -111,7 +114,7 @@ def preset(corner, paths):
     return code, control, (top - bottom) / 0.25
 
 
-def deck(corner, paths, code, control, reference, inject, stop, name, step=2e-12):
+def deck(corner, paths, code, control, reference, inject, stop, name, step=TIME_STEP):
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
     return BENCH.format(kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
                         top=ROOT / "ip/tyrinjectclock.sp", code=code, vctrl=f"{control:.5f}",
@@ -136,8 +139,8 @@ def align(corner, paths, code, control):
     vdd = corner["vdd"]
     late = 6e-9
     reference = f"pwl(0 0 {late:g} 0 {late + 20e-12:g} {vdd})"
-    ngspice.run_settling("align", deck(corner, paths, code, control, reference, "{vdd}", late + 0.6e-9,
-                              "align"))
+    ngspice.run_settling("align", deck(corner, paths, code, control, reference, "{vdd}",
+                                       late + 0.6e-9, "align"))
     time, wave = traces("align")
     divided = crossings(time, wave["div_edge"], vdd / 2)
     divided = divided[divided < late]
@@ -173,14 +176,37 @@ def cycles(time, wave, vdd, last):
     return rows
 
 
-def settled(rows):
-    """First cycle from which the count is exact, the phase inside the window and vctrl still."""
+def drift_ps(rows, gain):
+    """Change of the per-cycle detuning T_ref * Kv * dv / f over the measured cycles."""
+    change = rows[-1]["vctrl"] - rows[-MEASURED]["vctrl"]
+    return abs(change) * gain * PERIOD / TARGET
+
+
+def settled(rows, gain):
+    """First cycle from which the count is exact and the phase inside the window, with vctrl still.
+
+    vctrl is still where its drift over the measured cycles moves the detuning by less than a
+    tenth of the jitter limit.
+    """
+    if drift_ps(rows, gain) > DJ_LIMIT / 10:
+        return None
     for first in range(len(rows) - JUDGED + 1):
-        tail = rows[first:]
-        if all(row["count"] == RATIO and abs(row["error"]) <= PHASE_LIMIT for row in tail) \
-                and abs(tail[-1]["vctrl"] - tail[-min(JUDGED, len(tail))]["vctrl"]) <= VCTRL_DRIFT:
+        if all(row["count"] == RATIO and abs(row["error"]) <= PHASE_LIMIT for row in rows[first:]):
             return first
     return None
+
+
+def reference_source(start, vdd, count, steps_at=None, step=0.0):
+    """The reference as a piecewise-linear source of count cycles, its edges from cycle steps_at
+    on moved by step."""
+    steps_at = count if steps_at is None else steps_at
+    points = ["0 0"]
+    for index in range(count + 1):
+        edge = start + index * PERIOD + (step if index >= steps_at else 0.0)
+        for moment, level in ((edge - 10e-12, 0), (edge + 10e-12, vdd),
+                              (edge + PERIOD / 2 - 10e-12, vdd), (edge + PERIOD / 2 + 10e-12, 0)):
+            points.append(f"{moment:.6e} {level:g}")
+    return "pwl(" + " ".join(points) + ")"
 
 
 def plot(rows, corner, path):
@@ -204,38 +230,79 @@ def plot(rows, corner, path):
     pyplot.close(figure)
 
 
+def model_step(corner):
+    """The model's response to the reference step, its parameters measured in this bench."""
+    parameters = blocks.measure(corner, parts=STEP_PARTS)
+    response = model.step_response(parameters, True, F_REF, STEP, STEP_CYCLES)
+    return parameters, response
+
+
+def step_error(transistors, modelled):
+    """Largest difference of the two step responses over the cycles after the step, as a share
+    of the step."""
+    transistors, modelled = np.asarray(transistors), np.asarray(modelled)
+    if transistors.shape != modelled.shape or not transistors.size:
+        raise ValueError(f"step responses of {transistors.shape} and {modelled.shape} cycles")
+    return float(np.max(np.abs(transistors - modelled)) / STEP)
+
+
 def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
     where = ngspice.folder()
-    paths = {"kit": ngspice.kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
+    paths = tuning.paths(where, KIT)
     (where / "cells_read").write_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()[:80])
 
     code, control, gain = preset(corner, paths)
     divided, delay = align(corner, paths, code, control)
     first = divided[0] if divided[0] - EARLY - delay > 0.1e-9 else divided[1]
-    start = first - EARLY - delay
-    stop = start + (CYCLES + 0.5) * PERIOD
-    reference = (f"pulse(0 {vdd} {start - 10e-12:g} 20p 20p {PERIOD / 2 - 20e-12:g} "
-                 f"{PERIOD:g})")
 
-    before = os.times()
-    ngspice.run_settling("loop", deck(corner, paths, code, control, reference, "{vdd}", stop, "loop"),
-                timeout=24 * 3600)
-    after = os.times()
-    spent = (after.children_user + after.children_system
-             - before.children_user - before.children_system)
+    # the lock run from the early start, and the step run started at zero error, side by side
+    start = first - EARLY - delay
+    lock_stop = start + (CYCLES + 0.5) * PERIOD
+    lock_deck = deck(corner, paths, code, control, reference_source(start, vdd, CYCLES), "{vdd}",
+                     lock_stop, "loop")
+    start_step = first - delay
+    step_stop = start_step + (STEP_AT + STEP_CYCLES + 0.5) * PERIOD
+    step_deck = deck(corner, paths, code, control,
+                     reference_source(start_step, vdd, STEP_AT + STEP_CYCLES, STEP_AT, STEP),
+                     "{vdd}", step_stop, "step")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lock_run = pool.submit(ngspice.run_settling, "loop", lock_deck, timeout=24 * 3600)
+        parameters, modelled = model_step(corner)
+        ngspice.run_settling("step", step_deck, timeout=24 * 3600)
+        lock_run.result()
 
     time, wave = traces("loop")
     rows = cycles(time, wave, vdd, time[-1])
-    if len(rows) < JUDGED + MEASURED:
+    if len(rows) < CYCLES or CYCLES < JUDGED + MEASURED - 2:
         raise ngspice.SimulationError(f"only {len(rows)} reference cycles in the loop run")
+    rows = rows[:CYCLES]
     for index, row in enumerate(rows):
         print(f"cycle {index:3d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
               f"vctrl {row['vctrl']:.4f} tphi_ps {row['tphi'] * 1e12:7.2f}")
     plot(rows, corner["name"], where / "lock_transient.png")
-    begin = settled(rows)
+    begin = settled(rows, gain)
     locked = int(begin is not None)
+
+    # transistor response to the reference step, against the detector error before it
+    step_time, step_wave = traces("step")
+    stepped = cycles(step_time, step_wave, vdd, step_time[-1])
+    if len(stepped) < STEP_AT + STEP_CYCLES:
+        raise ngspice.SimulationError(f"only {len(stepped)} reference cycles in the step run")
+    base = np.mean([row["error"] for row in stepped[STEP_AT - 2:STEP_AT]])
+    after = stepped[STEP_AT:STEP_AT + STEP_CYCLES]
+    response = np.array([row["error"] - base for row in after])
+    for index, row in enumerate(stepped[:STEP_AT + STEP_CYCLES]):
+        mark = index - STEP_AT
+        print(f"step run cycle {index:2d} count {row['count']:2d} error_ps "
+              f"{row['error'] * 1e12:8.2f} tphi_ps {row['tphi'] * 1e12:7.2f}"
+              + (f" response_ps {response[mark] * 1e12:7.2f} model_ps {modelled[mark] * 1e12:7.2f}"
+                 if mark >= 0 else ""))
+    table = ["cycle,transistor_ps,model_ps"] + [
+        f"{index},{value * 1e12:.3f},{other * 1e12:.3f}"
+        for index, (value, other) in enumerate(zip(response, modelled))]
+    (where / "step_response.csv").write_text("\n".join(table) + "\n")
 
     # jitter, spur and power over the last whole reference cycles
     window = (rows[-MEASURED]["start"], rows[-1]["start"] + PERIOD)
@@ -247,11 +314,18 @@ def main():
     power = -vdd * np.trapezoid(wave["supply"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
     tphi = np.array([row["tphi"] for row in rows])
     ok = wave["phase_ok"][keep]
+    lock_tphi = np.nanmean(tphi[-MEASURED:])
+    spent = ngspice.CPU_SECONDS["loop"] + ngspice.CPU_SECONDS["step"]
 
     print(f"run: loop at {corner['name']}, whole transistor loop, N = {RATIO}, "
           f"{F_REF / 1e6:g} MHz, {len(rows)} reference cycles from code {code} and vctrl "
           f"{control:.4f} V, reference {EARLY * 1e12:g} ps early; jitter, spur and power over the "
-          f"last {MEASURED} cycles")
+          f"last {MEASURED} cycles; {TIME_STEP * 1e12:g} ps time-step limit")
+    print(f"run: step at {corner['name']}, whole transistor loop from the same code and vctrl at "
+          f"zero start error, reference {STEP * 1e12:g} ps later from cycle {STEP_AT}, against "
+          f"the model with parameters of this bench ({', '.join(parameters.measured)}); "
+          f"step_error_pct is the largest difference over the {STEP_CYCLES} cycles after the "
+          f"step as a share of the step")
     print(f"preset_code = {code}")
     print(f"preset_vctrl = {control:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
@@ -262,12 +336,18 @@ def main():
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"tphi_ps = {np.nanmean(tphi[-MEASURED:]) * 1e12:.2f}")
+    print(f"tphi_ps = {lock_tphi * 1e12:.2f}")
     print(f"tphi_min_ps = {np.nanmin(tphi) * 1e12:.2f}")
+    foot = blocks.foot(parameters.injection_tphi_s, parameters.injection_delay_s)
+    print(f"foot_ps = {foot * 1e12:.2f}")
+    print(f"foot_distance_ps = {(lock_tphi - foot) * 1e12:.2f}")
     print(f"phase_error_ps = {np.mean([row['error'] for row in rows[-MEASURED:]]) * 1e12:.2f}")
     print(f"vctrl_final = {rows[-1]['vctrl']:.4f}")
+    print(f"vctrl_drift_mv = {(rows[-1]['vctrl'] - rows[-MEASURED]['vctrl']) * 1e3:.4f}")
+    print(f"drift_ps_per_cycle = {drift_ps(rows, gain) * 1e12:.4f}")
     print(f"phase_ok_high_pct = {100 * np.mean(ok > vdd / 2):.1f}")
-    print(f"cpu_s_per_cycle = {spent / len(rows):.2f}")
+    print(f"step_error_pct = {100 * step_error(response, modelled):.2f}")
+    print(f"cpu_s_per_cycle = {spent / (len(rows) + len(stepped)):.2f}")
 
 
 if __name__ == "__main__":

@@ -15,8 +15,8 @@ Roffset4 offset4 vss {38k*rscale}
 * bit 0, 1 unit, gate steered
 Nbar0_n bar0 b0 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nbar0_p bar0 b0 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Npass0_n nbias b0 gate0 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
-Npass0_p nbias bar0 gate0 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
+Npass0_n nbias b0 gate0 vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 1 unit
+Npass0_p nbias bar0 gate0 vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 1 unit
 Nclamp0 gate0 bar0 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off: gate to vss
 Nbit0_0 itune gate0 bit0_0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ unit
 Rbit0_0 bit0_0 vss {38k*rscale}
@@ -24,8 +24,8 @@ Rbit0_0 bit0_0 vss {38k*rscale}
 * bit 1, 2 units, gate steered
 Nbar1_n bar1 b1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nbar1_p bar1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Npass1_n nbias b1 gate1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
-Npass1_p nbias bar1 gate1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
+Npass1_n nbias b1 gate1 vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 2 units
+Npass1_p nbias bar1 gate1 vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 2 units
 Nclamp1 gate1 bar1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off: gate to vss
 Nbit1_0 itune gate1 bit1_0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ unit
 Rbit1_0 bit1_0 vss {38k*rscale}
@@ -35,8 +35,8 @@ Rbit1_1 bit1_1 vss {38k*rscale}
 * bit 2, 4 units, gate steered
 Nbar2_n bar2 b2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
 Nbar2_p bar2 b2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Npass2_n nbias b2 gate2 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
-Npass2_p nbias bar2 gate2 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
+Npass2_n nbias b2 gate2 vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 4 units
+Npass2_p nbias bar2 gate2 vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: its thermal noise reaches 4 units
 Nclamp2 gate2 bar2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off: gate to vss
 Nbit2_0 itune gate2 bit2_0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ unit
 Rbit2_0 bit2_0 vss {38k*rscale}
@@ -48,10 +48,10 @@ Nbit2_3 itune gate2 bit2_3 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f pse
 Rbit2_3 bit2_3 vss {38k*rscale}
 
 * bit 3, 8 units, gate steered
-Nbar3_n bar3 b3 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Nbar3_p bar3 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Npass3_n nbias b3 gate3 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
-Npass3_p nbias bar3 gate3 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
+Nbar3_n bar3 b3 vss vss nmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ drives the wider pass gate
+Nbar3_p bar3 b3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ drives the wider pass gate
+Npass3_n nbias b3 gate3 vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: its thermal noise reaches 8 units
+Npass3_p nbias bar3 gate3 vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: its thermal noise reaches 8 units
 Nclamp3 gate3 bar3 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off: gate to vss
 Nbit3_0 itune gate3 bit3_0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ unit
 Rbit3_0 bit3_0 vss {38k*rscale}
@@ -71,10 +71,10 @@ Nbit3_7 itune gate3 bit3_7 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f pse
 Rbit3_7 bit3_7 vss {38k*rscale}
 
 * bit 4, 16 units, gate steered
-Nbar4_n bar4 b4 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Nbar4_p bar4 b4 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ inverter
-Npass4_n nbias b4 gate4 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
-Npass4_p nbias bar4 gate4 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ pass to nbias
+Nbar4_n bar4 b4 vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ drives the wider pass gate
+Nbar4_p bar4 b4 vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ drives the wider pass gate
+Npass4_n nbias b4 gate4 vss nmos_lvt l=20n nfin=16 asej=11.66f adej=11.66f psej=918n pdej=918n $ 16 fins: its thermal noise reaches 16 units
+Npass4_p nbias bar4 gate4 vdd pmos_lvt l=20n nfin=16 asej=11.66f adej=11.66f psej=918n pdej=918n $ 16 fins: its thermal noise reaches 16 units
 Nclamp4 gate4 bar4 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off: gate to vss
 Nbit4_0 itune gate4 bit4_0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ unit
 Rbit4_0 bit4_0 vss {38k*rscale}

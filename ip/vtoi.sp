@@ -1,12 +1,26 @@
 .subckt vtoi vctrl itune nbias vdd vss
 
-* mid-window reference, two dac units below vdd, so it scales with vdd like vlow and vhigh
-Rmiddle vdd middle {64k*rscale}
+* mid-window reference, eight dac units below vdd, so it scales with vdd like vlow and vhigh
+* eight units into a quarter of the resistance settle four times faster than two, with a
+* quarter of the noise power
+Rmiddle vdd middle {16k*rscale}
 Cmiddle middle vdd {0.2p*cscale}
 Nmiddle0 middle nbias middle0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
 Rmiddle0 middle0 vss {38k*rscale}
 Nmiddle1 middle nbias middle1 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
 Rmiddle1 middle1 vss {38k*rscale}
+Nmiddle2 middle nbias middle2 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle2 middle2 vss {38k*rscale}
+Nmiddle3 middle nbias middle3 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle3 middle3 vss {38k*rscale}
+Nmiddle4 middle nbias middle4 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle4 middle4 vss {38k*rscale}
+Nmiddle5 middle nbias middle5 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle5 middle5 vss {38k*rscale}
+Nmiddle6 middle nbias middle6 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle6 middle6 vss {38k*rscale}
+Nmiddle7 middle nbias middle7 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
+Rmiddle7 middle7 vss {38k*rscale}
 
 * tail, four dac units
 Ntail0 tail_gate nbias tail0 vss nmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ dac unit copy
@@ -35,6 +49,12 @@ Noutput itune output_diode vss vss nmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f
 Cw_middle middle vss {cwire}
 Cw_middle0 middle0 vss {cwire}
 Cw_middle1 middle1 vss {cwire}
+Cw_middle2 middle2 vss {cwire}
+Cw_middle3 middle3 vss {cwire}
+Cw_middle4 middle4 vss {cwire}
+Cw_middle5 middle5 vss {cwire}
+Cw_middle6 middle6 vss {cwire}
+Cw_middle7 middle7 vss {cwire}
 Cw_tail0 tail0 vss {cwire}
 Cw_tail1 tail1 vss {cwire}
 Cw_tail2 tail2 vss {cwire}

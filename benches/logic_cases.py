@@ -1,0 +1,586 @@
+import copy
+import json
+import os
+import pathlib
+
+import cocotb
+
+from tyrinjectclock import cosim, model
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RECORDS = pathlib.Path(os.environ.get("LOGIC_RECORDS", "records"))
+LOCK_LIMIT_S = 3e-6
+CORNERS = ("tt", "ss", "ff")
+F_REF = (250e6, 281.25e6)
+CTRL_16 = cosim.ENABLE | cosim.RATIO16 | cosim.INJECT
+CTRL_12 = cosim.ENABLE | cosim.INJECT
+
+
+class Record:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+
+    def check(self, label, ok, detail=""):
+        self.checks.append({"check": label, "ok": bool(ok), "detail": str(detail)})
+        return bool(ok)
+
+    def finish(self):
+        RECORDS.mkdir(parents=True, exist_ok=True)
+        (RECORDS / f"{self.name}.json").write_text(
+            json.dumps({"case": self.name, "checks": self.checks, "figures": self.figures},
+                       indent=1))
+        failed = [c for c in self.checks if not c["ok"]]
+        assert not failed, "checks failed: " + "; ".join(f"{c['check']} ({c['detail']})"
+                                                         for c in failed)
+
+
+# plants
+
+def corner_parameters(corner):
+    path = ROOT / f"tests/cases/model_{corner}.json"
+    if path.exists():
+        return model.Parameters.load(path), str(path.relative_to(ROOT))
+    return model.typical(), "model.typical()"
+
+
+def scaled(parameters, factor):
+    """The same tuning curves with every frequency multiplied by factor."""
+    changed = copy.deepcopy(parameters)
+    changed.charge_time_s /= factor
+    changed.latch_delay_s /= factor
+    return changed
+
+
+def placed(parameters, ratio16, f_ref, code, above_mid_lsb):
+    """Scaled so that the target lies above_mid_lsb band steps above code's mid-window point."""
+    target = (16 if ratio16 else 12) * f_ref
+    shifted = copy.deepcopy(parameters)
+    shifted.offset_lsb += above_mid_lsb
+    return scaled(parameters, target / shifted.frequency(code, parameters.window_mid_v))
+
+
+def mid_count(parameters, ratio16, f_ref, code):
+    return 48 * parameters.frequency(code, parameters.window_mid_v) / 4 / f_ref
+
+
+async def started(dut, parameters, ratio16=True, f_ref=250e6, control=None, **options):
+    loop = model.Loop(parameters, ratio16=ratio16, f_ref=f_ref, seed=1)
+    harness = cosim.Harness(dut, cosim.ModelPlant(loop), f_ref, **options)
+    await harness.start()
+    if control is None and not ratio16:
+        control = CTRL_12
+    if control is not None:
+        await harness.run(3)
+        harness.write(cosim.CTRL, control)
+    return harness
+
+
+async def until_lock(harness, cycles=1000):
+    return await harness.run(cycles, until=lambda entry: entry["lock"])
+
+
+# trace analysis
+
+def toggles(trace, start=0):
+    return [entry["cycle"] for before, entry in zip(trace[start:], trace[start + 1:])
+            if entry["mark"] != before["mark"]]
+
+
+def first(trace, predicate, start=0):
+    for entry in trace[start:]:
+        if predicate(entry):
+            return entry["cycle"]
+    return None
+
+
+def constant(trace, begin, end, keys=("band", "inj_en", "hold_low", "hold_mid", "hold_high")):
+    return all(trace[k][key] == trace[begin][key] for k in range(begin, end) for key in keys)
+
+
+def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None, restart=None):
+    """The start-up rules on one sequence that begins at trace[start] with bias off or restarting.
+
+    restart is the cycle of a register write that restarted the sequence during its bias wait.
+    Returns the cycle of lock or None.
+    """
+    n = 16 if ratio16 else 12
+    target, floor, lock_target = 12 * n, 6 * n, 8 * n
+    bias = first(trace, lambda e: e["state"] == "bias" and e["bias_en"], start)
+    if bias is not None and restart is not None:
+        bias = max(bias, restart + 1)
+    if not record.check("bias enabled", bias is not None):
+        return None
+    marks = [t for t in toggles(trace, bias) if t > bias]
+    record.check("bias wait of 16 cycles with hold_mid", marks and marks[0] - bias == 16
+                 and all(trace[k]["hold_mid"] and not trace[k]["inj_en"]
+                         for k in range(bias, marks[0])),
+                 f"first window {marks[0] - bias if marks else None} cycles after bias_en")
+
+    # band search
+    probes = []
+    for step in range(5):
+        if len(marks) < 2 * step + 2:
+            break
+        opening, closing = marks[2 * step], marks[2 * step + 1]
+        read = closing + 4
+        if read >= len(trace):
+            break
+        probes.append((trace[opening]["band"], trace[read]["held"], opening, closing))
+        if trace[read]["held"] < floor:
+            break
+    record.figures["probes"] = [(code, count) for code, count, _, _ in probes]
+    spacing = [(b[2] - a[2], a[3] - a[2]) for a, b in zip(probes, probes[1:])]
+    record.check("search windows of 48 cycles, 52 apart",
+                 all(gap == 52 and width == 48 for gap, width in spacing)
+                 and all(p[3] - p[2] == 48 for p in probes), spacing)
+    record.check("search with injection off, hold_mid and a fixed code through each window",
+                 all(constant(trace, p[2], p[3]) and trace[p[2]]["hold_mid"]
+                     and not trace[p[2]]["inj_en"] and not trace[p[2]]["hold_low"]
+                     and not trace[p[2]]["hold_high"] for p in probes))
+    dead = any(count < floor for _, count, _, _ in probes)
+    after = (probes[-1][3] + 4) if probes else bias
+    if dead:
+        failed = first(trace, lambda e: e["state"] == "fail", after)
+        record.check("dead count ends the search in band fail", failed == after
+                     and trace[failed]["band_fail"], f"fail at {failed}, read at {after}")
+        return None
+    if not record.check("five probes", len(probes) == 5, len(probes)):
+        return None
+    expected_codes = []
+    prefix = 0
+    for step in range(5):
+        expected_codes.append(prefix | (16 >> step))
+        if probes[step][1] < target:
+            prefix |= 16 >> step
+    record.check("binary search codes", [p[0] for p in probes] == expected_codes,
+                 [p[0] for p in probes])
+    slow = [count < target for _, count, _, _ in probes]
+    nearest = min(probes, key=lambda p: abs(p[1] - target))[0]
+    chosen = trace[after]["band"]
+
+    # end-code check
+    if all(slow) or not any(slow):
+        end = 31 if all(slow) else 0
+        clamp = "hold_high" if all(slow) else "hold_low"
+        entry = trace[after]
+        record.check(f"end code {end} counted with {clamp}", entry["state"] == "check"
+                     and chosen == end and entry[clamp] and not entry["hold_mid"]
+                     and not entry["inj_en"])
+        check_marks = [t for t in marks if t > after][:2]
+        record.check("end-code window 48 cycles after 4 of settling",
+                     len(check_marks) == 2 and check_marks[0] == after + 4
+                     and check_marks[1] == after + 52 and constant(trace, after,
+                                                                   check_marks[1]),
+                     check_marks)
+        if len(check_marks) < 2 or check_marks[1] + 4 >= len(trace):
+            return None
+        count = trace[check_marks[1] + 4]["held"]
+        record.figures["end_check"] = (end, count)
+        reaches = count >= target if end == 31 else count <= target
+        verdict = trace[check_marks[1] + 4]
+        if not reaches or count < floor:
+            record.check("end band that misses sets band fail", verdict["state"] == "fail"
+                         and verdict["band_fail"] and not verdict["inj_en"]
+                         and not verdict["lock"], verdict["state"])
+            return None
+        track = check_marks[1]
+        record.check("end band that reaches goes on tracking", verdict["state"] == "track",
+                     verdict["state"])
+    else:
+        record.check("nearest probed code kept", chosen == nearest,
+                     f"chose {chosen}, nearest {nearest}")
+        track = after
+    record.figures["code"] = chosen
+
+    # tracking
+    settle = first(trace, lambda e: e["state"] != "track", track + 1)
+    if not record.check("tracking ends", settle is not None):
+        return None
+    record.check("tracking with injection off and no clamp",
+                 all(not trace[k]["inj_en"] and not trace[k]["hold_low"]
+                     and not trace[k]["hold_mid"] and not trace[k]["hold_high"]
+                     for k in range(track, settle)))
+    record.figures["tracking_cycles"] = settle - track
+    if trace[settle]["state"] != "settle":
+        record.check("tracking ends in settle", False, trace[settle]["state"])
+        return None
+    seen = [trace[k]["phase_ok"] for k in range(settle - 18, settle - 2)]
+    earlier = [trace[k]["phase_ok"] for k in range(settle - 19, settle - 3)]
+    record.check("tracking ends on the 16th consecutive phase_ok",
+                 all(seen) and not (all(earlier) and settle - 19 + 2 >= track)
+                 and settle - track <= 200, f"{settle - track} cycles")
+
+    # injection, qualification and lock
+    qualify = [t for t in marks if t > settle][:3]
+    record.check("injection settles 32 cycles", qualify and qualify[0] == settle + 32
+                 and all(trace[k]["inj_en"] == int(inject) for k in range(settle, qualify[0])),
+                 qualify[:1])
+    locked = first(trace, lambda e: e["lock"], settle)
+    if not record.check("lock asserts", locked is not None):
+        return None
+    counts = [trace[t + 4]["held"] for t in qualify[1:3] if t + 4 < len(trace)]
+    record.figures["qualification_counts"] = counts
+    record.check("lock after two 32-cycle windows within one count of 8N",
+                 len(qualify) == 3 and qualify[1] - qualify[0] == 32
+                 and qualify[2] - qualify[1] == 32 and locked == qualify[2] + 4
+                 and all(abs(c - lock_target) <= 1 for c in counts)
+                 and all(trace[k]["phase_ok"] for k in range(qualify[0] - 1, qualify[2] + 3)),
+                 f"windows {qualify}, lock {locked}, counts {counts}")
+    record.check("lock with injection as set", trace[locked]["inj_en"] == int(inject))
+    if release_s is not None:
+        seconds = trace[locked]["time_s"] - release_s
+        record.figures["lock_time_us"] = round(seconds * 1e6, 4)
+        record.check("lock within 3 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    return locked
+
+
+def check_locked_through(record, trace, begin, end, label="lock held"):
+    bad = [k for k in range(begin, end) if not trace[k]["lock"] or trace[k]["lock_lost"]]
+    return record.check(label, not bad, f"lost at {bad[:1]}")
+
+
+# cases
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, ratio16=(True, False), f_ref=F_REF)
+async def start_from_reset(dut, corner, ratio16, f_ref):
+    parameters, source = corner_parameters(corner)
+    name = f"start_{corner}_n{16 if ratio16 else 12}_{f_ref / 1e6:g}mhz"
+    record = Record(name)
+    record.figures["parameters"] = source
+    harness = await started(dut, parameters, ratio16, f_ref)
+    await until_lock(harness, 1000)
+    locked = check_sequence(record, harness.trace, ratio16, release_s=harness.release_s,
+                            restart=harness.applied[-1] if harness.applied else None)
+    if locked is not None:
+        await harness.run(70)
+        check_locked_through(record, harness.trace, locked, harness.index)
+    record.finish()
+
+
+@cocotb.test()
+async def every_band_too_fast(dut):
+    parameters = placed(model.typical(), True, 250e6, 0, -3.0)
+    await failed_search(dut, Record("every_band_too_fast"), parameters)
+
+
+@cocotb.test()
+async def every_band_too_slow(dut):
+    parameters = placed(model.typical(), True, 250e6, 31, 3.0)
+    await failed_search(dut, Record("every_band_too_slow"), parameters)
+
+
+async def failed_search(dut, record, parameters, disturb=None):
+    harness = await started(dut, parameters)
+    harness.disturb = disturb
+    await harness.run(420, until=lambda entry: entry["state"] == "fail")
+    await harness.run(40)
+    trace = harness.trace
+    check_sequence(record, trace, True)
+    fail = first(trace, lambda e: e["state"] == "fail")
+    record.check("band fail", fail is not None and trace[-1]["band_fail"], trace[-1]["state"])
+    if fail is not None:
+        record.check("band fail keeps injection off and lock low",
+                     all(trace[k]["state"] == "fail" and not trace[k]["inj_en"]
+                         and not trace[k]["lock"] for k in range(fail, len(trace))))
+    harness.write(cosim.STATUS, 4)
+    await harness.run(3)
+    record.check("band fail clears on a write of one", not harness.trace[-1]["band_fail"]
+                 and harness.trace[-1]["state"] == "fail")
+    record.finish()
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    await failed_search(dut, Record("dead_oscillator"), model.typical(),
+                        disturb=lambda k, count, ok: (0.0, False))
+
+
+@cocotb.test()
+async def oscillator_below_half_target(dut):
+    parameters = model.typical()
+    factor = 0.45 * 192 / mid_count(parameters, True, 250e6, 16)
+    await failed_search(dut, Record("oscillator_below_half_target"), parameters,
+                        disturb=lambda k, count, ok: (count * factor, ok))
+
+
+@cocotb.test()
+async def end_code_0(dut):
+    await end_code(dut, Record("end_code_0"), 0, 0.3)
+
+
+@cocotb.test()
+async def end_code_31(dut):
+    await end_code(dut, Record("end_code_31"), 31, 0.45)
+
+
+async def end_code(dut, record, code, above_mid_lsb):
+    parameters = placed(model.typical(), True, 250e6, code, above_mid_lsb)
+    harness = await started(dut, parameters)
+    await until_lock(harness, 1000)
+    locked = check_sequence(record, harness.trace, True, release_s=harness.release_s)
+    record.check(f"locked at code {code}", locked is not None
+                 and harness.trace[locked]["band"] == code)
+    record.finish()
+
+
+@cocotb.test()
+async def jittered_window_edges(dut):
+    """div4 edges placed within 3 ps of the reference edges that open and close each window."""
+    record = Record("jittered_window_edges")
+    harness = await started(dut, model.typical(), jitter_s=3e-12, seed=5)
+    await harness.run(1000, until=lambda entry: entry["state"] == "settle")
+    await harness.run(24)
+    harness.align_div4()
+    await until_lock(harness, 100)
+    locked = check_sequence(record, harness.trace, True, release_s=harness.release_s)
+    if locked is not None:
+        begin = len(harness.near_reference)
+        await harness.run(32 * 12)
+        trace = harness.trace
+        check_locked_through(record, trace, locked, harness.index)
+        reads = [trace[t + 4]["held"] for t in toggles(trace, locked)
+                 if t + 4 < len(trace) and trace[t + 4]["lock"]]
+        record.figures["lock_counts"] = sorted(set(reads))
+        offsets = harness.near_reference[begin:]
+        record.check("div4 edges within 6 ps of every reference edge in lock",
+                     len(offsets) >= harness.index - locked - 1
+                     and max(map(abs, offsets)) < 6e-12,
+                     f"{len(offsets)} edges, {max(map(abs, offsets or [0])) * 1e12:.2f} ps")
+        record.check("windows read one count off", any(c != 128 for c in reads), reads)
+    record.finish()
+
+
+async def locked_typical(dut, record, **options):
+    harness = await started(dut, model.typical(), **options)
+    await until_lock(harness, 1000)
+    locked = check_sequence(record, harness.trace, True, release_s=harness.release_s)
+    return harness, locked
+
+
+@cocotb.test()
+async def isolated_phase_ok_misses(dut):
+    record = Record("isolated_phase_ok_misses")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        begin = harness.index
+        harness.disturb = lambda k, count, ok: (count, ok and (k - begin) % 6 != 0)
+        await harness.run(192)
+        harness.disturb = None
+        await harness.run(8)
+        check_locked_through(record, harness.trace, locked, harness.index,
+                             "three misses in 16 keep lock")
+    record.finish()
+
+
+@cocotb.test()
+async def phase_ok_burst(dut):
+    record = Record("phase_ok_burst")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        begin = harness.index
+        misses = {begin + 2, begin + 7, begin + 12, begin + 17}
+        harness.disturb = lambda k, count, ok: (count, ok and k not in misses)
+        await harness.run(24)
+        harness.disturb = None
+        trace = harness.trace
+        dropped = first(trace, lambda e: not e["lock"], locked)
+        record.check("four misses in 16 drop lock", dropped == begin + 17 + 3,
+                     f"dropped at {dropped}, fourth miss at {begin + 17}")
+        record.check("three misses kept it", dropped is None or dropped > begin + 12 + 3)
+        record.check("loss of lock is sticky", trace[-1]["lock_lost"])
+        record.check("loss of lock restarts the sequence",
+                     dropped is not None and trace[dropped]["state"] == "bias")
+        if dropped is not None:
+            await until_lock(harness, 1000)
+            relocked = check_sequence(record, harness.trace, True, start=dropped)
+            record.check("lock again after the restart", relocked is not None)
+            harness.write(cosim.STATUS, 2)
+            await harness.run(3)
+            record.check("loss of lock clears on a write of one",
+                         not harness.trace[-1]["lock_lost"] and harness.trace[-1]["lock"])
+    record.finish()
+
+
+@cocotb.test()
+async def count_miss_in_lock(dut):
+    record = Record("count_miss_in_lock")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        await harness.run(40)
+        extra = harness.index + 10
+        harness.disturb = lambda k, count, ok: (count + 8 if k == extra else count, ok)
+        await harness.run(80, until=lambda entry: not entry["lock"])
+        harness.disturb = None
+        trace = harness.trace
+        dropped = first(trace, lambda e: not e["lock"], locked)
+        window = [t for t in toggles(trace, locked) if t > extra][:1]
+        record.check("a count two high drops lock at its read-back",
+                     dropped is not None and window and dropped == window[0] + 4,
+                     f"dropped {dropped}, window closed {window}")
+        record.check("loss of lock is sticky", trace[-1]["lock_lost"])
+    record.finish()
+
+
+@cocotb.test()
+async def count_miss_in_qualification(dut):
+    record = Record("count_miss_in_qualification")
+    harness = await started(dut, model.typical())
+    await harness.run(1000, until=lambda entry: entry["state"] == "qualify")
+    extra = harness.index + 5
+    harness.disturb = lambda k, count, ok: (count + 8 if k == extra else count, ok)
+    await harness.run(40)
+    harness.disturb = None
+    trace = harness.trace
+    qualify = first(trace, lambda e: e["state"] == "qualify")
+    record.check("no lock on a count two high", not any(e["lock"] for e in trace),
+                 trace[-1]["state"])
+    record.check("qualification restarts the sequence",
+                 first(trace, lambda e: e["state"] == "bias", qualify) == qualify + 36,
+                 first(trace, lambda e: e["state"] == "bias", qualify))
+    record.finish()
+
+
+@cocotb.test()
+async def tracking_timeout(dut):
+    record = Record("tracking_timeout")
+    harness = await started(dut, model.typical())
+    harness.disturb = lambda k, count, ok: (count, False)
+    await harness.run(700, until=lambda entry: entry["state"] == "track")
+    begin = harness.index - 1
+    await harness.run(210, until=lambda entry: entry["state"] != "track")
+    trace = harness.trace
+    record.check("tracking gives up after 200 cycles", harness.index - 1 - begin == 200,
+                 harness.index - 1 - begin)
+    record.check("and restarts the sequence", trace[-1]["state"] == "bias"
+                 and not trace[-1]["band_fail"] and not any(e["lock"] for e in trace))
+    record.finish()
+
+
+@cocotb.test()
+async def ratio_write_in_lock(dut):
+    record = Record("ratio_write_in_lock")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        await harness.run(10)
+        harness.write(cosim.CTRL, CTRL_12)
+        await harness.run(3)
+        trace = harness.trace
+        restart = first(trace, lambda e: e["state"] == "bias", locked)
+        record.check("ratio write restarts", restart is not None and not trace[-1]["lock"]
+                     and not trace[-1]["ratio16"])
+        if restart is not None:
+            written = trace[restart]["time_s"]
+            await until_lock(harness, 1000)
+            relocked = check_sequence(record, harness.trace, False, start=restart - 1)
+            if relocked is not None:
+                seconds = harness.trace[relocked]["time_s"] - written
+                record.check("lock at N = 12 within 3 us of the write", seconds <= LOCK_LIMIT_S,
+                             f"{seconds * 1e6:.3f} us")
+    record.finish()
+
+
+@cocotb.test()
+async def band_override_in_lock(dut):
+    record = Record("band_override_in_lock")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        code = harness.trace[locked]["band"]
+        parameters = model.typical()
+        other = next(c for c in (code - 1, code + 1) if parameters.vctrl_for(c, 4e9) is not None)
+        record.figures["override"] = other
+        harness.write(cosim.BAND, other)
+        await harness.run(40)
+        check_locked_through(record, harness.trace, locked, harness.index,
+                             "BAND write with the override off keeps lock")
+        for step, write in enumerate([(cosim.CTRL, CTRL_16 | cosim.OVERRIDE),
+                                      (cosim.BAND, code)]):
+            begin = harness.index
+            harness.write(*write)
+            await harness.run(4)
+            await until_lock(harness, 600)
+            trace = harness.trace
+            expected = other if step == 0 else code
+            restart = first(trace, lambda e: e["state"] == "bias", begin)
+            record.check(f"override write {step + 1} restarts with band {expected}",
+                         restart is not None and restart <= begin + 3
+                         and all(trace[k]["band"] == expected
+                                 for k in range(restart, harness.index)))
+            record.check(f"override write {step + 1} skips the search",
+                         all(trace[k]["state"] != "search" for k in range(begin, harness.index)))
+            record.check(f"override write {step + 1} locks", trace[-1]["lock"])
+    record.finish()
+
+
+@cocotb.test()
+async def injection_disabled(dut):
+    record = Record("injection_disabled")
+    harness = await started(dut, model.typical(), control=cosim.ENABLE | cosim.RATIO16)
+    await until_lock(harness, 1000)
+    locked = check_sequence(record, harness.trace, True, inject=False,
+                            release_s=harness.release_s)
+    record.check("injection stays off", not any(e["inj_en"] for e in harness.trace))
+    record.check("lock with the tracking loop alone", locked is not None)
+    record.finish()
+
+
+@cocotb.test()
+async def restart_and_disable(dut):
+    record = Record("restart_and_disable")
+    harness, locked = await locked_typical(dut, record)
+    if locked is not None:
+        begin = harness.index
+        harness.write(cosim.CTRL, CTRL_16 | cosim.RESTART)
+        await harness.run(4)
+        trace = harness.trace
+        record.check("restart bit restarts", trace[-1]["state"] == "bias"
+                     and not trace[-1]["lock"] and not trace[-1]["lock_lost"])
+        await harness.run(30)
+        harness.write(cosim.CTRL, 0)
+        await harness.run(4)
+        last = harness.trace[-1]
+        record.check("enable low parks the core", last["state"] == "idle" and not last["bias_en"]
+                     and not last["inj_en"] and not any(last[k] for k in
+                                                        ("hold_low", "hold_mid", "hold_high")))
+        harness.write(cosim.CTRL, CTRL_16)
+        await harness.run(4)
+        record.check("enable high starts again", harness.trace[-1]["state"] == "bias"
+                     and harness.trace[-1]["bias_en"])
+    record.finish()
+
+
+@cocotb.test()
+async def oscillator_stops_in_search(dut):
+    """div4 stops between the second and third probes, after the second count was held."""
+    record = Record("oscillator_stops_in_search")
+    harness = await started(dut, model.typical())
+    await harness.run(400, until=lambda entry: entry["state"] == "search")
+    opening = harness.index - 1
+    stop = opening + 52 + 48 + 2
+    harness.disturb = lambda k, count, ok: (0.0 if k >= stop else count, ok)
+    await harness.run(200, until=lambda entry: entry["state"] == "fail")
+    trace = harness.trace
+    fail = first(trace, lambda e: e["state"] == "fail")
+    record.check("stopped div4 reads as a dead count at the third read-back",
+                 fail == opening + 3 * 52 and trace[fail]["band_fail"], f"fail at {fail}")
+    record.check("held register kept the second count", trace[-1]["held"] == trace[stop]["held"]
+                 and trace[-1]["held"] >= 96, trace[-1]["held"])
+    record.finish()
+
+
+@cocotb.test()
+async def phase_ok_miss_in_qualification(dut):
+    record = Record("phase_ok_miss_in_qualification")
+    harness = await started(dut, model.typical())
+    await harness.run(1000, until=lambda entry: entry["state"] == "qualify")
+    miss = harness.index + 40
+    harness.disturb = lambda k, count, ok: (count, ok and k != miss)
+    await harness.run(60)
+    harness.disturb = None
+    trace = harness.trace
+    restart = first(trace, lambda e: e["state"] == "bias", miss)
+    record.check("one miss in qualification restarts without lock",
+                 restart == miss + 3 and not any(e["lock"] for e in trace), restart)
+    record.finish()

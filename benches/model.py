@@ -1,0 +1,252 @@
+"""Model bench: every block measured at the corner, the sampled model fitted, and its loops run."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tyrinjectclock import blocks, model, ngspice  # noqa: E402
+
+RATIOS = (16, 12)
+REFERENCES = (250e6, 281.25e6)
+F_REF = 250e6
+START = 60e-12
+SETTLE_CYCLES = 600
+ENABLE_CYCLES = 200
+SETTLED_WITHIN = 1e-12
+DRIFT_TEMPERATURES = (-40.0, 125.0)
+DRIFT_SPAN = 3
+WRITE = "TYRINJECTCLOCK_WRITE_CASES"
+
+
+def run_line(corner, what):
+    print(f"run: model at {corner['name']}, {what}")
+
+
+def print_parameters(parameters, figures):
+    table = figures.get("tuning_table", {})
+    for (code, control), value in sorted(table.items()):
+        law = parameters.frequency(code, control)
+        print(f"tuning code {code:2d} vctrl {control:.4f} measured_ghz {value / 1e9:.4f} "
+              f"law_ghz {law / 1e9:.4f}")
+    print(f"osc_charge_time_ns = {parameters.charge_time_s * 1e9:.5f}")
+    print(f"osc_latch_delay_ps = {parameters.latch_delay_s * 1e12:.3f}")
+    print(f"osc_offset_lsb = {parameters.offset_lsb:.4f}")
+    for control, current in zip(parameters.tuning_v, parameters.tuning_lsb):
+        print(f"vtoi vctrl {control:.4f} current_lsb {current:.4f}")
+    print(f"osc_fit_residual_pct = {parameters.tuning_residual_pct:.4f}")
+    for tphi, delay in zip(parameters.injection_tphi_s, parameters.injection_delay_s):
+        print(f"injection t_phi_ps {tphi * 1e12:8.2f} D_ps {delay * 1e12:8.3f}")
+    print(f"injection_period_ps = {parameters.injection_period_s * 1e12:.3f}")
+    print(f"pulse_width_ps = {parameters.pulse_width_s * 1e12:.3f}")
+    zero = figures.get("zero", {})
+    if zero:
+        print(f"divided_path_ps = {zero['divided_path_s'] * 1e12:.3f}")
+        print(f"replica_path_ps = {zero['replica_s'] * 1e12:.3f}")
+    print(f"detector_zero_tphi_ps = {parameters.detector_zero_tphi_s * 1e12:.3f}")
+    print(f"phase_ok_early_ps = {parameters.phase_ok_early_s * 1e12:.1f}")
+    print(f"phase_ok_late_ps = {parameters.phase_ok_late_s * 1e12:.1f}")
+    print(f"reset_pulse_ps = {parameters.reset_pulse_s * 1e12:.3f}")
+    for index, control in enumerate(parameters.pump_v):
+        print(f"pump vctrl {control:.3f} up_ua {parameters.pump_up_a[index] * 1e6:.3f} "
+              f"dn_ua {parameters.pump_dn_a[index] * 1e6:.3f} "
+              f"up_inj_ua {parameters.pump_up_inj_a[index] * 1e6:.3f} "
+              f"dn_inj_ua {parameters.pump_dn_inj_a[index] * 1e6:.3f}")
+    print(f"filter_r_kohm = {parameters.filter_r_ohm / 1e3:.4f}")
+    print(f"filter_c1_pf = {parameters.filter_c1_f * 1e12:.4f}")
+    print(f"filter_c2_pf = {parameters.filter_c2_f * 1e12:.4f}")
+    print(f"clamp_kohm = {1e-3 / parameters.clamp_siemens:.4f}")
+    print(f"window_low_v = {parameters.window_low_v:.4f}")
+    print(f"window_mid_v = {parameters.window_mid_v:.4f}")
+    print(f"window_high_v = {parameters.window_high_v:.4f}")
+    print(f"bias_start_ns = {parameters.bias_start_s * 1e9:.3f}")
+
+
+def lock_times(corner, parameters):
+    """Reset release to lock detect with the logic closed around the model, every case.
+
+    A case that does not lock within the run counts as the run's length, a lower bound, so the
+    row fails; missed counts those cases.
+    """
+    from tyrinjectclock import cosim
+
+    worst, missed = 0.0, 0
+    where = ngspice.folder()
+    for ratio in RATIOS:
+        for f_ref in REFERENCES:
+            folder = where / f"cosim_n{ratio}_{f_ref / 1e6:g}"
+            result = cosim.lock_time(parameters, ratio == 16, f_ref, folder)
+            seconds = result.get("lock_time_s")
+            search = model.search_band(parameters, ratio == 16, f_ref)
+            if seconds is None:
+                missed += 1
+                seconds = result["limit_cycles"] / f_ref
+                print(f"lock N {ratio} f_ref_mhz {f_ref / 1e6:g} code {result['code']} "
+                      f"model_search_code {search} no lock within {result['limit_cycles']} "
+                      f"cycles (state {result['state']}, band fail {int(result['band_fail'])})")
+            else:
+                print(f"lock N {ratio} f_ref_mhz {f_ref / 1e6:g} code {result['code']} "
+                      f"model_search_code {search} cycles {result['cycles']} "
+                      f"time_us {seconds * 1e6:.4f}")
+            worst = max(worst, seconds)
+    return worst, missed
+
+
+def settle_index(values, within):
+    """First index from which every later value stays within of the last one."""
+    values = np.asarray(values)
+    outside = np.abs(values - values[-1]) > within
+    return int(np.max(np.nonzero(outside)[0]) + 1) if outside.any() else 0
+
+
+def enable_transient(parameters, band):
+    """Tracking with injection off to its settled point, then injection on (design review R2)."""
+    loop, band, _ = model.settle(parameters, True, F_REF, False, band)
+    samples = [loop.cycle(band, True, True, False, False, False) for _ in range(ENABLE_CYCLES)]
+    tphi = [sample.tphi_s for sample in samples]
+    return min(tphi), settle_index(tphi, SETTLED_WITHIN), samples
+
+
+def start_from(parameters, band, vctrl, error):
+    """Lowest t_phi from a start with the divided edge error late, injection and loop on."""
+    loop = model.Loop(parameters, True, F_REF, start_error=error, vctrl=vctrl, bias_up=True)
+    samples = [loop.cycle(band, True, True, False, False, False) for _ in range(SETTLE_CYCLES)]
+    locked = model.settled(samples) and abs(samples[-1].error_s) < parameters.phase_ok_late_s
+    return min(sample.tphi_s for sample in samples), locked, samples
+
+
+def fine_left(parameters, band, target, upward):
+    """Share of the band's fine range left on the side the drift needs, at the target."""
+    low = parameters.frequency(band, parameters.window_low_v)
+    high = parameters.frequency(band, parameters.window_high_v)
+    share = (high - target) if upward else (target - low)
+    return share / (high - low)
+
+
+def drift(corner, parameters, near):
+    """Code picked from the tuning at one end of the temperature range, locked at the other.
+
+    Each end's law is fitted to the window points of codes around near, the code the search
+    picks at the corner's own temperature, which covers the few codes that temperature moves the
+    choice by. Outside the window the V-to-I current is held at its end values.
+    """
+    where = ngspice.folder()
+    paths = blocks.tuning.paths(where, blocks.KIT)
+    codes = tuple(sorted({max(near - DRIFT_SPAN, 0), near, min(near + DRIFT_SPAN, 31)}))
+    fitted = {}
+    for temp in DRIFT_TEMPERATURES:
+        table, _ = blocks.tune(corner, paths, codes, fine_code=near, temp=temp,
+                               name=f"drift{temp:g}", fine=())
+        fitted[temp] = blocks.fit_tuning(table, parameters)
+        print(f"drift tuning at {temp:g} C, codes {' '.join(map(str, codes))}: fit residual "
+              f"{fitted[temp].tuning_residual_pct:.3f}%")
+    cold, hot = fitted[DRIFT_TEMPERATURES[0]], fitted[DRIFT_TEMPERATURES[1]]
+    target = 16 * F_REF
+    results = {}
+    for name, picked, other in (("cold", cold, hot), ("hot", hot, cold)):
+        code = model.search_band(picked, True, F_REF)
+        if not codes[0] <= code <= codes[-1]:
+            raise ngspice.SimulationError(f"drift: code {code} picked at the {name} end lies "
+                                          f"outside the fitted codes {codes}")
+        upward = other.frequency(code, other.window_mid_v) < picked.frequency(
+            code, picked.window_mid_v)
+        share = fine_left(other, code, target, upward)
+        point = model.lock_point(other, True, F_REF, band=code)
+        inside = other.window_low_v <= point["vctrl_v"] <= other.window_high_v
+        locked = point["settled"] and inside and abs(point["error_s"]) < other.phase_ok_late_s
+        print(f"drift picked at {name} code {code}, locked at the other end: vctrl "
+              f"{point['vctrl_v']:.4f} V, error {point['error_s'] * 1e12:.2f} ps, "
+              f"fine range left {100 * share:.1f}% {'upward' if upward else 'downward'}, "
+              f"{'locks' if locked else 'does not lock'}")
+        results[name] = (share, locked)
+    return results
+
+
+def main():
+    corner = ngspice.corner()
+    parameters, figures = blocks.measure_with_figures(corner)
+    parameters.generated_by = (f"benches/model.py (model bench at {corner['name']}, "
+                               f"{corner['temp']:g} C, schematic) through "
+                               f"{parameters.generated_by}")
+    run_line(corner, f"block measurements at {corner['temp']:g} C (schematic), law fitted to "
+                     f"{len(figures.get('tuning_table', {}))} tuning points")
+    print_parameters(parameters, figures)
+    if os.environ.get(WRITE):
+        path = ROOT / f"tests/cases/model_{corner['name']}.json"
+        path.parent.mkdir(exist_ok=True)
+        parameters.save(path)
+        print(f"parameters written to {path.relative_to(ROOT)}")
+    parameters.save(ngspice.folder() / f"model_{corner['name']}.json")
+
+    # lock point, N = 16 at 250 MHz
+    point = model.lock_point(parameters, True, F_REF)
+    if not point["settled"]:
+        raise ngspice.SimulationError("the model does not settle into injection lock")
+    foot = blocks.foot(parameters.injection_tphi_s, parameters.injection_delay_s)
+    run_line(corner, f"sampled model from these blocks, N = 16, {F_REF / 1e6:g} MHz, code "
+                     f"{point['band']}, {SETTLE_CYCLES} cycles into injection lock")
+    print(f"lock_code = {point['band']}")
+    print(f"lock_vctrl = {point['vctrl_v']:.4f}")
+    print(f"delta_ps = {point['detuning_s'] * 1e12:.3f}")
+    print(f"tphi_lock_ps = {point['tphi_s'] * 1e12:.3f}")
+    print(f"error_lock_ps = {point['error_s'] * 1e12:.3f}")
+    print(f"slope_lock = {point['slope']:.4f}")
+    print(f"foot_ps = {foot * 1e12:.2f}")
+    print(f"foot_distance_ps = {(point['tphi_s'] - foot) * 1e12:.2f}")
+
+    lowest, cycles, _ = enable_transient(parameters, point["band"])
+    run_line(corner, "sampled model, tracking settled with injection off, then injection on")
+    print(f"enable_tphi_min_ps = {lowest * 1e12:.2f}")
+    print(f"enable_settle_cycles = {cycles}")
+
+    for sign, name in ((1, "late"), (-1, "early")):
+        lowest, locked, samples = start_from(parameters, point["band"], point["vctrl_v"],
+                                             sign * START)
+        run_line(corner, f"sampled model from the lock code and vctrl, divided edge "
+                         f"{START * 1e12:g} ps {name}")
+        print(f"start_{name}_tphi_min_ps = {lowest * 1e12:.2f}")
+        print(f"start_{name}_locked = {int(locked)}")
+
+    stable = {}
+    for inj_en, name in ((True, "on"), (False, "off")):
+        poles = model.poles(parameters, True, F_REF, inj_en, point["band"])
+        stable[name] = float(np.max(np.abs(poles)))
+        print(f"poles injection {name}: " + " ".join(f"{abs(p):.4f}" for p in poles))
+        print(f"pole_max_inj_{name} = {stable[name]:.5f}")
+    print(f"loops_stable = {int(max(stable.values()) < 1)}")
+
+    worst, missed = lock_times(corner, parameters)
+    run_line(corner, "control logic in Icarus under cocotb closed around the sampled model, "
+                     "reset release to lock detect, N = 12 and 16 at 250 and 281.25 MHz")
+    print(f"lock_missed = {missed}")
+    print(f"lock_time_us = {worst * 1e6:.4f}")
+
+    try:
+        from tyrinjectclock import noise
+    except ImportError:
+        noise = None
+    if noise is not None and hasattr(noise, "estimate"):
+        estimate = noise.estimate(corner, parameters, parameters_from="model bench")
+        run_line(corner, "random-jitter estimate from .noise and the oscillator's impulse "
+                         "sensitivity, shaped by the sampled model (estimate)")
+        print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
+
+    if corner["name"] == "tt":
+        results = drift(corner, parameters, point["band"])
+        run_line(corner, f"sampled model, code from tuning at {DRIFT_TEMPERATURES[0]:g} C locked "
+                         f"with tuning at {DRIFT_TEMPERATURES[1]:g} C (cold) and the other way "
+                         f"(hot), other blocks at {corner['temp']:g} C")
+        print(f"drift_fine_left_cold_pct = {100 * results['cold'][0]:.2f}")
+        print(f"drift_fine_left_hot_pct = {100 * results['hot'][0]:.2f}")
+        print(f"drift_locks = {int(results['cold'][1] and results['hot'][1])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, RuntimeError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        sys.exit(1)

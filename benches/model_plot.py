@@ -1,0 +1,105 @@
+"""Cold start of the sampled model at tt with the control logic in the loop, and its step response."""
+
+import argparse
+import csv
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tyrinjectclock import cosim, model  # noqa: E402
+
+F_REF = 250e6
+STEP = 20e-12
+STEP_CYCLES = 12
+PARAMETERS = ROOT / "tests/cases/model_tt.json"
+TRANSISTORS = ROOT / "tests/cases/step_response_tt.csv"
+
+
+def transistor_step(path):
+    """cycle and error_ps columns of the loop bench's step table, or None where there is none."""
+    if not path.exists():
+        return None
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"cycle", "error_ps"} <= set(rows[0]):
+        raise ValueError(f"{path}: no cycle and error_ps columns")
+    return (np.array([int(row["cycle"]) for row in rows]),
+            np.array([float(row["error_ps"]) for row in rows]))
+
+
+def plot(trace, response, measured, ratio, path, source):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    cycle = np.array([entry["cycle"] for entry in trace])
+    figure = pyplot.figure(figsize=(7, 9), dpi=100)
+    grid = figure.add_gridspec(4, 1, height_ratios=(1, 1, 1, 1.2))
+    band = figure.add_subplot(grid[0])
+    vctrl = figure.add_subplot(grid[1], sharex=band)
+    tphi = figure.add_subplot(grid[2], sharex=band)
+    step = figure.add_subplot(grid[3])
+    band.step(cycle, [entry["band"] for entry in trace], where="post", color="tab:green")
+    band.set_ylabel("band code")
+    vctrl.plot(cycle, [entry["vctrl_v"] for entry in trace], color="tab:red")
+    vctrl.set_ylabel("vctrl (V)")
+    injected = np.array([bool(entry["inj_en"]) for entry in trace])
+    values = np.array([entry["tphi_s"] if entry["tphi_s"] is not None else np.nan
+                       for entry in trace], dtype=float) * 1e12
+    tphi.plot(cycle[injected], values[injected], ".", markersize=2, color="tab:blue")
+    tphi.set_ylabel("t_phi, injection on (ps)")
+    tphi.set_xlabel("reference cycle from reset release")
+    band.set_title(f"sampled model with the control logic, N = {ratio}, {F_REF / 1e6:g} MHz, tt\n"
+                   f"{source}", fontsize=10)
+
+    index = np.arange(len(response))
+    step.plot(index, response * 1e12, "o-", label="model")
+    if measured is not None:
+        step.plot(measured[0], measured[1], "s--", label="transistors (loop bench)")
+        step.legend()
+    else:
+        note = ("no transistor step run exists for N = 12" if ratio == 12 else
+                "transistor step table not committed yet: model alone")
+        step.text(0.98, 0.08, note, transform=step.transAxes, ha="right", fontsize=9)
+    step.set_ylabel("detector error change (ps)")
+    step.set_xlabel(f"reference cycle after a {STEP * 1e12:g} ps reference step")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", type=int, choices=(12, 16), default=16)
+    arguments = parser.parse_args()
+    ratio = arguments.mode
+    parameters = model.Parameters.load(PARAMETERS)
+    folder = ROOT / f"build/model_plot/n{ratio}"
+    result = cosim.lock_time(parameters, ratio == 16, F_REF, folder)
+    trace = result["trace"]
+    response = model.step_response(parameters, ratio == 16, F_REF, STEP, STEP_CYCLES)
+    measured = transistor_step(TRANSISTORS) if ratio == 16 else None
+    path = ROOT / f"doc/plots/model_start_n{ratio}.png"
+    plot(trace, response, measured, ratio, path,
+         f"model, parameters from {PARAMETERS.relative_to(ROOT)} (schematic block runs)")
+    seconds = result.get("lock_time_s")
+    print(f"run: model_plot, sampled model at tt from {PARAMETERS.relative_to(ROOT)} closed around "
+          f"the control logic in Icarus, N = {ratio}, {F_REF / 1e6:g} MHz, cold start")
+    print(f"code = {result['code']}")
+    print("lock_time_us = " + (f"{seconds * 1e6:.4f}" if seconds is not None else "none"))
+    print("step_response_ps = " + " ".join(f"{value * 1e12:.2f}" for value in response))
+    print(f"plot written to {path.relative_to(ROOT)}")
+    if seconds is None:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ParameterError, cosim.CosimError, ValueError) as failure:
+        print(f"model_plot: {failure}", file=sys.stderr)
+        sys.exit(1)

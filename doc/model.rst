@@ -1,0 +1,127 @@
+Sampled model
+=============
+
+The sampled model (``tyrinjectclock/model.py``) steps the clock multiplier once per reference
+cycle. Its parameters come from short transistor runs of the blocks at the same corner
+(``tyrinjectclock/blocks.py``), which the ``model`` bench makes, prints and, when asked, writes to
+``tests/cases/model_<corner>.json``. Every figure that the model gives is a model figure, however
+closely its parameters follow the schematic.
+
+Time base
+---------
+
+All times are referred to the phase detector. An oscillator edge is counted at the time its divided
+copy reaches the detector, so the detector error is the divided edge's time minus the reference
+edge's time, positive for a late divided edge. A model cycle runs from half a reference period
+before its reference edge to half a period after it, so the detector, the pump and the injection
+act inside one cycle. The injection pulse lands ``t_phi0`` after the reference edge, where
+``t_phi0`` is the injection point at which the detector sees zero error. With the outp edge that
+starts ``ramp_a`` at time ``t_n``, the injection point is ``t_phi = t_phi0 - t_n`` and the detector
+error of that edge is ``t_n``.
+
+Equations
+---------
+
+The oscillator runs at
+
+.. math::
+
+   f = \frac{1}{2\,(a / I + t_d)}, \qquad I = I_0 + \mathrm{code} + I_v(\bar v_{ctrl})
+
+with the current in units of the band DAC's LSB, so ``a`` is the ramp charge over one LSB. ``I_v``
+is the V-to-I current, zero at the bottom of the window by definition and interpolated (monotone
+cubic) between its measured points, and held at its end values outside them. ``v̄_ctrl`` is the
+control voltage averaged over each half of the cycle, before and after the reference edge, so the
+pump's charge at the reference edge does not move the edges before it. The phase rises at ``f``
+through each half, and the divided edges fall where the phase reaches a multiple of N.
+
+A pulse at ``t_phi`` stops the phase for ``D(t_phi)`` once its edge has passed, which delays every
+later edge. ``D`` is the measured characteristic, interpolated (monotone cubic), with its foot before
+the ramp start. The pulse acts only on ``ramp_a``, so ``t_phi`` is taken over one oscillator period
+from the first measured point, and a point past the last measured one (the pulse while ``ramp_a``
+is held in reset) gets the foot's early value. Away from the period at which ``D`` was measured,
+the delay and the time axis after the ramp start are scaled by ``(t_h - t_d) / (t_h,meas - t_d)``,
+since the rising part of ``D`` is charge taken off the ramp.
+
+The detector is a tri-state state machine over the cycle's reference and divided edges. Each
+output turns on at its edge, and both turn off the reset pulse ``t_rst`` after the second one. A
+second edge on the side that is already on is a cycle slip. ``phase_ok`` holds where a divided
+edge falls within ``(-w_early, w_late]`` of the reference edge and none falls earlier in the cycle.
+
+The pump drives ``I_up`` while UP is on and ``-I_dn`` while DN is on, each a parabola through its
+three measured points, with injection off or on. A mismatch gives the static offset
+
+.. math::
+
+   e_s = t_{rst}\,\frac{I_{dn} - I_{up}}{I_{up}} \quad (I_{dn} > I_{up}), \qquad
+   e_s = -t_{rst}\,\frac{I_{up} - I_{dn}}{I_{dn}} \quad (I_{up} > I_{dn}).
+
+The filter (R in series with C1, C2 in parallel) is solved exactly over each interval of constant
+pump current, by the matrix exponential of
+
+.. math::
+
+   C_2 \dot v = i - \frac{v - v_1}{R} - G\,(v - V_w), \qquad C_1 \dot v_1 = \frac{v - v_1}{R}
+
+with the integral of ``v`` carried along for ``v̄_ctrl``. A hold (``hold_low``, ``hold_mid``,
+``hold_high``) turns the pump off and adds the clamp conductance ``G`` towards its window voltage
+``V_w``. The pump cannot drive ``v`` or ``v_1`` past the rails. The frequency and the cycle's
+edges depend on each other through ``v̄_ctrl``, so each cycle is iterated to a fixed point. The oscillator stands still, and the pump and clamps are off, until
+the bias start time has passed after ``bias_en``.
+
+Noise transfer and stability
+----------------------------
+
+``noise_transfer`` settles the model into lock at N = 16 with injection on and the tracking loop
+closed, and linearises the per-cycle map there by central differences. The state is the oscillator
+phase (read as the time of its next divided edge), ``v`` and ``v_1``. The inputs are the
+oscillator's own timing step over a cycle, the injection pulse's timing, the detector's timing and a
+``v_ctrl`` offset, and the output is the divided edge's time in the cycle. Each source's
+``|H|^2`` is that of ``C (zI - A)^{-1} B + D`` at ``z = exp(j 2 pi f / f_ref)``. The oscillator's
+phase enters as its increment over each cycle, so its transfer carries ``(1 - z^{-1})``, and
+``v_ctrl`` noise, given as free-running phase, is shaped as the oscillator's own. The output buffer
+is unshaped. The model is sampled, so the transfers hold below ``f_ref / 2``. The poles printed by
+the bench are the eigenvalues of ``A`` at the settled point, with injection on and off.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - parameter
+     - meaning
+     - block measurement
+   * - ``charge_time_s``, ``latch_delay_s``, ``offset_lsb``, ``tuning_v``, ``tuning_lsb``
+     - ``a``, ``t_d``, ``I_0`` and ``I_v``, with the fit's worst residual in ``tuning_residual_pct``
+     - free-running frequency of the tuning chain (bias, band DAC, V-to-I, oscillator and its
+       loads) at codes 0, 8, 16 and 31 at the three window points, and at four more ``vctrl``
+       points at the code nearest 4.0 GHz, fitted by least squares
+   * - ``injection_tphi_s``, ``injection_delay_s``, ``injection_period_s``, ``pulse_width_s``
+     - ``D(t_phi)`` and the period and pulse width it was taken at
+     - one pulse a run into the free-running oscillator near 4.0 GHz, from 60 ps before the ramp
+       start to past the end of ``ramp_a``, with the injection bench's definitions of ``t_phi``
+       and ``D``
+   * - ``detector_zero_tphi_s``
+     - ``t_phi0``
+     - one reference edge through the injection path and the replica path, and an outp edge
+       through the divided path's retimer and edge latch, with the oscillator's own loads
+   * - ``phase_ok_early_s``, ``phase_ok_late_s``, ``reset_pulse_s``
+     - ``w_early``, ``w_late`` and ``t_rst``
+     - both edge latches, the phase detector and the pump, errors of 18, 28 and 38 ps either way;
+       each window edge lies halfway between the largest error passed and the smallest blocked
+   * - ``pump_v``, ``pump_up_a``, ``pump_dn_a``, ``pump_up_inj_a``, ``pump_dn_inj_a``
+     - ``I_up`` and ``I_dn``, injection off and on
+     - the pump fed by the bias cell, at dc, at 0.20, 0.325 and 0.45 V
+   * - ``clamp_siemens``, ``window_low_v``, ``window_mid_v``, ``window_high_v``
+     - ``G`` and ``V_w``
+     - the same run, each hold on in turn over 0.15 to 0.50 V, and the bias cell's outputs
+   * - ``filter_r_ohm``, ``filter_c1_f``, ``filter_c2_f``
+     - ``R``, ``C1``, ``C2``
+     - the loop filter cell at the corner's ``rscale``, ``cscale`` and ``cwire``, with the wire
+       load on ``vctrl``
+   * - ``bias_start_s``
+     - time from ``bias_en`` to a running oscillator
+     - bias cell, band DAC and V-to-I into the oscillator's mirror, the tuning current within 2% of
+       its final value

@@ -1,0 +1,420 @@
+module control (
+    input  logic       ref_clk,
+    input  logic       div4,
+    input  logic       rst_n,
+    input  logic       phase_ok,
+    input  logic [1:0] bus_addr,
+    input  logic       bus_write,
+    input  logic [7:0] bus_wdata,
+    output logic [7:0] bus_rdata,
+    output logic [4:0] band,
+    output logic       ratio16,
+    output logic       inj_en,
+    output logic       bias_en,
+    output logic       hold_low,
+    output logic       hold_mid,
+    output logic       hold_high,
+    output logic       lock
+);
+
+  localparam logic [1:0] ADDR_CTRL = 2'd0;
+  localparam logic [1:0] ADDR_BAND = 2'd1;
+  localparam logic [1:0] ADDR_STATUS = 2'd2;
+  localparam logic [1:0] ADDR_CODE = 2'd3;
+
+  localparam logic [3:0] IDLE = 4'd0;
+  localparam logic [3:0] BIAS = 4'd1;
+  localparam logic [3:0] SEARCH = 4'd2;
+  localparam logic [3:0] CHECK = 4'd3;
+  localparam logic [3:0] TRACK = 4'd4;
+  localparam logic [3:0] SETTLE = 4'd5;
+  localparam logic [3:0] QUALIFY = 4'd6;
+  localparam logic [3:0] LOCKED = 4'd7;
+  localparam logic [3:0] FAIL = 4'd8;
+
+  localparam int COUNT_BITS = 10;
+  localparam logic [7:0] BIAS_CYCLES = 8'd16;
+  localparam logic [7:0] SEARCH_WINDOW = 8'd48;
+  localparam logic [7:0] READ_DELAY = 8'd4;
+  localparam logic [7:0] CHECK_SETTLE = 8'd4;
+  localparam logic [7:0] TRACK_LIMIT = 8'd200;
+  localparam logic [4:0] TRACK_GOOD = 5'd16;
+  localparam logic [7:0] INJECTION_SETTLE = 8'd32;
+  localparam logic [7:0] LOCK_WINDOW = 8'd32;
+  localparam logic [4:0] MISS_LIMIT = 5'd4;
+
+  // reset synchronisers
+  logic ref_reset_meta, ref_reset_n;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) {ref_reset_n, ref_reset_meta} <= 2'b00;
+    else {ref_reset_n, ref_reset_meta} <= {ref_reset_meta, 1'b1};
+
+  logic div4_reset_meta, div4_reset_n;
+  always_ff @(posedge div4 or negedge rst_n)
+    if (!rst_n) {div4_reset_n, div4_reset_meta} <= 2'b00;
+    else {div4_reset_n, div4_reset_meta} <= {div4_reset_meta, 1'b1};
+
+  // window counter, div4 domain
+  // Each toggle of mark closes one window and opens the next. The count of the closed
+  // window is held until the following toggle, so the reference domain reads it as a
+  // stable word once mark_last has come back through ack_meta and ack_sync.
+  logic mark;
+  logic mark_meta, mark_sync, mark_last;
+  logic [COUNT_BITS-1:0] running, held;
+  logic [COUNT_BITS-1:0] running_next;
+
+  assign running_next = &running ? running : running + 1'b1;
+
+  always_ff @(posedge div4 or negedge div4_reset_n)
+    if (!div4_reset_n) begin
+      mark_meta <= 1'b0;
+      mark_sync <= 1'b0;
+      mark_last <= 1'b0;
+      running <= '0;
+      held <= '0;
+    end else begin
+      mark_meta <= mark;
+      mark_sync <= mark_meta;
+      mark_last <= mark_sync;
+      if (mark_sync != mark_last) begin
+        held <= running_next;
+        running <= '0;
+      end else begin
+        running <= running_next;
+      end
+    end
+
+  // count read-back, reference domain
+  logic ack_meta, ack_sync;
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) {ack_sync, ack_meta} <= 2'b00;
+    else {ack_sync, ack_meta} <= {ack_meta, mark_last};
+
+  // A window counts only if div4 acknowledged both its opening and its closing toggle.
+  // A stopped div4 then reads as zero rather than as the stale count of an earlier window.
+  logic acked, acked_before, toggle;
+  logic [COUNT_BITS-1:0] window_count;
+
+  assign acked = ack_sync == mark;
+  assign window_count = (acked && acked_before) ? held : '0;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      mark <= 1'b0;
+      acked_before <= 1'b0;
+    end else if (toggle) begin
+      mark <= ~mark;
+      acked_before <= acked;
+    end
+
+  // registers
+  logic enable_q, ratio16_q, inject_q, override_q, restart_q;
+  logic [4:0] band_override_q;
+  logic lock_lost_q, band_fail_q;
+  logic set_lock_lost, set_band_fail;
+  logic write_ctrl, write_band, write_status;
+  logic [3:0] state;
+  logic [4:0] code;
+
+  assign write_ctrl = bus_write && bus_addr == ADDR_CTRL;
+  assign write_band = bus_write && bus_addr == ADDR_BAND;
+  assign write_status = bus_write && bus_addr == ADDR_STATUS;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      enable_q <= 1'b1;
+      ratio16_q <= 1'b1;
+      inject_q <= 1'b1;
+      override_q <= 1'b0;
+      restart_q <= 1'b0;
+      band_override_q <= 5'd16;
+      lock_lost_q <= 1'b0;
+      band_fail_q <= 1'b0;
+    end else begin
+      restart_q <= (write_ctrl && (bus_wdata[4] || bus_wdata[1] != ratio16_q
+                                   || bus_wdata[3] != override_q))
+                   || (write_band && override_q);
+      if (write_ctrl) begin
+        enable_q <= bus_wdata[0];
+        ratio16_q <= bus_wdata[1];
+        inject_q <= bus_wdata[2];
+        override_q <= bus_wdata[3];
+      end
+      if (write_band) band_override_q <= bus_wdata[4:0];
+      lock_lost_q <= set_lock_lost || (lock_lost_q && !(write_status && bus_wdata[1]));
+      band_fail_q <= set_band_fail || (band_fail_q && !(write_status && bus_wdata[2]));
+    end
+
+  always_comb
+    case (bus_addr)
+      ADDR_CTRL: bus_rdata = {4'b0, override_q, inject_q, ratio16_q, enable_q};
+      ADDR_BAND: bus_rdata = {3'b0, band_override_q};
+      ADDR_STATUS: bus_rdata = {1'b0, state, band_fail_q, lock_lost_q, lock};
+      default: bus_rdata = {3'b0, code};
+    endcase
+
+  // count targets
+  logic [COUNT_BITS-1:0] search_target, dead_floor, lock_target;
+  assign search_target = ratio16_q ? 10'd192 : 10'd144;
+  assign dead_floor = ratio16_q ? 10'd96 : 10'd72;
+  assign lock_target = ratio16_q ? 10'd128 : 10'd96;
+
+  logic dead, slow, lock_count_ok;
+  logic [COUNT_BITS-1:0] search_error;
+  assign dead = window_count < dead_floor;
+  assign slow = window_count < search_target;
+  assign search_error = slow ? search_target - window_count : window_count - search_target;
+  assign lock_count_ok = window_count + 1'b1 >= lock_target && window_count <= lock_target + 1'b1;
+
+  logic phase_ok_q;
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) phase_ok_q <= 1'b0;
+    else phase_ok_q <= phase_ok;
+
+  // sequencer
+  logic [3:0] state_n;
+  logic [7:0] timer, timer_n;
+  logic [2:0] step, step_n;
+  logic [4:0] code_n, sar, sar_n, best_code, best_code_n, probe_best;
+  logic [COUNT_BITS-1:0] best_error, best_error_n;
+  logic check_high, check_high_n, check_pending, check_pending_n;
+  logic [4:0] good, good_n;
+  logic [1:0] windows, windows_n;
+  logic inject_latched, inject_latched_n;
+  logic [15:0] misses, misses_n;
+  logic [4:0] miss_count, miss_count_n;
+  logic better, check_fail;
+  logic oldest_miss;
+  logic [15:0] misses_shifted;
+
+  assign oldest_miss = misses[15];
+  assign misses_shifted = {misses[14:0], !phase_ok_q};
+
+  assign better = step == 3'd0 || search_error < best_error;
+  assign probe_best = better ? code : best_code;
+  assign check_fail = dead || (check_high ? window_count < search_target
+                                          : window_count > search_target);
+
+  always_comb begin
+    state_n = state;
+    timer_n = timer + 1'b1;
+    step_n = step;
+    code_n = code;
+    sar_n = sar;
+    best_code_n = best_code;
+    best_error_n = best_error;
+    check_high_n = check_high;
+    check_pending_n = check_pending;
+    good_n = good;
+    windows_n = windows;
+    inject_latched_n = inject_latched;
+    misses_n = misses;
+    miss_count_n = miss_count;
+    toggle = 1'b0;
+    set_lock_lost = 1'b0;
+    set_band_fail = 1'b0;
+
+    if (!enable_q) begin
+      state_n = IDLE;
+      timer_n = '0;
+    end else if (restart_q || state == IDLE) begin
+      state_n = BIAS;
+      timer_n = 8'd1;
+      step_n = '0;
+      sar_n = '0;
+      code_n = override_q ? band_override_q : 5'd16;
+      best_code_n = code_n;
+      best_error_n = '1;
+      check_pending_n = 1'b0;
+    end else begin
+      case (state)
+        BIAS:
+          if (timer == BIAS_CYCLES) begin
+            timer_n = 8'd1;
+            good_n = '0;
+            if (override_q) begin
+              state_n = TRACK;
+            end else begin
+              state_n = SEARCH;
+              toggle = 1'b1;
+            end
+          end
+
+        SEARCH: begin
+          if (timer == SEARCH_WINDOW) toggle = 1'b1;
+          if (timer == SEARCH_WINDOW + READ_DELAY) begin
+            if (dead) begin
+              state_n = FAIL;
+              set_band_fail = 1'b1;
+            end else begin
+              best_code_n = probe_best;
+              if (better) best_error_n = search_error;
+              sar_n = slow ? code : sar;
+              timer_n = 8'd1;
+              if (step == 3'd4) begin
+                if (sar_n == 5'd31) begin
+                  state_n = CHECK;
+                  check_high_n = 1'b1;
+                  code_n = 5'd31;
+                end else if (sar_n == 5'd0) begin
+                  state_n = CHECK;
+                  check_high_n = 1'b0;
+                  code_n = 5'd0;
+                end else begin
+                  state_n = TRACK;
+                  good_n = '0;
+                  code_n = probe_best;
+                end
+              end else begin
+                step_n = step + 1'b1;
+                code_n = sar_n | (5'b10000 >> (step + 1'b1));
+                toggle = 1'b1;
+              end
+            end
+          end
+        end
+
+        // The next state starts tracking while the end-code count drains, and drops to
+        // FAIL if that count shows the end band cannot reach the target.
+        CHECK: begin
+          if (timer == CHECK_SETTLE) toggle = 1'b1;
+          if (timer == CHECK_SETTLE + SEARCH_WINDOW) begin
+            toggle = 1'b1;
+            state_n = TRACK;
+            timer_n = 8'd1;
+            good_n = '0;
+            check_pending_n = 1'b1;
+          end
+        end
+
+        TRACK: begin
+          good_n = phase_ok_q ? (good == TRACK_GOOD ? good : good + 1'b1) : '0;
+          if (check_pending && timer == READ_DELAY) begin
+            check_pending_n = 1'b0;
+            if (check_fail) begin
+              state_n = FAIL;
+              set_band_fail = 1'b1;
+            end
+          end else if (good_n == TRACK_GOOD) begin
+            state_n = SETTLE;
+            timer_n = 8'd1;
+            inject_latched_n = inject_q;
+          end else if (timer == TRACK_LIMIT) begin
+            state_n = BIAS;
+            timer_n = 8'd1;
+            step_n = '0;
+            sar_n = '0;
+            code_n = override_q ? band_override_q : 5'd16;
+            best_error_n = '1;
+          end
+        end
+
+        SETTLE:
+          if (timer == INJECTION_SETTLE) begin
+            toggle = 1'b1;
+            state_n = QUALIFY;
+            timer_n = 8'd1;
+            windows_n = '0;
+          end
+
+        QUALIFY: begin
+          if (timer == LOCK_WINDOW) begin
+            toggle = 1'b1;
+            timer_n = 8'd1;
+            windows_n = windows + 1'b1;
+          end
+          if (!phase_ok_q || (timer == READ_DELAY && windows != 2'd0 && !lock_count_ok)) begin
+            state_n = BIAS;
+            timer_n = 8'd1;
+            step_n = '0;
+            sar_n = '0;
+            code_n = override_q ? band_override_q : 5'd16;
+            best_error_n = '1;
+          end else if (timer == READ_DELAY && windows == 2'd2) begin
+            state_n = LOCKED;
+            misses_n = '0;
+            miss_count_n = '0;
+          end
+        end
+
+        LOCKED: begin
+          misses_n = misses_shifted;
+          miss_count_n = miss_count + {4'b0, !phase_ok_q} - {4'b0, oldest_miss};
+          if (timer == LOCK_WINDOW) begin
+            toggle = 1'b1;
+            timer_n = 8'd1;
+          end
+          if (miss_count_n >= MISS_LIMIT || (timer == READ_DELAY && !lock_count_ok)) begin
+            set_lock_lost = 1'b1;
+            state_n = BIAS;
+            timer_n = 8'd1;
+            step_n = '0;
+            sar_n = '0;
+            code_n = override_q ? band_override_q : 5'd16;
+            best_error_n = '1;
+          end
+        end
+
+        FAIL: timer_n = timer;
+
+        default: state_n = IDLE;
+      endcase
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      state <= IDLE;
+      timer <= '0;
+      step <= '0;
+      code <= 5'd16;
+      sar <= '0;
+      best_code <= 5'd16;
+      best_error <= '1;
+      check_high <= 1'b0;
+      check_pending <= 1'b0;
+      good <= '0;
+      windows <= '0;
+      inject_latched <= 1'b0;
+      misses <= '0;
+      miss_count <= '0;
+    end else begin
+      state <= state_n;
+      timer <= timer_n;
+      step <= step_n;
+      code <= code_n;
+      sar <= sar_n;
+      best_code <= best_code_n;
+      best_error <= best_error_n;
+      check_high <= check_high_n;
+      check_pending <= check_pending_n;
+      good <= good_n;
+      windows <= windows_n;
+      inject_latched <= inject_latched_n;
+      misses <= misses_n;
+      miss_count <= miss_count_n;
+    end
+
+  // outputs to the analog core
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      band <= 5'd16;
+      inj_en <= 1'b0;
+      bias_en <= 1'b0;
+      hold_low <= 1'b0;
+      hold_mid <= 1'b0;
+      hold_high <= 1'b0;
+      lock <= 1'b0;
+    end else begin
+      band <= code_n;
+      inj_en <= inject_latched_n && (state_n == SETTLE || state_n == QUALIFY || state_n == LOCKED);
+      bias_en <= state_n != IDLE;
+      hold_low <= state_n == CHECK && !check_high_n;
+      hold_mid <= state_n == BIAS || state_n == SEARCH || state_n == FAIL;
+      hold_high <= state_n == CHECK && check_high_n;
+      lock <= state_n == LOCKED;
+    end
+
+  assign ratio16 = ratio16_q;
+
+endmodule

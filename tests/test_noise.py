@@ -1,0 +1,235 @@
+import math
+
+import numpy as np
+import pytest
+
+from tyrinjectclock import noise
+
+F_OUT = 4.0e9
+GRID = np.logspace(4, 8, 41)
+
+
+# integration
+def test_flat_phase_noise_matches_closed_form():
+    level = 10 ** (-110 / 10)
+    psd = np.full_like(GRID, 2 * level)
+    expected = math.sqrt(2 * level * (1e8 - 1e4)) / (2 * math.pi * F_OUT)
+    assert noise.integrate_rj(GRID, psd, F_OUT) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_over_f_squared_matches_closed_form():
+    scale = 3e4
+    psd = scale / GRID ** 2
+    expected = math.sqrt(scale * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F_OUT)
+    assert noise.integrate_rj(GRID, psd, F_OUT) == pytest.approx(expected, rel=1e-9)
+
+
+def test_doubled_psd_is_not_the_same_jitter():
+    psd = 3e4 / GRID ** 2
+    single = noise.integrate_rj(GRID, psd, F_OUT)
+    assert noise.integrate_rj(GRID, 2 * psd, F_OUT) == pytest.approx(math.sqrt(2) * single)
+
+
+def test_band_is_cut_inside_a_wider_grid():
+    grid = np.logspace(3, 9, 61)
+    psd = np.full_like(grid, 1e-12)
+    expected = math.sqrt(1e-12 * (1e8 - 1e4)) / (2 * math.pi * F_OUT)
+    assert noise.integrate_rj(grid, psd, F_OUT) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "short", "narrow", "falling"])
+def test_garbled_psd_fails(garble):
+    grid, psd = GRID.copy(), 1e4 / GRID ** 2
+    if garble == "nan":
+        psd[5] = np.nan
+    elif garble == "negative":
+        psd[5] = -1e-12
+    elif garble == "short":
+        psd = psd[:-1]
+    elif garble == "narrow":
+        grid, psd = grid[:-5], psd[:-5]
+    else:
+        grid = grid[::-1]
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_rj(grid, psd, F_OUT)
+
+
+# isf to phase noise
+def test_sinusoidal_isf_gives_the_textbook_white_phase_noise():
+    q_max, current_psd = 10e-15, 4e-24
+    phase = np.arange(64) / 64
+    gamma = 0.2 + 0.7 * np.cos(2 * math.pi * phase)
+    sensitivity = -gamma / (q_max * 2 * math.pi * F_OUT)
+    white, flicker = noise.rate_coefficients(sensitivity ** 2 * current_psd, {})
+    assert flicker == 0
+    ours = noise.oscillator_psd(1e6, F_OUT, white, 0.0)
+    gamma_rms = math.sqrt(0.2 ** 2 + 0.7 ** 2 / 2)
+    assert ours == pytest.approx(noise.hajimiri_psd(1e6, gamma_rms, current_psd, q_max), rel=1e-9)
+    assert noise.hajimiri_psd(1e6, gamma_rms, current_psd, q_max) == pytest.approx(
+        gamma_rms ** 2 * current_psd / (q_max ** 2 * (2 * math.pi * 1e6) ** 2))
+
+
+def test_flicker_follows_the_isf_dc_value_alone():
+    q_max, coefficient = 10e-15, 1e-16
+    phase = np.arange(64) / 64
+    for dc in (0.1, 0.3):
+        gamma = dc + 0.7 * np.cos(2 * math.pi * phase)
+        sensitivity = -gamma / (q_max * 2 * math.pi * F_OUT)
+        amplitude = sensitivity * math.sqrt(coefficient)
+        _, flicker = noise.rate_coefficients(np.zeros(64), {"device": amplitude})
+        expected = dc ** 2 * coefficient / (q_max ** 2 * (2 * math.pi) ** 2 * 1e6 ** 3)
+        assert noise.oscillator_psd(1e6, F_OUT, 0.0, flicker) == pytest.approx(expected, rel=1e-9)
+
+
+def test_devices_add_in_power_and_one_device_adds_in_amplitude():
+    half = np.ones(8)
+    _, apart = noise.rate_coefficients(np.zeros(8), {"first": half, "second": half})
+    _, together = noise.rate_coefficients(np.zeros(8), {"both": 2 * half})
+    assert apart == pytest.approx(2.0)
+    assert together == pytest.approx(4.0)
+
+
+def test_garbled_cycle_noise_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.rate_coefficients(np.array([1e-15, -1e-15]), {})
+    with pytest.raises(noise.NoiseError):
+        noise.rate_coefficients(np.array([]), {})
+    with pytest.raises(noise.NoiseError):
+        noise.rate_coefficients(np.ones(4), {"device": np.ones(3)})
+
+
+# timing sources
+def test_timing_psd_holds_the_edge_variance_below_half_the_rate():
+    variance, rate = (300e-15) ** 2, 250e6
+    grid = np.linspace(1, rate / 2, 1001)
+    psd = noise.timing_psd(grid, variance, 0.0, rate, F_OUT)
+    area = np.trapezoid(psd, grid) / (2 * math.pi * F_OUT) ** 2
+    assert area == pytest.approx(variance, rel=1e-3)
+
+
+def test_split_white_separates_flicker_and_white():
+    grid = np.logspace(3, 12, 46)
+    white, coefficient = 1e-17, 1e-12
+    knee = 1e10
+    psd = coefficient / grid + white / (1 + (grid / knee) ** 2)
+    area, fitted = noise.split_white(grid, psd)
+    assert fitted == pytest.approx(coefficient, rel=0.02)
+    assert area == pytest.approx(white * knee * math.pi / 2, rel=0.1)
+
+
+# edges and kicks
+def ramps(count=40, period=250e-12, offset=0.3e-12):
+    """Two ramps' edges, alternating, with a fixed offset on the second."""
+    times = np.arange(count) * period / 2 + 1e-9
+    kinds = np.arange(count) % 2
+    return times + offset * kinds, kinds
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_shifts_read_known_delays_of_both_signs(sign):
+    reference, kinds = ramps()
+    period = 250e-12
+    kicks = np.array([1e-9 + 2.3 * period, 1e-9 + 4.45 * period, 1e-9 + 7.1 * period])
+    delays = sign * np.array([0.5e-12, -0.2e-12, 1.1e-12])
+    kicked = reference.copy()
+    for time, delay in zip(kicks, delays):
+        kicked[reference > time] += delay
+    # an offset between the ramps that grows after the first kick must cancel
+    kicked[(reference > kicks[0]) & (kinds == 1)] += 0.05e-12
+    found = noise.kick_shifts(reference, kicked, kicks, kinds)
+    assert found == pytest.approx(delays, abs=1e-18)
+
+
+def test_kick_shifts_fail_on_unpaired_or_missing_edges():
+    reference, kinds = ramps()
+    kicks = np.array([1.5e-9])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference, reference[:-2], kicks, kinds)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference, reference, np.array([]), kinds)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference, reference + 200e-12, kicks, kinds)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference[:5], reference[:5], np.array([reference[4] + 1e-12]))
+
+
+def test_kick_phases_and_schedule():
+    rising = np.arange(10) * 250e-12
+    phases = noise.kick_phases(rising, [0.3 * 250e-12, 2.75 * 250e-12])
+    assert phases == pytest.approx([0.3, 0.75])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phases(rising, [-1e-12])
+    plan = noise.schedule([("ramp_a", j, 1.0) for j in range(20)] + [("lat_a", 0, 1.0)], 20,
+                          250e-12, start=1e-9)
+    times = np.array([row[3] for row in plan])
+    assert np.all(np.diff(times) >= noise.GAP * 250e-12 - 1e-18)
+    assert np.mod((times - 1e-9) / 250e-12, 1.0)[:20] == pytest.approx(np.arange(20) / 20, abs=1e-9)
+
+
+def test_crossings_both_directions_and_garbled_time():
+    time = np.linspace(0, 1, 101)
+    wave = np.sin(2 * math.pi * time)
+    assert noise.crossings(time, wave, 0.5, rising=True) == pytest.approx([1 / 12], abs=1e-3)
+    assert noise.crossings(time, wave, 0.5, rising=False) == pytest.approx([5 / 12], abs=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.crossings(time[::-1], wave, 0.5)
+    with pytest.raises(noise.NoiseError):
+        noise.crossings(time, wave[:-1], 0.5)
+
+
+def test_periodic_resample_wraps():
+    values = noise.periodic_resample([0.1, 0.9], [1.0, 3.0], np.array([0.0, 0.5, 1.0]))
+    assert values == pytest.approx([2.0, 2.0, 2.0])
+
+
+# linearity of the kicks
+def plateau(phase):
+    """An ISF of -22 ps/fC over half the cycle with steep sides, zero elsewhere."""
+    phase = np.mod(phase, 1.0)
+    return -22e3 * np.clip(np.minimum(phase - 0.1, 0.6 - phase) / 0.05, 0, 1)
+
+
+def linearity_inputs(drift=0.013):
+    grid = np.arange(20) / 20
+    isf = {node: (grid, plateau(grid)) for node in noise.LINEARITY}
+    table = {}
+    for node, indices in noise.LINEARITY.items():
+        for k, index in enumerate(indices):
+            scale = noise.LINEAR_SCALES[k % 2]
+            phase = grid[index] + drift
+            table.setdefault((node, scale), []).append((index, phase, float(plateau(phase))))
+    return isf, table
+
+
+def test_linear_kicks_give_unit_ratios_off_the_schedule_phase():
+    ratios = noise.linearity(*linearity_inputs())
+    assert len(ratios) >= noise.LINEAR_COUNT
+    assert ratios == pytest.approx(1.0, abs=1e-9)
+
+
+def test_a_large_kick_that_does_half_again_is_caught_in_either_sign():
+    isf, table = linearity_inputs()
+    for scale in noise.LINEAR_SCALES:
+        rows = table[("ramp_a", scale)]
+        wide = next(j for j, row in enumerate(rows) if abs(row[2]) > 15e3)
+        index, phase, value = rows[wide]
+        changed = {key: list(value) for key, value in table.items()}
+        changed[("ramp_a", scale)][wide] = (index, phase, 1.5 * value)
+        ratios = noise.linearity(isf, changed)
+        assert np.max(np.abs(ratios - 1)) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_a_kick_of_the_wrong_sign_reads_minus_one():
+    isf, table = linearity_inputs()
+    rows = table[("ramp_b", noise.LINEAR_SCALES[1])]
+    index, phase, value = next(row for row in rows if abs(row[2]) > 15e3)
+    rows[rows.index((index, phase, value))] = (index, phase, -value)
+    assert np.min(noise.linearity(isf, table)) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_too_few_large_kicks_where_the_isf_is_large_fails():
+    isf, table = linearity_inputs()
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(isf, {key: rows[:1] for key, rows in table.items()})
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(isf, {})

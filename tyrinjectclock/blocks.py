@@ -1,0 +1,659 @@
+"""Block measurements behind the sampled model, each a short ngspice run in the run folder."""
+
+import dataclasses
+import os
+import pathlib
+import re
+
+import numpy as np
+from scipy import optimize
+
+from tyrinjectclock import model, ngspice, tuning
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
+PARTS = ("tuning", "injection", "detector", "pump", "window", "bias", "filter")
+TARGET = 4.0e9
+CODES = (0, 8, 16, 31)
+FINE = (0.15, 0.2625, 0.3875, 0.50)
+STEP = 2e-12
+PERIODS = 4
+
+# t_phi points of the injection sweep: the foot, fine steps around the lock point, then the ramp
+FOOT = (-60, -30, -20)
+LOCK = (-16, -12, -9, -6, -3, 0, 3, 6)
+RAMP = (15, 40, 70, 95)
+SKEWS = (-38, -28, -18, 18, 28, 38)
+
+
+def corner_temperature(corner, temp):
+    return corner["temp"] if temp is None else temp
+
+
+# oscillator tuning
+def tune(corner, paths, codes=CODES, fine_code=None, temp=None, name="tune", fine=FINE):
+    """Free-running frequency at the window points of codes, and at more vctrl points of one code.
+
+    Returns {(code, vctrl): hz}. fine_code None picks the code nearest the target at mid-window.
+    """
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    table = {}
+
+    def run(code, controls):
+        label = f"{name}_{code}_{len(table)}"
+        points = [(code, control, f"{label}_{index}") for index, control in enumerate(controls)]
+        # four periods of the first-cut band at its bottom, which leaves at least three at the
+        # slow corner
+        slowest = 0.8 * model.typical().frequency(code, tuning.CONTROLS[0])
+        stop = tuning.SETTLE + PERIODS / slowest
+        tuning.run_preset(label, lambda high, low: tuning.deck(
+            corner, paths, points, step=STEP, stop=stop,
+            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+        for code_, control, point in points:
+            time, (wave,) = ngspice.read_table(where / f"{point}.txt", 1)
+            value, _ = tuning.frequency(time, wave, vdd)
+            if value <= 0:
+                raise ngspice.SimulationError(f"{name}: no oscillation at code {code_}, "
+                                              f"vctrl {control}")
+            table[(code_, control)] = value
+
+    for code in codes:
+        run(code, tuning.CONTROLS)
+    if fine_code is None:
+        law = fit_tuning(table)
+        fine_code = model.search_band(law, True, TARGET / 16)
+    if fine:
+        run(fine_code, fine)
+    return table, fine_code
+
+
+def fit_tuning(table, base=None):
+    """Fit f = 1 / (2 (a / I + t_d)), I = I_0 + code + I_v(vctrl), I_v(0.20 V) = 0, in LSB units.
+
+    Returns Parameters (base, by default the typical ones, with the tuning fields replaced).
+    """
+    base = base or model.typical()
+    if len(table) < 5:
+        raise ngspice.SimulationError("too few tuning points to fit the oscillator law")
+    controls = sorted({control for _, control in table})
+    low = tuning.CONTROLS[0]
+    if low not in controls:
+        raise ngspice.SimulationError("no tuning point at the bottom of the window")
+    free = [control for control in controls if control != low]
+    keys = list(table)
+    measured = np.array([table[key] for key in keys])
+
+    def currents(values):
+        return {low: 0.0, **dict(zip(free, values[3:]))}
+
+    def predicted(values):
+        charge, delay, offset = values[:3]
+        shift = currents(values)
+        return np.array([1 / (2 * (charge * 1e-9 / (offset + code + shift[control])
+                                   + delay * 1e-12)) for code, control in keys])
+
+    def residual(values):
+        return predicted(values) / measured - 1
+
+    start = [1.7, 40.0, 9.0] + [1.25 * (control - low) / 0.125 for control in free]
+    lower = [0.01, -50.0, 0.05] + [-20.0] * len(free)
+    upper = [100.0, 200.0, 200.0] + [40.0] * len(free)
+    fit = optimize.least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
+    if not fit.success:
+        raise ngspice.SimulationError(f"oscillator law fit failed: {fit.message}")
+    shift = currents(fit.x)
+    return dataclasses.replace(
+        base, charge_time_s=float(fit.x[0] * 1e-9), latch_delay_s=float(fit.x[1] * 1e-12),
+        offset_lsb=float(fit.x[2]), tuning_v=[float(v) for v in controls],
+        tuning_lsb=[float(shift[v]) for v in controls],
+        tuning_residual_pct=float(100 * np.max(np.abs(residual(fit.x)))))
+
+
+# injection characteristic
+PULSE = """
+.param tref=10n
+
+* one reference edge at tref, through a kit buffer, the reference buffer and pulse_gen
+vref ref_src 0 pwl(0 0 {tref} 0 {tref+40p} {vdd})
+xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
+xref_buffer ref_in ref refb vdd 0 ref_buffer
+xpulse ref vdd inj vdd 0 pulse_gen
+cinj inj 0 {1f*cscale}
+"""
+
+
+def crossings(time, wave, level, rising=True):
+    if rising:
+        hit = (wave[:-1] < level) & (wave[1:] >= level)
+    else:
+        hit = (wave[:-1] > level) & (wave[1:] <= level)
+    index = np.where(hit)[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
+        wave[index + 1] - wave[index])
+
+
+def _pulse_deck(paths, vdd, points, stop):
+    lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
+                                   enable="{vdd}", inj="inj"), PULSE]
+    lines.append(f".ic v(xico.lat_a)={0.9 * vdd:.4f} v(xico.lat_b)={0.1 * vdd:.4f}")
+    # a 2 ps step moves D(t_phi) by less than 0.05 ps near the lock point against 1 ps
+    lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
+    lines.append(".control")
+    lines.append("option method=trap")
+    for code, control, tref, name in points:
+        for bit in range(5):
+            lines.append(f"alterparam bit{bit}={(code >> bit) & 1}")
+        lines.append(f"alterparam control={control:.5f}")
+        lines.append(f"alterparam tref={tref:.6g}")
+        lines.append("reset")
+        lines.append("run")
+        lines.append(f"wrdata {name}.txt v(outp) v(inj)")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def _pulse_runs(name, paths, vdd, points, stop, temp):
+    ngspice.run_settling(name, _pulse_deck(paths, vdd, points, stop), temp=temp)
+    where = ngspice.folder()
+    return {label: ngspice.read_table(where / f"{label}.txt", 2) for *_, label in points}
+
+
+def injection(corner, paths, code, control, temp=None):
+    """D(t_phi) from well before the ramp start to the end of ramp_a, with the inj bench's
+    definitions: t_phi is the inj 50% rise minus the outp 50% rise that starts ramp_a, D the delay
+    of the next outp 50% fall against the run without a pulse."""
+    vdd = corner["vdd"]
+    # the pulsed runs repeat the free run up to their pulse, so its start-up cancels in D and
+    # the pulse can come early
+    settle, probe, never = 0.2e-9, 0.05e-9, 1.0
+    stop = settle + 0.6e-9
+    tables = _pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
+                                                 (code, control, never, "inj_free")], stop, temp)
+    ptime, (_, pinj) = tables["inj_probe"]
+    first = crossings(ptime, pinj, vdd / 2)
+    if not len(first):
+        raise ngspice.SimulationError("injection: no probe pulse")
+    latency = first[0] - probe
+    time, (outp, _) = tables["inj_free"]
+    starts = crossings(time, outp, vdd / 2, True)
+    starts = starts[starts > settle]
+    ends = crossings(time, outp, vdd / 2, False)
+    if len(starts) < 3:
+        raise ngspice.SimulationError("injection: the oscillator does not run")
+    start = starts[0]
+    end_free = ends[ends > start][0]
+    period = starts[2] - starts[1]
+    ramp = end_free - start
+    phases = [p * 1e-12 for p in FOOT + LOCK + RAMP] + [ramp - 12e-12, ramp + 4e-12]
+    phases = sorted(p for p in phases if p < ramp + 5e-12)
+    points = [(code, control, start + phase - latency, f"inj_{index}")
+              for index, phase in enumerate(phases)]
+    tables = _pulse_runs("inj_sweep", paths, vdd, points, end_free + 0.06e-9, temp)
+    rows, widths = [], []
+    for *_, label in points:
+        time, (outp, inj) = tables[label]
+        rise = crossings(time, inj, vdd / 2, True)
+        fall = crossings(time, inj, vdd / 2, False)
+        if not len(rise) or not len(fall[fall > rise[0]]):
+            raise ngspice.SimulationError(f"injection: no whole pulse in {label}")
+        widths.append(fall[fall > rise[0]][0] - rise[0])
+        edges = crossings(time, outp, vdd / 2, True)
+        edge = edges[np.argmin(abs(edges - start))]
+        after = crossings(time, outp, vdd / 2, False)
+        after = after[after > edge]
+        if not len(after):
+            raise ngspice.SimulationError(f"injection: ramp_a does not end in {label}")
+        rows.append((rise[0] - edge, after[0] - end_free))
+    rows.sort()
+    tphi = np.array([row[0] for row in rows])
+    delay = np.array([row[1] for row in rows])
+    keep = np.concatenate(([True], np.diff(tphi) > 0.05e-12))
+    return {"tphi_s": tphi[keep], "delay_s": delay[keep], "period_s": float(period),
+            "ramp_s": float(ramp), "pulse_width_s": float(np.median(widths)),
+            "frequency_hz": float(1 / period)}
+
+
+def foot(tphi, delay, tolerance=0.5e-12):
+    """The last t_phi, before the delay first leaves it, at which D is within tolerance of its
+    early value."""
+    tphi, delay = np.asarray(tphi), np.asarray(delay)
+    if len(tphi) < 2:
+        raise ValueError("foot: too few points")
+    away = np.abs(delay - delay[0]) > tolerance
+    if not away.any():
+        raise ValueError("foot: D never leaves its early value")
+    first = int(np.argmax(away))
+    return float(tphi[first - 1]) if first > 0 else float(tphi[0])
+
+
+# detector zero: the oscillator with its own loads, the divided path's retimer and edge latch, and
+# both reference paths from one reference edge
+ZERO = """
+.include {kit}
+.include {load}
+.param bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bit4={bit4}
+.option gminsteps=0
+vsupply vdd 0 {{vdd}}
+venable enable_in 0 {{vdd}}
+xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+vcode0 b0 0 {{bit0*vdd}}
+vcode1 b1 0 {{bit1*vdd}}
+vcode2 b2 0 {{bit2*vdd}}
+vcode3 b3 0 {{bit3*vdd}}
+vcode4 b4 0 {{bit4*vdd}}
+vcontrol vctrl 0 {control}
+xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
+xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
+xvtoi vctrl itune nbias vdd 0 vtoi
+Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
+xico itune inj bias_en outp outn vdd 0 ico
+xout_buffer outp clk_out vdd 0 out_buffer
+xout_dummy outn outn_load vdd 0 out_buffer
+xserializer clk_out vdd 0 serializer_load_lite
+
+vreference reference 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
+xreference 0 vdd reference ref_in BUFx2_ASAP7_75t_R
+xref_buffer ref_in ref refb vdd 0 ref_buffer
+xinj_latch ref refb inj_ref vdd 0 edge_latch
+xpulse_inj inj_ref vdd inj vdd 0 pulse_gen
+xpulse_replica inj_ref vdd replica_pulse vdd 0 pulse_gen
+xreplica_outp replica_pulse refb replica_outp vdd 0 pulse_latch
+xreplica_load replica_pulse replica_outp vdd 0 replica_load
+xreplica_retimer replica_outp vdd refb replica_retimed vdd 0 retimer
+xref_latch replica_retimed refb ref_edge vdd 0 edge_latch
+
+vdivided divided_src 0 pwl(0 0 {data:g} 0 {data_rise:g} {{vdd}})
+xdivided 0 vdd divided_src divout BUFx2_ASAP7_75t_R
+xdivider outp vdd divider_out div4 vdd 0 divider
+xretimer outp divout 0 div_retimed vdd 0 retimer
+xdiv_latch div_retimed refb div_edge vdd 0 edge_latch
+xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
+
+Cw_ref ref 0 {{cwire}}
+Cw_refb refb 0 {{cwire}}
+Cw_inj_ref inj_ref 0 {{cwire}}
+Cw_inj inj 0 {{cwire}}
+Cw_outp outp 0 {{cwire}}
+Cw_outn outn 0 {{cwire}}
+Cw_replica_pulse replica_pulse 0 {{cwire}}
+Cw_replica_outp replica_outp 0 {{cwire}}
+Cw_replica_retimed replica_retimed 0 {{cwire}}
+Cw_ref_edge ref_edge 0 {{cwire}}
+Cw_div_retimed div_retimed 0 {{cwire}}
+Cw_div_edge div_edge 0 {{cwire}}
+.ic v(xico.lat_a)={{{high}*vdd}} v(xico.lat_b)={{{low}*vdd}} v(xinj_latch.qb)={{vdd}}
++ v(xref_latch.qb)={{vdd}} v(xdiv_latch.qb)={{vdd}} v(xreplica_outp.qb)={{vdd}}
+.tran 1p {stop:g} 0 1p
+.control
+option method=trap
+run
+wrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)
+.endc
+"""
+
+
+def detector_zero(corner, paths, code, control, temp=None):
+    """t_phi at which the detector sees zero error: inj minus ref_edge, plus the divided path's
+    delay from the outp edge that its retimer takes to div_edge.
+
+    The retimer's data comes from a bench source a little before an outp edge in place of the
+    divider's output, whose edge would otherwise take up to 16 oscillator periods to come; the
+    divider still loads outp.
+    """
+    vdd = corner["vdd"]
+    edge, data = 0.35e-9, 0.40e-9
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+    tuning.run_preset("zero", lambda high, low: ZERO.format(
+        kit=paths["kit"], load=ROOT / "benches/serializer_load.sp", control=f"{control:.5f}",
+        edge=edge, rise=edge + 20e-12, data=data, data_rise=data + 20e-12, high=high, low=low,
+        stop=0.8e-9, **bits), temp)
+    time, (outp, inj, ref_edge, div_edge, retimed) = ngspice.read_table(
+        ngspice.folder() / "zero.txt", 5)
+    pulse = crossings(time, inj, vdd / 2)
+    replica = crossings(time, ref_edge, vdd / 2)
+    divided = crossings(time, div_edge, vdd / 2)
+    retimed_at = crossings(time, retimed, vdd / 2)
+    edges = crossings(time, outp, vdd / 2)
+    pulse, replica, divided = pulse[pulse > edge], replica[replica > edge], divided[divided > data]
+    if not len(pulse) or not len(replica) or not len(divided):
+        raise ngspice.SimulationError("detector zero: no pulse, ref_edge or div_edge")
+    retimed_at = retimed_at[(retimed_at > data) & (retimed_at < divided[0])]
+    if not len(retimed_at):
+        raise ngspice.SimulationError("detector zero: no retimed edge before div_edge")
+    source = edges[(edges > data) & (edges < retimed_at[0])]
+    if not len(source):
+        raise ngspice.SimulationError("detector zero: no outp edge before the retimed edge")
+    path = divided[0] - source[-1]
+    return {"zero_tphi_s": float(pulse[0] - replica[0] + path), "divided_path_s": float(path),
+            "replica_s": float(replica[0] - edge - 10e-12), "pulse_s": float(pulse[0] - edge)}
+
+
+# detector window and reset pulse
+DETECTOR = """
+.include {kit}
+.param skew=0
+vsupply vdd 0 {{vdd}}
+vlow vlow 0 0.2
+vmid vmid 0 0.325
+vhigh vhigh 0 0.45
+iicp icp 0 10u
+vref refsrc 0 pulse(0 {{vdd}} 0 3p 3p 0.497n 4n)
+xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R
+vps pulsesrc 0 pulse({{vdd}} 0 0.1985n 3p 3p 9p 4n)
+xps 0 vdd pulsesrc set_ref INVx1_ASAP7_75t_R
+vds divsrc 0 pulse({{vdd}} 0 {{0.1985n+skew}} 3p 3p 9p 4n)
+xds 0 vdd divsrc set_div INVx1_ASAP7_75t_R
+xlref set_ref clr ref_edge vdd 0 edge_latch
+xldiv set_div clr div_edge vdd 0 edge_latch
+xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
+xcp up upb dn dnb 0 0 0 0 icp vlow vmid vhigh vctrl vdd 0 charge_pump
+xlf vctrl 0 loop_filter
+xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
+.ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={{vdd}} v(xldiv.qb)={{vdd}} v(xpfd.u_qb)={{vdd}}
++ v(xpfd.d_qb)={{vdd}}
+.tran 1p 0.7n 0 1p
+.control
+option method=trap
+{runs}
+.endc
+"""
+
+
+def detector(corner, paths, skews=SKEWS, temp=None):
+    """phase_ok at divided-edge skews (ps, positive late) and the reset pulse at zero skew."""
+    vdd = corner["vdd"]
+    runs = []
+    for index, skew in enumerate(skews):
+        runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
+                 f"wrdata det_{index}.txt v(upb) v(dn) v(phase_ok)", "destroy all"]
+    ngspice.run_settling("detector", DETECTOR.format(kit=paths["kit"], runs="\n".join(runs)),
+                         temp=temp)
+    where = ngspice.folder()
+    result = {"phase_ok": {}}
+    resets = []
+    for index, skew in enumerate(skews):
+        time, (upb, dn, ok) = ngspice.read_table(where / f"det_{index}.txt", 3)
+        # the reset pulse is the width of the output that the second edge starts
+        if skew > 0:
+            on, off = crossings(time, dn, vdd / 2, True), crossings(time, dn, vdd / 2, False)
+        else:
+            on, off = crossings(time, upb, vdd / 2, False), crossings(time, upb, vdd / 2, True)
+        off = off[off > on[0]] if len(on) else off
+        if not len(on) or not len(off):
+            raise ngspice.SimulationError(f"detector: no whole pump pulse at {skew} ps")
+        if abs(skew) == min(abs(value) for value in skews):
+            resets.append(off[0] - on[0])
+        late = time > 0.64e-9
+        result["phase_ok"][skew] = bool(np.mean(ok[late]) > vdd / 2)
+    result["reset_pulse_s"] = float(np.mean(resets))
+    early = [-skew for skew, ok in result["phase_ok"].items() if skew < 0 and ok]
+    blocked_early = [-skew for skew, ok in result["phase_ok"].items() if skew < 0 and not ok]
+    late = [skew for skew, ok in result["phase_ok"].items() if skew > 0 and ok]
+    blocked_late = [skew for skew, ok in result["phase_ok"].items() if skew > 0 and not ok]
+    result["early_s"] = window_edge(early, blocked_early) * 1e-12
+    result["late_s"] = window_edge(late, blocked_late) * 1e-12
+    return result
+
+
+def window_edge(passed, blocked):
+    """Window edge (ps) halfway between the largest skew passed and the smallest one blocked
+    beyond it."""
+    if not blocked:
+        raise ngspice.SimulationError("phase_ok never clears inside the swept skews")
+    edge = min(blocked)
+    inside = [skew for skew in passed if skew < edge]
+    if not inside:
+        raise ngspice.SimulationError("phase_ok is low at every swept skew")
+    return (max(inside) + edge) / 2
+
+
+# pump currents, clamps and window voltages at dc, with the bias cell
+PUMP = """
+.include {kit}
+vsupply vdd 0 {{vdd}}
+venable enable_in 0 {{vdd}}
+xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
+.option gminsteps=0
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vinj inj 0 0
+vhl hold_low 0 0
+vhm hold_mid 0 0
+vhh hold_high 0 0
+xcp up upb dn dnb inj hold_low hold_mid hold_high icp vlow vmid vhigh out vdd 0 charge_pump
+vmeter vctrl out 0
+vcontrol vctrl 0 0.325
+.control
+{runs}
+.endc
+"""
+
+
+def pump(corner, paths, temp=None):
+    """UP and DN currents into vctrl, injection off and on, at the window points; the clamps'
+    conductance and the window voltages."""
+    vdd = corner["vdd"]
+    settings = {"up": {"up": vdd, "upb": 0}, "dn": {"dn": vdd, "dnb": 0}}
+    runs = ["op", "print v(vlow) v(vmid) v(vhigh)"]
+    labels = []
+    for name, drive in settings.items():
+        for inj in (0, 1):
+            label = f"{name}{inj}"
+            labels.append(label)
+            for node, value in drive.items():
+                runs.append(f"alter v{node} dc = {value}")
+            runs.append(f"alter vinj dc = {inj * vdd}")
+            runs.append("dc vcontrol 0.2 0.45 0.125")
+            runs.append(f"print i(vmeter) > pump_{label}.txt")
+            for node in drive:
+                runs.append(f"alter v{node} dc = {vdd if node.endswith('b') else 0}")
+            runs.append("alter vinj dc = 0")
+    clamps = []
+    for hold in ("hl", "hm", "hh"):
+        runs.append(f"alter v{hold} dc = {vdd}")
+        runs.append(f"print i(vmeter) > clamp_{hold}_none.txt")
+        runs.append("dc vcontrol 0.15 0.5 0.025")
+        runs.append(f"print i(vmeter) > clamp_{hold}.txt")
+        runs.append(f"alter v{hold} dc = 0")
+        clamps.append(hold)
+    log = ngspice.run_settling("pump", PUMP.format(kit=paths["kit"], runs="\n".join(runs)),
+                               temp=temp)
+    window = {}
+    for node in ("vlow", "vmid", "vhigh"):
+        match = re.search(rf"^v\({node}\)\s*=\s*({ngspice.NUMBER})", log, re.M | re.I)
+        if not match:
+            raise ngspice.SimulationError(f"pump: no operating point value for {node}")
+        window[node] = float(match.group(1))
+    where = ngspice.folder()
+    result = {"window": window, "volts": [0.2, 0.325, 0.45]}
+    for label in labels:
+        volts, current = _print_table(where / f"pump_{label}.txt")
+        if len(current) != 3:
+            raise ngspice.SimulationError(f"pump: {label} has {len(current)} points, not 3")
+        # current from vctrl into the pump output is positive for DN
+        result[label] = [float(-value if label.startswith("up") else value) for value in current]
+    conductances = {}
+    for hold, node in zip(clamps, ("vlow", "vmid", "vhigh")):
+        volts, current = _print_table(where / f"clamp_{hold}.txt")
+        near = np.abs(volts - window[node]) < 0.06
+        if near.sum() < 3:
+            raise ngspice.SimulationError(f"pump: too few clamp points near {node}")
+        conductances[node] = float(np.polyfit(volts[near], current[near], 1)[0])
+    result["clamp_siemens"] = conductances
+    return result
+
+
+def _print_table(path):
+    """Index, sweep and value columns of an ngspice print file."""
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and re.fullmatch(r"\d+", fields[0]):
+            try:
+                rows.append((float(fields[1]), float(fields[2])))
+            except ValueError:
+                continue
+    if not rows:
+        raise ngspice.SimulationError(f"{path}: no rows")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+# bias start
+START = """
+.include {kit}
+vsupply vdd 0 {{vdd}}
+venable enable_in 0 pwl(0 0 1n 0 1.02n {{vdd}})
+xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+vcode0 b0 0 0
+vcode1 b1 0 0
+vcode2 b2 0 0
+vcode3 b3 0 0
+vcode4 b4 0 {{vdd}}
+vcontrol vctrl 0 0.325
+xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
+xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
+xvtoi vctrl itune nbias vdd 0 vtoi
+Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
+vmeter vdd tune_top 0
+Nload0 itune itune tune_top tune_top pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n
+Cload itune 0 {{20f*cscale}}
+.option gminsteps=0
+.tran 20p 100n 0 20p
+.control
+option method=trap
+run
+wrdata start.txt i(vmeter)
+.endc
+"""
+
+
+def bias_start(corner, paths, temp=None):
+    """Time from bias_en to the tuning current within 2% of its final value (code 16)."""
+    ngspice.run_settling("bias_start", START.format(kit=paths["kit"]), temp=temp)
+    time, (current,) = ngspice.read_table(ngspice.folder() / "start.txt", 1)
+    final = np.mean(current[time > 90e-9])
+    if abs(final) < 1e-6:
+        raise ngspice.SimulationError("bias start: no tuning current")
+    outside = np.abs(current / final - 1) > 0.02
+    last = time[outside & (time > 1e-9)]
+    if not len(last) or last[-1] > 85e-9:
+        raise ngspice.SimulationError("bias start: the tuning current does not settle in 85 ns")
+    return float(last[-1] - 1.01e-9)
+
+
+# loop filter from the netlist
+def spice_number(text, scales):
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9}
+    expression = text.strip("{}").lower()
+    expression = re.sub(r"(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg])\b",
+                        lambda m: f"({m.group(1)}*{units[m.group(2)]})", expression)
+    if not re.fullmatch(r"[\d\.\*\+\-/()e a-z_]+", expression):
+        raise ngspice.SimulationError(f"unreadable value {text}")
+    return float(eval(expression, {"__builtins__": {}}, dict(scales)))
+
+
+def loop_filter(corner, cells):
+    """R, C1 and C2 of the loop filter cell at the corner, with its wire loads."""
+    match = re.search(r"^\.subckt loop_filter .*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise ngspice.SimulationError("no loop_filter subcircuit in the netlist")
+    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": corner["cwire"]}
+    values = {"r": 0.0, "c1": 0.0, "c2": 0.0}
+    for line in match.group(0).splitlines()[1:-1]:
+        fields = line.split()
+        if len(fields) < 4 or fields[0].startswith("*"):
+            continue
+        name, first, second, value = fields[0].lower(), fields[1], fields[2], fields[3]
+        nodes = {first.lower(), second.lower()}
+        number = spice_number(value, scales)
+        if name.startswith("r"):
+            values["r"] += number
+        elif name.startswith("c") and "nz" in nodes:
+            values["c1"] += number
+        elif name.startswith("c") and "vctrl" in nodes:
+            values["c2"] += number
+    if not all(values.values()):
+        raise ngspice.SimulationError(f"loop filter not understood: {values}")
+    # the top level's wire load on vctrl
+    values["c2"] += corner["cwire"]
+    return values
+
+
+def measure(corner, parts=PARTS, codes=CODES, temp=None):
+    """Parameters of the corner from the named block measurements; the rest stay typical."""
+    return measure_with_figures(corner, parts, codes, temp)[0]
+
+
+def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None):
+    """measure, and the figures behind each part."""
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise ValueError(f"unknown parts {sorted(unknown)}")
+    where = ngspice.folder()
+    paths = tuning.paths(where, KIT)
+    temp_value = corner_temperature(corner, temp)
+    parameters = dataclasses.replace(model.typical(), corner=corner["name"], measured=[],
+                                     supply_v=corner["vdd"])
+    figures = {}
+
+    if "tuning" in parts:
+        table, fine_code = tune(corner, paths, codes, temp=temp)
+        parameters = fit_tuning(table, parameters)
+        parameters.measured.append("tuning")
+        figures["tuning_table"] = table
+        figures["fine_code"] = fine_code
+    if "window" in parts or "pump" in parts:
+        pumped = pump(corner, paths, temp=temp)
+        window = pumped["window"]
+        parameters = dataclasses.replace(
+            parameters, window_low_v=window["vlow"], window_mid_v=window["vmid"],
+            window_high_v=window["vhigh"],
+            clamp_siemens=float(np.mean(list(pumped["clamp_siemens"].values()))))
+        parameters.measured.append("window")
+        figures["pump"] = pumped
+        if "pump" in parts:
+            parameters = dataclasses.replace(
+                parameters, pump_v=pumped["volts"], pump_up_a=pumped["up0"],
+                pump_dn_a=pumped["dn0"], pump_up_inj_a=pumped["up1"], pump_dn_inj_a=pumped["dn1"])
+            parameters.measured.append("pump")
+    code = model.search_band(parameters, True, TARGET / 16)
+    control = parameters.vctrl_for(code, TARGET) or parameters.window_mid_v
+    if "injection" in parts:
+        injected = injection(corner, paths, code, control, temp=temp)
+        parameters = dataclasses.replace(
+            parameters, injection_tphi_s=[float(t) for t in injected["tphi_s"]],
+            injection_delay_s=[float(d) for d in injected["delay_s"]],
+            injection_period_s=injected["period_s"], pulse_width_s=injected["pulse_width_s"])
+        parameters.measured.append("injection")
+        figures["injection"] = injected
+    if "detector" in parts:
+        zero = detector_zero(corner, paths, code, control, temp=temp)
+        window = detector(corner, paths, temp=temp)
+        parameters = dataclasses.replace(
+            parameters, detector_zero_tphi_s=zero["zero_tphi_s"],
+            phase_ok_early_s=window["early_s"], phase_ok_late_s=window["late_s"],
+            reset_pulse_s=window["reset_pulse_s"])
+        parameters.measured.append("detector")
+        figures["zero"] = zero
+        figures["detector"] = window
+    if "bias" in parts:
+        parameters = dataclasses.replace(parameters, bias_start_s=bias_start(corner, paths, temp))
+        parameters.measured.append("bias")
+    if "filter" in parts:
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        values = loop_filter(corner, cells)
+        parameters = dataclasses.replace(parameters, filter_r_ohm=values["r"],
+                                         filter_c1_f=values["c1"], filter_c2_f=values["c2"])
+        parameters.measured.append("filter")
+    parameters = dataclasses.replace(
+        parameters, generated_by=f"tyrinjectclock.blocks.measure at {corner['name']}, "
+                                 f"{temp_value:g} C, parts {', '.join(parameters.measured)}")
+    parameters.check()
+    return parameters, figures

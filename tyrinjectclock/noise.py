@@ -1,0 +1,818 @@
+"""Random-jitter estimate from the oscillator's impulse sensitivity and .noise of every block.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+figure here is an estimate: simulated timing sensitivities combined with the device noise of
+.noise runs at bias points taken from the transient. Phase noise is carried as the one-sided
+PSD S_phi(f) in rad^2/Hz at the output frequency, L(f) = S_phi(f) / 2, and the random jitter is
+sqrt(integral of S_phi over the band) / (2 pi f_out).
+"""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+
+import numpy as np
+
+from tyrinjectclock import ngspice, tuning
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TARGET = 4.0e9
+RATIO16 = True
+F_REF = 250e6
+BAND = (1e4, 1e8)
+SOURCES = ("oscillator", "injection", "loop", "detector", "buffer")
+NOISE_NOTE = "BSIM-CMG default noise parameters (the model cards set none; flicker noia 6.25e39)"
+
+# impulse sensitivity
+KICKED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a")
+MIRRORED = {"sharp_b": "sharp_a"}
+FORCED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b", "seb_a", "seb_b")
+SENSED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b")
+CHARGE = {"ramp": 50e-18, "lat": 20e-18, "sharp": 10e-18, "seb": 10e-18}
+RAMP_LEVEL = 0.35
+PHASES = 20
+# kicks of twice the charge, of alternating sign so that the run's edges do not drift
+LINEARITY = {"ramp_a": tuple(range(0, PHASES, 2)), "ramp_b": tuple(range(1, PHASES, 2))}
+LINEAR_SCALES = (2.0, -2.0)
+LINEAR_FLOOR = 0.5
+LINEAR_COUNT = 6
+KICK_WIDTH = 2e-12
+GAP = 1.04
+START = 0.6e-9
+STEP = 2e-12
+TUNING = ("nmirror_in", "nmirror_out")
+
+# .noise grids
+CYCLE_GRID = "dec 1 1e4 1e9"
+SPECTRUM_GRID = "dec 5 1e3 1e9"
+TIMING_GRID = "dec 5 1e3 1e12"
+SMALL = 0.05
+FORCE_ON = 1e-3
+NOISE_INPUT = "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k noisy=0"
+FORCE_OFF = 1e12
+
+
+class NoiseError(ngspice.SimulationError):
+    pass
+
+
+@dataclasses.dataclass
+class Estimate:
+    corner: str
+    rj_rms_s: float
+    by_source: dict
+    frequency_hz: np.ndarray
+    shaped: dict
+    free_running: np.ndarray
+    unshaped: dict
+    isf: dict
+    figures: dict
+    parameters_from: str
+
+
+# psd and integration
+def integrate_rj(frequency_hz, phase_psd, f_out, band=BAND):
+    """rms jitter (s) of a one-sided phase PSD (rad^2/Hz) over band, log-log interpolated."""
+    f = np.asarray(frequency_hz, dtype=float)
+    s = np.asarray(phase_psd, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
+        raise NoiseError("frequency grid and phase PSD must be equal 1-d arrays")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(s < 0):
+        raise NoiseError("phase PSD holds a negative or non-finite value")
+    if np.any(np.diff(f) <= 0) or f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise NoiseError(f"frequency grid does not rise over {band[0]:g} to {band[1]:g} Hz")
+    total = 0.0
+    for low, high, s_low, s_high in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        low_c, high_c = max(low, band[0]), min(high, band[1])
+        if high_c <= low_c:
+            continue
+        if s_low <= 0 or s_high <= 0:
+            total += 0.5 * (s_low + s_high) * (high_c - low_c)
+            continue
+        slope = math.log(s_high / s_low) / math.log(high / low)
+        scale = s_low / low ** slope
+        if abs(slope + 1) < 1e-9:
+            total += scale * math.log(high_c / low_c)
+        else:
+            total += scale * (high_c ** (slope + 1) - low_c ** (slope + 1)) / (slope + 1)
+    return math.sqrt(total) / (2 * math.pi * f_out)
+
+
+def oscillator_psd(frequency_hz, f0, white, flicker):
+    """S_phi of a free-running oscillator whose timing rate noise is white/1 + flicker/f (1/Hz)."""
+    f = np.asarray(frequency_hz, dtype=float)
+    return f0 ** 2 * (white / f ** 2 + flicker / f ** 3)
+
+
+def timing_psd(frequency_hz, variance_s2, flicker_s2, rate_hz, f_out):
+    """S_phi of an edge-timing source: white variance per edge at rate_hz plus flicker/f (s^2)."""
+    f = np.asarray(frequency_hz, dtype=float)
+    return (2 * math.pi * f_out) ** 2 * (2 * variance_s2 / rate_hz + flicker_s2 / f)
+
+
+def rate_coefficients(white, flicker):
+    """White and flicker level of the timing rate noise from cyclostationary device noise.
+
+    white holds, over equally spaced cycle points, the ISF-weighted white PSD sum_d (sum_n h_n
+    a_nd)^2 S_d (1/Hz, one-sided); flicker[device] the signed ISF-weighted flicker amplitude
+    sqrt(S f) over the same points. A device's flicker is one slow process, so its weight is
+    averaged over the cycle before squaring, and devices add in power.
+    """
+    white = np.asarray(white, dtype=float)
+    if white.ndim != 1 or not len(white) or np.any(white < 0) or not np.all(np.isfinite(white)):
+        raise NoiseError("white noise over the cycle is missing or negative")
+    level = 0.0
+    for device, amplitude in flicker.items():
+        amplitude = np.asarray(amplitude, dtype=float)
+        if amplitude.shape != white.shape:
+            raise NoiseError(f"{device}: flicker and white differ in length")
+        level += float(np.mean(amplitude)) ** 2
+    return float(np.mean(white)), level
+
+
+def hajimiri_psd(frequency_hz, isf_rms, current_psd, q_max):
+    """S_phi = 2 L of a white stationary current into a node of normalised ISF rms isf_rms."""
+    f = np.asarray(frequency_hz, dtype=float)
+    return isf_rms ** 2 * current_psd / (q_max ** 2 * (2 * math.pi * f) ** 2)
+
+
+# edges and kicks
+def crossings(time, wave, level, rising=None):
+    """Interpolated crossing times of level; rising True, False or None for both."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise NoiseError("waveform time is missing, short or not rising")
+    above = wave >= level
+    up = ~above[:-1] & above[1:]
+    down = above[:-1] & ~above[1:]
+    pick = up if rising is True else down if rising is False else up | down
+    index = np.where(pick)[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
+        wave[index + 1] - wave[index])
+
+
+def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
+    """Delay added by each kick: edges of the kicked run minus the unkicked run's.
+
+    reference and kicked are the same edges of both runs, kicks the kick times in order, and
+    kinds, where given, labels each edge (the ramp it comes from). The delay of kick k is the
+    shift at the last edge before kick k+1 (or the run's end) minus the shift at the last edge
+    of the same kind before kick k, so a slow offset between kinds cancels. A later edge is a
+    positive delay.
+    """
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if len(kicks) == 0 or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kick times are missing or not rising")
+    kinds = np.zeros(len(reference), int) if kinds is None else np.asarray(kinds)
+
+    # a run that ends just before or after an edge has one edge more or less
+    count = min(len(reference), len(kicked))
+    if count < 3 or abs(len(reference) - len(kicked)) > 1 or reference[count - 1] <= kicks[-1]:
+        raise NoiseError(f"edges do not pair: {len(reference)} unkicked, {len(kicked)} kicked")
+    reference, kicked, kinds = reference[:count], kicked[:count], kinds[:count]
+    shift = kicked - reference
+    spacing = np.min(np.diff(reference))
+    if np.max(np.abs(shift)) > spacing / 2:
+        raise NoiseError("the kicked run's edges moved by more than half their spacing")
+    bounds = list(kicks - guard) + [reference[-1] + 1.0]
+    delays = []
+    for k in range(len(kicks)):
+        after = np.where(reference < bounds[k + 1])[0][-1]
+        before = np.where((reference < bounds[k]) & (kinds == kinds[after]))[0]
+        if not len(before) or reference[after] <= kicks[k]:
+            raise NoiseError(f"no edge between kick {k} and the next")
+        delays.append(shift[after] - shift[before[-1]])
+    return np.array(delays)
+
+
+def kick_phases(rising, kicks):
+    """Phase in cycles of each kick after the rising edge before it."""
+    rising = np.asarray(rising, dtype=float)
+    phases = []
+    for t in kicks:
+        index = np.searchsorted(rising, t) - 1
+        if index < 0 or index + 1 >= len(rising):
+            raise NoiseError(f"kick at {t:g} s has no edge on both sides")
+        phases.append((t - rising[index]) / (rising[index + 1] - rising[index]))
+    return np.array(phases)
+
+
+def periodic_resample(phases, values, grid):
+    """Values at phases (cycles) linearly interpolated onto grid, periodic in one cycle."""
+    phases = np.mod(np.asarray(phases, dtype=float), 1.0)
+    order = np.argsort(phases)
+    x, y = phases[order], np.asarray(values, dtype=float)[order]
+    x = np.concatenate([x[-1:] - 1, x, x[:1] + 1])
+    y = np.concatenate([y[-1:], y, y[:1]])
+    return np.interp(np.mod(grid, 1.0), x, y)
+
+
+def schedule(nodes, phases, period, start=START, gap=GAP):
+    """Kick times (node, phase index, charge scale, time): each kick at least gap periods on."""
+    plan, last = [], start - gap * period
+    for node, index, scale in nodes:
+        phase = index / phases
+        cycles = math.ceil((last + gap * period - start) / period - phase)
+        time = start + (cycles + phase) * period
+        plan.append((node, index, scale, time))
+        last = time
+    return plan
+
+
+# decks
+def _corner(corner):
+    if isinstance(corner, dict):
+        return corner
+    found = ngspice.corner()
+    if corner is not None and found["name"] != corner:
+        raise NoiseError(f"corner {corner} asked, signoff set {found['name']}")
+    return found
+
+
+def _cells():
+    return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
+def subckt_devices(text, name):
+    """(instance, nodes) of every device line in a subcircuit, names in lower case."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise NoiseError(f"no subcircuit {name} in the cells")
+    ports = match.group(1).split()
+    rows = []
+    for line in match.group(2).splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        count = 4 if fields[0][0] in "nN" else 2 if fields[0][0] in "rRcC" else 0
+        if count:
+            rows.append((fields[0].lower(), [node.lower() for node in fields[1:1 + count]]))
+    return [port.lower() for port in ports], rows
+
+
+def internal_nodes(text, name):
+    ports, rows = subckt_devices(text, name)
+    nodes = []
+    for _, pins in rows:
+        for node in pins:
+            if node not in ports and node not in nodes and node != "0":
+                nodes.append(node)
+    return nodes
+
+
+def noise_names(text, instance, cell, kinds="nr"):
+    """Device names as ngspice's .noise names them, for every device of one instance."""
+    _, rows = subckt_devices(text, cell)
+    return [f"{device[0]}.{instance}.{device}" for device, _ in rows if device[0] in kinds]
+
+
+def _bits(code):
+    return [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(5)]
+
+
+def _tuning_circuit(paths, inj="0", extra=""):
+    return tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
+                                 enable="{vdd}", inj=inj) + "\n" + extra
+
+
+def _read_columns(path, count):
+    if not path.exists():
+        raise NoiseError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != 2 * count:
+        raise NoiseError(f"{path.name}: {data.shape} is not {count} columns")
+    return data[:, 0], data[:, 1::2].T
+
+
+def trim(corner, paths, code, control, gain_v, tolerance=5e-3, tries=4):
+    """vctrl that puts the oscillator within tolerance of the target, its period there, and the
+    fine gain (the secant of the runs where there were two, else the model's).
+
+    The kicks step through the cycle only where the period is known to a small fraction of
+    one phase step, so the period is measured rather than taken from the model.
+    """
+    vdd = corner["vdd"]
+    low, high = tuning.CONTROLS[0], tuning.CONTROLS[-1]
+    tried = []
+    for attempt in range(tries):
+        name = f"trim{attempt}"
+        tuning.run_preset(f"noise_{name}", lambda h, l: tuning.deck(
+            corner, paths, [(code, round(control, 5), name)], step=STEP,
+            stop=tuning.SETTLE + 8 / TARGET, initial={"lat_a": h * vdd, "lat_b": l * vdd}),
+            corner["temp"])
+        time, (wave,) = ngspice.read_table(ngspice.folder() / f"{name}.txt", 1)
+        found = tuning.frequency(time, wave, vdd)[0]
+        if found <= 0:
+            raise NoiseError(f"no oscillation at code {code}, vctrl {control:.4f}")
+        tried.append((control, found))
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            gain_v = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if abs(found / TARGET - 1) < tolerance:
+            return round(control, 5), 1 / found, gain_v
+        control = min(max(control + (TARGET - found) / gain_v, low), high)
+    raise NoiseError(f"code {code} does not reach {TARGET / 1e9:.1f} GHz: {found / 1e9:.4f} GHz "
+                     f"at vctrl {control:.4f}")
+
+
+def isf_run(corner, paths, code, control, period):
+    """The unkicked and kicked transients; returns the kick plan and both runs' waves."""
+    vdd = corner["vdd"]
+    nodes = [(node, index, 1.0) for node in KICKED for index in range(PHASES)]
+    nodes += [(node, index, LINEAR_SCALES[k % 2]) for node, indices in LINEARITY.items()
+              for k, index in enumerate(indices)]
+    plan = schedule(nodes, PHASES, period)
+    stop = plan[-1][3] + 1.5 * period
+    kicks = []
+    for node in KICKED:
+        charge = CHARGE[node.split("_")[0]]
+        points = ["0 0"]
+        for name, _, scale, time in plan:
+            if name != node:
+                continue
+            peak = scale * charge / (KICK_WIDTH / 2)
+            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {{kick*{peak:.6e}}}",
+                       f"{time + KICK_WIDTH / 2:.6e} 0"]
+        kicks.append(f"ikick_{node} 0 xico.{node} pwl({' '.join(points)})")
+    probes = ["outp"] + [f"xico.{node}" for node in FORCED + ("tail",)]
+    extra = ".param kick=0\n" + "\n".join(kicks)
+
+    def make(high, low):
+        lines = [_tuning_circuit(paths, extra=extra)]
+        lines.append(f".ic v(xico.lat_a)={high * vdd:.4f} v(xico.lat_b)={low * vdd:.4f}")
+        lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
+        lines.append(".control")
+        lines.append("option method=trap")
+        for kick, name in ((0, "isf_reference"), (1, "isf_kicked")):
+            lines += _bits(code) + [f"alterparam control={control:.5f}", f"alterparam kick={kick}",
+                                    "reset", "run",
+                                    f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
+                                    "destroy all"]
+        lines.append(".endc")
+        return "\n".join(lines)
+
+    where = ngspice.folder()
+    for name in ("isf_reference", "isf_kicked"):
+        (where / f"{name}.txt").unlink(missing_ok=True)
+    tuning.run_preset("noise_isf", make, corner["temp"])
+    runs = {}
+    for name in ("isf_reference", "isf_kicked"):
+        time, waves = _read_columns(where / f"{name}.txt", len(probes))
+        runs[name] = (time, dict(zip(["outp"] + list(FORCED) + ["tail"], waves)))
+    return plan, runs
+
+
+def sensitivity(corner, plan, runs):
+    """ISF in s/C of each kicked node over phase, the mirrored nodes, and the linearity check."""
+    vdd = corner["vdd"]
+    time, waves = runs["isf_reference"]
+    time_k, waves_k = runs["isf_kicked"]
+
+    # the ramps' linear part gives the edge times: an interpolated crossing there is exact,
+    # where the fast outp edge leaves an error of 0.1 ps at the transient's time step
+    def edges(time, waves):
+        found, kinds = [], []
+        for kind, node in enumerate(("ramp_a", "ramp_b")):
+            low, high = np.min(waves[node]), np.max(waves[node])
+            hits = crossings(time, waves[node], low + RAMP_LEVEL * (high - low), rising=True)
+            found.append(hits)
+            kinds.append(np.full(len(hits), kind))
+        order = np.argsort(np.concatenate(found))
+        return np.concatenate(found)[order], np.concatenate(kinds)[order]
+
+    reference, kinds = edges(time, waves)
+    kicked, kinds_k = edges(time_k, waves_k)
+    count = min(len(kinds), len(kinds_k))
+    if np.any(kinds[:count] != kinds_k[:count]):
+        raise NoiseError("the ramps' edges of the two runs do not alternate alike")
+    rising = crossings(time, waves["outp"], vdd / 2, rising=True)
+    times = np.array([row[3] for row in plan])
+    delays = kick_shifts(reference, kicked, times, kinds)
+    # the kicks add up to tens of ps by the end of the run, so each kick's phase is read on the
+    # kicked run's own edges
+    phases = kick_phases(crossings(time_k, waves_k["outp"], vdd / 2, rising=True), times)
+    table = {}
+    for (node, index, scale, _), delay, phase in zip(plan, delays, phases):
+        charge = scale * CHARGE[node.split("_")[0]]
+        table.setdefault((node, scale), []).append((index, phase, delay / charge))
+    isf = {}
+    for node in KICKED:
+        rows = table[(node, 1.0)]
+        isf[node] = (np.array([row[1] for row in rows]), np.array([row[2] for row in rows]))
+    for node, twin in MIRRORED.items():
+        isf[node] = (np.mod(isf[twin][0] + 0.5, 1.0), isf[twin][1])
+    ratios = linearity(isf, table)
+    periods = np.diff(rising[rising > START])
+    return isf, np.array(ratios), 1 / periods.mean()
+
+
+def linearity(isf, table, floor=LINEAR_FLOOR):
+    """Ratios of the sensitivity from the larger kicks to the small kicks' ISF at the same phase.
+
+    The ISF is read at each large kick's measured phase, since the run's period drifts off the
+    schedule's, and only where it is at least floor of its largest value, so a steep part of
+    the ISF does not turn a phase error into a false nonlinearity.
+    """
+    ratios = []
+    for node in LINEARITY:
+        phases, values = isf[node]
+        largest = np.max(np.abs(values))
+        for scale in LINEAR_SCALES:
+            for _, phase, value in table.get((node, scale), []):
+                small = periodic_resample(phases, values, np.array([phase]))[0]
+                if abs(small) >= floor * largest:
+                    ratios.append(value / small)
+    if len(ratios) < LINEAR_COUNT:
+        raise NoiseError(f"only {len(ratios)} larger kicks land where the ISF is large")
+    return np.array(ratios)
+
+
+def cycle_points(corner, runs, f0):
+    """Voltage of every forced node at each cycle point of one period late in the unkicked run."""
+    vdd = corner["vdd"]
+    time, waves = runs["isf_reference"]
+    rising = crossings(time, waves["outp"], vdd / 2, rising=True)
+    if len(rising) < 4:
+        raise NoiseError("too few outp edges in the unkicked run")
+    begin, end = rising[-3], rising[-2]
+    grid = np.arange(PHASES) / PHASES
+    at = begin + grid * (end - begin)
+    points = {node: np.interp(at, time, waves[node]) for node in FORCED}
+    tail = float(np.mean(waves["tail"][(time >= begin) & (time < end)]))
+    return grid, points, tail
+
+
+def cycle_noise(corner, paths, code, control, points, h, inject_index):
+    """ISF-weighted noise of the core devices at each cycle point, white and flicker.
+
+    Every latch, ramp and slope-enhancement node is held at its value at the point, and the
+    currents into the sensed nodes are summed with the ISF there as weights, so a device that
+    feeds two nodes is counted once. Points where every weight is small are skipped. One more
+    analysis holds the injection gate high at inject_index, for the injection device alone.
+    """
+    cells = _cells()
+    _, rows = subckt_devices(cells, "ico")
+    devices, drains = [], {}
+    for device, pins in rows:
+        if device[0] == "n" and device not in TUNING:
+            name = f"n.xico.{device}"
+            devices.append(name)
+            drains[name] = next((pin for pin in (pins[0], pins[2]) if pin in SENSED), None)
+    extra = ["vinj inj 0 dc 0", NOISE_INPUT, "rsense sense 0 1 noisy=0"]
+    for node in FORCED:
+        extra.append(f"vforce_{node} xico.{node} 0 dc 0")
+    for node in SENSED:
+        extra.append(f"fsense_{node} 0 sense vforce_{node} 0")
+    count = len(next(iter(points.values())))
+    largest = max(np.max(np.abs(values)) for values in h.values())
+    wanted = [j for j in range(count) if max(abs(h[node][j]) for node in SENSED) >= SMALL * largest]
+    vectors = [f"onoise_{d}" for d in devices] + [f"onoise_{d}_1overf" for d in devices]
+
+    # every node of the latch is held, so the operating point needs no source stepping
+    circuit = _tuning_circuit(paths, inj="inj", extra="\n".join(extra))
+    lines = [circuit.replace(".option gminsteps=0", ""), ".option noopiter", ".control"]
+    lines += _bits(code) + [f"alterparam control={control:.5f}", "reset"]
+    for j in wanted + ["inj"]:
+        index = inject_index if j == "inj" else j
+        lines.append(f"alter vinj dc={corner['vdd'] if j == 'inj' else 0:.4f}")
+        for node in FORCED:
+            lines.append(f"alter vforce_{node} dc={points[node][index]:.5f}")
+        for node in SENSED:
+            weight = (1.0 if node == "ramp_a" else 0.0) if j == "inj" else h[node][j]
+            lines.append(f"alter fsense_{node} gain={weight:.6e}")
+        lines += [f"noise v(sense) vnoise_in {CYCLE_GRID} 1", "setplot previous",
+                  f"wrdata cycle_{j}.txt {' '.join(vectors)}", "destroy all"]
+    lines.append(".endc")
+    where = ngspice.folder()
+    for path in where.glob("cycle_*.txt"):
+        path.unlink()
+    ngspice.run_settling("noise_cycle", "\n".join(lines), temp=corner["temp"])
+
+    white = np.zeros(count)
+    flicker = {device: np.zeros(count) for device in devices}
+    inject = 0.0
+    for j in wanted + ["inj"]:
+        frequency, columns = _read_columns(where / f"cycle_{j}.txt", len(vectors))
+        total = columns[:len(devices)] ** 2
+        slow = columns[len(devices):] ** 2
+        thermal = np.clip(total[:, -1] - slow[:, -1], 0, None)
+        if j == "inj":
+            inject = float(thermal[devices.index("n.xico.ninject_a")])
+            continue
+        white[j] = thermal.sum()
+        for device, value in zip(devices, slow[:, 0] * frequency[0]):
+            node = drains[device]
+            sign = 1.0 if node is None or h[node][j] >= 0 else -1.0
+            flicker[device][j] = sign * math.sqrt(max(value, 0.0))
+    return white, flicker, inject, len(wanted)
+
+
+def tuning_noise(corner, paths, code, control, tail):
+    """Noise of the tuning current into the ico's tail, by group, and its gain from vctrl (A/V)."""
+    cells = _cells()
+    groups = {"loop": noise_names(cells, "xvtoi", "vtoi"),
+              "oscillator": (noise_names(cells, "xdac", "band_dac")
+                             + noise_names(cells, "xbias", "bias")
+                             + [f"n.xico.{name}" for name in TUNING])}
+    devices = groups["loop"] + groups["oscillator"]
+    extra = "vforce_tail xico.tail 0 dc {:.5f}\nhsense_tail sense_tail 0 vforce_tail 1".format(tail)
+    vectors = ["onoise_spectrum", "inoise_spectrum"] + [f"onoise_{d}" for d in devices]
+    lines = [_tuning_circuit(paths, extra=extra), ".control"]
+    lines += _bits(code) + [f"alterparam control={control:.5f}", "reset", "alter vcontrol ac=1",
+                            f"noise v(sense_tail) vcontrol {SPECTRUM_GRID} 1", "setplot previous",
+                            f"wrdata tuning_noise.txt {' '.join(vectors)}", "op",
+                            "let tail_current = vforce_tail#branch",
+                            "print tail_current", ".endc"]
+    where = ngspice.folder()
+    (where / "tuning_noise.txt").unlink(missing_ok=True)
+    log = ngspice.run_settling("noise_tuning", "\n".join(lines), temp=corner["temp"])
+    frequency, columns = _read_columns(where / "tuning_noise.txt", len(vectors))
+    gain = columns[0] / np.maximum(columns[1], 1e-300)
+    power = dict(zip(devices, columns[2:] ** 2))
+    spectra = {group: sum(power[d] for d in names) for group, names in groups.items()}
+    current = ngspice.values(log, ["tail_current"])["tail_current"]
+    return frequency, spectra, float(np.median(gain[:3])), abs(current)
+
+
+def loop_noise(corner, control):
+    """Charge-pump current noise into vctrl with both switches on and off, the filter's own
+    noise at vctrl and its impedance."""
+    vdd = corner["vdd"]
+    lines = [f"vsupply vdd 0 {{vdd}}",
+             "xbias vdd nbias icp vlow vmid vhigh vdd 0 bias",
+             "vup up 0 dc {vdd}", "vupb upb 0 dc 0", "vdn dn 0 dc {vdd}", "vdnb dnb 0 dc 0",
+             "vinj_en inj_en 0 dc {vdd}", "vhold hold 0 dc 0",
+             "xpump up upb dn dnb inj_en hold hold hold icp vlow vmid vhigh vctrl vdd 0 charge_pump",
+             f"vforce_vctrl vctrl 0 dc {control:.5f}",
+             "hsense_vctrl sense_vctrl 0 vforce_vctrl 1",
+             "xfilter filtered 0 loop_filter", NOISE_INPUT,
+             "ifilter 0 filtered dc 0 ac 1",
+             ".option gminsteps=0", ".control"]
+    for state, (up, dn) in (("on", (vdd, vdd)), ("off", (0.0, 0.0))):
+        lines += [f"alter vup dc={up:.4f}", f"alter vupb dc={vdd - up:.4f}",
+                  f"alter vdn dc={dn:.4f}", f"alter vdnb dc={vdd - dn:.4f}",
+                  f"noise v(sense_vctrl) vnoise_in {SPECTRUM_GRID}", "setplot previous",
+                  f"wrdata pump_{state}.txt onoise_spectrum", "destroy all"]
+    lines += [f"noise v(filtered) ifilter {SPECTRUM_GRID}", "setplot previous",
+              "wrdata filter_noise.txt onoise_spectrum inoise_spectrum", ".endc"]
+    where = ngspice.folder()
+    for name in ("pump_on", "pump_off", "filter_noise"):
+        (where / f"{name}.txt").unlink(missing_ok=True)
+    ngspice.run_settling("noise_loop", "\n".join(lines), temp=corner["temp"])
+    frequency, (on,) = _read_columns(where / "pump_on.txt", 1)
+    _, (off,) = _read_columns(where / "pump_off.txt", 1)
+    _, (filtered, referred) = _read_columns(where / "filter_noise.txt", 2)
+    return frequency, on ** 2, off ** 2, filtered ** 2, filtered / np.maximum(referred, 1e-300)
+
+
+# timing blocks
+INJECTION = """
+vref ref_src 0 pwl(0 0 {edge:.4e} 0 {rise:.4e} {{vdd}})
+xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
+Cpad ref_in 0 {{11f*cscale}}
+xref_buffer ref_in ref refb vdd 0 ref_buffer
+xinj_latch ref refb inj_ref vdd 0 edge_latch
+xpulse inj_ref vdd inj vdd 0 pulse_gen
+xpulse_replica inj_ref vdd replica_pulse vdd 0 pulse_gen
+Cw_replica_pulse replica_pulse 0 {{1f*cscale}}
+Ninj_load_a 0 inj 0 0 nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n
+Cw_ref ref 0 {{cwire}}
+Cw_refb refb 0 {{cwire}}
+Cw_inj_ref inj_ref 0 {{cwire}}
+Cw_inj inj 0 {{cwire}}
+"""
+
+DETECTOR = """
+vclock clock_src 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0 0.32n 0 0.34n {{vdd}} {edge:.4e} {{vdd}} {rise:.4e} 0)
+xclock_drive 0 vdd clock_src outp INVx2_ASAP7_75t_R
+vdata data_src 0 pwl(0 0 0.40n 0 0.42n {{vdd}})
+xdata_drive 0 vdd data_src data_b INVx1_ASAP7_75t_R
+xdata_inv 0 vdd data_b divout INVx1_ASAP7_75t_R
+vrefb refb 0 dc 0
+vref_edge ref_edge 0 dc 0
+xretimer outp divout 0 div_retimed vdd 0 retimer
+xdiv_latch div_retimed refb div_edge vdd 0 edge_latch
+xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
+Cup up 0 {{1f*cscale}}
+Cupb upb 0 {{1f*cscale}}
+Cdn dn 0 {{1f*cscale}}
+Cdnb dnb 0 {{1f*cscale}}
+Cw_div_retimed div_retimed 0 {{cwire}}
+Cw_div_edge div_edge 0 {{cwire}}
+Cw_outp outp 0 {{cwire}}
+"""
+
+BUFFER = """
+.include {load}
+vclock clock_src 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0 0.32n 0 0.34n {{vdd}} {edge:.4e} {{vdd}} {rise:.4e} 0)
+xclock_drive 0 vdd clock_src outp INVx1_ASAP7_75t_R
+xout_buffer outp clk_out vdd 0 out_buffer
+xtree clk_out vdd 0 serializer_load_lite
+Cw_outp outp 0 {{cwire}}
+"""
+
+TIMING = {
+    "injection": {"circuit": INJECTION, "cells": {"xref_buffer": "ref_buffer",
+                                                  "xinj_latch": "edge_latch", "xpulse": "pulse_gen"},
+                  "nets": ("ref_in", "ref", "refb", "inj_ref", "inj"), "end": "inj", "falling": True,
+                  "ic": {"xinj_latch.qb": 1.0}},
+    "detector": {"circuit": DETECTOR, "cells": {"xretimer": "retimer", "xdiv_latch": "edge_latch",
+                                                "xpfd": "pfd"},
+                 "nets": ("outp", "divout", "div_retimed", "div_edge", "dn", "dnb"), "end": "dn",
+                 "falling": False, "ic": {"xdiv_latch.qb": 1.0}},
+    "buffer": {"circuit": BUFFER, "cells": {"xout_buffer": "out_buffer"},
+               "nets": ("outp", "clk_out"), "end": "clk_out", "falling": None, "ic": {}},
+}
+EDGE = 0.6e-9
+KIT = tuning.KIT + ("INVx4_ASAP7_75t_R",)
+EDGE_RISE = 20e-12
+
+
+def timing_noise(corner, paths, name):
+    """Edge-timing noise of one block: at each switching node on the path, held at its crossing
+    with every other node of the block forced to its transient value there, the node's own
+    noise voltage over its slope. Returns (white variance per edge, flicker coefficient) in s^2."""
+    spec = TIMING[name]
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    cells = _cells()
+    kit = paths["kit"]
+    circuit = spec["circuit"].format(edge=EDGE, rise=EDGE + EDGE_RISE,
+                                     load=ROOT / "benches/serializer_load.sp")
+    nets = list(spec["nets"])
+    for instance, cell in spec["cells"].items():
+        nets += [f"{instance}.{node}" for node in internal_nodes(cells, cell)]
+    head = [f".include {kit}", "vsupply vdd 0 {vdd}", circuit, NOISE_INPUT, ".option gminsteps=0"]
+    initial = " ".join(f"v({node})={value * vdd:.4f}" for node, value in spec["ic"].items())
+
+    # transient: crossing times and slopes
+    stop = EDGE + 0.25e-9
+    lines = head + ([f".ic {initial}"] if initial else []) + [
+        f".tran 1p {stop:g} 0 1p", ".control", "option method=trap", "run",
+        f"wrdata timing_{name}.txt " + " ".join(f"v({net})" for net in nets), ".endc"]
+    (where / f"timing_{name}.txt").unlink(missing_ok=True)
+    ngspice.run_settling(f"noise_{name}_edge", "\n".join(lines), temp=corner["temp"])
+    time, waves = _read_columns(where / f"timing_{name}.txt", len(nets))
+    waves = dict(zip(nets, waves))
+    ends = crossings(time, waves[spec["end"]], vdd / 2, rising=None if spec["falling"] is None
+                     else not spec["falling"])
+    ends = ends[ends > EDGE]
+    if not len(ends):
+        raise NoiseError(f"{name}: {spec['end']} does not switch after the input edge")
+    path = []
+    for net in nets[1:]:
+        hits = crossings(time, waves[net], vdd / 2)
+        hits = hits[(hits > EDGE) & (hits <= ends[0] + 1e-13)]
+        if len(hits):
+            at = hits[0]
+            slope = abs(np.interp(at + 0.5e-12, time, waves[net]) -
+                        np.interp(at - 0.5e-12, time, waves[net])) / 1e-12
+            path.append((net, at, slope))
+    if not path:
+        raise NoiseError(f"{name}: no node of the block switches")
+
+    # .noise at each crossing with the others forced
+    holds = []
+    for index, net in enumerate(nets):
+        holds += [f"vhold{index} hold{index} 0 dc 0",
+                  f"rhold{index} hold{index} {net} {FORCE_ON:g} noisy=0"]
+    lines = head + holds + [".option noopiter", ".control"]
+    for k, (net, at, _) in enumerate(path):
+        for index, other in enumerate(nets):
+            lines.append(f"alter vhold{index} dc={np.interp(at, time, waves[other]):.5f}")
+        mine = nets.index(net)
+        lines += [f"alter rhold{mine} {FORCE_OFF:g}",
+                  f"noise v({net}) vnoise_in {TIMING_GRID}", "setplot previous",
+                  f"wrdata timing_{name}_{k}.txt onoise_spectrum", "destroy all",
+                  f"alter rhold{mine} {FORCE_ON:g}"]
+    lines.append(".endc")
+    for old in where.glob(f"timing_{name}_*.txt"):
+        old.unlink()
+    ngspice.run_settling(f"noise_{name}", "\n".join(lines), temp=corner["temp"])
+    variance, flicker = 0.0, 0.0
+    for k, (net, at, slope) in enumerate(path):
+        frequency, (density,) = _read_columns(where / f"timing_{name}_{k}.txt", 1)
+        white, corner_flicker = split_white(frequency, density ** 2)
+        variance += white / slope ** 2
+        flicker += corner_flicker / slope ** 2
+    return variance, flicker, len(path)
+
+
+def split_white(frequency, psd):
+    """Integrated white part (V^2) and flicker coefficient (V^2) of a one-sided PSD.
+
+    The flicker coefficient is fitted at the lowest point against the flat part at 1 MHz; the
+    white part is the rest, integrated over the grid.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    flat = np.interp(math.log(1e6), np.log(frequency), psd)
+    flicker = max(psd[0] - flat, 0.0) * frequency[0]
+    rest = np.clip(psd - flicker / frequency, 0, None)
+    return float(np.trapezoid(rest, frequency)), flicker
+
+
+def injection_device(inject, isf, phase, width):
+    """Timing variance of the injection device's white noise charge over one pulse."""
+    h = periodic_resample(*isf["ramp_a"], np.array([phase]))[0]
+    return inject * width / 2 * h ** 2
+
+
+# estimate
+def estimate(corner, parameters, parameters_from="given"):
+    corner = _corner(corner)
+    where = ngspice.folder()
+    paths = tuning.paths(where, kit=KIT)
+    from tyrinjectclock import model
+
+    code = model.search_band(parameters, RATIO16, F_REF)
+    control = parameters.vctrl_for(code, TARGET)
+    if control is None:
+        control = parameters.window_mid_v
+    gain_v = parameters.fine_gain(code, control)
+    control, period, gain_v = trim(corner, paths, code, control, gain_v)
+
+    plan, runs = isf_run(corner, paths, code, control, period)
+    isf, ratios, f0 = sensitivity(corner, plan, runs)
+    if abs(f0 / TARGET - 1) > 0.05:
+        raise NoiseError(f"the oscillator runs at {f0 / 1e9:.3f} GHz at code {code}, "
+                         f"vctrl {control:.3f}, not near {TARGET / 1e9:.1f} GHz")
+    grid, points, tail = cycle_points(corner, runs, f0)
+    inject_phase = max(parameters.detector_zero_tphi_s + parameters.pulse_width_s / 2, 0.0) * f0
+    inject_index = int(round(inject_phase * PHASES)) % PHASES
+    h = {node: periodic_resample(*isf[node], grid) for node in SENSED}
+    white, flicker, inject, analysed = cycle_noise(corner, paths, code, control, points, h,
+                                                   inject_index)
+    white_rate, flicker_rate = rate_coefficients(white, flicker)
+
+    frequency = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 81)
+    unshaped = {}
+    free = oscillator_psd(frequency, f0, white_rate, flicker_rate)
+
+    # tuning current and loop
+    f_tune, spectra, gain_i, current = tuning_noise(corner, paths, code, control, tail)
+    per_amp = gain_v / gain_i
+    tune = {group: np.exp(np.interp(np.log(frequency), np.log(f_tune), np.log(s)))
+            for group, s in spectra.items()}
+    tuning_psd = {group: per_amp ** 2 * s / frequency ** 2 for group, s in tune.items()}
+    unshaped["oscillator"] = free + tuning_psd["oscillator"]
+
+    f_loop, pump_on, pump_off, filter_psd, impedance = loop_noise(corner, control)
+    duty = parameters.reset_pulse_s * F_REF
+    log_f = np.log(frequency)
+    on = np.exp(np.interp(log_f, np.log(f_loop), np.log(pump_on)))
+    off = np.exp(np.interp(log_f, np.log(f_loop), np.log(pump_off)))
+    flat_on = float(np.exp(np.interp(np.log(1e8), np.log(f_loop), np.log(pump_on))))
+    pump = duty * flat_on + duty ** 2 * np.clip(on - flat_on, 0, None) + (1 - duty) * off
+    z = np.exp(np.interp(log_f, np.log(f_loop), np.log(impedance)))
+    vctrl = pump * z ** 2 + np.exp(np.interp(log_f, np.log(f_loop), np.log(filter_psd)))
+    unshaped["loop"] = gain_v ** 2 * vctrl / frequency ** 2 + tuning_psd["loop"]
+
+    # timing sources
+    timing = {}
+    for name in ("injection", "detector", "buffer"):
+        timing[name] = timing_noise(corner, paths, name)
+    device = injection_device(inject, isf, inject_phase, parameters.pulse_width_s)
+    variance, flick, _ = timing["injection"]
+    unshaped["injection"] = timing_psd(frequency, variance + device, flick, F_REF, f0)
+    variance, flick, _ = timing["detector"]
+    # the reference path's retimer copy, edge latch and detector half match the divided path
+    unshaped["detector"] = 2 * timing_psd(frequency, variance, flick, F_REF, f0)
+    variance, flick, _ = timing["buffer"]
+    unshaped["buffer"] = timing_psd(frequency, variance, flick, f0, f0)
+
+    transfer = model.noise_transfer(parameters, RATIO16, F_REF, frequency)
+    shaped = {name: unshaped[name] * np.asarray(transfer[name]) for name in SOURCES}
+    by_source = {name: integrate_rj(frequency, shaped[name], f0) for name in SOURCES}
+    total = sum(shaped.values())
+    rj = integrate_rj(frequency, total, f0)
+
+    # normalised isf of ramp_a: q_max from the tail current over the ramp slope times the swing
+    time, waves = runs["isf_reference"]
+    ramp = waves["ramp_a"][time > START]
+    swing = float(ramp.max() - ramp.min())
+    rate = np.diff(ramp) / np.diff(time[time > START])
+    q_max = current / np.median(rate[rate > 0.2 * rate.max()]) * swing
+    gamma = -2 * math.pi * f0 * h["ramp_a"] * q_max
+    share = float(np.interp(1e6, frequency, tuning_psd["oscillator"] / unshaped["oscillator"]))
+    core = integrate_rj(frequency, free * np.asarray(transfer["oscillator"]), f0)
+    chain = integrate_rj(frequency, tuning_psd["oscillator"] * np.asarray(transfer["oscillator"]), f0)
+    figures = {
+        "tuning_share_1mhz": share, "rj_core_s": core, "rj_tuning_chain_s": chain, "f0_hz": f0, "code": code, "vctrl_v": control, "kv_hz_per_v": gain_v,
+        "tuning_a_per_v": gain_i, "tail_a": current, "linearity_worst": float(
+            np.max(np.abs(ratios - 1))) if len(ratios) else float("nan"),
+        "linearity_count": len(ratios), "white_rate": white_rate, "flicker_rate": flicker_rate,
+        "pn_1mhz_dbc": 10 * math.log10(oscillator_psd(1e6, f0, white_rate, flicker_rate) / 2),
+        "pn_10mhz_dbc": 10 * math.log10(oscillator_psd(1e7, f0, white_rate, flicker_rate) / 2),
+        "isf_rms": float(np.sqrt(np.mean(gamma ** 2))), "isf_dc": float(np.mean(gamma)),
+        "q_max_c": q_max, "duty": duty, "cycle_points": analysed, "timing": timing, "injection_device_s2": device,
+    }
+    for node in SENSED:
+        figures[f"isf_{node}_rms_ps_per_fc"] = float(np.sqrt(np.mean(h[node] ** 2))) * 1e-3
+    return Estimate(corner["name"], rj, by_source, frequency, shaped, free, unshaped, isf,
+                    figures, parameters_from)
