@@ -2,7 +2,7 @@ CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci noise logic osc inj pfd pump divider pulse buffer duty junction
+.PHONY: test signoff loop loop-ci model noise logic osc inj pfd pump divider pulse buffer duty junction
 
 test:
 	python3 -m pytest -q tests
@@ -19,6 +19,10 @@ loop-ci:
 
 osc inj pfd pump divider pulse buffer duty junction:
 	$(SIM) $@ --corner $(CORNER)
+
+# the sampled model from cold start at tt with the control logic, and its 20 ps step response
+model:
+	python3 benches/model_plot.py --mode $(or $(MODE),16)
 
 # random-jitter estimate at every corner; the tt plot goes to the docs
 noise:

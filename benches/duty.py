@@ -19,7 +19,7 @@ from tyrinjectclock import mismatch, ngspice  # noqa: E402
 SEEDS = range(1, 21)
 TARGET = 4.0e9
 TOLERANCE = 0.005
-START = 100e-6
+START = 400e-6
 TRICKLES = (0.02, 0.03, 0.05)
 TRIES = 6
 KIT = ("INVx4_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")

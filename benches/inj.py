@@ -7,16 +7,15 @@ the same run without the pulse. beta is the slope of D over t_phi from 0 to 20 p
 around the lock point; D is non-decreasing within 0.05 ps, the timing resolution.
 """
 
-import os
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import ngspice, tuning  # noqa: E402
+from tyrinjectclock import blocks, ngspice, tuning  # noqa: E402
+from tyrinjectclock.blocks import crossings  # noqa: E402
 
 TARGET = 4.0e9
 PHASES = np.arange(-30, 61, 5) * 1e-12
@@ -25,61 +24,6 @@ SETTLE = 0.35e-9
 PROBE = 0.1e-9
 FLAT = 0.05e-12
 LINEAR = (0.0, 20e-12)
-
-PULSE = """
-.param tref=10n
-
-* one reference edge at tref, through a kit buffer, the reference buffer and pulse_gen
-vref ref_src 0 pwl(0 0 {tref} 0 {tref+40p} {vdd})
-xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
-xref_buffer ref_in ref refb vdd 0 ref_buffer
-xpulse ref vdd inj vdd 0 pulse_gen
-cinj inj 0 {1f*cscale}
-"""
-
-
-def deck(paths, vdd, points, stop, probes=("outp", "inj")):
-    """One ngspice run over (code, control, tref, name) points, each to its own table."""
-    lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
-                                   enable="{vdd}", inj="inj"), PULSE]
-    lines.append(".ic v(xico.lat_a)={:.4f} v(xico.lat_b)={:.4f}".format(0.9 * vdd, 0.1 * vdd))
-    lines.append(f".tran 1p {stop:g} 0 1p")
-    lines.append(".control")
-    lines.append("option method=trap")
-    vectors = " ".join(f"v({probe})" for probe in probes)
-    for code, control, tref, name in points:
-        for bit in range(5):
-            lines.append(f"alterparam bit{bit}={(code >> bit) & 1}")
-        lines.append(f"alterparam control={control:.4f}")
-        lines.append(f"alterparam tref={tref:.6g}")
-        lines.append("reset")
-        lines.append("run")
-        lines.append(f"wrdata {name}.txt {vectors}")
-        lines.append("destroy all")
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def crossings(time, wave, level, rising=True):
-    if rising:
-        hit = (wave[:-1] < level) & (wave[1:] >= level)
-    else:
-        hit = (wave[:-1] > level) & (wave[1:] <= level)
-    index = np.where(hit)[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
-        wave[index + 1] - wave[index])
-
-
-def simulate(name, paths, vdd, points, stop, temp):
-    """Run the points in one deck and read their tables."""
-    body = deck(paths, vdd, points, stop)
-    log = ngspice.run(name, body, temp=temp, timeout=1500)
-    where = ngspice.folder()
-    tables = {}
-    for *_, label in points:
-        time, waves = ngspice.read_table(where / f"{label}.txt", 2)
-        tables[label] = (time, waves)
-    return log, tables
 
 
 def free_frequency(table, vdd):
@@ -103,7 +47,7 @@ def main():
     middle = (CONTROL_LOW + CONTROL_HIGH) / 2
     sweep_stop = SETTLE + 0.8e-9
     guesses = (8, 16)
-    _, tables = simulate("inj_search", paths, vdd,
+    tables = blocks.pulse_runs("inj_search", paths, vdd,
                          [(guess, middle, PROBE, f"search_{guess}") for guess in guesses],
                          sweep_stop, None)
     rates = [free_frequency(tables[f"search_{guess}"], vdd) for guess in guesses]
@@ -114,7 +58,7 @@ def main():
         raise ngspice.SimulationError("oscillator frequency does not rise with the code")
     code = int(round(guesses[0] + (TARGET - rates[0]) / slope))
     code = min(max(code, 0), 31)
-    _, tables = simulate("inj_window", paths, vdd,
+    tables = blocks.pulse_runs("inj_window", paths, vdd,
                          [(code, CONTROL_LOW, PROBE, "window_low"),
                           (code, CONTROL_HIGH, PROBE, "window_high")], sweep_stop, None)
     f_low = free_frequency(tables["window_low"], vdd)
@@ -126,7 +70,7 @@ def main():
     control = min(max(control, CONTROL_LOW), CONTROL_HIGH)
 
     # reference run, no pulse
-    _, tables = simulate("inj_reference", paths, vdd,
+    tables = blocks.pulse_runs("inj_reference", paths, vdd,
                          [(code, control, never, "reference")], sweep_stop, None)
     time, (outp, _) = tables["reference"]
     freq = free_frequency(tables["reference"], vdd)
@@ -139,7 +83,7 @@ def main():
     # one pulse a run, placed at each t_phi
     points = [(code, control, start + phase - latency, f"phase_{index}")
               for index, phase in enumerate(PHASES)]
-    _, tables = simulate("inj_sweep", paths, vdd, points, stop, None)
+    tables = blocks.pulse_runs("inj_sweep", paths, vdd, points, stop, None)
     phis, delays, widths = [], [], []
     for index in range(len(PHASES)):
         time, (outp, inj) = tables[f"phase_{index}"]

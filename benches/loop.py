@@ -299,7 +299,7 @@ def main():
               f"{row['error'] * 1e12:8.2f} tphi_ps {row['tphi'] * 1e12:7.2f}"
               + (f" response_ps {response[mark] * 1e12:7.2f} model_ps {modelled[mark] * 1e12:7.2f}"
                  if mark >= 0 else ""))
-    table = ["cycle,transistor_ps,model_ps"] + [
+    table = ["cycle,error_ps,model_ps"] + [
         f"{index},{value * 1e12:.3f},{other * 1e12:.3f}"
         for index, (value, other) in enumerate(zip(response, modelled))]
     (where / "step_response.csv").write_text("\n".join(table) + "\n")

@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import blocks, model, ngspice  # noqa: E402
+from tyrinjectclock import blocks, model, ngspice, noise  # noqa: E402
 
 RATIOS = (16, 12)
 REFERENCES = (250e6, 281.25e6)
@@ -224,15 +224,11 @@ def main():
     print(f"lock_missed = {missed}")
     print(f"lock_time_us = {worst * 1e6:.4f}")
 
-    try:
-        from tyrinjectclock import noise
-    except ImportError:
-        noise = None
-    if noise is not None and hasattr(noise, "estimate"):
-        estimate = noise.estimate(corner, parameters, parameters_from="model bench")
-        run_line(corner, "random-jitter estimate from .noise and the oscillator's impulse "
-                         "sensitivity, shaped by the sampled model (estimate)")
-        print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
+    estimate = noise.estimate(corner, parameters, parameters_from="model bench")
+    run_line(corner, "random-jitter estimate from .noise and the oscillator's impulse "
+                     "sensitivity, shaped by the sampled model (estimate, BSIM-CMG default "
+                     "noise parameters)")
+    print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
 
     if corner["name"] == "tt":
         results = drift(corner, parameters, point["band"])

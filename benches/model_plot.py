@@ -23,7 +23,7 @@ def transistor_step(path):
     if not path.exists():
         return None
     with path.open() as handle:
-        rows = list(csv.DictReader(handle))
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     if not rows or not {"cycle", "error_ps"} <= set(rows[0]):
         raise ValueError(f"{path}: no cycle and error_ps columns")
     return (np.array([int(row["cycle"]) for row in rows]),

@@ -66,6 +66,8 @@ def band_pairs(table, low, high):
     """Adjacent codes k, k+1 where either band reaches into low..high GHz."""
     pairs = []
     for code in CODES[:-1]:
+        if code not in table or code + 1 not in table:
+            continue
         bands = [(table[k][0], table[k][-1]) for k in (code, code + 1)]
         if any(bottom <= high and top >= low for bottom, top in bands):
             pairs.append(code)
@@ -80,6 +82,9 @@ def carry_overlaps(corner, paths, cells, bottom, temp):
     vdd = corner["vdd"]
     where = ngspice.folder()
     start, end = CONTROLS[0], CONTROLS[-1]
+    missing = [code for carry in CARRIES for code in range(carry - 1, carry + 3) if code not in bottom]
+    if missing:
+        raise ngspice.SimulationError(f"carry overlaps need the sweep of codes {missing}")
     points = []
     for carry in CARRIES:
         points += [(carry, start, f"carry_{carry}_start"), (carry, end, f"carry_{carry}_end"),
@@ -169,9 +174,12 @@ def main():
     temp = corner["temp"]
 
     # every code at both window ends, one run a code, 50 steps a cycle at 10 GHz; each run
-    # lasts six periods of the band below it, since the bands rise with the code
+    # lasts six periods of the band below it, since the bands rise with the code. Past the
+    # first band that starts above the range only the top code is run, for fmax.
     table, drift, stop = {}, 0.0, STOP
     for code in CODES:
+        if code < CODES[-1] and table and table[max(table)][0] > BAND[1]:
+            continue
         mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(ENDS)]
         run_preset(f"osc_code{code}", lambda high, low: deck(
             corner, paths, mine, step=2e-12, stop=stop,
@@ -185,8 +193,8 @@ def main():
             drift = max(drift, change)
         stop = min(SETTLE + PERIODS / (table[code][0] * 1e9), STOP)
 
-    bottom = {code: table[code][0] for code in CODES}
-    top = {code: table[code][-1] for code in CODES}
+    bottom = {code: table[code][0] for code in table}
+    top = {code: table[code][-1] for code in table}
     fmin = min(min(row) for row in table.values())
     fmax = max(max(row) for row in table.values())
 
@@ -212,11 +220,11 @@ def main():
             (top[k] - bottom[k + 1]) / bottom[k + 1] / count for k in pairs)
 
     # fine gain at the code nearest 4.0 GHz
-    nearest = min(CODES, key=lambda code: abs(middle(table, code) - 4.0))
+    nearest = min(table, key=lambda code: abs(middle(table, code) - 4.0))
     kvco = (top[nearest] - bottom[nearest]) / (CONTROLS[-1] - CONTROLS[0])
 
     lines = [f"f(code, vctrl) in GHz at {temp:g} C, vctrl {' '.join(f'{c:.3f}' for c in ENDS)}"]
-    lines += [f"code {code:2d} " + " ".join(f"{value:.4f}" for value in table[code]) for code in CODES]
+    lines += [f"code {code:2d} " + " ".join(f"{value:.4f}" for value in table[code]) for code in table]
     (where / f"osc_table_{temp:g}C.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         print(line.replace("=", " "))

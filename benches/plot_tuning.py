@@ -15,8 +15,8 @@ def read(path):
         words = line.split()
         if words[:1] == ["code"]:
             rows.append((int(words[1]), [float(value) for value in words[2:]]))
-    if len(rows) != 32:
-        raise SystemExit(f"{path}: {len(rows)} codes, not 32")
+    if len(rows) < 2:
+        raise SystemExit(f"{path}: {len(rows)} codes")
     return rows
 
 

@@ -407,13 +407,99 @@ stopped, with the reference alone and with both running.
    * - ``injection_disabled``, ``restart_and_disable``
      - injection stays off with its bit clear; the restart bit and enable
 
-The cases read the model parameters of each corner from ``tests/cases/model_tt.json``,
-``model_ss.json`` and ``model_ff.json`` where they exist, and use the model's provisional typical
-parameters otherwise. ``cosim.lock_time`` runs one start from reset in the same harness for the
+The starts read the model parameters of each corner from ``tests/cases/model_tt.json``,
+``model_ss.json`` and ``model_ff.json``, and fall back on ``model.typical()`` where a file is
+missing. ``cosim.lock_time`` runs one start from reset in the same harness for the
 model's lock-time row.
 
-In the run of the logic bench through ``signoff sim`` at tt on the provisional typical
-parameters for all three corners (model, no transistors), every case passed and no output was
-unknown after reset. The starts locked in 1.77 to 2.00 us at the four ratio and reference
-combinations, the end codes in 2.20 us (code 0) and 2.35 us (code 31), and the run took 35 s of
-CPU.
+In the run of the logic bench through ``signoff sim`` at tt, with the corner parameter files of
+the model bench at tt, ss and ff (model, no transistors), every one of the 30 cases passed and no
+output was unknown after reset. The run took 39 to 59 s of CPU over four repeats on a shared
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - corner
+     - N
+     - reference
+     - code
+     - tracking cycles
+     - lock time
+   * - tt
+     - 16
+     - 250 MHz
+     - 11
+     - 65
+     - 1.774 us
+   * - tt
+     - 16
+     - 281.25 MHz
+     - 14
+     - 125
+     - 1.790 us
+   * - tt
+     - 12
+     - 250 MHz
+     - 6
+     - 124
+     - 2.022 us
+   * - tt
+     - 12
+     - 281.25 MHz
+     - 7
+     - 99
+     - 1.708 us
+   * - ss
+     - 16
+     - 250 MHz
+     - 20
+     - 167
+     - 2.182 us
+   * - ss
+     - 16
+     - 281.25 MHz
+     - 26
+     - 169
+     - 1.947 us
+   * - ss
+     - 12
+     - 250 MHz
+     - 10
+     - 143
+     - 2.098 us
+   * - ss
+     - 12
+     - 281.25 MHz
+     - 13
+     - 124
+     - 1.797 us
+   * - ff
+     - 16
+     - 250 MHz
+     - 5
+     - 57
+     - 1.742 us
+   * - ff
+     - 16
+     - 281.25 MHz
+     - 7
+     - 69
+     - 1.591 us
+   * - ff
+     - 12
+     - 250 MHz
+     - 2
+     - 90
+     - 1.886 us
+   * - ff
+     - 12
+     - 281.25 MHz
+     - 3
+     - 31
+     - 1.467 us
+
+The lock time counts from reset release and includes the CTRL write at N = 12. The cases that
+place the bands, stop the oscillator or disturb ``phase_ok`` and the counts run on the model's
+typical parameters (``model.typical()``). At ss and N = 16 tracking took up to 169 of its 200 cycles.

@@ -34,8 +34,9 @@ First review
        tracking loop takes 80 (tt) to 170 (ss) cycles per time constant.
      - serious
      - With R1 an early pulse is harmless; the pump current rises by four with ``inj_en``.
-     - Model enable transient at every corner (model not built: pending ``model``). The
-       behavioural loop at tt settled in about 7 cycles with the step (``doc/notes/loop-behavioural.md``).
+     - ``model`` bench at every corner: ``enable_tphi_min_ps`` and ``enable_settle_cycles`` of the
+       injection-enable transient, and ``loops_stable`` (largest pole of the linearised loop with
+       injection on and off inside the unit circle), @RUN@.
    * - R3
      - The replica path missed the delay from the ramp start to the retimer output, so the lock
        point moves by about 3 ps over corners.
@@ -65,7 +66,9 @@ First review
        passes every step.
      - serious
      - One more count at code 0 or 31, and a floor of half the target on every count.
-     - cocotb cases in the logic bench (logic not built: pending ``logic``).
+     - ``logic`` bench cases ``every_band_too_fast``, ``every_band_too_slow``, ``dead_oscillator``,
+       ``oscillator_below_half_target``, ``end_code_0``, ``end_code_31`` and
+       ``oscillator_stops_in_search``, @RUN@.
    * - R7
      - A start 60 ps early could lock on the wrong ramp.
      - serious
@@ -84,12 +87,14 @@ First review
      - The injection budget lines did not fit together (beta 0.5, t_p 14 ps, t_phi 6 ps gives 6.5 ps).
      - serious
      - One controlling line, beta * (t_phi,max + t_p / 2) at most 3.5 ps with beta at least 0.21.
-     - Model prints the detuning at every corner (pending ``model``); the DJ rows hold it.
+     - ``model`` bench prints ``delta_ps`` and ``slope_lock`` at every corner, @RUN@; the DJ rows
+       hold it on transistors.
    * - R10
      - One ``phase_ok`` miss would restart the sequence.
      - serious
      - 30 ps window, loss of lock on 4 misses in 16 cycles or a count miss.
-     - Logic bench (pending ``logic``).
+     - ``logic`` bench cases ``isolated_phase_ok_misses`` (lock holds) and ``phase_ok_burst``
+       (4 misses in 16 cycles restart the sequence), @RUN@.
    * - R11
      - The counting clock can run faster than stated (``div4`` near 2.1 GHz at ff).
      - minor
@@ -98,8 +103,11 @@ First review
    * - R12
      - The tracking step was too short at the slow corner.
      - minor
-     - Up to 200 tracking cycles; worst total 624 cycles (2.50 us).
-     - Model lock-time row (pending ``model``).
+     - Up to 200 tracking cycles; worst total 624 cycles (2.50 us). As built the logic reads the
+       second qualification count 4 cycles after its window closes, so the worst sequence is 628
+       cycles (2.51 us at 250 MHz).
+     - ``lock_time`` row: the logic in Icarus closed around the model, worst of N = 12 and 16 at
+       250 and 281.25 MHz at every corner, @RUN@.
 
 Second review
 -------------
@@ -118,7 +126,8 @@ Second review
        healthy lock restarts and a start-up can be blocked.
      - serious
      - Lock qualification and loss detection accept one count either way; ``doc/control.rst``.
-     - cocotb case with jittered window edges on the ``div4`` edge (pending ``logic``).
+     - ``logic`` bench case ``jittered_window_edges`` (lock windows read 127, 128 and 129 and lock
+       holds), @RUN@; the planted fault ``tests/faults/logic_exact_lock_count.patch`` fails it.
    * - S2
      - ``phase_ok`` as "UP and DN low 30 ps after the reference edge" is blind to any early divided
        edge.
@@ -137,7 +146,10 @@ Second review
      - A search at the window bottom can leave no room to tune down, so later drift breaks DJ.
      - serious
      - Search with ``vctrl`` mid-window and size the fine range for drift; ``doc/control.rst``.
-     - Run that picks the code at one temperature end and locks at the other (pending ``drift``).
+     - ``model`` bench at tt: the code picked from the tuning at -40 C locked with the tuning at
+       125 C and the other way, row ``drift_lock``. It does not hold: the oscillator moves by about
+       two codes over the temperature range and the window spans about 2.5 codes
+       (``doc/notes/model-drift.md``); the row stands in ``signoff/pending``.
    * - S5
      - A ten-cycle run reports the DJ and spur of its preset ``vctrl``, not of the settled loop.
      - serious
@@ -148,8 +160,10 @@ Second review
    * - S6
      - The step-agreement row compares the model with an oscillator fitted from the same data.
      - serious
-     - The 20 ps step is applied in a run on transistors alone; ``doc/control.rst``.
-     - ``step_agreement`` row (pending).
+     - The 20 ps step is applied in a run on transistors alone. The ``loop`` bench measures the
+       model's blocks itself (tuning, injection, detector, pump, filter) and compares the model's
+       step response with the transistors' (``doc/notes/loop-step-run.md``).
+     - ``step_agreement`` row, ``loop`` bench at every corner, @RUN@.
 
 Review of the changes made for the first loop
 ---------------------------------------------
@@ -277,3 +291,80 @@ shared one. The results of the project's own runs are in the last column.
      - minor
      - No fix: the spread is well inside the offset budget and is counted with D3.
      - The D3 run.
+
+Review of the first loop
+------------------------
+
+The first whole transistor loop, locked at tt, ss and ff, was reviewed by reading its benches and
+sign-off figures against the specification and the plan. Each case below names the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - ``locked`` allowed 5 mV of ``vctrl`` drift over ten cycles, about 8 ps of correction a
+       reference cycle at tt, more than the jitter limit.
+     - serious
+     - ``locked`` now needs the drift over the 8 measured cycles to move the detuning a cycle,
+       T_ref * K_v * dv / f, by less than 0.5 ps, a tenth of the jitter limit, with K_v from the
+       bench's own preset runs (0.28 mV at tt). The lock run grew from 16 to 20 cycles, because
+       at 16 cycles the tail of the loop still moved 0.74 mV (``doc/notes/loop-step-run.md``).
+     - ``loop`` bench prints ``vctrl_drift_mv`` and ``drift_ps_per_cycle`` at every corner, @RUN@.
+   * - L2
+     - The highest band at ss and -40 C reaches 4.869 GHz against 4.8 (1.4%), which doubled wire
+       loads will take.
+     - serious
+     - The oscillator and its tuning chain were scaled for random jitter
+       (``doc/notes/ico-scale.md``), holding every oscillator row at least 3% inside its limit.
+     - ``osc`` bench at every corner and both temperature ends, @RUN@; the doubled wire loads are
+       pending (``wireload``).
+   * - L3
+     - The divider bench runs at 4 GHz only, while the oscillator reaches about 10 GHz at ff (code
+       31, window top), where the search's probes run; a divider that drops edges there lets the
+       search read low and run away.
+     - serious
+     - A bench of its own drives the real divider, retimer and ``div4`` load from the oscillator
+       at code 31 with ``vctrl`` at the window top, at both ratios.
+     - ``divider_top`` row at every corner, at -40 C and 125 C, @RUN@. The fastest end is 125 C at
+       ff (10.1 GHz) and -40 C at ss.
+   * - L4
+     - The oscillator carries about 50 uA, so its random jitter may miss the limit.
+     - serious
+     - The estimate (``doc/noise.rst``) gave 10.1 ps at tt, 98% of it tuning-current noise from the
+       bias cell. The bias cell was rebuilt at 16 times its current with a filtered ``nbias``
+       (4.4 ps at tt, 5.95 ps at ss, ``doc/notes/noise-bias-fm.md``), then the core and its tuning
+       chain were scaled by four at the same current density (``doc/notes/ico-scale.md``).
+     - ``rj_rms`` row, ``model`` bench at every corner, @RUN@; ``make noise`` writes the phase noise
+       by source.
+   * - L5
+     - The sign-off took 41 minutes and 255 CPU-minutes on one machine, and ``benches/pfd.sp``
+       alone up to 16 CPU-minutes a corner, a generated-looking deck with no generator.
+     - serious
+     - ``benches/pfd.sp`` was rewritten by hand as a ``.control`` loop of one 4 ns run a case
+       (``doc/notes/pfd-bench-rewrite.md``), from 490 to about 120 s of CPU at tt. The loop bench
+       runs its step beside the lock run with a 4 ps time-step limit, and the oscillator sweep
+       runs the window ends only and skips the bands above the range but the top one.
+     - ``.ci/run`` on a clean clone, @CI@.
+   * - L6
+     - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
+       points.
+     - serious
+     - The model interpolates the measured D(t_phi) with its foot (``doc/model.rst``). The foot is
+       the last t_phi at which D is within 0.5 ps of its early value.
+     - ``loop`` bench prints ``foot_ps`` and ``foot_distance_ps`` (the transistor lock point's
+       distance to the foot) and the ``model`` bench the model's, at every corner, @RUN@.
+   * - L7
+     - ``benches/loop.py`` loaded ``benches/osc.py`` by its file path, and two benches repeated the
+       tuning-chain netlist.
+     - minor
+     - The tuning chain and its frequency measurement are in ``tyrinjectclock/tuning.py``, and the
+       block measurements that the model needs in ``tyrinjectclock/blocks.py``; the oscillator,
+       injection, divider, loop, model and noise benches share them.
+     - Every bench above in the sign-off run.

@@ -125,3 +125,67 @@ Parameters
      - time from ``bias_en`` to a running oscillator
      - bias cell, band DAC and V-to-I into the oscillator's mirror, the tuning current within 2% of
        its final value
+
+Results
+-------
+
+The figures below are from the model, with its parameters from schematic block runs at the same
+corner. Each is from one run of the ``model`` bench through ``signoff sim`` at its corner, on the
+working tree after commit 74dff25 with the bias cell's low-noise rework. The lock point and the
+runs after it are at N = 16 and 250 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lock time, worst of N = 12 and 16 at 250 and 281.25 MHz (logic in Icarus)
+     - 1.96 us
+     - 2.18 us
+     - 1.89 us
+   * - detuning at the lock point (``delta_ps``)
+     - 3.34 ps
+     - 2.83 ps
+     - 1.18 ps
+   * - injection point in lock (``tphi_lock_ps``)
+     - -6.90 ps
+     - -14.73 ps
+     - -5.87 ps
+   * - detector's zero (``detector_zero_tphi_ps``)
+     - -6.97 ps
+     - -9.86 ps
+     - -5.18 ps
+   * - slope of D at the lock point (``slope_lock``)
+     - 0.458
+     - 0.314
+     - 0.429
+   * - distance to the foot of D (``foot_distance_ps``)
+     - 9.13 ps
+     - 15.22 ps
+     - 14.06 ps
+   * - injection enable: lowest t_phi, cycles to settle within 1 ps
+     - -11.14 ps, 55
+     - -19.90 ps, 84
+     - -7.04 ps, 3
+   * - lowest t_phi from a start 60 ps late, 60 ps early (both lock)
+     - -47.07 ps, -19.29 ps
+     - -59.69 ps, -25.00 ps
+     - -27.34 ps, -26.58 ps
+   * - largest pole, injection on and off
+     - 0.981, 0.960
+     - 0.986, 0.967
+     - 0.967, 0.949
+
+At tt the drift case fails. A code picked from the tuning at -40 C leaves -50.2% of the fine range
+at 125 C (the target lies beyond the window), and one picked at 125 C leaves -40.3% at -40 C, and
+the model locks in neither case (``doc/notes/model-drift.md``).
+
+``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
+logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or
+``n12``) with the start-up and the model's response to a 20 ps reference step. The transistors'
+step response is overlaid from ``tests/cases/step_response_tt.csv`` where that table exists.
+
+.. image:: plots/model_start_n16.png

@@ -17,8 +17,8 @@ Method
 The oscillator runs free at the band code nearest 4.0 GHz, with ``vctrl`` trimmed to within
 0.5% of it, on the tuning chain of ``tyrinjectclock.tuning``. One transient kicks ``ramp_a``,
 ``ramp_b``, ``lat_a``, ``lat_b`` and ``sharp_a`` (the first slope-enhancement stage) at 20
-phases each with a 2 ps triangular current pulse of known charge (50 aC on a ramp, 20 aC on a
-latch node, 10 aC on ``sharp_a``). The kicks are at least 1.04 periods apart. A second
+phases each with a 2 ps triangular current pulse of known charge (200 aC on a ramp, 80 aC on a
+latch node, 40 aC on ``sharp_a``). The kicks are at least 1.04 periods apart. A second
 transient has the same sources at zero amplitude, so both runs share their breakpoints. The
 delay that each kick adds is read at the ramps' crossings of 35% of their swing, where the
 ramp is linear and an interpolated crossing is exact, and is compared only between crossings

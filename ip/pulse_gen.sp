@@ -22,11 +22,11 @@ Nna_b sa late vss vss nmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n p
 Npa_a pulseb clk vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nand pull-up
 Npa_b pulseb late vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ ends the pulse sharply
 Nb1_n pa pulseb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ taper
-Nb1_p pa pulseb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ taper
-Nb2_n pbb pa vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ taper
-Nb2_p pbb pa vdd vdd pmos_slvt l=20n nfin=5 asej=3.645f adej=3.645f psej=324n pdej=324n $ taper
-Nout_n pulse pbb vss vss nmos_slvt l=20n nfin=10 asej=7.29f adej=7.29f psej=594n pdej=594n $ 10 fins: sharp fall into the load
-Nout_p pulse pbb vdd vdd pmos_slvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ 12 fins: injection gate plus 1 ff
+Nb1_p pa pulseb vdd vdd pmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: the narrow pulse's start keeps its swing
+Nb2_n pbb pa vss vss nmos_slvt l=20n nfin=5 asej=3.645f adej=3.645f psej=324n pdej=324n $ taper
+Nb2_p pbb pa vdd vdd pmos_slvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: sharp end of the pulse
+Nout_n pulse pbb vss vss nmos_slvt l=20n nfin=18 asej=13.122f adej=13.122f psej=1026n pdej=1026n $ 18 fins: sharp fall into the 12-fin injection gate
+Nout_p pulse pbb vdd vdd pmos_slvt l=20n nfin=18 asej=13.122f adej=13.122f psej=1026n pdej=1026n $ 18 fins: injection gate plus 1 ff
 Cw_refb refb vss {cwire}
 Cw_clk clk vss {cwire}
 Cw_delay delay vss {cwire}

@@ -1,6 +1,6 @@
 .subckt replica_load pulse outc vdd vss
-Ninject ramp pulse vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ copy of the ico injection nmos
-Cramp ramp vss {13f*cscale}
+Ninject ramp pulse vss vss nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ copy of the ico injection nmos
+Cramp ramp vss {52f*cscale}
 Nbuf_n buf outc vss vss nmos_rvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ copy of the out_buffer input
 Nbuf_p buf outc vdd vdd pmos_rvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ copy of the out_buffer input
 Nclk_pc clk_x outc clk_a vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ divider clock gate

@@ -133,7 +133,7 @@ def crossings(time, wave, level, rising=True):
         wave[index + 1] - wave[index])
 
 
-def _pulse_deck(paths, vdd, points, stop):
+def pulse_deck(paths, vdd, points, stop):
     lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
                                    enable="{vdd}", inj="inj"), PULSE]
     lines.append(f".ic v(xico.lat_a)={0.9 * vdd:.4f} v(xico.lat_b)={0.1 * vdd:.4f}")
@@ -154,8 +154,8 @@ def _pulse_deck(paths, vdd, points, stop):
     return "\n".join(lines)
 
 
-def _pulse_runs(name, paths, vdd, points, stop, temp):
-    ngspice.run_settling(name, _pulse_deck(paths, vdd, points, stop), temp=temp)
+def pulse_runs(name, paths, vdd, points, stop, temp):
+    ngspice.run_settling(name, pulse_deck(paths, vdd, points, stop), temp=temp)
     where = ngspice.folder()
     return {label: ngspice.read_table(where / f"{label}.txt", 2) for *_, label in points}
 
@@ -169,7 +169,7 @@ def injection(corner, paths, code, control, temp=None):
     # the pulse can come early
     settle, probe, never = 0.2e-9, 0.05e-9, 1.0
     stop = settle + 0.6e-9
-    tables = _pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
+    tables = pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
                                                  (code, control, never, "inj_free")], stop, temp)
     ptime, (_, pinj) = tables["inj_probe"]
     first = crossings(ptime, pinj, vdd / 2)
@@ -190,7 +190,7 @@ def injection(corner, paths, code, control, temp=None):
     phases = sorted(p for p in phases if p < ramp + 5e-12)
     points = [(code, control, start + phase - latency, f"inj_{index}")
               for index, phase in enumerate(phases)]
-    tables = _pulse_runs("inj_sweep", paths, vdd, points, end_free + 0.06e-9, temp)
+    tables = pulse_runs("inj_sweep", paths, vdd, points, end_free + 0.06e-9, temp)
     rows, widths = [], []
     for *_, label in points:
         time, (outp, inj) = tables[label]
@@ -521,7 +521,7 @@ xdac itune b0 b1 b2 b3 b4 nbias vdd 0 band_dac
 xvtoi vctrl itune nbias vdd 0 vtoi
 Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n
 vmeter vdd tune_top 0
-Nload0 itune itune tune_top tune_top pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n
+Nload0 itune itune tune_top tune_top pmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n
 Cload itune 0 {{20f*cscale}}
 .option gminsteps=0
 .tran 20p 100n 0 20p

@@ -30,7 +30,7 @@ KICKED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a")
 MIRRORED = {"sharp_b": "sharp_a"}
 FORCED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b", "seb_a", "seb_b")
 SENSED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b")
-CHARGE = {"ramp": 50e-18, "lat": 20e-18, "sharp": 10e-18, "seb": 10e-18}
+CHARGE = {"ramp": 200e-18, "lat": 80e-18, "sharp": 40e-18, "seb": 40e-18}
 RAMP_LEVEL = 0.35
 PHASES = 20
 # kicks of twice the charge, of alternating sign so that the run's edges do not drift
@@ -580,7 +580,7 @@ xinj_latch ref refb inj_ref vdd 0 edge_latch
 xpulse inj_ref vdd inj vdd 0 pulse_gen
 xpulse_replica inj_ref vdd replica_pulse vdd 0 pulse_gen
 Cw_replica_pulse replica_pulse 0 {{1f*cscale}}
-Ninj_load_a 0 inj 0 0 nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n
+Ninj_load_a 0 inj 0 0 nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n
 Cw_ref ref 0 {{cwire}}
 Cw_refb refb 0 {{cwire}}
 Cw_inj_ref inj_ref 0 {{cwire}}
