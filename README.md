@@ -16,56 +16,68 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
                        │               │                                                        ▲
                        │               │             div_edge ◄── edge_latch ◄── retimer ◄── divider ◄── outp
                        │               └─► pulse_gen (replica) ─► pulse_latch ─► outp copy ─► retimer copy ─► edge_latch ─► ref_edge
-                       └─► control logic (not built yet)
+                       └─► control logic (rtl/control.sv)
 ```
 
 ## Results
 
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
-estimated wire loads); nothing is extracted from a layout. Unless named otherwise, the run is the
-whole sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit 4d7d804
-(verdict `SIGNOFF OPEN`, 15 minutes on 8 cores).
+estimated wire loads) or from the sampled model whose parameters come from schematic block runs at
+the same corner; nothing is extracted from a layout. Unless named otherwise, the run is the whole
+sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit @COMMIT@ (verdict
+`@VERDICT@`, @WALL@ minutes and @CPU@ CPU-minutes on 8 cores).
 
-| row | limit | figure | where | run |
-|---|---|---|---|---|
-| oscillator lowest frequency | at most 2.8 GHz | 2.53 GHz | ff, 125 C | `osc` bench |
-| oscillator highest frequency | at least 4.8 GHz | 4.87 GHz | ss, -40 C | `osc` bench |
-| band overlap | at least 1/3 step | 1.26 steps | ss, -40 C | `osc` bench |
-| band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 0.74 steps | ss | `osc` bench |
-| slope-enhancement ratio at 4.0 GHz | at least 3 | 13.6 (ss), 20.0 (tt), 27.6 (ff) | every corner | `osc` bench |
-| lock at tt from a 60 ps early start | locked | locked in 2 cycles | tt | `loop` bench, whole transistor loop, 24 cycles |
-| lock at every corner | locked | locked in 2 (tt), 4 (ss) and 1 (ff) cycles | tt, ss, ff | `loop` bench |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 2.49 ps (tt), 2.58 ps (ss), 2.32 ps (ff) | every corner | `loop` bench, last 8 of 24 cycles |
-| reference spur at 4.0 GHz | at most -30 dBc | -39.4 dBc (tt), -39.3 dBc (ss), -39.7 dBc (ff) | every corner | `loop` bench, from the period sequence |
-| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 0.35 mW | tt | `loop` bench, last 8 cycles |
-| output duty cycle, 20 mismatch seeds | 46 to 54% | 49.3 to 50.8% | ss | `duty` bench |
-| random jitter, lock time, model agreement, logic, flow | | not built | | `signoff/pending` |
+| row | limit | figure | where | from | run |
+|---|---|---|---|---|---|
+@ROWS@
 
-In lock the injection pulse lands 6.5 ps (tt), 12.9 ps (ss) and 1.5 ps (ff) before the `outp`
-edge that starts `ramp_a` (`tphi_ps`), and the detector settles at -0.6, +2.9 and -3.9 ps. The
-whole transistor loop costs about 22 s of CPU per reference cycle with its 2 ps time-step limit
-(`cpu_s_per_cycle`), so the CI `loop` bench runs it whole at every corner and the specification's
-two-run substitute is not used.
+`step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
+reference step, between the detector error of the transistor loop and that of the model, each
+taken against its own error before the step, as a share of the step. The transistor step runs in
+its own whole transistor loop beside the lock run: the same preset code and `vctrl`, started at
+zero phase error, 5 cycles to settle, then the step. The model's parameters (tuning, injection
+characteristic, detector zero and window, pump, window voltages and filter) are measured by the
+same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
 
-`make loop CORNER=tt` ran the same whole transistor loop for 60 reference cycles from the same
-start, on the circuits and benches of commit 4e36ffe, whose loop bench and circuits are those of
-4d7d804 (through `signoff sim`). It locked within 2 cycles and held: count 16 in every cycle from
-cycle 1, the detector error between -1.1 and +0.4 ps from cycle 10, deterministic jitter 2.65 ps
-and spur -38.7 dBc over the last 8 cycles, `tphi_ps` -6.0 ps, 0.35 mW, and 22.6 s of CPU per
-reference cycle (24 minutes for the run). `vctrl` still creeps by 0.3 mV over the last 50 cycles,
-the slow tail of the injection-on tracking loop. The target's exit status is that of `signoff sim`,
-which is non-zero while the `step_agreement` row has no figure. The picture is written by
-`benches/loop.py`:
+The random jitter is an estimate: the oscillator's impulse sensitivity from charge kicks in one
+transient, `.noise` at the bias points of the cycle for each device (BSIM-CMG's default noise
+parameters, since the kit's model cards set none; flicker included), and the other blocks' noise
+from `.noise` of each circuit, shaped by the injection and the tracking loop of the model and
+integrated from 10 kHz to 100 MHz at 4.0 GHz without reference noise (`doc/noise.rst`). It led to
+two design changes: a low-noise bias cell (`doc/notes/noise-bias-fm.md`) and an oscillator core and
+tuning chain scaled by four at the same current density (`doc/notes/ico-scale.md`). `make noise`
+(run on a clean clone of commit @NOISECOMMIT@) gave the estimate by source:
+
+@NOISE@
+
+![phase noise by source](doc/plots/phase_noise_tt.png)
+
+The control logic starts the IP from reset: bias, band search with `vctrl` held mid-window, tracking
+with injection off, injection on, lock qualification, and loss-of-lock detection
+(`doc/control.rst`). Its bench closes the logic in Icarus around the model under cocotb, with 30
+cases, among them a search where no code passes, a dead oscillator, window edges jittered onto the
+`div4` edge and `phase_ok` bursts; every case passes and no output is unknown after reset.
+
+`make model MODE=16` and `make model MODE=12` run the model from cold start at tt with the logic
+in the loop and overlay the transistors' step response from the `loop` bench of the sign-off run
+above (`tests/cases/step_response_tt.csv`, N = 16; no transistor step run exists at N = 12):
+
+![model start-up and step](doc/plots/model_start_n16.png)
+
+The lock transient at tt of the `loop` bench in the same sign-off run (20 reference cycles, the
+reference 60 ps early; the picture is written by `benches/loop.py`):
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-Tuning curves at tt from the sign-off run above (`osc` bench, 25 C, schematic; the picture is
-generated by `benches/plot_tuning.py` from the bench's table):
+Tuning curves at tt from the same sign-off run (`osc` bench, 25 C; the picture is written by
+`benches/plot_tuning.py` from the bench's table, which skips the bands that start above 4.8 GHz
+except the top one):
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
-The random jitter and phase noise by source, the lock time, the logic and its flow are not built
-yet, so there is no phase-noise plot and no layout plot.
+The temperature drift after lock does not hold yet (`drift_lock`, `doc/notes/model-drift.md`), and
+the logic's flow, its layout plot, the doubled wire loads and the datasheet are not built; each
+stands in `signoff/pending` with its reason.
 
 ## Set-up on a fresh machine
 
@@ -74,8 +86,9 @@ bash .ci/run            # installs what the project uses, runs the tests and the
 python3 -m pytest -q tests   # the tests alone
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and
-ngspice with the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`),
+ngspice with the ASAP7 kit under `$PDK_ROOT`, and Icarus Verilog with cocotb for the logic (`.ci/run`
+installs Icarus from the system's packages where it is missing, and the Python packages). Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/tyrinjectclock.toml` is signed off; `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending`, which lists each row not yet met with its figure and reason and
 each part not yet built.
@@ -86,10 +99,11 @@ each part not yet built.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `tyrinjectclock` that only wires them |
 | `benches/` | ngspice decks and command benches (Python) that signoff runs, and bench-only cells |
-| `tyrinjectclock/` | measurement code (edges, periods, TIE, deterministic jitter, reference spur) and the ngspice runner of the command benches |
-| `tests/` | pytest tests of the measurement code and of the bench runner's retry and corner rules |
+| `rtl/` | the control logic in SystemVerilog |
+| `tyrinjectclock/` | measurement code (edges, periods, TIE, deterministic jitter, reference spur), the ngspice runner of the command benches, the tuning chain and block measurements that the benches share, the sampled model, the random-jitter estimate and the cocotb harness of the logic |
+| `tests/` | pytest tests of the measurement code, the bench runner, the model, the noise estimate and the harness; test inputs in `tests/cases/` (the model's parameters at each corner and the transistor step response, each generated by the bench that its first line names) and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the control logic's rules, one note a design failure (`doc/notes/`), and the plots (`doc/plots/`), each written by the script named beside it above |
+| `doc/` | the design review table, the control logic, the model and the noise estimate, one note a design failure (`doc/notes/`), and the plots (`doc/plots/`), each written by the script named beside it above |
 
 ## Make targets
 
@@ -99,10 +113,13 @@ each part not yet built.
 | `make signoff` | `signoff run` on the whole configuration |
 | `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count) |
 | `make loop-ci CORNER=tt` | the `loop` bench as CI runs it |
+| `make model MODE=16` | the model from cold start at tt with the logic in the loop, and its step response against the transistors' (`MODE=12` for N = 12) |
+| `make noise` | the random-jitter estimate by source at ss, ff and tt, and the phase-noise plot |
+| `make logic` | the logic bench and its reset test |
 | `make osc`, `inj`, `pfd`, `pump`, `divider`, `pulse`, `buffer`, `duty`, `junction` | one bench at `CORNER` through `signoff sim` |
 
-The specification's targets `make model`, `make noise`, `make wireload` and `make datasheet` do not
-exist yet; they stand in `signoff/pending`.
+The specification's targets `make wireload` and `make datasheet` do not exist yet; they stand in
+`signoff/pending`.
 
 ## Corners
 
