@@ -36,7 +36,7 @@ First review
      - With R1 an early pulse is harmless; the pump current rises by four with ``inj_en``.
      - ``model`` bench at every corner: ``enable_tphi_min_ps`` and ``enable_settle_cycles`` of the
        injection-enable transient, and ``loops_stable`` (largest pole of the linearised loop with
-       injection on and off inside the unit circle), @RUN@.
+       injection on and off inside the unit circle), sign-off run of commit bfc34da.
    * - R3
      - The replica path missed the delay from the ramp start to the retimer output, so the lock
        point moves by about 3 ps over corners.
@@ -68,7 +68,7 @@ First review
      - One more count at code 0 or 31, and a floor of half the target on every count.
      - ``logic`` bench cases ``every_band_too_fast``, ``every_band_too_slow``, ``dead_oscillator``,
        ``oscillator_below_half_target``, ``end_code_0``, ``end_code_31`` and
-       ``oscillator_stops_in_search``, @RUN@.
+       ``oscillator_stops_in_search``, sign-off run of commit bfc34da.
    * - R7
      - A start 60 ps early could lock on the wrong ramp.
      - serious
@@ -87,14 +87,14 @@ First review
      - The injection budget lines did not fit together (beta 0.5, t_p 14 ps, t_phi 6 ps gives 6.5 ps).
      - serious
      - One controlling line, beta * (t_phi,max + t_p / 2) at most 3.5 ps with beta at least 0.21.
-     - ``model`` bench prints ``delta_ps`` and ``slope_lock`` at every corner, @RUN@; the DJ rows
+     - ``model`` bench prints ``delta_ps`` and ``slope_lock`` at every corner, sign-off run of commit bfc34da; the DJ rows
        hold it on transistors.
    * - R10
      - One ``phase_ok`` miss would restart the sequence.
      - serious
      - 30 ps window, loss of lock on 4 misses in 16 cycles or a count miss.
      - ``logic`` bench cases ``isolated_phase_ok_misses`` (lock holds) and ``phase_ok_burst``
-       (4 misses in 16 cycles restart the sequence), @RUN@.
+       (4 misses in 16 cycles restart the sequence), sign-off run of commit bfc34da.
    * - R11
      - The counting clock can run faster than stated (``div4`` near 2.1 GHz at ff).
      - minor
@@ -107,7 +107,7 @@ First review
        second qualification count 4 cycles after its window closes, so the worst sequence is 628
        cycles (2.51 us at 250 MHz).
      - ``lock_time`` row: the logic in Icarus closed around the model, worst of N = 12 and 16 at
-       250 and 281.25 MHz at every corner, @RUN@.
+       250 and 281.25 MHz at every corner, sign-off run of commit bfc34da.
 
 Second review
 -------------
@@ -127,7 +127,7 @@ Second review
      - serious
      - Lock qualification and loss detection accept one count either way; ``doc/control.rst``.
      - ``logic`` bench case ``jittered_window_edges`` (lock windows read 127, 128 and 129 and lock
-       holds), @RUN@; the planted fault ``tests/faults/logic_exact_lock_count.patch`` fails it.
+       holds), sign-off run of commit bfc34da; the planted fault ``tests/faults/logic_exact_lock_count.patch`` fails it.
    * - S2
      - ``phase_ok`` as "UP and DN low 30 ps after the reference edge" is blind to any early divided
        edge.
@@ -163,7 +163,9 @@ Second review
      - The 20 ps step is applied in a run on transistors alone. The ``loop`` bench measures the
        model's blocks itself (tuning, injection, detector, pump, filter) and compares the model's
        step response with the transistors' (``doc/notes/loop-step-run.md``).
-     - ``step_agreement`` row, ``loop`` bench at every corner, @RUN@.
+     - ``step_agreement`` row, ``loop`` bench at every corner, sign-off run of commit bfc34da. It
+       holds at tt and ss and misses at ff, where the model corrects the step faster than the
+       transistors (``signoff/pending``).
 
 Review of the changes made for the first loop
 ---------------------------------------------
@@ -316,14 +318,14 @@ covers it.
        T_ref * K_v * dv / f, by less than 0.5 ps, a tenth of the jitter limit, with K_v from the
        bench's own preset runs (0.28 mV at tt). The lock run grew from 16 to 20 cycles, because
        at 16 cycles the tail of the loop still moved 0.74 mV (``doc/notes/loop-step-run.md``).
-     - ``loop`` bench prints ``vctrl_drift_mv`` and ``drift_ps_per_cycle`` at every corner, @RUN@.
+     - ``loop`` bench prints ``vctrl_drift_mv`` and ``drift_ps_per_cycle`` at every corner, sign-off run of commit bfc34da.
    * - L2
      - The highest band at ss and -40 C reaches 4.869 GHz against 4.8 (1.4%), which doubled wire
        loads will take.
      - serious
      - The oscillator and its tuning chain were scaled for random jitter
        (``doc/notes/ico-scale.md``), holding every oscillator row at least 3% inside its limit.
-     - ``osc`` bench at every corner and both temperature ends, @RUN@; the doubled wire loads are
+     - ``osc`` bench at every corner and both temperature ends, sign-off run of commit bfc34da; the doubled wire loads are
        pending (``wireload``).
    * - L3
      - The divider bench runs at 4 GHz only, while the oscillator reaches about 10 GHz at ff (code
@@ -332,7 +334,7 @@ covers it.
      - serious
      - A bench of its own drives the real divider, retimer and ``div4`` load from the oscillator
        at code 31 with ``vctrl`` at the window top, at both ratios.
-     - ``divider_top`` row at every corner, at -40 C and 125 C, @RUN@. The fastest end is 125 C at
+     - ``divider_top`` row at every corner, at -40 C and 125 C, sign-off run of commit bfc34da. The fastest end is 125 C at
        ff (10.1 GHz) and -40 C at ss.
    * - L4
      - The oscillator carries about 50 uA, so its random jitter may miss the limit.
@@ -341,7 +343,7 @@ covers it.
        bias cell. The bias cell was rebuilt at 16 times its current with a filtered ``nbias``
        (4.4 ps at tt, 5.95 ps at ss, ``doc/notes/noise-bias-fm.md``), then the core and its tuning
        chain were scaled by four at the same current density (``doc/notes/ico-scale.md``).
-     - ``rj_rms`` row, ``model`` bench at every corner, @RUN@; ``make noise`` writes the phase noise
+     - ``rj_rms`` row, ``model`` bench at every corner, sign-off run of commit bfc34da; ``make noise`` writes the phase noise
        by source.
    * - L5
      - The sign-off took 41 minutes and 255 CPU-minutes on one machine, and ``benches/pfd.sp``
@@ -351,7 +353,7 @@ covers it.
        (``doc/notes/pfd-bench-rewrite.md``), from 490 to about 120 s of CPU at tt. The loop bench
        runs its step beside the lock run with a 4 ps time-step limit, and the oscillator sweep
        runs the window ends only and skips the bands above the range but the top one.
-     - ``.ci/run`` on a clean clone, @CI@.
+     - ``.ci/run`` on a clean clone of commit bfc34da: 29 minutes and 183 CPU-minutes, over the 150 CPU-minutes that the project allows; the model bench and its planted fault (about 8 CPU-minutes a corner each) and the loop bench (21 a corner) are the largest parts.
    * - L6
      - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
        points.
@@ -359,7 +361,7 @@ covers it.
      - The model interpolates the measured D(t_phi) with its foot (``doc/model.rst``). The foot is
        the last t_phi at which D is within 0.5 ps of its early value.
      - ``loop`` bench prints ``foot_ps`` and ``foot_distance_ps`` (the transistor lock point's
-       distance to the foot) and the ``model`` bench the model's, at every corner, @RUN@.
+       distance to the foot) and the ``model`` bench the model's, at every corner, sign-off run of commit bfc34da.
    * - L7
      - ``benches/loop.py`` loaded ``benches/osc.py`` by its file path, and two benches repeated the
        tuning-chain netlist.
