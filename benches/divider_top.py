@@ -104,7 +104,8 @@ def main():
     good, rates = True, []
     for ratio in RATIOS:
         stop = tuning.SETTLE + ((LEAST + 3) * ratio + 2) / probe
-        time, waves = simulate(corner, paths, temp, f"divider_top_{ratio}", ratio, stop, STEP)
+        time, waves = simulate(corner, paths, temp, f"divider_top_{ratio}", ratio, stop,
+                               tuning.time_step(probe))
         rates.append(oscillation(time, waves[0], vdd))
         clock = measure.edges(time, waves[0], vdd / 2)
         for output, wave in zip(OUTPUTS, waves[1:]):

@@ -24,7 +24,7 @@ TRICKLES = (0.02, 0.03, 0.05)
 TRIES = 6
 KIT = ("INVx4_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 SETTLE = 0.6e-9
-STOP = 3.6e-9
+STOP = 2.2e-9
 SEARCH_STOP = 2.0e-9
 CELLS = ("ico", "out_buffer")
 

@@ -10,13 +10,16 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tyrinjectclock import mismatch, ngspice, tuning  # noqa: E402
-from tyrinjectclock.tuning import CONTROLS, SETTLE, STOP, deck, frequency, rising, run_preset  # noqa: E402
+from tyrinjectclock.tuning import (CONTROLS, SETTLE, STOP, deck, frequency, rising,  # noqa: E402
+                                   run_preset, time_step)
 
 CODES = range(32)
 BAND = (2.8, 4.8)
 TARGETS = {16: (4.0, 4.5), 12: (3.0, 3.375)}
 WINDOW = 48
-PERIODS = 6
+PERIODS = 4
+NEXT_BAND = 1.15
+TOP_STEP = 2e-12
 SEEDS = range(1, 21)
 CARRIES = (15, 7, 23)
 ENDS = (CONTROLS[0], CONTROLS[-1])
@@ -173,16 +176,19 @@ def main():
     paths = tuning.paths(where)
     temp = corner["temp"]
 
-    # every code at both window ends, one run a code, 50 steps a cycle at 10 GHz; each run
-    # lasts six periods of the band below it, since the bands rise with the code. Past the
-    # first band that starts above the range only the top code is run, for fmax.
-    table, drift, stop = {}, 0.0, STOP
+    # every code at both window ends, one run a code; each run lasts four periods of the band
+    # below it and takes 50 steps a cycle at that band's top plus a step, since the bands rise
+    # with the code. Past the first band that starts above the range only the top code is run,
+    # for fmax, at 50 steps a cycle at 10 GHz.
+    table, drift, stop, step = {}, 0.0, STOP, TOP_STEP
     for code in CODES:
         if code < CODES[-1] and table and table[max(table)][0] > BAND[1]:
             continue
+        if code - 1 not in table:
+            step = TOP_STEP
         mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(ENDS)]
         run_preset(f"osc_code{code}", lambda high, low: deck(
-            corner, paths, mine, step=2e-12, stop=stop,
+            corner, paths, mine, step=step, stop=stop,
             initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
         for _, control, name in mine:
             time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
@@ -192,6 +198,7 @@ def main():
             table.setdefault(code, []).append(value / 1e9)
             drift = max(drift, change)
         stop = min(SETTLE + PERIODS / (table[code][0] * 1e9), STOP)
+        step = time_step(NEXT_BAND * table[code][-1] * 1e9)
 
     bottom = {code: table[code][0] for code in table}
     top = {code: table[code][-1] for code in table}

@@ -48,13 +48,30 @@ def test_solver_settings_go_before_the_control_block():
     assert len(set(decks)) == len(ngspice.SOLVERS)
 
 
-def test_own_temperature(monkeypatch):
+def test_own_temperature(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ss"))
     corner_env(monkeypatch, "ss", 125)
     assert ngspice.own_temperature()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ss_temp_125"))
+    assert not ngspice.own_temperature()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ss"))
     corner_env(monkeypatch, "ss", -40)
     assert not ngspice.own_temperature()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ff"))
     corner_env(monkeypatch, "ff", -40)
     assert ngspice.own_temperature()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ff_temp_-40"))
+    assert not ngspice.own_temperature()
+
+
+def test_temperature_run(monkeypatch, tmp_path):
+    corner_env(monkeypatch, "tt", 25)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "tt_temp_-40"))
+    assert ngspice.temperature_run()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "tt"))
+    assert not ngspice.temperature_run()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ss_temp_125"))
+    assert not ngspice.temperature_run()
 
 
 def test_unknown_corner_is_an_error(monkeypatch):

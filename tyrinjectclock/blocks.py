@@ -18,6 +18,7 @@ CODES = (0, 8, 16, 31)
 FINE = (0.15, 0.2625, 0.3875, 0.50)
 STEP = 2e-12
 PERIODS = 4
+FASTEST = 1.6
 
 # t_phi points of the injection sweep: the foot, fine steps around the lock point, then the ramp
 FOOT = (-60, -30, -20)
@@ -44,11 +45,12 @@ def tune(corner, paths, codes=CODES, fine_code=None, temp=None, name="tune", fin
         label = f"{name}_{code}_{len(table)}"
         points = [(code, control, f"{label}_{index}") for index, control in enumerate(controls)]
         # four periods of the first-cut band at its bottom, which leaves at least three at the
-        # slow corner
+        # slow corner, and 50 steps a cycle at its top at the fast corner and -40 C
         slowest = 0.8 * model.typical().frequency(code, tuning.CONTROLS[0])
+        fastest = FASTEST * model.typical().frequency(code, tuning.CONTROLS[-1])
         stop = tuning.SETTLE + PERIODS / slowest
         tuning.run_preset(label, lambda high, low: tuning.deck(
-            corner, paths, points, step=STEP, stop=stop,
+            corner, paths, points, step=tuning.time_step(fastest), stop=stop,
             initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
         for code_, control, point in points:
             time, (wave,) = ngspice.read_table(where / f"{point}.txt", 1)

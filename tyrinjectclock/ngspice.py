@@ -37,7 +37,9 @@ def own_temperature():
     """True where the run is at its corner's own temperature in the limits file.
 
     Rows with no temperature list are judged at the corner's own temperature alone, so a
-    bench can leave out the parts that serve only those rows at the other temperatures.
+    bench can leave out the parts that serve only those rows at the other temperatures. Where a
+    row's temperature list holds the corner's own temperature, signoff runs the bench there twice,
+    the second time in a folder named for the list (ss_temp_125); that run is not the own one.
     """
     import tomllib
 
@@ -45,8 +47,16 @@ def own_temperature():
     this = corner()
     for entry in tomllib.loads(path.read_text()).get("corner", []):
         if entry["name"] == this["name"]:
-            return abs(float(entry["temp"]) - this["temp"]) < 1e-6
+            if abs(float(entry["temp"]) - this["temp"]) >= 1e-6:
+                return False
+            return not temperature_run()
     raise SimulationError(f"corner {this['name']} is not in {path}")
+
+
+def temperature_run():
+    """True where signoff runs the bench for a row's temperature list, in a folder CORNER_temp_T."""
+    name = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().name
+    return bool(re.fullmatch(rf"{re.escape(corner()['name'])}_temp_.+", name))
 
 
 def folder():

@@ -11,6 +11,8 @@ KIT = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 CONTROLS = (0.20, 0.325, 0.45)
 SETTLE = 0.3e-9
 STOP = 3.5e-9
+STEPS_PER_CYCLE = 50
+LONGEST_STEP = 4e-12
 PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
 
 CIRCUIT = """
@@ -100,6 +102,13 @@ def rising(time, wave, level, after):
     cross = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
         wave[index + 1] - wave[index])
     return cross[cross > after]
+
+
+def time_step(frequency):
+    """Time-step limit for 50 steps a cycle at frequency (Hz), at most 4 ps."""
+    if not frequency > 0:
+        raise ValueError(f"no time step for a frequency of {frequency}")
+    return min(1 / (STEPS_PER_CYCLE * frequency), LONGEST_STEP)
 
 
 def frequency(time, wave, vdd):

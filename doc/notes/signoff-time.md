@@ -19,3 +19,15 @@ carries, whose nine points (2.1 to 4.2 GHz at ss and -40 C) it moved by at most 
 least overlap under mismatch at ss and 125 C stayed at 0.74 steps. The full run at ss and 125 C,
 seeds included, took 6.0 minutes (`signoff sim`, the bench of commit 4e36ffe). The figures in this
 note are from the schematic.
+
+The sign-off of commit bfc34da took 183 CPU-minutes, over the 150 that the whole of CI may take.
+Three changes cut the oscillator bench. Each code's run now lasts four periods of the band below
+it instead of six, and takes 50 steps a cycle at that band's top plus 15% (at most 4 ps), which is
+the rule for a frequency measurement; code 0 and the top code keep 2 ps. Against the sign-off of
+bfc34da at ss this gave fmax 5.223 GHz at -40 C (5.22 before), least overlap 1.258 steps at -40 C
+(1.29) and 1.252 at 125 C, and 1.010 steps under mismatch (1.01) (`signoff sim` of the oscillator
+bench at ss, schematic). At ss and ff a row's temperature list holds the corner's own temperature,
+and signoff runs the bench there twice; the second run, in the folder named for the list, used to
+repeat the slope-enhancement runs, the start and, at ss, the 20 mismatch seeds, about 10 of the
+27 CPU-minutes that the bench took at ss. That run now leaves them out. The tuning runs of the
+block measurements take the same 50 steps a cycle at 1.6 times the first-cut band top.
