@@ -23,7 +23,7 @@ PHASE_LIMIT = 30e-12
 DJ_LIMIT = 5e-12
 TIME_STEP = 4e-12
 STEP = 20e-12
-STEP_AT = 5
+STEP_AT = 3
 STEP_CYCLES = 8
 STEP_PARTS = ("tuning", "injection", "detector", "pump", "window", "filter")
 KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
@@ -82,15 +82,16 @@ def preset(corner, paths):
     def measure_at(points):
         name = f"preset_{len(runs)}"
         runs.append(name)
-        ngspice.run_settling(name, tuning.deck(corner, paths, points, step=2e-12, stop=stop))
+        ngspice.run_settling(name, tuning.deck(corner, paths, points, step=step, stop=stop))
         found = {}
         for code, control, label in points:
             time, (wave,) = ngspice.read_table(ngspice.folder() / f"{label}.txt", 1)
             found[(code, control)] = tuning.frequency(time, wave, corner["vdd"])[0]
         return found
 
-    # eight periods at the target after the oscillator's settling time
+    # eight periods at the target after the oscillator's settling time, 50 steps a cycle
     stop = tuning.SETTLE + 8 / TARGET
+    step = tuning.time_step(1.15 * TARGET)
     runs = []
     low, high = 0, 31
     while low < high:

@@ -53,7 +53,7 @@ failed, and is mended below).
 reference step, between the detector error of the transistor loop and that of the model, each
 taken against its own error before the step, as a share of the step. The transistor step runs in
 its own whole transistor loop beside the lock run: the same preset code and `vctrl`, started at
-zero phase error, 5 cycles to settle, then the step. The model's parameters (tuning, injection
+zero phase error, 3 cycles to settle, then the step. The model's parameters (tuning, injection
 characteristic, detector zero and window, pump, window voltages and filter) are measured by the
 same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
 
