@@ -10,12 +10,13 @@ vmid vmid 0 0.325
 vhigh vhigh 0 0.45
 iicp icp 0 10u
 
-* one case a run: both edges near 1 ns, the divided one skew_ps late, and the clear from 2 ns
-vref refsrc 0 pulse(0 {vdd} 0 0.003n 0.003n 1.997n 4.0n)
+* one case a run: both edges at edge_at, the divided one skew_ps late, and the clear from clear_at
+.param edge_at=0.5985n clear_at=1.1n locked=1
+vref refsrc 0 pulse(0 {vdd} 0 0.003n 0.003n {clear_at-3p} 4.0n)
 xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R
-vps pulsesrc 0 pulse({vdd} 0 0.9985n 0.003n 0.003n 0.009n 4.0n)
+vps pulsesrc 0 pulse({vdd} 0 {edge_at} 0.003n 0.003n 0.009n 4.0n)
 xps 0 vdd pulsesrc set_ref INVx1_ASAP7_75t_R
-vds divsrc 0 pulse({vdd} 0 {0.9985n+skew_ps*1p} 0.003n 0.003n {0.7985n-skew_ps*1p} 4.0n)
+vds divsrc 0 pulse({vdd} 0 {edge_at+skew_ps*1p} 0.003n 0.003n {clear_at-0.203n-edge_at-skew_ps*1p} 4.0n)
 xds 0 vdd divsrc set_div INVx1_ASAP7_75t_R
 
 xlref set_ref clr ref_edge vdd 0 edge_latch
@@ -27,10 +28,12 @@ xlf vctrl 0 loop_filter
 xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={vdd} v(xldiv.qb)={vdd} v(xpfd.u_qb)={vdd} v(xpfd.d_qb)={vdd}
 
-* the phase_ok samplers start as after a locked cycle, since at ss the -20 ps case sits
-* within 1 ps of the early sampler's edge and resolves by the sampler's previous state
-.ic v(xpfd.late)={vdd} v(xpfd.fl_s1)=0 v(xpfd.early)=0 v(xpfd.fe_s1)={vdd} v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
-.tran 0.5p 4.0n 0 2p
+* locked runs start the phase_ok samplers as after a locked cycle, and cold runs start them
+* from the operating point
+.if (locked == 1)
+.ic v(xpfd.late)={vdd} v(xpfd.fl_s1)=0 v(xpfd.early)={vdd} v(xpfd.fe_s1)=0 v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
+.endif
+.tran 0.5p 1.6n 0 2p
 .options method=trap
 
 .control
@@ -38,6 +41,15 @@ set width=200
 let pfd_ok = 1
 let zero_width = 0
 let zero_skew = 0
+
+* loop vectors of the cold runs live in the const plot, so every run sees them
+let sign = 1
+let inside = 20
+let outside = 30
+let step = 0
+let size = 0
+let passed = 0
+let window_edge = 0
 compose skews values 0 5 (-5) 20 (-20) 40 (-40) 200 (-200)
 compose windows values 1 1 1 1 1 0 0 0 0
 let k = 0
@@ -50,13 +62,13 @@ foreach case z0 p5 m5 p20 m20 p40 m40 p200 m200
   let half = vsup / 2
 
   * widths from the pump switch gates, charge into the loop filter
-  meas tran int_upb_$case integ v(upb) from=0.5n to=3.0n
-  meas tran int_dn_$case integ v(dn) from=0.5n to=3.0n
-  meas tran q_$case integ i(vmeas) from=0.5n to=3.9n
-  meas tran ok_$case find v(phase_ok) at=3.5n
-  meas tran tref_$case when v(ref_edge)=half rise=1 from=0.5n to=3.0n
-  meas tran tdiv_$case when v(div_edge)=half rise=1 from=0.5n to=3.0n
-  let up_w = 2.5e-9 - int_upb_$case / vsup
+  meas tran int_upb_$case integ v(upb) from=0.3n to=1.05n
+  meas tran int_dn_$case integ v(dn) from=0.3n to=1.05n
+  meas tran q_$case integ i(vmeas) from=0.3n to=1.55n
+  meas tran ok_$case find v(phase_ok) at=1.5n
+  meas tran tref_$case when v(ref_edge)=half rise=1 from=0.3n to=1.05n
+  meas tran tdiv_$case when v(div_edge)=half rise=1 from=0.3n to=1.05n
+  let up_w = 0.75e-9 - int_upb_$case / vsup
   let dn_w = int_dn_$case / vsup
   let up_minus_dn_ps = (up_w - dn_w) * 1e12
   let up_ps = up_w * 1e12
@@ -67,7 +79,7 @@ foreach case z0 p5 m5 p20 m20 p40 m40 p200 m200
 
   * every case starts from the same preset state, so one zero-error run stands for all five
   if k = 0
-    meas tran set_pulse trig v(set_ref) val=half rise=1 targ v(set_ref) val=half fall=1 from=0.5n
+    meas tran set_pulse trig v(set_ref) val=half rise=1 targ v(set_ref) val=half fall=1 from=0.3n
     let set_pulse_ps = set_pulse * 1e12
     echo "set_pulse_ps = $&set_pulse_ps"
     let zero_width = up_minus_dn_ps
@@ -102,8 +114,62 @@ foreach case z0 p5 m5 p20 m20 p40 m40 p200 m200
   end
   let k = k + 1
 end
-meas tran vctrl_end find v(vctrl) at=3.95n
+meas tran vctrl_end find v(vctrl) at=1.55n
 echo "vctrl_end = $&vctrl_end"
+
+* cold runs at 20 and 30 ps either way, then three halvings of 20 to 30 ps for each edge, all
+* short, with the edges at 0.2 ns and the clear at 0.5 ns
+alterparam locked = 0
+alterparam edge_at = 0.1985e-9
+alterparam clear_at = 0.5e-9
+foreach side late early
+  let inside = 20
+  let outside = 30
+  let step = 0
+  while step < 5
+    if step = 0
+      let size = 20
+    end
+    if step = 1
+      let size = 30
+    end
+    if step > 1
+      let size = (inside + outside) / 2
+    end
+    let skew = sign * size
+    alterparam skew_ps = $&skew
+    reset
+    tran 0.5p 0.7n 0 2p
+    meas tran vcold find v(vdd) at=0.1n
+    meas tran ok_cold find v(phase_ok) at=0.68n
+    let passed = ok_cold gt vcold / 2
+
+    * 20 ps must read 1 and 30 ps must read 0 from a cold start
+    if step = 0
+      echo "phase_ok_cold_20_$side = $&passed"
+      if passed = 0
+        let pfd_ok = 0
+      end
+    end
+    if step = 1
+      echo "phase_ok_cold_30_$side = $&passed"
+      if passed = 1
+        let pfd_ok = 0
+      end
+    end
+    if step > 1
+      if passed = 1
+        let inside = size
+      else
+        let outside = size
+      end
+    end
+    let step = step + 1
+  end
+  let window_edge = (inside + outside) / 2
+  echo "window_ps_$side = $&window_edge"
+  let sign = -1
+end
 echo "pfd_ok = $&pfd_ok"
 .endc
 .end

@@ -342,11 +342,13 @@ at one end of the temperature range and lock at the other.
 Tracking end and ``phase_ok``
 -----------------------------
 
-``phase_ok`` is built in the phase detector from two samples: the divided edge taken 30 ps after
-the reference edge must be high, and a copy of the divided edge delayed by 30 ps, taken at the
-reference edge, must be low. Both signs of a phase error beyond 30 ps therefore clear it. The
-logic ends tracking on 16 cycles of ``phase_ok`` and declares loss of lock on 4 misses in 16
-cycles or a count outside the one-count tolerance.
+``phase_ok`` is built in the phase detector from two samples that are the same circuit with the
+reference and divided edges swapped. The late sample is high when the divided edge comes no more
+than the window after the reference edge, and the early sample is high when the reference edge
+comes no more than the window after the divided edge. Both must be high, so both signs of a phase
+error beyond the window clear it. The window's edges lie between 24 and 27 ps at tt, ss and ff
+(``pfd`` bench). The logic ends tracking on 16 cycles of ``phase_ok`` and declares loss of lock on
+4 misses in 16 cycles or a count outside the one-count tolerance.
 
 Step response of the transistors
 --------------------------------

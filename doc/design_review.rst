@@ -233,9 +233,12 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
      - minor
-     - Build both delays the same way and state the window per corner.
-     - Detector bench sweeping the error in 2 ps steps at every corner (pending
-       ``review_phase_ok_window``).
+     - Done: the two samples are one circuit with the reference and divided edges swapped, an RC
+       delay on the clock and a chain of five rvt inverters on the data. The window edges (late,
+       early) are 25.6/25.6 ps at tt, 26.9/25.6 ps at ss and 24.4/24.4 ps at ff.
+     - ``pfd`` bench at tt, ss and ff through signoff sim, schematic: the window edges by halving
+       20 to 30 ps from a cold start, and the +/-20 ps cases from a cold start and from the state
+       of a locked cycle.
 
 Review of the replica path change
 ---------------------------------

@@ -55,74 +55,58 @@ Ndno_n dn dn_x vss vss nmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n p
 Ndno_p dn dn_x vdd vdd pmos_lvt l=20n nfin=10 asej=7.29f adej=7.29f psej=594n pdej=594n $ 10 fins: early dn rise, evens the up and dn charge
 Ndnd_n dnb dn vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from dn: pump on before dummy off
 Ndnd_p dnb dn vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ from dn: pump on before dummy off
-Nrcld_n rcl_a ref_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
-Nrcld_p rcl_a ref_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
-Rrcl rcl_a rcl_c {30k*rscale}
-Crcl rcl_c vss {2.2f*cscale}
-Nrclr_n rcl_r rcl_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrclr_p rcl_r rcl_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrclo_n ck_late rcl_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrclo_p ck_late rcl_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Ntdl0_n tdl_0 div_sb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl0_p tdl_0 div_sb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl1_n tdl_1 tdl_0 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl1_p tdl_1 tdl_0 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl2_n tdl_2 tdl_1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl2_p tdl_2 tdl_1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl3_n tdl_3 tdl_2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl3_p tdl_3 tdl_2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl4_n tdl_4 tdl_3 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl4_p tdl_4 tdl_3 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl5_n tdl_5 tdl_4 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl5_p tdl_5 tdl_4 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl6_n d_late tdl_5 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Ntdl6_p d_late tdl_5 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late data delay
-Nrced_n rce_a div_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
-Nrced_p rce_a div_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
-Rrce rce_a rce_c {30k*rscale}
-Crce rce_c vss {4.6f*cscale}
-Nrcer_n rce_r rce_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrcer_p rce_r rce_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrceo_n d_early rce_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Nrceo_p d_early rce_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
-Ntce0_n tce_0 ref_sb vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce0_p tce_0 ref_sb vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce1_n tce_1 tce_0 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce1_p tce_1 tce_0 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce2_n tce_2 tce_1 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce2_p tce_2 tce_1 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce3_n tce_3 tce_2 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce3_p tce_3 tce_2 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce4_n tce_4 tce_3 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce4_p tce_4 tce_3 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce5_n tce_5 tce_4 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce5_p tce_5 tce_4 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce6_n tce_6 tce_5 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce6_p tce_6 tce_5 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce7_n tce_7 tce_6 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce7_p tce_7 tce_6 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce8_n tce_8 tce_7 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce8_p tce_8 tce_7 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce9_n tce_9 tce_8 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce9_p tce_9 tce_8 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce10_n ck_early tce_9 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
-Ntce10_p ck_early tce_9 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early clock delay
+Nlrcd_n lrc_a ref_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Nlrcd_p lrc_a ref_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Rlrc lrc_a lrc_c {30k*rscale}
+Clrc lrc_c vss {3.55f*cscale}
+Nlrcr_n lrc_r lrc_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nlrcr_p lrc_r lrc_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nlrco_n ck_late lrc_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nlrco_p ck_late lrc_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nlch0_n lch_0 div_sb vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch0_p lch_0 div_sb vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch1_n lch_1 lch_0 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch1_p lch_1 lch_0 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch2_n lch_2 lch_1 vss vss nmos_rvt l=60n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 60 nm: the chain's bulk delay
+Nlch2_p lch_2 lch_1 vdd vdd pmos_rvt l=60n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 60 nm: the chain's bulk delay
+Nlch3_n lch_3 lch_2 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch3_p lch_3 lch_2 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch4_n d_late lch_3 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nlch4_p d_late lch_3 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nercd_n erc_a div_sb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Nercd_p erc_a div_sb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: the resistor sets the delay
+Rerc erc_a erc_c {30k*rscale}
+Cerc erc_c vss {3.55f*cscale}
+Nercr_n erc_r erc_c vss vss nmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nercr_p erc_r erc_c vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nerco_n ck_early erc_r vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nerco_p ck_early erc_r vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rc delay readout
+Nech0_n ech_0 ref_sb vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech0_p ech_0 ref_sb vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech1_n ech_1 ech_0 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech1_p ech_1 ech_0 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech2_n ech_2 ech_1 vss vss nmos_rvt l=60n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 60 nm: the chain's bulk delay
+Nech2_p ech_2 ech_1 vdd vdd pmos_rvt l=60n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 60 nm: the chain's bulk delay
+Nech3_n ech_3 ech_2 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech3_p ech_3 ech_2 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech4_n d_early ech_3 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
+Nech4_p d_early ech_3 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ rvt: slows more than the rc at ss
 Nflci_n fl_cb ck_late vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
 Nflci_p fl_cb ck_late vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
 Nflcd_n fl_cd fl_cb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
 Nflcd_p fl_cd fl_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
-Nflmt_n d_late fl_cb fl_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
-Nflmt_p d_late fl_cd fl_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
+Nflmt_n d_late fl_cb fl_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, master
+Nflmt_p d_late fl_cd fl_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, master
 Nflmi_n fl_m2 fl_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
 Nflmi_p fl_m2 fl_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, master
 Nflmf_pa fl_mp fl_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nflmf_pb fl_m1 fl_cb fl_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nflmf_na fl_m1 fl_cd fl_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nflmf_nb fl_mn fl_m2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
-Nflst_n fl_m2 fl_cd fl_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
-Nflst_p fl_m2 fl_cb fl_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
-Nflsi_n late fl_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
-Nflsi_p late fl_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late sample, slave
+Nflst_n fl_m2 fl_cd fl_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, slave
+Nflst_p fl_m2 fl_cb fl_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, slave
+Nflsi_n late fl_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, slave
+Nflsi_p late fl_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ late side, slave
 Nflsf_pa fl_sp late vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
 Nflsf_pb fl_s1 fl_cd fl_sp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
 Nflsf_na fl_s1 fl_cb fl_sn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
@@ -131,28 +115,26 @@ Nfeci_n fe_cb ck_early vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f ps
 Nfeci_p fe_cb ck_early vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
 Nfecd_n fe_cd fe_cb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
 Nfecd_p fe_cd fe_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
-Nfemt_n d_early fe_cb fe_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
-Nfemt_p d_early fe_cd fe_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
+Nfemt_n d_early fe_cb fe_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, master
+Nfemt_p d_early fe_cd fe_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, master
 Nfemi_n fe_m2 fe_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
 Nfemi_p fe_m2 fe_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, master
 Nfemf_pa fe_mp fe_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nfemf_pb fe_m1 fe_cb fe_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nfemf_na fe_m1 fe_cd fe_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nfemf_nb fe_mn fe_m2 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
-Nfest_n fe_m2 fe_cd fe_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
-Nfest_p fe_m2 fe_cb fe_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
-Nfesi_n early fe_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
-Nfesi_p early fe_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample, slave
+Nfest_n fe_m2 fe_cd fe_s1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, slave
+Nfest_p fe_m2 fe_cb fe_s1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, slave
+Nfesi_n early fe_s1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, slave
+Nfesi_p early fe_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early side, slave
 Nfesf_pa fe_sp early vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
 Nfesf_pb fe_s1 fe_cd fe_sp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
 Nfesf_na fe_s1 fe_cb fe_sn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
 Nfesf_nb fe_sn early vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slave hold
-Neai_n early_b early vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample
-Neai_p early_b early vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ early sample
 Nokn_na ok_n late okn_m vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
-Nokn_nb okn_m early_b vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokn_nb okn_m early vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
 Nokn_pa ok_n late vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
-Nokn_pb ok_n early_b vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
+Nokn_pb ok_n early vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time
 Nokc_n ok_ck ref_s vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ falling-edge clock
 Nokc_p ok_ck ref_s vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ falling-edge clock
 Nfoci_n fo_cb ok_ck vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: sharp master close
@@ -200,32 +182,6 @@ Cw_rst_1 rst_1 vss {cwire}
 Cw_rsn_m rsn_m vss {cwire}
 Cw_rstb rstb vss {cwire}
 Cw_dn_x dn_x vss {cwire}
-Cw_rcl_a rcl_a vss {cwire}
-Cw_rcl_c rcl_c vss {cwire}
-Cw_rcl_r rcl_r vss {cwire}
-Cw_ck_late ck_late vss {cwire}
-Cw_tdl_0 tdl_0 vss {cwire}
-Cw_tdl_1 tdl_1 vss {cwire}
-Cw_tdl_2 tdl_2 vss {cwire}
-Cw_tdl_3 tdl_3 vss {cwire}
-Cw_tdl_4 tdl_4 vss {cwire}
-Cw_tdl_5 tdl_5 vss {cwire}
-Cw_d_late d_late vss {cwire}
-Cw_rce_a rce_a vss {cwire}
-Cw_rce_c rce_c vss {cwire}
-Cw_rce_r rce_r vss {cwire}
-Cw_d_early d_early vss {cwire}
-Cw_tce_0 tce_0 vss {cwire}
-Cw_tce_1 tce_1 vss {cwire}
-Cw_tce_2 tce_2 vss {cwire}
-Cw_tce_3 tce_3 vss {cwire}
-Cw_tce_4 tce_4 vss {cwire}
-Cw_tce_5 tce_5 vss {cwire}
-Cw_tce_6 tce_6 vss {cwire}
-Cw_tce_7 tce_7 vss {cwire}
-Cw_tce_8 tce_8 vss {cwire}
-Cw_tce_9 tce_9 vss {cwire}
-Cw_ck_early ck_early vss {cwire}
 Cw_fl_cb fl_cb vss {cwire}
 Cw_fl_cd fl_cd vss {cwire}
 Cw_fl_m1 fl_m1 vss {cwire}
@@ -246,7 +202,6 @@ Cw_fe_s1 fe_s1 vss {cwire}
 Cw_fe_sp fe_sp vss {cwire}
 Cw_fe_sn fe_sn vss {cwire}
 Cw_early early vss {cwire}
-Cw_early_b early_b vss {cwire}
 Cw_ok_n ok_n vss {cwire}
 Cw_okn_m okn_m vss {cwire}
 Cw_ok_ck ok_ck vss {cwire}
@@ -260,4 +215,22 @@ Cw_fo_s1 fo_s1 vss {cwire}
 Cw_fo_sp fo_sp vss {cwire}
 Cw_fo_sn fo_sn vss {cwire}
 Cw_ok_q ok_q vss {cwire}
+Cw_lrc_a lrc_a vss {cwire}
+Cw_lrc_c lrc_c vss {cwire}
+Cw_lrc_r lrc_r vss {cwire}
+Cw_ck_late ck_late vss {cwire}
+Cw_lch_0 lch_0 vss {cwire}
+Cw_lch_1 lch_1 vss {cwire}
+Cw_lch_2 lch_2 vss {cwire}
+Cw_lch_3 lch_3 vss {cwire}
+Cw_d_late d_late vss {cwire}
+Cw_erc_a erc_a vss {cwire}
+Cw_erc_c erc_c vss {cwire}
+Cw_erc_r erc_r vss {cwire}
+Cw_ck_early ck_early vss {cwire}
+Cw_ech_0 ech_0 vss {cwire}
+Cw_ech_1 ech_1 vss {cwire}
+Cw_ech_2 ech_2 vss {cwire}
+Cw_ech_3 ech_3 vss {cwire}
+Cw_d_early d_early vss {cwire}
 .ends

@@ -47,7 +47,7 @@ failed, and is mended below).
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact, except ss at -40 C in the run named above (see below) | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet) | tt | model | `model` bench |
-| phase detector, both signs at 5 to 200 ps | all cases | all at tt and ss; +20 ps fails at ff (unmet) | every corner | schematic | `pfd` bench |
+| phase detector, both signs at 5 to 200 ps | all cases | all, with the phase_ok window's edges at 24.4 to 26.9 ps (signoff sim, not yet a sign-off run) | every corner | schematic | `pfd` bench |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each

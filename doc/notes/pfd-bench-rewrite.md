@@ -32,12 +32,23 @@ has 4 ps of room, so `pfd_ok` does not depend on it.
 
 ## The early phase_ok sampler at ss
 
-At ss the -20 ps case sits within 1 ps of the early sampler's edge: the delayed divided edge
-reaches the early flop 0.6 ps after its clock (run of the new bench's -20 ps case at ss, with the
-sampler's nodes measured, schematic). The flop then resolves by its previous state. From the
-operating point it starts with `early` set and reports `phase_ok` = 0, so `pfd_ok` was 0 at ss.
-After a case that passed, as in the old bench, where +20 ps came first, it reports 1. Every case
-now starts with the samplers in the state of a locked cycle (`late` high, `early` low, `phase_ok`
-high), which is where each must-pass case of the old bench started. The early side of the
-window at ss is about 20.6 ps, against the 28 to 32 ps in the note on the own flip-flops, so the
-margin belongs to the phase_ok window review that is still open.
+At ss the -20 ps case sat within 1 ps of the early sampler's edge of the earlier window: the delayed
+divided edge reached the early flop 0.6 ps after its clock (run of the -20 ps case at ss, with the
+sampler's nodes measured, schematic). The flop then resolved by its previous state, so from the
+operating point it reported `phase_ok` = 0 and from the state of a locked cycle it reported 1. The
+window was rebuilt with both sides alike (see the note on the phase_ok window), and its edges now
+sit 4 to 7 ps from the 20 ps cases at every corner.
+
+## Shorter cases and the cold runs
+
+The nine cases now run 1.6 ns each, with the edges at 0.6 ns and the clear at 1.1 ns, against 4 ns
+with the edges at 1 ns and the clear at 2 ns. They start with the phase_ok samplers preset to the
+state of a locked cycle (`locked` = 1, an `.if` around the preset `.ic`). Ten short runs of 0.7 ns
+follow from a cold start (`locked` = 0, the samplers from the operating point): +/-20 ps must read
+`phase_ok` = 1, +/-30 ps must read 0, and three halvings of 20 to 30 ps on each side give the window
+edges `window_ps_late` and `window_ps_early`. Each of these checks is part of `pfd_ok`.
+
+The bench takes 82 s of CPU at tt, 88 s at ss and 96 s at ff (signoff sim, schematic), against
+113 s at tt for the 4 ns cases alone. Against the 4 ns cases with the earlier window, at tt, the
+widths and skews moved by at most 0.06 ps and the charges by at most 0.018 fC (`charge_fc_p40`);
+`vctrl_end` is now read 0.95 ns after the -200 ps case and moved by -1.6 mV.

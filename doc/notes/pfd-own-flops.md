@@ -9,11 +9,10 @@ three static transmission-gate master-slave flops. The rest of the cost came fro
 tolerance (doc/notes/loop-simulation-time.md).
 
 A window made only of inverter delays scales by 1.5x at ss and 0.7x at ff, so no size passes +/-20 ps
-and fails +/-40 ps at all three corners. Each sample now puts an RC delay (ideal R and C, which scale
-by 1.32x at ss and 0.72x at ff) on one input and an inverter chain on the other. The chain cancels
-part of the transistor delay in the RC path. With 30k/2.2f on the late side and 30k/4.6f with 11
-inverters of 40 nm on the early side, the edges sit between 28-32 / 32-36 ps at tt, 32-36 / 28-32 ps
-at ss and 20-24 / 24-28 ps at ff.
+and fails +/-40 ps at all three corners. Each sample puts an RC delay (ideal R and C, which scale
+by 1.32x at ss and 0.72x at ff) on one input and an inverter chain on the other, and the two samples
+are the same circuit with the reference and divided edges swapped. The note on the phase_ok window
+gives the sizes and the window per corner.
 
 The edge latch driven by a kit INVx1 misses 6 ps and 9 ps set pulses at ss and catches 12 ps, so the
 pfd bench uses 12 ps pulses.
