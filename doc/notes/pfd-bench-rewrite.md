@@ -48,7 +48,7 @@ follow from a cold start (`locked` = 0, the samplers from the operating point): 
 `phase_ok` = 1, +/-30 ps must read 0, and three halvings of 20 to 30 ps on each side give the window
 edges `window_ps_late` and `window_ps_early`. Each of these checks is part of `pfd_ok`.
 
-The bench takes 82 s of CPU at tt, 88 s at ss and 96 s at ff (signoff sim, schematic), against
+The bench takes 82 to 90 s of CPU at tt (two runs), 88 s at ss and 96 s at ff (signoff sim, schematic), against
 113 s at tt for the 4 ns cases alone. Against the 4 ns cases with the earlier window, at tt, the
 widths and skews moved by at most 0.06 ps and the charges by at most 0.018 fC (`charge_fc_p40`);
 `vctrl_end` is now read 0.95 ns after the -200 ps case and moved by -1.6 mV.

@@ -22,7 +22,7 @@ last skew that read `phase_ok` = 1 and the first that read 0 in three halvings o
 
 | corner | late edge (ps) | early edge (ps) | bench CPU (s) |
 |---|---|---|---|
-| tt, 0.70 V, 25 C | 25.6 | 25.6 | 82 |
+| tt, 0.70 V, 25 C | 25.6 | 25.6 | 82 and 90 (two runs) |
 | ss, 0.665 V, 125 C | 26.9 | 25.6 | 88 |
 | ff, 0.735 V, -40 C | 24.4 | 24.4 | 96 |
 
