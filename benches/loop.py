@@ -230,10 +230,11 @@ def plot(rows, corner, path):
     pyplot.close(figure)
 
 
-def model_step(corner):
-    """The model's response to the reference step, its parameters measured in this bench."""
+def model_step(corner, code):
+    """The model's response to the reference step at the transistor run's code, its parameters
+    measured in this bench."""
     parameters = blocks.measure(corner, parts=STEP_PARTS)
-    response = model.step_response(parameters, True, F_REF, STEP, STEP_CYCLES)
+    response = model.step_response(parameters, True, F_REF, STEP, STEP_CYCLES, band=code)
     return parameters, response
 
 
@@ -269,7 +270,7 @@ def main():
                      "{vdd}", step_stop, "step")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         lock_run = pool.submit(ngspice.run_settling, "loop", lock_deck, timeout=24 * 3600)
-        parameters, modelled = model_step(corner)
+        parameters, modelled = model_step(corner, code)
         ngspice.run_settling("step", step_deck, timeout=24 * 3600)
         lock_run.result()
 
@@ -323,12 +324,14 @@ def main():
           f"last {MEASURED} cycles; {TIME_STEP * 1e12:g} ps time-step limit")
     print(f"run: step at {corner['name']}, whole transistor loop from the same code and vctrl at "
           f"zero start error, reference {STEP * 1e12:g} ps later from cycle {STEP_AT}, against "
-          f"the model with parameters of this bench ({', '.join(parameters.measured)}); "
+          f"the model at the same code with parameters of this bench "
+          f"({', '.join(parameters.measured)}); "
           f"step_error_pct is the largest difference over the {STEP_CYCLES} cycles after the "
           f"step as a share of the step")
     print(f"preset_code = {code}")
     print(f"preset_vctrl = {control:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"model_fine_gain_ghz_per_v = {parameters.fine_gain(code, control) / 1e9:.4f}")
     print(f"replica_delay_ps = {delay * 1e12:.2f}")
     print(f"start_error_ps = {rows[0]['error'] * 1e12:.2f}")
     print(f"locked = {locked}")

@@ -163,9 +163,11 @@ Second review
      - The 20 ps step is applied in a run on transistors alone. The ``loop`` bench measures the
        model's blocks itself (tuning, injection, detector, pump, filter) and compares the model's
        step response with the transistors' (``doc/notes/loop-step-run.md``).
-     - ``step_agreement`` row, ``loop`` bench at every corner, sign-off run of commit bfc34da. It
-       holds at tt and ss and misses at ff, where the model corrects the step faster than the
-       transistors (``signoff/pending``).
+     - ``step_agreement`` row, ``loop`` bench at every corner. It held at tt and ss in the sign-off
+       run of commit bfc34da and missed at ff, where the model ran at another code than the
+       transistors. With the model at the transistor run's code, ``loop`` runs at ff and ss
+       through ``signoff sim`` give 8.1% and 5.2% (design note "Model: the step response must
+       run at the transistor run's code").
 
 Review of the changes made for the first loop
 ---------------------------------------------

@@ -83,6 +83,16 @@ phase enters as its increment over each cycle, so its transfer carries ``(1 - z^
 is unshaped. The model is sampled, so the transfers hold below ``f_ref / 2``. The poles printed by
 the bench are the eigenvalues of ``A`` at the settled point, with injection on and off.
 
+Step response
+-------------
+
+``step_response`` settles the model into lock with injection on at a given code (by default the
+band search's) and moves the reference late by the step. Each cycle's detector error is taken
+against the settled error before the step. The fine gain at a code falls to about half towards the
+bottom of the window, so the tracking loop's share of the correction depends on where the code
+puts ``vctrl``. The ``loop`` bench therefore runs the model at the preset code of its transistor
+step run (design note "Model: the step response must run at the transistor run's code").
+
 Parameters
 ----------
 

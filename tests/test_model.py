@@ -254,6 +254,46 @@ def test_step_response_starts_at_the_step(step):
     assert abs(response[1]) < abs(response[0])
 
 
+def first_correction(parameters, band, step=20e-12):
+    """Detector error corrected in the cycle after the step: the change of D at the lock point
+    plus the pump's charge through the filter and the band's fine gain."""
+    point = model.lock_point(parameters, True, F_REF, band)
+    vctrl, frequency = point["vctrl_v"], point["frequency_hz"]
+    half = 1 / (2 * frequency)
+    injection = (parameters.injection_delay(point["tphi_s"] + step, half)
+                 - parameters.injection_delay(point["tphi_s"], half))
+    _, current = parameters.pump_currents(vctrl, True)
+    r, c1, c2 = parameters.filter_r_ohm, parameters.filter_c1_f, parameters.filter_c2_f
+    tau = r * c1 * c2 / (c1 + c2)
+    area = step * current * (PERIOD / (c1 + c2)
+                             + c1 / (c2 * (c1 + c2)) * tau * (1 - math.exp(-PERIOD / tau)))
+    return injection + parameters.fine_gain(band, vctrl) * area / frequency
+
+
+def test_step_response_at_a_given_band():
+    parameters = model.typical()
+    middle = model.search_band(parameters, True, F_REF)
+    corrections = []
+    for band in (middle, middle + 1):
+        response = model.step_response(parameters, True, F_REF, 20e-12, 2, band=band)
+        corrections.append(response[1] - response[0])
+        assert corrections[-1] == pytest.approx(first_correction(parameters, band), rel=0.05)
+    # one code up locks near the window's bottom, where the fine gain is under half
+    assert 4e-12 < corrections[1] < corrections[0] - 2.5e-12
+    assert corrections[0] < 15e-12
+
+
+@pytest.mark.parametrize("band", [-1, 32, 6.5, "6"])
+def test_step_response_needs_a_code(band):
+    with pytest.raises(ValueError):
+        model.step_response(model.typical(), True, F_REF, 20e-12, 2, band=band)
+
+
+def test_step_response_needs_lock():
+    with pytest.raises(ValueError):
+        model.step_response(model.typical(), True, F_REF, 20e-12, 2, band=25)
+
+
 def test_pump_stops_at_the_rails():
     parameters = model.typical()
     band = model.search_band(parameters, True, F_REF)

@@ -656,10 +656,18 @@ def noise_transfer(parameters, ratio16, f_ref, frequency_hz):
             "buffer": np.ones_like(frequency_hz)}
 
 
-def step_response(parameters, ratio16=True, f_ref=250e6, step=20e-12, cycles=12):
-    """Detector error of each cycle after the reference moves step later, from settled lock,
-    against the settled error before the step."""
-    point = lock_point(parameters, ratio16, f_ref)
+def step_response(parameters, ratio16=True, f_ref=250e6, step=20e-12, cycles=12, band=None):
+    """Detector error of each cycle after the reference moves step later, from settled lock at
+    band (by default the band search's code), against the settled error before the step.
+
+    The fine gain falls by half towards the bottom of the window, so a comparison with a
+    transistor run must use that run's code.
+    """
+    if band is not None and band not in range(32):
+        raise ValueError(f"band {band!r} is not a code from 0 to 31")
+    point = lock_point(parameters, ratio16, f_ref, band)
+    if not point["settled"]:
+        raise ValueError(f"the model does not settle into lock at band {point['band']}")
     loop, band = point["loop"], point["band"]
     loop.step_reference(step)
     return np.array([loop.cycle(band, True, True, False, False, False).error_s - point["error_s"]

@@ -42,7 +42,7 @@ failed, and is mended below).
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
 | random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.80 ps (tt), 2.35 ps (ss), 2.74 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.91 us (tt), 2.11 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
-| model against transistors on a 20 ps step | at most 20% | 5.5% (tt), 5.2% (ss), 39.2% (ff, unmet) | every corner | model and schematic | `loop` bench, step run |
+| model against transistors on a 20 ps step | at most 20% | 5.5% (tt), 5.2% (ss), 8.1% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
 | logic bench failures | 0 | 0 of 30 cases | tt | logic and model | `logic` bench |
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact, except ss at -40 C in the run named above (see below) | every corner, -40 C and 125 C | schematic | `divider_top` bench |
@@ -53,9 +53,13 @@ failed, and is mended below).
 reference step, between the detector error of the transistor loop and that of the model, each
 taken against its own error before the step, as a share of the step. The transistor step runs in
 its own whole transistor loop beside the lock run: the same preset code and `vctrl`, started at
-zero phase error, 5 cycles to settle, then the step. The model's parameters (tuning, injection
-characteristic, detector zero and window, pump, window voltages and filter) are measured by the
-same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
+zero phase error, 5 cycles to settle, then the step. The model runs at the same code. Its
+parameters (tuning, injection characteristic, detector zero and window, pump, window voltages and
+filter) are measured by the same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
+The tt figure is from the clean-clone sign-off of bfc34da. The ss and ff figures are from `loop`
+runs through `signoff sim` on the working tree with the model at the preset code, since at ff the
+preset takes code 6 near the bottom of the window, where the fine gain is half that at the band
+search's code 5 (design note "Model: the step response must run at the transistor run's code").
 
 The random jitter is an estimate: the oscillator's impulse sensitivity from charge kicks in one
 transient, `.noise` at the bias points of the cycle for each device (BSIM-CMG's default noise
