@@ -25,6 +25,7 @@ TIME_STEP = 4e-12
 STEP = 20e-12
 STEP_AT = 3
 STEP_CYCLES = 8
+NEAR = 3
 STEP_PARTS = ("tuning", "injection", "detector", "pump", "window", "filter")
 KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
 
@@ -234,7 +235,10 @@ def plot(rows, corner, path):
 def model_step(corner, code):
     """The model's response to the reference step at the transistor run's code, its parameters
     measured in this bench."""
-    parameters = blocks.measure(corner, parts=STEP_PARTS)
+    # the law near the run's code is all the step needs
+    codes = tuple(sorted({max(code - NEAR, 0), code, min(code + NEAR, 31)}))
+    parameters, _ = blocks.measure_with_figures(corner, parts=STEP_PARTS, codes=codes,
+                                                fine_code=code)
     response = model.step_response(parameters, True, F_REF, STEP, STEP_CYCLES, band=code)
     return parameters, response
 

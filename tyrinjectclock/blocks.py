@@ -593,8 +593,9 @@ def measure(corner, parts=PARTS, codes=CODES, temp=None):
     return measure_with_figures(corner, parts, codes, temp)[0]
 
 
-def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None):
-    """measure, and the figures behind each part."""
+def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=None):
+    """measure, and the figures behind each part; fine_code is the code tuned at more vctrl
+    points (by default the one nearest the target)."""
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise ValueError(f"unknown parts {sorted(unknown)}")
@@ -606,7 +607,7 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None):
     figures = {}
 
     if "tuning" in parts:
-        table, fine_code = tune(corner, paths, codes, temp=temp)
+        table, fine_code = tune(corner, paths, codes, fine_code=fine_code, temp=temp)
         parameters = fit_tuning(table, parameters)
         parameters.measured.append("tuning")
         figures["tuning_table"] = table
