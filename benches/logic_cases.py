@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import os
 import pathlib
@@ -178,9 +179,9 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
             return None
         count = trace[check_marks[1] + 4]["held"]
         record.figures["end_check"] = (end, count)
-        reaches = count >= target if end == 31 else count <= target
+        reaches = count >= target if end == 31 else 0 < count <= target
         verdict = trace[check_marks[1] + 4]
-        if not reaches or count < floor:
+        if not reaches:
             record.check("end band that misses sets band fail", verdict["state"] == "fail"
                          and verdict["band_fail"] and not verdict["inj_en"]
                          and not verdict["lock"], verdict["state"])
@@ -323,6 +324,42 @@ async def end_code(dut, record, code, above_mid_lsb):
     locked = check_sequence(record, harness.trace, True, release_s=harness.release_s)
     record.check(f"locked at code {code}", locked is not None
                  and harness.trace[locked]["band"] == code)
+    record.finish()
+
+
+@cocotb.test()
+async def end_code_zero_slow_bottom(dut):
+    """Code 0 is fast at mid-window but clamped low runs below half the target."""
+    record = Record("end_code_zero_slow_bottom")
+
+    # fine range four times wider, no fine current at the window bottom, smaller offset
+    typical = model.typical()
+    tuning = [4 * lsb for lsb in typical.tuning_lsb]
+
+    # Halve the pump, because at the full current the fine gain of about ten times the
+    # typical throws the loop out of phase_ok when injection starts.
+    pump = {name: [current / 2 for current in getattr(typical, name)]
+            for name in ("pump_up_a", "pump_dn_a", "pump_up_inj_a", "pump_dn_inj_a")}
+
+    widened = dataclasses.replace(typical, offset_lsb=2.0, tuning_lsb=tuning, **pump)
+    parameters = placed(widened, False, 250e6, 0, -0.5)
+    target, floor = 144, 72
+    mid = mid_count(parameters, False, 250e6, 0)
+    bottom = 48 * parameters.frequency(0, parameters.window_low_v) / 4 / 250e6
+    record.figures["code_0_mid_bottom"] = (round(mid, 1), round(bottom, 1))
+    record.check("code 0 above the target at mid-window, below half of it at the bottom",
+                 mid > target and bottom < floor, f"{mid:.1f} and {bottom:.1f}")
+
+    harness = await started(dut, parameters, ratio16=False)
+    await until_lock(harness, 1000)
+    trace = harness.trace
+    locked = check_sequence(record, trace, False, release_s=harness.release_s,
+                            restart=harness.applied[-1] if harness.applied else None)
+    end = record.figures.get("end_check")
+    record.check("end-code count below half the target", end is not None and end[1] < floor,
+                 end)
+    record.check("locked at code 0", locked is not None and trace[locked]["band"] == 0)
+    record.check("band fail stays low", not any(e.get("band_fail") for e in trace))
     record.finish()
 
 

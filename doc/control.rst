@@ -195,17 +195,21 @@ applies its code, opens a 48-cycle window at the same edge, and reads the count 
 window closes, at the edge where the next step begins. A count below the target 12·N sets that
 bit of the code, as in a successive-approximation converter. The logic keeps the probed code
 whose count is nearest the target, the earlier one on a tie, so that the tracking loop starts
-near the middle of its window and has room to follow drift both ways. Any count below half the
-target is a dead oscillator and ends the search in band fail.
+near the middle of its window and has room to follow drift both ways. A search count below half
+the target is a dead oscillator and ends the search in band fail. This is the only dead-oscillator
+test, since every search count is taken at mid-window, where a live oscillator at code 16 runs
+above half the target at every corner.
 
 When every probe is slow the search ends at code 31, and when every probe is fast it ends at code
 0, which was not probed. The end code is then counted once more with ``vctrl`` clamped to the end
 of the window in the direction of the target: code 31 with ``hold_high`` must reach the target,
 and code 0 with ``hold_low`` must reach down to it. The clamp is applied 4 cycles before the
 48-cycle window opens. Tracking starts at once when the window closes, and the count is read 4
-cycles later. A count that misses, or one below half the target, sets band fail. Code 0 is used
-whenever it reaches down to the target, since code 1 was fast at mid-window and the target then
-lies inside code 0's range.
+cycles later. Code 31 passes on any count at or above the target, and code 0 on any nonzero count
+at or below it. A count that misses sets band fail. No floor of half the target applies here,
+because code 0 clamped at the window bottom can run far below half the target while the target
+still lies inside its range. Code 0 is used whenever it reaches down to the target, since code 1
+was fast at mid-window and the target then lies inside code 0's range.
 
 Band fail is sticky and the sequencer stays in the fail state with injection off, lock low, the
 bias on and ``vctrl`` held at mid-window, until a restart.
@@ -240,7 +244,7 @@ Counts and tolerances
      - 48 cycles
      - 192
      - 144
-   * - dead oscillator, below half the target
+   * - dead oscillator in the search, below half the target
      - 48 cycles
      - 96
      - 72
@@ -248,7 +252,7 @@ Counts and tolerances
      - 48 cycles
      - 192
      - 144
-   * - end code 0 with ``hold_low``, at most
+   * - end code 0 with ``hold_low``, nonzero and at most
      - 48 cycles
      - 192
      - 144
@@ -310,7 +314,9 @@ copy agrees with ``mark``, 4 reference cycles after the toggle. The held word is
 until the next toggle has crossed, so it is read without a synchroniser. The copy returns within
 the 4 cycles when ``div4`` runs above about 1.5 times the reference, and a slower oscillator reads
 as dead. That is half the target at N = 12 and 0.38 of it at N = 16, so at N = 12 a count just
-above half the target can also read as dead.
+above half the target can also read as dead. The end-code count at code 0 is read 4 cycles after
+``hold_low`` is released. A ``div4`` that still runs below about 1.5 times the reference at that
+read gives a count of zero and sets band fail.
 
 A window counts only if the returning flag had agreed with ``mark`` both when the window closed
 and when it is read. A stopped ``div4`` therefore reads as zero, not as the stale count of an
@@ -391,6 +397,11 @@ stopped, with the reference alone and with both running.
        not as the stale count
    * - ``end_code_0``, ``end_code_31``
      - the legitimate end codes, counted with ``hold_low`` and ``hold_high``, then lock
+   * - ``end_code_zero_slow_bottom``
+     - N = 12 at 250 MHz with the typical fine range made four times wider, no fine current at
+       the window bottom, a band offset of 2 LSB and half the pump current: code 0 counts above
+       the target at mid-window and below half of it with ``hold_low``; the search ends at code 0
+       and the part locks within 3 us with band fail low
    * - ``jittered_window_edges``
      - ``div4`` aligned onto the reference edges in the settle step and every edge jittered by
        up to 3 ps; lock holds for 12 windows that read 127, 128 and 129
@@ -415,9 +426,8 @@ missing. ``cosim.lock_time`` runs one start from reset in the same harness for t
 model's lock-time row.
 
 In the run of the logic bench through ``signoff sim`` at tt, with the corner parameter files of
-the model bench at tt, ss and ff (model, no transistors), every one of the 30 cases passed and no
-output was unknown after reset. The run took 39 to 59 s of CPU over four repeats on a shared
-machine.
+the model bench at tt, ss and ff (model, no transistors), every one of the 31 cases passed and no
+output was unknown after reset. Two runs took 46 and 59 s of CPU on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -432,76 +442,77 @@ machine.
    * - tt
      - 16
      - 250 MHz
-     - 11
-     - 65
-     - 1.774 us
+     - 10
+     - 81
+     - 1.838 us
    * - tt
      - 16
      - 281.25 MHz
-     - 14
-     - 125
-     - 1.790 us
+     - 12
+     - 131
+     - 1.812 us
    * - tt
      - 12
      - 250 MHz
-     - 6
-     - 124
-     - 2.022 us
+     - 5
+     - 90
+     - 1.886 us
    * - tt
      - 12
      - 281.25 MHz
      - 7
-     - 99
-     - 1.708 us
+     - 57
+     - 1.559 us
    * - ss
      - 16
      - 250 MHz
-     - 20
-     - 167
-     - 2.182 us
+     - 17
+     - 155
+     - 2.134 us
    * - ss
      - 16
      - 281.25 MHz
-     - 26
-     - 169
-     - 1.947 us
+     - 22
+     - 172
+     - 1.957 us
    * - ss
      - 12
      - 250 MHz
-     - 10
-     - 143
-     - 2.098 us
+     - 9
+     - 101
+     - 1.930 us
    * - ss
      - 12
      - 281.25 MHz
-     - 13
-     - 124
-     - 1.797 us
+     - 12
+     - 197
+     - 2.057 us
    * - ff
      - 16
      - 250 MHz
      - 5
-     - 57
-     - 1.742 us
+     - 77
+     - 1.822 us
    * - ff
      - 16
      - 281.25 MHz
-     - 7
-     - 69
-     - 1.591 us
+     - 6
+     - 98
+     - 1.694 us
    * - ff
      - 12
      - 250 MHz
      - 2
-     - 90
-     - 1.886 us
+     - 92
+     - 1.894 us
    * - ff
      - 12
      - 281.25 MHz
      - 3
-     - 31
-     - 1.467 us
+     - 69
+     - 1.602 us
 
 The lock time counts from reset release and includes the CTRL write at N = 12. The cases that
 place the bands, stop the oscillator or disturb ``phase_ok`` and the counts run on the model's
-typical parameters (``model.typical()``). At ss and N = 16 tracking took up to 169 of its 200 cycles.
+typical parameters (``model.typical()``), except ``end_code_zero_slow_bottom``, which changes
+them as its row above gives. At ss, N = 12 and 281.25 MHz tracking took 197 of its 200 cycles.

@@ -65,10 +65,13 @@ First review
      - Five search counts cannot tell a legitimate end code from band fail, and a dead oscillator
        passes every step.
      - serious
-     - One more count at code 0 or 31, and a floor of half the target on every count.
+     - One more count at code 0 or 31, and a floor of half the target on every count at
+       mid-window. The end count at code 0 with ``hold_low`` has no floor, since a wider fine
+       range can put it far below half the target while code 0 still reaches the target.
      - ``logic`` bench cases ``every_band_too_fast``, ``every_band_too_slow``, ``dead_oscillator``,
        ``oscillator_below_half_target``, ``end_code_0``, ``end_code_31`` and
-       ``oscillator_stops_in_search``, sign-off run of commit bfc34da.
+       ``oscillator_stops_in_search``, sign-off run of commit bfc34da; ``end_code_zero_slow_bottom``
+       in the ``logic`` bench at tt through ``signoff sim``, not yet in a sign-off run.
    * - R7
      - A start 60 ps early could lock on the wrong ramp.
      - serious

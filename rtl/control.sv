@@ -192,8 +192,10 @@ module control (
 
   assign better = step == 3'd0 || search_error < best_error;
   assign probe_best = better ? code : best_code;
-  assign check_fail = dead || (check_high ? window_count < search_target
-                                          : window_count > search_target);
+  // The dead floor applies to counts at mid-window only. Code 0 clamped low can run far
+  // below half the target and still hold it inside its range.
+  assign check_fail = check_high ? window_count < search_target
+                                 : window_count == '0 || window_count > search_target;
 
   always_comb begin
     state_n = state;

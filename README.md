@@ -43,7 +43,7 @@ failed, and is mended below).
 | random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.80 ps (tt), 2.35 ps (ss), 2.74 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.91 us (tt), 2.11 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
 | model against transistors on a 20 ps step | at most 20% | 5.5% (tt), 5.2% (ss), 39.2% (ff, unmet) | every corner | model and schematic | `loop` bench, step run |
-| logic bench failures | 0 | 0 of 30 cases | tt | logic and model | `logic` bench |
+| logic bench failures | 0 | 0 of 31 cases | tt | logic and model | `logic` bench |
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact, except ss at -40 C in the run named above (see below) | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet) | tt | model | `model` bench |
@@ -76,7 +76,7 @@ tuning chain scaled by four at the same current density (`doc/notes/ico-scale.md
 
 The control logic starts the IP from reset: bias, band search with `vctrl` held mid-window, tracking
 with injection off, injection on, lock qualification, and loss-of-lock detection
-(`doc/control.rst`). Its bench closes the logic in Icarus around the model under cocotb, with 30
+(`doc/control.rst`). Its bench closes the logic in Icarus around the model under cocotb, with 31
 cases, among them a search where no code passes, a dead oscillator, window edges jittered onto the
 `div4` edge and `phase_ok` bursts; every case passes and no output is unknown after reset.
 
