@@ -19,3 +19,13 @@ and gave 2.445 ps of deterministic jitter against 2.463 ps, a spur of -39.26 dBc
 dBc, and the same lock point within 0.01 ps (`loop` bench through `signoff sim`, schematic, both
 on the circuits of commit 4e36ffe except for a second `edge_latch` in the replica path). The
 truncation-error control still shortens the step on every edge, so the bench now runs at 2 ps.
+
+A profile of the whole loop at tt (1.5 ns from the operating point, `rusage all`) showed the 4 ps
+limit binding at almost every point (383 points, none rejected) and 3.75 Newton iterations a point,
+with the device load 87% of the time; device bypass changed nothing. The operating point itself
+took 24 s, most of it in dynamic and true gmin stepping, which both fail on this circuit before
+source stepping succeeds; with `gminsteps=0` it took 6 s. Over 3 ns of the same start, a relative
+tolerance of 2e-3 moved no `outp`, `clk_out` or `div_edge` edge by more than 0.04 ps against the
+default 1e-3 and cut the transient by about 12%, while a 5 ps limit moved them by up to 1.5 ps
+(scratch runs of the bench's alignment deck at tt, schematic, commit 42431fa). The three
+whole-loop decks of the loop bench now skip gmin stepping and run at 2e-3, with the 4 ps limit.
