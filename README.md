@@ -53,7 +53,7 @@ failed, and is mended below).
 reference step, between the detector error of the transistor loop and that of the model, each
 taken against its own error before the step, as a share of the step. The transistor step runs in
 its own whole transistor loop beside the lock run: the same preset code and `vctrl`, started at
-zero phase error, 3 cycles to settle, then the step. The model runs at the same code. Its
+zero phase error, 5 cycles to settle, then the step. The model runs at the same code. Its
 parameters (tuning, injection characteristic, detector zero and window, pump, window voltages and
 filter) are measured by the same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
 The tt figure is from the clean-clone sign-off of bfc34da. The ss and ff figures are from `loop`
