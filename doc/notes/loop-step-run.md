@@ -24,6 +24,6 @@ The step run cannot settle for fewer cycles. At ff its detector error read -1.24
 -0.53 and -0.55 ps in its first five cycles (`loop` bench at ff through `signoff sim`, schematic,
 commit eb9665a), but at ss, with the step after 3 cycles, it read -2.23, 2.93 and 6.07 ps and went
 on to about 9 ps, since the transistor lock point at ss lies some 10 ps from the zero error of the
-start; the error before the step was then taken mid-way and `step_error_pct` read 21.3% against
-5.2% with 5 cycles (`loop` bench at ss through `signoff sim`, schematic, commit 08c6778 with the
-step after 3 cycles).
+start; the error before the step was then taken mid-way and `step_error_pct` read 21.3% (`loop`
+bench at ss through `signoff sim`, schematic, commit 08c6778 with the step after 3 cycles) against
+5.2% with 5 cycles (the same bench at ss, commit 7b9d2ec).
