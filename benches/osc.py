@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import mismatch, ngspice, tuning  # noqa: E402
+from tyrinjectclock import mismatch, model, ngspice, tuning  # noqa: E402
 from tyrinjectclock.tuning import (CONTROLS, SETTLE, STOP, deck, frequency, rising,  # noqa: E402
                                    run_preset, time_step)
 
@@ -166,15 +166,88 @@ def slope(corner, paths, nearest, table):
     print(f"startup_ns = {start_ns:.3f}")
 
 
+def sweep_code(corner, paths, code, stop, step, temp, table):
+    """Both window ends of one code into table; returns the settling drift."""
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(ENDS)]
+    run_preset(f"osc_code{code}", lambda high, low: deck(
+        corner, paths, mine, step=step, stop=stop,
+        initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
+    drift = 0.0
+    for _, control, name in mine:
+        time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
+        value, change = frequency(time, wave, vdd)
+        if value <= 0:
+            raise ngspice.SimulationError(f"no oscillation at code {code}, vctrl {control}")
+        table.setdefault(code, []).append(value / 1e9)
+        drift = max(drift, change)
+    return drift
+
+
+def first_cut(corner, paths, code, temp, table):
+    """sweep_code with the run's length and step from the first-cut law: four periods at 0.8
+    of its bottom, 50 steps a cycle at 1.6 times its top."""
+    if code in table:
+        return
+    law = model.typical()
+    stop = min(SETTLE + PERIODS / (0.8 * law.frequency(code, ENDS[0])), STOP)
+    sweep_code(corner, paths, code, stop, time_step(1.6 * law.frequency(code, ENDS[-1])), temp,
+               table)
+
+
+def own_rows(corner, paths, cells, temp):
+    """The slope-enhancement ratio and the start at the code nearest 4.0 GHz, found by bisection
+    on the band centre, and at ss the band overlaps at the DAC's carries under mismatch."""
+    table = {}
+    low, high = CODES[0], CODES[-1]
+    while high - low > 1:
+        code = (low + high) // 2
+        first_cut(corner, paths, code, temp, table)
+        if middle(table, code) < 4.0:
+            low = code
+        else:
+            high = code
+    for code in (low, high):
+        first_cut(corner, paths, code, temp, table)
+    nearest = min((low, high), key=lambda code: abs(middle(table, code) - 4.0))
+    print(f"kvco_code = {nearest}")
+    print(f"kvco_ghz_per_v = {(table[nearest][-1] - table[nearest][0]) / (ENDS[-1] - ENDS[0]):.4f}")
+    slope(corner, paths, nearest, table)
+
+    # the slow corner has the smallest steps near 4.5 GHz, so mismatch is run there alone
+    if corner["name"] != "ss":
+        return
+    for carry in CARRIES:
+        for code in range(carry - 1, carry + 3):
+            first_cut(corner, paths, code, temp, table)
+    bottom = {code: table[code][0] for code in table}
+    results = carry_overlaps(corner, paths, cells, bottom, temp)
+    for seed in SEEDS:
+        mine = [row for row in results if row[0] == seed]
+        _, carry, share, step = min(mine, key=lambda row: row[2])
+        print(f"seed {seed:2d} worst overlap {share:.4f} steps at carry {carry}-{carry + 1}, "
+              f"step {step:.3f} lsb")
+    print(f"overlap_mismatch_min_steps = {min(row[2] for row in results):.4f}")
+    print(f"carry_step_min_lsb = {min(row[3] for row in results):.3f}")
+    print(f"carry_step_max_lsb = {max(row[3] for row in results):.3f}")
+
+
 def main():
     corner = ngspice.corner()
-    vdd = corner["vdd"]
     where = ngspice.folder()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bypass = ROOT / "benches/ico_bypass.sp"
     check_bypass(cells, bypass.read_text())
     paths = tuning.paths(where)
     temp = corner["temp"]
+
+    # the rows on the slope-enhancement block, the start and mismatch are judged at the
+    # corner's own temperature alone, and the rows of the sweep at the ends of the temperature
+    # range alone, so each run measures only the codes its own rows need
+    if ngspice.own_temperature():
+        own_rows(corner, paths, cells, temp)
+        return
 
     # every code at both window ends, one run a code; each run lasts four periods of the band
     # below it and takes 50 steps a cycle at that band's top plus a step, since the bands rise
@@ -186,17 +259,7 @@ def main():
             continue
         if code - 1 not in table:
             step = TOP_STEP
-        mine = [(code, control, f"sweep_{code}_{index}") for index, control in enumerate(ENDS)]
-        run_preset(f"osc_code{code}", lambda high, low: deck(
-            corner, paths, mine, step=step, stop=stop,
-            initial={"lat_a": high * vdd, "lat_b": low * vdd}), temp)
-        for _, control, name in mine:
-            time, (wave,) = ngspice.read_table(where / f"{name}.txt", 1)
-            value, change = frequency(time, wave, vdd)
-            if value <= 0:
-                raise ngspice.SimulationError(f"no oscillation at code {code}, vctrl {control}")
-            table.setdefault(code, []).append(value / 1e9)
-            drift = max(drift, change)
+        drift = max(drift, sweep_code(corner, paths, code, stop, step, temp, table))
         stop = min(SETTLE + PERIODS / (table[code][0] * 1e9), STOP)
         step = time_step(NEXT_BAND * table[code][-1] * 1e9)
 
@@ -245,27 +308,6 @@ def main():
     print(f"kvco_code = {nearest}")
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     print(f"settle_drift_pct = {100 * drift:.4f}")
-
-    # the rows on the slope-enhancement block, the start and mismatch are judged at the
-    # corner's own temperature alone, so the other temperatures leave them out
-    if not ngspice.own_temperature():
-        print(f"at {temp:g} C only the sweep is run: the other rows are judged at the "
-              "corner's own temperature")
-        return
-    slope(corner, paths, nearest, table)
-
-    # the slow corner has the smallest steps near 4.5 GHz, so mismatch is run there alone
-    if corner["name"] != "ss":
-        return
-    results = carry_overlaps(corner, paths, cells, bottom, temp)
-    for seed in SEEDS:
-        mine = [row for row in results if row[0] == seed]
-        _, carry, share, step = min(mine, key=lambda row: row[2])
-        print(f"seed {seed:2d} worst overlap {share:.4f} steps at carry {carry}-{carry + 1}, "
-              f"step {step:.3f} lsb")
-    print(f"overlap_mismatch_min_steps = {min(row[2] for row in results):.4f}")
-    print(f"carry_step_min_lsb = {min(row[3] for row in results):.3f}")
-    print(f"carry_step_max_lsb = {max(row[3] for row in results):.3f}")
 
 
 if __name__ == "__main__":

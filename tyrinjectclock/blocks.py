@@ -355,7 +355,7 @@ xlf vctrl 0 loop_filter
 xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={{vdd}} v(xldiv.qb)={{vdd}} v(xpfd.u_qb)={{vdd}}
 + v(xpfd.d_qb)={{vdd}}
-.tran 1p 0.7n 0 1p
+.tran 2p 0.7n 0 2p
 .control
 option method=trap
 {runs}
