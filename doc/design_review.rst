@@ -151,8 +151,9 @@ Second review
      - Search with ``vctrl`` mid-window and size the fine range for drift; ``doc/control.rst``.
      - ``model`` bench at tt: the code picked from the tuning at -40 C locked with the tuning at
        125 C and the other way, row ``drift_lock``. It does not hold: the oscillator moves by about
-       two codes over the temperature range and the window spans about 2.5 codes
-       (``doc/notes/model-drift.md``); the row stands in ``signoff/pending``.
+       three codes over the temperature range and the window spans about 2.5 codes. A build with a
+       fourfold fine range and a floor replica in the V-to-I held it at tt but was not landed
+       (``doc/notes/model-drift.md``, fourth part below); the row stands in ``signoff/pending``.
    * - S5
      - A ten-cycle run reports the DJ and spur of its preset ``vctrl``, not of the settled loop.
      - serious
@@ -378,3 +379,42 @@ covers it.
        block measurements that the model needs in ``tyrinjectclock/blocks.py``; the oscillator,
        injection, divider, loop, model and noise benches share them.
      - Every bench above in the sign-off run.
+
+Review of the planned drift change
+----------------------------------
+
+The change planned for S4 (a fourfold V-to-I with a floor replica on a filtered ``vlow`` tap, the
+band DAC offset cut to two units and the pump currents cut by four) was reviewed as a plan before it
+was built, against the specification and the architecture plan, by hand calculation and a few
+ngspice operating points of the kit's devices. The build that followed did not land
+(``doc/notes/model-drift.md``); the first fault's fix is in the landed logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - At ff, 0.735 V, 125 C and N = 12, code 0 at mid-window lies above the 3.0 GHz target, so
+       the search ends at code 0. The end-code check with ``hold_low`` then runs code 0 on the two
+       offset units alone, 1.0 to 1.4 GHz or 48 to 67 counts against a dead-oscillator floor of
+       72, so a live oscillator sets band fail and lock never asserts.
+     - serious
+     - The dead-oscillator test applies to counts taken with ``hold_mid`` only, and the code-0
+       check passes on any nonzero count at or below the target (``rtl/control.sv``).
+     - ``logic`` bench case ``end_code_zero_slow_bottom``, which fails on the old rule. On the
+       build of the change the ``model`` bench at ff missed lock at N = 12 and 250 MHz with the
+       old rule.
+   * - T2
+     - Pump sources of 4 and 12 fins at 2.5 uA a fin give a UP minus DN sigma of 6.8% with
+       injection on, about 3.4 ps of static offset for the worst of 20 seeds over the 25 ps reset
+       overlap against the 2 ps budget.
+     - minor
+     - Keep 16 and 48 fins at a quarter of the current density. The build did so, and its
+       ``pump`` bench at tt gave at most 9.5% UP minus DN over the window with injection on.
+     - Not landed; the 20-seed spread stays under ``review_pump_offset``.
+
