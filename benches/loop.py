@@ -66,12 +66,11 @@ xstatus 0 vdd_source phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(xdut.vctrl)={{start}} v(xdut.xloop_filter.nz)={{start}} v(xdut.xico.lat_a)={{vdd}}
 + v(xdut.xico.lat_b)=0 v(xdut.xdiv_latch.qb)={{vdd}} v(xdut.xref_latch.qb)={{vdd}}
 + v(xdut.xreplica_outp.qb)={{vdd}} v(xdut.xinj_latch.qb)={{vdd}}
-* gmin stepping fails on the whole loop and costs 18 s before source stepping takes over;
-* a relative tolerance of 2e-3 moved no edge by more than 0.04 ps and saves an eighth
+* gmin stepping fails on the whole loop and costs 18 s before source stepping takes over
 .option gminsteps=0
 .tran {step:g} {stop:g} 0 {step:g}
 .control
-option method=trap reltol=2e-3
+option method=trap
 run
 wrdata {name}.txt v(xdut.outp) v(clk_out) v(xdut.ref_edge) v(xdut.div_edge) v(xdut.vctrl)
 + v(xdut.inj) v(phase_ok) i(vsupply) v(ref_in)

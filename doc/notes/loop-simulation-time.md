@@ -28,4 +28,7 @@ source stepping succeeds; with `gminsteps=0` it took 6 s. Over 3 ns of the same 
 tolerance of 2e-3 moved no `outp`, `clk_out` or `div_edge` edge by more than 0.04 ps against the
 default 1e-3 and cut the transient by about 12%, while a 5 ps limit moved them by up to 1.5 ps
 (scratch runs of the bench's alignment deck at tt, schematic, commit 42431fa). The three
-whole-loop decks of the loop bench now skip gmin stepping and run at 2e-3, with the 4 ps limit.
+whole-loop decks of the loop bench then ran at 2e-3 without gmin stepping, and in the clean-clone
+sign-off of commit 392795f the lock run at ff stopped 44 ns in with "timestep too small" at an
+internal node of the reference's kit buffer. The decks are back at the default tolerance and keep
+`gminsteps=0`, which only changes how the operating point is found.
