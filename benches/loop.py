@@ -1,6 +1,7 @@
 """Loop bench: the whole transistor loop from a preset band code and vctrl, reference 60 ps early."""
 
 import concurrent.futures
+import functools
 import os
 import pathlib
 import sys
@@ -22,6 +23,7 @@ MEASURED = 8
 PHASE_LIMIT = 30e-12
 DJ_LIMIT = 5e-12
 TIME_STEP = 4e-12
+RETRY_STEP = 3.9e-12
 STEP = 20e-12
 STEP_AT = 5
 STEP_CYCLES = 8
@@ -66,8 +68,6 @@ xstatus 0 vdd_source phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(xdut.vctrl)={{start}} v(xdut.xloop_filter.nz)={{start}} v(xdut.xico.lat_a)={{vdd}}
 + v(xdut.xico.lat_b)=0 v(xdut.xdiv_latch.qb)={{vdd}} v(xdut.xref_latch.qb)={{vdd}}
 + v(xdut.xreplica_outp.qb)={{vdd}} v(xdut.xinj_latch.qb)={{vdd}}
-* gmin stepping fails on the whole loop and costs 18 s before source stepping takes over
-.option gminsteps=0
 .tran {step:g} {stop:g} 0 {step:g}
 .control
 option method=trap
@@ -234,6 +234,18 @@ def plot(rows, corner, path):
     pyplot.close(figure)
 
 
+def run_whole(name, make):
+    """A whole-loop run at the bench's time-step limit, and once more at a slightly smaller one
+    where ngspice stops on a time step too small, as the lock run at ff once did 56 ns in."""
+    try:
+        ngspice.run_settling(name, make(step=TIME_STEP), timeout=24 * 3600)
+    except ngspice.SimulationError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+        print(f"{name}: {failure}; run again with a {RETRY_STEP * 1e12:g} ps limit", flush=True)
+        ngspice.run_settling(name, make(step=RETRY_STEP), timeout=24 * 3600)
+
+
 def model_step(corner, code):
     """The model's response to the reference step at the transistor run's code, its parameters
     measured in this bench."""
@@ -268,17 +280,18 @@ def main():
     # the lock run from the early start, and the step run started at zero error, side by side
     start = first - EARLY - delay
     lock_stop = start + (CYCLES + 0.5) * PERIOD
-    lock_deck = deck(corner, paths, code, control, reference_source(start, vdd, CYCLES), "{vdd}",
-                     lock_stop, "loop")
+    lock_deck = functools.partial(deck, corner, paths, code, control,
+                                  reference_source(start, vdd, CYCLES), "{vdd}", lock_stop, "loop")
     start_step = first - delay
     step_stop = start_step + (STEP_AT + STEP_CYCLES + 0.5) * PERIOD
-    step_deck = deck(corner, paths, code, control,
-                     reference_source(start_step, vdd, STEP_AT + STEP_CYCLES, STEP_AT, STEP),
-                     "{vdd}", step_stop, "step")
+    step_deck = functools.partial(deck, corner, paths, code, control,
+                                  reference_source(start_step, vdd, STEP_AT + STEP_CYCLES,
+                                                   STEP_AT, STEP),
+                                  "{vdd}", step_stop, "step")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lock_run = pool.submit(ngspice.run_settling, "loop", lock_deck, timeout=24 * 3600)
+        lock_run = pool.submit(run_whole, "loop", lock_deck)
         parameters, modelled = model_step(corner, code)
-        ngspice.run_settling("step", step_deck, timeout=24 * 3600)
+        run_whole("step", step_deck)
         lock_run.result()
 
     time, wave = traces("loop")

@@ -30,5 +30,8 @@ default 1e-3 and cut the transient by about 12%, while a 5 ps limit moved them b
 (scratch runs of the bench's alignment deck at tt, schematic, commit 42431fa). The three
 whole-loop decks of the loop bench then ran at 2e-3 without gmin stepping, and in the clean-clone
 sign-off of commit 392795f the lock run at ff stopped 44 ns in with "timestep too small" at an
-internal node of the reference's kit buffer. The decks are back at the default tolerance and keep
-`gminsteps=0`, which only changes how the operating point is found.
+internal node of the reference's kit buffer. Back at the default tolerance, still without gmin
+stepping, it stopped the same way 56 ns in at the injection node (clean-clone sign-off of commit
+5775108). The same deck run again with gmin stepping, and once more with a 3.9 ps limit, went on
+past that point (scratch runs at ff, schematic). The decks are back at their earlier settings, and
+a whole-loop run that stops on a time step too small is run once more with a 3.9 ps limit.
