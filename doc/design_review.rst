@@ -362,7 +362,15 @@ covers it.
        (``doc/notes/pfd-bench-rewrite.md``), from 490 to about 120 s of CPU at tt. The loop bench
        runs its step beside the lock run with a 4 ps time-step limit, and the oscillator sweep
        runs the window ends only and skips the bands above the range but the top one.
-     - ``.ci/run`` on a clean clone of commit bfc34da: 29 minutes and 183 CPU-minutes, over the 150 CPU-minutes that the project allows; the model bench and its planted fault (about 8 CPU-minutes a corner each) and the loop bench (21 a corner) are the largest parts.
+     - ``.ci/run`` on a clean clone of commit bfc34da: 29 minutes and 183 CPU-minutes, over the
+       150 CPU-minutes that the project allows. The oscillator bench then measured in its
+       own-temperature run only the codes its rows need and took 50 steps a cycle in its sweep
+       (27 to 17 CPU-minutes at ss), the duty and detector runs were shortened and the tests run
+       with one linear-algebra thread (``doc/notes/signoff-time.md``). On a clean clone of commit
+       8ef1295 it took 33 minutes and 191 CPU-minutes, still over: under full load a
+       whole-loop reference cycle costs about 36 CPU-seconds against 26 on an idle machine, the
+       loop bench is about 40% of the total, and the model bench with its planted fault, which
+       reruns it at every corner, about 30%. The row ``ci_budget`` stands in ``signoff/pending``.
    * - L6
      - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
        points.
