@@ -23,7 +23,6 @@ MEASURED = 8
 PHASE_LIMIT = 30e-12
 DJ_LIMIT = 5e-12
 TIME_STEP = 4e-12
-RETRY_STEP = 3.9e-12
 STEP = 20e-12
 STEP_AT = 5
 STEP_CYCLES = 8
@@ -234,18 +233,6 @@ def plot(rows, corner, path):
     pyplot.close(figure)
 
 
-def run_whole(name, make):
-    """A whole-loop run at the bench's time-step limit, and once more at a slightly smaller one
-    where ngspice stops on a time step too small, as the lock run at ff once did 56 ns in."""
-    try:
-        ngspice.run_settling(name, make(step=TIME_STEP), timeout=24 * 3600)
-    except ngspice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-        print(f"{name}: {failure}; run again with a {RETRY_STEP * 1e12:g} ps limit", flush=True)
-        ngspice.run_settling(name, make(step=RETRY_STEP), timeout=24 * 3600)
-
-
 def model_step(corner, code):
     """The model's response to the reference step at the transistor run's code, its parameters
     measured in this bench."""
@@ -289,9 +276,9 @@ def main():
                                                    STEP_AT, STEP),
                                   "{vdd}", step_stop, "step")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lock_run = pool.submit(run_whole, "loop", lock_deck)
+        lock_run = pool.submit(ngspice.run_settling, "loop", lock_deck(), timeout=24 * 3600)
         parameters, modelled = model_step(corner, code)
-        run_whole("step", step_deck)
+        ngspice.run_settling("step", step_deck(), timeout=24 * 3600)
         lock_run.result()
 
     time, wave = traces("loop")

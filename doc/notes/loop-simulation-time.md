@@ -34,7 +34,7 @@ internal node of the reference's kit buffer. Back at the default tolerance, stil
 stepping, it stopped the same way 56 ns in at the injection node (clean-clone sign-off of commit
 5775108). The same deck run again with gmin stepping, and once more with a 3.9 ps limit, went on
 past that point (scratch runs at ff, schematic). The decks are back at their earlier settings, and
-a whole-loop run that stops on a time step too small is run once more with a 3.9 ps limit.
+a whole-loop run that stopped on a time step too small was run once more with a 3.9 ps limit.
 
 In the clean-clone sign-off of commit 8ef1295 the step run at ff stopped on a time step too small
 at 21 ns (injection node) and again at 27 ns with the 3.9 ps limit (oscillator latch node), and a
@@ -42,5 +42,4 @@ at 21 ns (injection node) and again at 27 ns with the 3.9 ps limit (oscillator l
 reference buffer (`signoff sim`, schematic). tt and ss run through. The earlier ff runs that went
 through (sign-off of commit bfc34da and the step-agreement runs of commit 7b9d2ec) had the phase
 detector from before its window was rebuilt; that is the one circuit change since, and the cause
-is not found yet. The ff loop rows give no value until it is.
-
+is not found yet. The ff loop rows give no value until it is. The retry at 3.9 ps did not get past it and was taken out again.
