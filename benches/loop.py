@@ -1,7 +1,6 @@
 """Loop bench: the whole transistor loop from a preset band code and vctrl, reference 60 ps early."""
 
 import concurrent.futures
-import functools
 import os
 import pathlib
 import sys
@@ -24,7 +23,6 @@ PHASE_LIMIT = 30e-12
 DJ_LIMIT = 5e-12
 TIME_STEP = 4e-12
 STEP = 20e-12
-STEP_AT = 5
 STEP_CYCLES = 8
 NEAR = 3
 STEP_PARTS = ("tuning", "injection", "detector", "pump", "window", "filter")
@@ -67,6 +65,8 @@ xstatus 0 vdd_source phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(xdut.vctrl)={{start}} v(xdut.xloop_filter.nz)={{start}} v(xdut.xico.lat_a)={{vdd}}
 + v(xdut.xico.lat_b)=0 v(xdut.xdiv_latch.qb)={{vdd}} v(xdut.xref_latch.qb)={{vdd}}
 + v(xdut.xreplica_outp.qb)={{vdd}} v(xdut.xinj_latch.qb)={{vdd}}
+* 1 aF on every node, far below cwire: without it some ff runs stopped on a time step too small
+.option cshunt=1e-18
 .tran {step:g} {stop:g} 0 {step:g}
 .control
 option method=trap
@@ -264,28 +264,22 @@ def main():
     divided, delay = align(corner, paths, code, control)
     first = divided[0] if divided[0] - EARLY - delay > 0.1e-9 else divided[1]
 
-    # the lock run from the early start, and the step run started at zero error, side by side
+    # one run from the early start: lock, the measured cycles, then the reference step
     start = first - EARLY - delay
-    lock_stop = start + (CYCLES + 0.5) * PERIOD
-    lock_deck = functools.partial(deck, corner, paths, code, control,
-                                  reference_source(start, vdd, CYCLES), "{vdd}", lock_stop, "loop")
-    start_step = first - delay
-    step_stop = start_step + (STEP_AT + STEP_CYCLES + 0.5) * PERIOD
-    step_deck = functools.partial(deck, corner, paths, code, control,
-                                  reference_source(start_step, vdd, STEP_AT + STEP_CYCLES,
-                                                   STEP_AT, STEP),
-                                  "{vdd}", step_stop, "step")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lock_run = pool.submit(ngspice.run_settling, "loop", lock_deck(), timeout=24 * 3600)
+    total = CYCLES + STEP_CYCLES
+    body = deck(corner, paths, code, control,
+                reference_source(start, vdd, total, CYCLES, STEP), "{vdd}",
+                start + (total + 0.5) * PERIOD, "loop")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        lock_run = pool.submit(ngspice.run_settling, "loop", body, timeout=24 * 3600)
         parameters, modelled = model_step(corner, code)
-        ngspice.run_settling("step", step_deck(), timeout=24 * 3600)
         lock_run.result()
 
     time, wave = traces("loop")
-    rows = cycles(time, wave, vdd, time[-1])
-    if len(rows) < CYCLES or CYCLES < JUDGED + MEASURED - 2:
-        raise ngspice.SimulationError(f"only {len(rows)} reference cycles in the loop run")
-    rows = rows[:CYCLES]
+    everything = cycles(time, wave, vdd, time[-1])
+    if len(everything) < total or CYCLES < JUDGED + MEASURED - 2:
+        raise ngspice.SimulationError(f"only {len(everything)} reference cycles in the loop run")
+    rows = everything[:CYCLES]
     for index, row in enumerate(rows):
         print(f"cycle {index:3d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
               f"vctrl {row['vctrl']:.4f} tphi_ps {row['tphi'] * 1e12:7.2f}")
@@ -294,26 +288,21 @@ def main():
     locked = int(begin is not None)
 
     # transistor response to the reference step, against the detector error before it
-    step_time, step_wave = traces("step")
-    stepped = cycles(step_time, step_wave, vdd, step_time[-1])
-    if len(stepped) < STEP_AT + STEP_CYCLES:
-        raise ngspice.SimulationError(f"only {len(stepped)} reference cycles in the step run")
-    base = np.mean([row["error"] for row in stepped[STEP_AT - 2:STEP_AT]])
-    after = stepped[STEP_AT:STEP_AT + STEP_CYCLES]
+    base = np.mean([row["error"] for row in rows[-2:]])
+    after = everything[CYCLES:total]
     response = np.array([row["error"] - base for row in after])
-    for index, row in enumerate(stepped[:STEP_AT + STEP_CYCLES]):
-        mark = index - STEP_AT
-        print(f"step run cycle {index:2d} count {row['count']:2d} error_ps "
-              f"{row['error'] * 1e12:8.2f} tphi_ps {row['tphi'] * 1e12:7.2f}"
-              + (f" response_ps {response[mark] * 1e12:7.2f} model_ps {modelled[mark] * 1e12:7.2f}"
-                 if mark >= 0 else ""))
+    for mark, row in enumerate(after):
+        print(f"step cycle {mark:2d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
+              f"tphi_ps {row['tphi'] * 1e12:7.2f} response_ps {response[mark] * 1e12:7.2f} "
+              f"model_ps {modelled[mark] * 1e12:7.2f}")
     table = ["cycle,error_ps,model_ps"] + [
         f"{index},{value * 1e12:.3f},{other * 1e12:.3f}"
         for index, (value, other) in enumerate(zip(response, modelled))]
     (where / "step_response.csv").write_text("\n".join(table) + "\n")
 
-    # jitter, spur and power over the last whole reference cycles
-    window = (rows[-MEASURED]["start"], rows[-1]["start"] + PERIOD)
+    # jitter, spur and power over whole reference cycles ending a cycle before the step, since
+    # the last cycle's ref_edge comes after the first moved injection
+    window = (rows[-MEASURED - 1]["start"], rows[-1]["start"])
     edges = crossings(time, wave["clk_out"], vdd / 2)
     edges = edges[(edges >= window[0]) & (edges < window[1])]
     jitter = measure.dj_pp(edges, F_REF)
@@ -323,14 +312,14 @@ def main():
     tphi = np.array([row["tphi"] for row in rows])
     ok = wave["phase_ok"][keep]
     lock_tphi = np.nanmean(tphi[-MEASURED:])
-    spent = ngspice.CPU_SECONDS["loop"] + ngspice.CPU_SECONDS["step"]
+    spent = ngspice.CPU_SECONDS["loop"]
 
     print(f"run: loop at {corner['name']}, whole transistor loop, N = {RATIO}, "
           f"{F_REF / 1e6:g} MHz, {len(rows)} reference cycles from code {code} and vctrl "
           f"{control:.4f} V, reference {EARLY * 1e12:g} ps early; jitter, spur and power over the "
-          f"last {MEASURED} cycles; {TIME_STEP * 1e12:g} ps time-step limit")
-    print(f"run: step at {corner['name']}, whole transistor loop from the same code and vctrl at "
-          f"zero start error, reference {STEP * 1e12:g} ps later from cycle {STEP_AT}, against "
+          f"{MEASURED} cycles before the last; {TIME_STEP * 1e12:g} ps time-step limit")
+    print(f"run: step at {corner['name']}, the same whole transistor run, reference "
+          f"{STEP * 1e12:g} ps later from cycle {CYCLES}, against "
           f"the model at the same code with parameters of this bench "
           f"({', '.join(parameters.measured)}); "
           f"step_error_pct is the largest difference over the {STEP_CYCLES} cycles after the "
@@ -357,7 +346,7 @@ def main():
     print(f"drift_ps_per_cycle = {drift_ps(rows, gain) * 1e12:.4f}")
     print(f"phase_ok_high_pct = {100 * np.mean(ok > vdd / 2):.1f}")
     print(f"step_error_pct = {100 * step_error(response, modelled):.2f}")
-    print(f"cpu_s_per_cycle = {spent / (len(rows) + len(stepped)):.2f}")
+    print(f"cpu_s_per_cycle = {spent / total:.2f}")
 
 
 if __name__ == "__main__":

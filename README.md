@@ -51,9 +51,9 @@ failed, and is mended below).
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
-taken against its own error before the step, as a share of the step. The transistor step runs in
-its own whole transistor loop beside the lock run: the same preset code and `vctrl`, started at
-zero phase error, 5 cycles to settle, then the step. The model runs at the same code. Its
+taken against its own error before the step, as a share of the step. The step is applied in the
+lock run itself, to the reference edges from cycle 20 on, once the loop has held lock for the
+judged cycles, and the run goes on for 8 more cycles. The model runs at the same code. Its
 parameters (tuning, injection characteristic, detector zero and window, pump, window voltages and
 filter) are measured by the same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
 The tt figure is from the clean-clone sign-off of bfc34da. The ss and ff figures are from `loop`

@@ -39,7 +39,28 @@ a whole-loop run that stopped on a time step too small was run once more with a 
 In the clean-clone sign-off of commit 8ef1295 the step run at ff stopped on a time step too small
 at 21 ns (injection node) and again at 27 ns with the 3.9 ps limit (oscillator latch node), and a
 `loop` bench run at ff with the preset search back at 2 ps stopped the same way at 32 ns at the
-reference buffer (`signoff sim`, schematic). tt and ss run through. The earlier ff runs that went
-through (sign-off of commit bfc34da and the step-agreement runs of commit 7b9d2ec) had the phase
-detector from before its window was rebuilt; that is the one circuit change since, and the cause
-is not found yet. The ff loop rows give no value until it is. The retry at 3.9 ps did not get past it and was taken out again.
+reference buffer (`signoff sim`, schematic). tt and ss ran through.
+
+The failing decks of those sign-offs, run again by hand on the same netlists, stopped at the same
+times, so the failure is repeatable. At the point of failure the time step had fallen to 5e-24 s,
+where the capacitors' companion conductances dwarf every device, and Newton still did not converge.
+That points at nodes with no capacitance of their own (device-internal nodes of the OSDI models
+and the resistive pieces of the kit cells' parasitic networks). The named node changed from run to
+run, and the phase detector was static at that moment. Scratch runs of the 4 ps step deck of
+8ef1295 at ff (schematic):
+
+| change | outcome |
+|---|---|
+| none | stops at 21.28 ns (injection node) |
+| phase detector of commit eb9665a | runs through |
+| Newton limit of a time point raised from 10 to 50 | stops at 21.28 ns |
+| Gear integration | stops at 22.56 ns (reference buffer) |
+| trapezoidal damping `xmu=0.4` | runs through |
+| `cshunt=1e-17` | runs through |
+| `cshunt=1e-18` | runs through |
+
+With `cshunt=1e-18` the lock deck of the sign-off of 5775108, which had stopped at 56 ns, also ran
+its 82 ns. The whole-loop decks now carry `cshunt=1e-18`, 1 aF from every node to ground, under 1%
+of the smallest wire load; it adds capacitance where the failure points, instead of changing the
+integration. The earlier phase detector getting through is read as chance: its edges fell
+elsewhere, and the rebuilt detector only moved where the solver met the weak nodes.

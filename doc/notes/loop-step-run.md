@@ -27,3 +27,24 @@ on to about 9 ps, since the transistor lock point at ss lies some 10 ps from the
 start; the error before the step was then taken mid-way and `step_error_pct` read 21.3% (`loop`
 bench at ss through `signoff sim`, schematic, commit 08c6778 with the step after 3 cycles) against
 5.2% with 5 cycles (the same bench at ss, commit 7b9d2ec).
+
+## The step back inside the lock run
+
+The two runs side by side cost 34 reference cycles a corner (20.5 for the lock run and 13.5 for
+the step run), and the loop bench was about 40% of the CPU of the whole sign-off, which is over its
+budget. The step is now applied inside the lock run again, at the 4 ps limit: 20 cycles from the
+60 ps early start, then the reference edges 20 ps later from cycle 20 and 8 cycles after it, 28.5
+cycles in all. The error before the step is the mean of cycles 18 and 19, after the loop has held
+lock for the judged cycles, so the slow settling at ss (the lock point some 10 ps from zero error)
+no longer enters the step. Jitter, spur and power are taken over the 8 whole cycles that end at
+the start of cycle 19, since the ref_edge of the last cycle before the step comes after the first
+moved injection. The model's parameters are measured while the run goes on.
+
+At ff (`loop` bench through `signoff sim`, schematic, working tree after commit bb56768 with the
+whole-loop decks at `cshunt=1e-18`) the run locked in 2 cycles, with 1.58 ps of deterministic
+jitter, a spur of -51.9 dBc and a step error of 11.4%, at 32.8 CPU-seconds a cycle; the bench took
+18 minutes on a machine shared with two other runs.
+At tt (the same bench and tree) it locked in 2 cycles with 2.86 ps of deterministic jitter
+(2.83 ps with the separate runs in the clean-clone sign-off of commit 8ef1295), a spur of
+-39.0 dBc (-38.5), 1.69 mW and a step error of 6.4% (3.9%), at 27.8 CPU-seconds a cycle; the bench
+took 15 minutes.
