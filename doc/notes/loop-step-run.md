@@ -48,3 +48,6 @@ At tt (the same bench and tree) it locked in 2 cycles with 2.86 ps of determinis
 (2.83 ps with the separate runs in the clean-clone sign-off of commit 8ef1295), a spur of
 -39.0 dBc (-38.5), 1.69 mW and a step error of 6.4% (3.9%), at 27.8 CPU-seconds a cycle; the bench
 took 15 minutes.
+At ss it locked in 4 cycles with 3.07 ps of deterministic jitter (2.80 ps with the separate runs
+in the same clean-clone sign-off, whose window ended a cycle later in the slow settling), a spur
+of -40.7 dBc (-40.5) and a step error of 2.0% (8.6%), at 31.3 CPU-seconds a cycle in 16 minutes.
