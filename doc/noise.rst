@@ -18,26 +18,35 @@ The oscillator runs free at the band code nearest 4.0 GHz, with ``vctrl`` trimme
 0.5% of it, on the tuning chain of ``tyrinjectclock.tuning``. One transient kicks ``ramp_a``,
 ``ramp_b``, ``lat_a``, ``lat_b`` and ``sharp_a`` (the first slope-enhancement stage) at 20
 phases each with a 2 ps triangular current pulse of known charge (200 aC on a ramp, 80 aC on a
-latch node, 40 aC on ``sharp_a``). The kicks are at least 1.04 periods apart. A second
-transient has the same sources at zero amplitude, so both runs share their breakpoints. The
-delay that each kick adds is read at the ramps' crossings of 35% of their swing, where the
-ramp is linear and an interpolated crossing is exact, and is compared only between crossings
-of the same ramp. Each kick's phase is read on the kicked run's own ``outp`` edges, since the
-kicks add up to tens of picoseconds by the end of the run. Twenty more kicks of twice the
-charge, of alternating sign, at every other phase of both ramps check that the response is
-linear. Each is compared with the small kicks' ISF at its own phase, where that ISF is at
-least half its largest value, and fewer than six such ratios fail the run.
-``sharp_b`` takes the ISF of ``sharp_a`` half a period later. The second slope-enhancement
-stage (``seb_a``, ``seb_b``) is held in the noise runs but not kicked, since its sensitivity
-was below 3.2 ps/fC in the development run at tt, against 22 ps/fC on the ramps.
+latch node, 40 aC on ``sharp_a``). The kicks are at least 1.04 periods apart. The edges are
+read at the ramps' crossings of 35% of their swing, where the ramp is linear and an
+interpolated crossing is exact.
 
-At 20 points of one period, every ramp, latch and slope-enhancement node is held at its
-transient value. The currents into the kicked nodes are summed with the ISF at that point as
-weights (current-controlled current sources into a noiseless 1 ohm resistor), and ``.noise``
-gives each device's ISF-weighted white and flicker noise. The white part is averaged over the
-cycle. The flicker part of each device is averaged over the cycle before it is squared, so only
-the ISF's dc value converts it. Points where every weight is below 5% of the largest are left
-out.
+The delays come from this one run. The transient runs free for five periods before the first
+kick, for four more periods after the ``ramp_b`` and ``lat_b`` series, and for five periods
+after the last kick has settled (1.5 periods after it). The free-running edges are fitted to
+these stretches with one period for the whole run, a drift of that period linear in time, and an
+offset for each ramp in each stretch, which takes up the kicks in between. The period drifts
+because the bias settles after the start, by about 3 fs over the first 14 ns at tt, so a single
+period would bias every delay by a femtosecond or two. The delay that each kick adds is the
+shift of the kicked edges from the fitted ones at the last edge before the next kick, less the
+shift at the last edge of the same ramp before the kick. Each kick's phase is read on the run's
+own ``outp`` edges, since the kicks add up to tens of picoseconds by the end of the run.
+
+Twenty more kicks of twice the charge, of alternating sign, at every other phase of both ramps
+check that the response is linear. Each is compared with the small kicks' ISF at its own phase,
+where that ISF is at least half its largest value, and fewer than six such ratios fail the run.
+``sharp_b`` takes the ISF of ``sharp_a`` half a period later. The second slope-enhancement stage
+(``seb_a``, ``seb_b``) is held in the noise runs but not kicked, since its sensitivity was below
+3.2 ps/fC in the development run at tt, against 22 ps/fC on the ramps.
+
+At 20 points of one period in the last free-running stretch, every ramp, latch and
+slope-enhancement node is held at its transient value. The currents into the kicked nodes are
+summed with the ISF at that point as weights (current-controlled current sources into a
+noiseless 1 ohm resistor), and ``.noise`` gives each device's ISF-weighted white and flicker
+noise. The white part is averaged over the cycle. The flicker part of each device is averaged
+over the cycle before it is squared, so only the ISF's dc value converts it. Points where every
+weight is below 5% of the largest are left out.
 
 The other sources come from ``.noise`` of their own circuits:
 

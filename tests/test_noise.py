@@ -166,6 +166,52 @@ def test_kick_phases_and_schedule():
     assert np.mod((times - 1e-9) / 250e-12, 1.0)[:20] == pytest.approx(np.arange(20) / 20, abs=1e-9)
 
 
+def test_schedule_pauses_after_the_named_series_and_the_windows_find_it():
+    period = 250e-12
+    nodes = [(node, j, 1.0) for node in ("ramp_a", "lat_a", "sharp_a") for j in range(20)]
+    plan = noise.schedule(nodes, 20, period, start=2e-9, pause=4, paused=("ramp_a",))
+    times = np.array([row[3] for row in plan])
+    assert times[20] - times[19] >= (noise.GAP + 4) * period
+    assert np.max(np.diff(times[20:])) < 1.2 * period
+    windows = noise.free_windows(plan, period)
+    assert len(windows) == 3
+    assert windows[0] == (noise.START, pytest.approx(times[0] - noise.KICK_WIDTH))
+    assert windows[1][0] == pytest.approx(times[19] + noise.SETTLED * period)
+    assert windows[1][1] == pytest.approx(times[20] - noise.KICK_WIDTH)
+    assert windows[2][0] == pytest.approx(times[-1] + noise.SETTLED * period)
+
+
+def drifting(count=120, period=250e-12, drift=4e-15):
+    """Two ramps' edges, the period rising by drift over the run, kinds alternating."""
+    cycle = np.arange(count // 2)
+    base = 0.7e-9 + cycle * period + drift / 2 * cycle ** 2 / len(cycle)
+    edges = np.concatenate([base, base + 0.4 * period])
+    kinds = np.concatenate([np.zeros(len(cycle), int), np.ones(len(cycle), int)])
+    order = np.argsort(edges)
+    return edges[order], kinds[order]
+
+
+def test_free_running_edges_come_back_from_the_kicked_run_alone():
+    period = 250e-12
+    reference, kinds = drifting(period=period)
+    windows = [(0.6e-9, 2.2e-9), (7.0e-9, 8.0e-9), (14.0e-9, math.inf)]
+    kicks = np.concatenate([np.arange(2.3e-9, 6.8e-9, 1.05 * period),
+                            np.arange(8.1e-9, 13.8e-9, 1.05 * period)])
+    delays = 1e-12 * np.sin(np.arange(len(kicks)))
+    kicked = reference.copy()
+    for time, delay in zip(kicks, delays):
+        kicked[reference > time] += delay
+    found = noise.free_running(kicked, kinds, windows)
+    assert found == pytest.approx(reference, abs=1e-18)
+    assert noise.kick_shifts(found, kicked, kicks, kinds) == pytest.approx(delays, abs=1e-18)
+
+
+def test_free_running_needs_two_edges_of_each_ramp_in_every_window():
+    reference, kinds = drifting()
+    with pytest.raises(noise.NoiseError):
+        noise.free_running(reference, kinds, [(0.6e-9, 0.9e-9), (10e-9, math.inf)])
+
+
 def test_crossings_both_directions_and_garbled_time():
     time = np.linspace(0, 1, 101)
     wave = np.sin(2 * math.pi * time)

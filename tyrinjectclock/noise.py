@@ -41,6 +41,12 @@ LINEAR_COUNT = 6
 KICK_WIDTH = 2e-12
 GAP = 1.04
 START = 0.6e-9
+# free-running stretches, in periods, from which the period and its drift are fitted: before
+# the first kick, after the last one settles, and a pause after the series of some nodes
+FREE = 5
+PAUSE = 4
+PAUSED = ("ramp_b", "lat_b")
+SETTLED = 1.5
 STEP = 2e-12
 TUNING = ("nmirror_in", "nmirror_out")
 
@@ -155,13 +161,13 @@ def crossings(time, wave, level, rising=None):
 
 
 def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
-    """Delay added by each kick: edges of the kicked run minus the unkicked run's.
+    """Delay added by each kick: edges of the kicked run minus the free-running ones.
 
-    reference and kicked are the same edges of both runs, kicks the kick times in order, and
-    kinds, where given, labels each edge (the ramp it comes from). The delay of kick k is the
-    shift at the last edge before kick k+1 (or the run's end) minus the shift at the last edge
-    of the same kind before kick k, so a slow offset between kinds cancels. A later edge is a
-    positive delay.
+    reference holds the free-running edges and kicked the same edges with the kicks, kicks the
+    kick times in order, and kinds, where given, labels each edge (the ramp it comes from). The
+    delay of kick k is the shift at the last edge before kick k+1 (or the run's end) minus the
+    shift at the last edge of the same kind before kick k, so a slow offset between kinds
+    cancels. A later edge is a positive delay.
     """
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
@@ -173,7 +179,7 @@ def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
     # a run that ends just before or after an edge has one edge more or less
     count = min(len(reference), len(kicked))
     if count < 3 or abs(len(reference) - len(kicked)) > 1 or reference[count - 1] <= kicks[-1]:
-        raise NoiseError(f"edges do not pair: {len(reference)} unkicked, {len(kicked)} kicked")
+        raise NoiseError(f"edges do not pair: {len(reference)} free, {len(kicked)} kicked")
     reference, kicked, kinds = reference[:count], kicked[:count], kinds[:count]
     shift = kicked - reference
     spacing = np.min(np.diff(reference))
@@ -212,10 +218,13 @@ def periodic_resample(phases, values, grid):
     return np.interp(np.mod(grid, 1.0), x, y)
 
 
-def schedule(nodes, phases, period, start=START, gap=GAP):
-    """Kick times (node, phase index, charge scale, time): each kick at least gap periods on."""
+def schedule(nodes, phases, period, start=START, gap=GAP, pause=0, paused=()):
+    """Kick times (node, phase index, charge scale, time): each kick at least gap periods on,
+    and pause periods more after the series of a node in paused."""
     plan, last = [], start - gap * period
     for node, index, scale in nodes:
+        if plan and plan[-1][0] in paused and node != plan[-1][0]:
+            last += pause * period
         phase = index / phases
         cycles = math.ceil((last + gap * period - start) / period - phase)
         time = start + (cycles + phase) * period
@@ -321,13 +330,15 @@ def trim(corner, paths, code, control, gain_v, tolerance=5e-3, tries=4):
 
 
 def isf_run(corner, paths, code, control, period):
-    """The unkicked and kicked transients; returns the kick plan and both runs' waves."""
+    """The kicked transient, free-running for FREE periods before the first kick and after the
+    last; returns the kick plan and the run's waves."""
     vdd = corner["vdd"]
     nodes = [(node, index, 1.0) for node in KICKED for index in range(PHASES)]
     nodes += [(node, index, LINEAR_SCALES[k % 2]) for node, indices in LINEARITY.items()
               for k, index in enumerate(indices)]
-    plan = schedule(nodes, PHASES, period)
-    stop = plan[-1][3] + 1.5 * period
+    plan = schedule(nodes, PHASES, period, start=START + FREE * period, pause=PAUSE,
+                    paused=PAUSED)
+    stop = plan[-1][3] + (SETTLED + FREE) * period
     kicks = []
     for node in KICKED:
         charge = CHARGE[node.split("_")[0]]
@@ -336,66 +347,98 @@ def isf_run(corner, paths, code, control, period):
             if name != node:
                 continue
             peak = scale * charge / (KICK_WIDTH / 2)
-            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {{kick*{peak:.6e}}}",
+            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}",
                        f"{time + KICK_WIDTH / 2:.6e} 0"]
         kicks.append(f"ikick_{node} 0 xico.{node} pwl({' '.join(points)})")
     probes = ["outp"] + [f"xico.{node}" for node in FORCED + ("tail",)]
-    extra = ".param kick=0\n" + "\n".join(kicks)
 
     def make(high, low):
-        lines = [_tuning_circuit(paths, extra=extra)]
+        lines = [_tuning_circuit(paths, extra="\n".join(kicks))]
         lines.append(f".ic v(xico.lat_a)={high * vdd:.4f} v(xico.lat_b)={low * vdd:.4f}")
         lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
         lines.append(".control")
         lines.append("option method=trap")
-        for kick, name in ((0, "isf_reference"), (1, "isf_kicked")):
-            lines += _bits(code) + [f"alterparam control={control:.5f}", f"alterparam kick={kick}",
-                                    "reset", "run",
-                                    f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
-                                    "destroy all"]
+        lines += _bits(code) + [f"alterparam control={control:.5f}", "reset", "run",
+                                "wrdata isf_kicked.txt " + " ".join(f"v({p})" for p in probes)]
         lines.append(".endc")
         return "\n".join(lines)
 
     where = ngspice.folder()
-    for name in ("isf_reference", "isf_kicked"):
-        (where / f"{name}.txt").unlink(missing_ok=True)
+    (where / "isf_kicked.txt").unlink(missing_ok=True)
     tuning.run_preset("noise_isf", make, corner["temp"])
-    runs = {}
-    for name in ("isf_reference", "isf_kicked"):
-        time, waves = _read_columns(where / f"{name}.txt", len(probes))
-        runs[name] = (time, dict(zip(["outp"] + list(FORCED) + ["tail"], waves)))
-    return plan, runs
+    time, waves = _read_columns(where / "isf_kicked.txt", len(probes))
+    return plan, (time, dict(zip(["outp"] + list(FORCED) + ["tail"], waves)))
 
 
-def sensitivity(corner, plan, runs):
-    """ISF in s/C of each kicked node over phase, the mirrored nodes, and the linearity check."""
+def free_windows(plan, period, start=START, guard=KICK_WIDTH):
+    """Spans of the kicked run with no kick in effect: before the first kick, in every pause
+    between two kick series, and after the last kick has settled."""
+    windows = [(start, plan[0][3] - guard)]
+    for before, after in zip(plan[:-1], plan[1:]):
+        if after[3] - before[3] > (SETTLED + 2) * period:
+            windows.append((before[3] + SETTLED * period, after[3] - guard))
+    windows.append((plan[-1][3] + SETTLED * period, math.inf))
+    return windows
+
+
+def free_running(edges, kinds, windows):
+    """Edges the run would have had without its kicks.
+
+    In each window, every ramp's edges keep their own offset, and the period, with a drift
+    linear in time, is fitted to all windows together. The kicks shift the edges between the
+    windows, which the per-window offsets take up.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kinds = np.asarray(kinds)
+    ramps = np.unique(kinds)
+    cycle = np.zeros(len(edges))
+    for kind in ramps:
+        cycle[kinds == kind] = np.arange(np.sum(kinds == kind))
+    middle = cycle.mean()
+    scaled = (cycle - middle) / max(middle, 1.0)
+
+    # one offset per ramp and window, then the period and its drift
+    columns, rows = [], np.zeros(len(edges), bool)
+    for begin, end in windows:
+        inside = (edges > begin) & (edges < end)
+        for kind in ramps:
+            mine = inside & (kinds == kind)
+            if np.sum(mine) < 2:
+                raise NoiseError(f"fewer than two edges of one ramp from {begin:g} to {end:g} s")
+            columns.append(mine.astype(float))
+        rows |= inside
+    columns += [scaled, scaled ** 2]
+    solution = np.linalg.lstsq(np.array(columns).T[rows], edges[rows], rcond=None)[0]
+
+    # anchored on the first window, where no kick has acted yet
+    offsets = np.zeros(len(edges))
+    for position, kind in enumerate(ramps):
+        offsets[kinds == kind] = solution[position]
+    return offsets + solution[-2] * scaled + solution[-1] * scaled ** 2
+
+
+def sensitivity(corner, plan, run, period):
+    """ISF in s/C of each kicked node over phase, the mirrored nodes, the linearity check, and
+    the free-running frequency."""
     vdd = corner["vdd"]
-    time, waves = runs["isf_reference"]
-    time_k, waves_k = runs["isf_kicked"]
+    time, waves = run
 
     # the ramps' linear part gives the edge times: an interpolated crossing there is exact,
     # where the fast outp edge leaves an error of 0.1 ps at the transient's time step
-    def edges(time, waves):
-        found, kinds = [], []
-        for kind, node in enumerate(("ramp_a", "ramp_b")):
-            low, high = np.min(waves[node]), np.max(waves[node])
-            hits = crossings(time, waves[node], low + RAMP_LEVEL * (high - low), rising=True)
-            found.append(hits)
-            kinds.append(np.full(len(hits), kind))
-        order = np.argsort(np.concatenate(found))
-        return np.concatenate(found)[order], np.concatenate(kinds)[order]
-
-    reference, kinds = edges(time, waves)
-    kicked, kinds_k = edges(time_k, waves_k)
-    count = min(len(kinds), len(kinds_k))
-    if np.any(kinds[:count] != kinds_k[:count]):
-        raise NoiseError("the ramps' edges of the two runs do not alternate alike")
-    rising = crossings(time, waves["outp"], vdd / 2, rising=True)
+    found, kinds = [], []
+    for kind, node in enumerate(("ramp_a", "ramp_b")):
+        low, high = np.min(waves[node]), np.max(waves[node])
+        hits = crossings(time, waves[node], low + RAMP_LEVEL * (high - low), rising=True)
+        found.append(hits)
+        kinds.append(np.full(len(hits), kind))
+    order = np.argsort(np.concatenate(found))
+    kicked, kinds = np.concatenate(found)[order], np.concatenate(kinds)[order]
+    reference = free_running(kicked, kinds, free_windows(plan, period))
     times = np.array([row[3] for row in plan])
     delays = kick_shifts(reference, kicked, times, kinds)
     # the kicks add up to tens of ps by the end of the run, so each kick's phase is read on the
-    # kicked run's own edges
-    phases = kick_phases(crossings(time_k, waves_k["outp"], vdd / 2, rising=True), times)
+    # run's own edges
+    phases = kick_phases(crossings(time, waves["outp"], vdd / 2, rising=True), times)
     table = {}
     for (node, index, scale, _), delay, phase in zip(plan, delays, phases):
         charge = scale * CHARGE[node.split("_")[0]]
@@ -407,8 +450,8 @@ def sensitivity(corner, plan, runs):
     for node, twin in MIRRORED.items():
         isf[node] = (np.mod(isf[twin][0] + 0.5, 1.0), isf[twin][1])
     ratios = linearity(isf, table)
-    periods = np.diff(rising[rising > START])
-    return isf, np.array(ratios), 1 / periods.mean()
+    first = reference[kinds == kinds[0]]
+    return isf, np.array(ratios), (len(first) - 1) / (first[-1] - first[0])
 
 
 def linearity(isf, table, floor=LINEAR_FLOOR):
@@ -432,13 +475,14 @@ def linearity(isf, table, floor=LINEAR_FLOOR):
     return np.array(ratios)
 
 
-def cycle_points(corner, runs, f0):
-    """Voltage of every forced node at each cycle point of one period late in the unkicked run."""
+def cycle_points(corner, run, settled):
+    """Voltage of every forced node at each cycle point of one period after the kicks settled."""
     vdd = corner["vdd"]
-    time, waves = runs["isf_reference"]
+    time, waves = run
     rising = crossings(time, waves["outp"], vdd / 2, rising=True)
+    rising = rising[rising > settled]
     if len(rising) < 4:
-        raise NoiseError("too few outp edges in the unkicked run")
+        raise NoiseError("too few outp edges after the last kick")
     begin, end = rising[-3], rising[-2]
     grid = np.arange(PHASES) / PHASES
     at = begin + grid * (end - begin)
@@ -737,12 +781,13 @@ def estimate(corner, parameters, parameters_from="given"):
     gain_v = parameters.fine_gain(code, control)
     control, period, gain_v = trim(corner, paths, code, control, gain_v)
 
-    plan, runs = isf_run(corner, paths, code, control, period)
-    isf, ratios, f0 = sensitivity(corner, plan, runs)
+    plan, run = isf_run(corner, paths, code, control, period)
+    isf, ratios, f0 = sensitivity(corner, plan, run, period)
     if abs(f0 / TARGET - 1) > 0.05:
         raise NoiseError(f"the oscillator runs at {f0 / 1e9:.3f} GHz at code {code}, "
                          f"vctrl {control:.3f}, not near {TARGET / 1e9:.1f} GHz")
-    grid, points, tail = cycle_points(corner, runs, f0)
+    settled = free_windows(plan, period)[-1][0]
+    grid, points, tail = cycle_points(corner, run, settled)
     inject_phase = max(parameters.detector_zero_tphi_s + parameters.pulse_width_s / 2, 0.0) * f0
     inject_index = int(round(inject_phase * PHASES)) % PHASES
     h = {node: periodic_resample(*isf[node], grid) for node in SENSED}
@@ -793,10 +838,10 @@ def estimate(corner, parameters, parameters_from="given"):
     rj = integrate_rj(frequency, total, f0)
 
     # normalised isf of ramp_a: q_max from the tail current over the ramp slope times the swing
-    time, waves = runs["isf_reference"]
-    ramp = waves["ramp_a"][time > START]
+    time, waves = run
+    ramp = waves["ramp_a"][time > settled]
     swing = float(ramp.max() - ramp.min())
-    rate = np.diff(ramp) / np.diff(time[time > START])
+    rate = np.diff(ramp) / np.diff(time[time > settled])
     q_max = current / np.median(rate[rate > 0.2 * rate.max()]) * swing
     gamma = -2 * math.pi * f0 * h["ramp_a"] * q_max
     share = float(np.interp(1e6, frequency, tuning_psd["oscillator"] / unshaped["oscillator"]))
