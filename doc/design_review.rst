@@ -153,7 +153,9 @@ Second review
        125 C and the other way, row ``drift_lock``. It does not hold: the oscillator moves by about
        three codes over the temperature range and the window spans about 2.5 codes. A build with a
        fourfold fine range and a floor replica in the V-to-I held it at tt but was not landed
-       (``doc/notes/model-drift.md``, fourth part below); the row stands in ``signoff/pending``.
+       (``doc/notes/model-drift.md``, fourth part below), and neither was a threefold one, which
+       held it at tt but missed the step agreement at ff (21.7%); after these three attempts the
+       row stands in ``signoff/pending``.
    * - S5
      - A ten-cycle run reports the DJ and spur of its preset ``vctrl``, not of the settled loop.
      - serious
