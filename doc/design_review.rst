@@ -362,7 +362,7 @@ covers it.
      - serious
      - ``benches/pfd.sp`` was rewritten by hand as a ``.control`` loop of one 4 ns run a case
        (``doc/notes/pfd-bench-rewrite.md``), from 490 to about 120 s of CPU at tt. The loop bench
-       runs its step beside the lock run with a 4 ps time-step limit, and the oscillator sweep
+       runs with a 4 ps time-step limit, and the oscillator sweep
        runs the window ends only and skips the bands above the range but the top one.
      - ``.ci/run`` on a clean clone of commit bfc34da: 29 minutes and 183 CPU-minutes, over the
        150 CPU-minutes that the project allows. The oscillator bench then measured in its
@@ -372,7 +372,13 @@ covers it.
        8ef1295 it took 33 minutes and 191 CPU-minutes, still over: under full load a
        whole-loop reference cycle costs about 36 CPU-seconds against 26 on an idle machine, the
        loop bench is about 40% of the total, and the model bench with its planted fault, which
-       reruns it at every corner, about 30%. The row ``ci_budget`` stands in ``signoff/pending``.
+       reruns it at every corner, about 30%. Then the reference step went back inside the lock run
+       (28.5 whole-loop cycles a corner instead of 34) and the impulse-sensitivity run of the
+       random-jitter estimate lost its unkicked twin (43% fewer Newton iterations,
+       ``doc/notes/isf-single-run.md``). On a clean clone of commit 0404c39 ``.ci/run`` took
+       33 minutes and 158 CPU-minutes, with three other simulations on the machine for most of
+       it, and each corner's ``loop`` bench took 23 minutes. The row ``ci_budget`` stands in
+       ``signoff/pending``.
    * - L6
      - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
        points.

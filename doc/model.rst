@@ -91,7 +91,7 @@ band search's) and moves the reference late by the step. Each cycle's detector e
 against the settled error before the step. The fine gain at a code falls to about half towards the
 bottom of the window, so the tracking loop's share of the correction depends on where the code
 puts ``vctrl``. The ``loop`` bench therefore runs the model at the preset code of its transistor
-step run (design note "Model: the step response must run at the transistor run's code").
+run (design note "Model: the step response must run at the transistor run's code").
 
 Parameters
 ----------

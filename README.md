@@ -24,30 +24,31 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
 estimated wire loads) or from the sampled model whose parameters come from schematic block runs at
 the same corner; nothing is extracted from a layout. Unless named otherwise, the run is the whole
-sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit bfc34da (verdict
-`SIGNOFF FAIL`, 29 minutes and 183 CPU-minutes on 8 cores: the `divider_top` row at ss and -40 C
-failed, and is mended below).
+sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit 0404c39 (verdict
+`SIGNOFF OPEN`, every failing item standing in `signoff/pending`; 33 minutes and 158 CPU-minutes
+on 8 cores, part of it beside three other simulations, over the 150 CPU-minutes that the project
+allows, `doc/design_review.rst`, L5).
 
 | row | limit | figure | where | from | run |
 |---|---|---|---|---|---|
 | oscillator lowest frequency | at most 2.8 GHz | 2.61 GHz | ff, 125 C | schematic | `osc` bench |
 | oscillator highest frequency | at least 4.8 GHz | 5.22 GHz | ss, -40 C | schematic | `osc` bench |
-| band overlap | at least 1/3 step | 1.29 steps | ss, -40 C | schematic | `osc` bench |
+| band overlap | at least 1/3 step | 1.25 steps | ss, 125 C | schematic | `osc` bench |
 | band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 1.01 steps | ss | schematic | `osc` bench |
-| slope-enhancement ratio at 4.0 GHz | at least 3 | 16.1 (ss), 23.1 (tt), 29.7 (ff) | every corner | schematic | `osc` bench |
-| lock from a 60 ps early start | locked | locked in 2 cycles at tt, ss and ff | every corner | schematic | `loop` bench, lock run, 20 cycles |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 3.15 ps (tt), 2.80 ps (ss), 0.91 ps (ff) | every corner | schematic | `loop` bench, last 8 of 20 cycles |
-| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -37.2 dBc (tt), -40.2 dBc (ss), -52.2 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
-| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, last 8 cycles |
+| slope-enhancement ratio at 4.0 GHz | at least 3 | 23.1 (tt), 16.1 (ss), 29.7 (ff) | every corner | schematic | `osc` bench |
+| lock from a 60 ps early start | locked | locked in 2 cycles (tt), 4 cycles (ss), 2 cycles (ff) | every corner | schematic | `loop` bench, 20 cycles before the step |
+| deterministic jitter at 4.0 GHz | at most 5 ps | 2.86 ps (tt), 3.07 ps (ss), 1.57 ps (ff) | every corner | schematic | `loop` bench, cycles 11 to 18 |
+| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -39.0 dBc (tt), -40.7 dBc (ss), -51.9 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
+| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, cycles 11 to 18 |
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
-| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.80 ps (tt), 2.35 ps (ss), 2.74 ps (ff) | every corner | model, an estimate | `model` bench |
-| lock time, reset release to lock detect | at most 3 us | 1.91 us (tt), 2.11 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
-| model against transistors on a 20 ps step | at most 20% | 5.5% (tt), 5.2% (ss), 8.1% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
+| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.79 ps (tt), 2.35 ps (ss), 2.71 ps (ff) | every corner | model, an estimate | `model` bench |
+| lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
+| model against transistors on a 20 ps step | at most 20% | 6.4% (tt), 2.0% (ss), 11.4% (ff) | every corner | model and schematic | `loop` bench, step after cycle 20 (below) |
 | logic bench failures | 0 | 0 of 31 cases | tt | logic and model | `logic` bench |
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
-| divider at the oscillator's top, both ratios | counts exactly | exact, except ss at -40 C in the run named above (see below) | every corner, -40 C and 125 C | schematic | `divider_top` bench |
-| temperature drift after lock | keeps lock | no lock either way (unmet) | tt | model | `model` bench |
-| phase detector, both signs at 5 to 200 ps | all cases | all, with the phase_ok window's edges at 24.4 to 26.9 ps (signoff sim, not yet a sign-off run) | every corner | schematic | `pfd` bench |
+| divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
+| temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
+| phase detector, both signs at 5 to 200 ps | all cases | all, with the phase_ok window's edges at 24.4 to 26.9 ps | every corner | schematic | `pfd` bench |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
@@ -56,10 +57,6 @@ lock run itself, to the reference edges from cycle 20 on, once the loop has held
 judged cycles, and the run goes on for 8 more cycles. The model runs at the same code. Its
 parameters (tuning, injection characteristic, detector zero and window, pump, window voltages and
 filter) are measured by the same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
-The tt figure is from the clean-clone sign-off of bfc34da. The ss and ff figures are from `loop`
-runs through `signoff sim` on the working tree with the model at the preset code, since at ff the
-preset takes code 6 near the bottom of the window, where the fine gain is half that at the band
-search's code 5 (design note "Model: the step response must run at the transistor run's code").
 
 The random jitter is an estimate: the oscillator's impulse sensitivity from charge kicks in one
 transient, `.noise` at the bias points of the cycle for each device (BSIM-CMG's default noise
@@ -90,24 +87,22 @@ above (`tests/cases/step_response_tt.csv`, N = 16; no transistor step run exists
 
 ![model start-up and step](doc/plots/model_start_n16.png)
 
-The lock transient at tt of the `loop` bench in the same sign-off run (20 reference cycles, the
-reference 60 ps early; the picture is written by `benches/loop.py`):
+The lock transient at tt of the `loop` bench in the same sign-off run (the 20 reference cycles
+before the step, the reference 60 ps early; the picture is written by `benches/loop.py`):
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-Tuning curves at tt from the same sign-off run (`osc` bench, 25 C; the picture is written by
+Tuning curves at tt from the clean-clone sign-off run of commit bfc34da (`osc` bench, 25 C; the picture is written by
 `benches/plot_tuning.py` from the bench's table, which skips the bands that start above 4.8 GHz
 except the top one):
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
-In that run the divider at ss and -40 C counted 16 in its first period at N = 12 (then 12 in every
-period), as it left its power-up state, and the bench judged that period. The bench now leaves the
-first divided period out and runs one period longer; the figure comes from the sign-off run that
-follows this commit. At tt the transistor loop locks with the pulse 4.7 ps before the ramp start (`tphi_ps`), 11.3 ps
+At tt the transistor loop locks with the pulse 5.5 ps before the ramp start (`tphi_ps`), 10.5 ps
 after the foot of D(t_phi) (`foot_distance_ps`).
 
-The temperature drift after lock does not hold yet (`drift_lock`, `doc/notes/model-drift.md`), and
+The temperature drift after lock does not hold (`drift_lock`, unmet after three attempts,
+`doc/notes/model-drift.md`), and
 the logic's flow, its layout plot, the doubled wire loads and the datasheet are not built; each
 stands in `signoff/pending` with its reason.
 

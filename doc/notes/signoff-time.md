@@ -31,3 +31,11 @@ and signoff runs the bench there twice; the second run, in the folder named for 
 repeat the slope-enhancement runs, the start and, at ss, the 20 mismatch seeds, about 10 of the
 27 CPU-minutes that the bench took at ss. That run now leaves them out. The tuning runs of the
 block measurements take the same 50 steps a cycle at 1.6 times the first-cut band top.
+
+The clean-clone sign-off of commit 8ef1295 took 191 CPU-minutes. Two changes followed: the loop
+bench applies its reference step inside the lock run, 28.5 whole-loop cycles a corner instead of
+34 (`doc/notes/loop-step-run.md`), and the random-jitter estimate reads the impulse sensitivity
+from the kicked run alone (`doc/notes/isf-single-run.md`). The clean-clone `.ci/run` of commit
+0404c39 then took 33 minutes and 158 CPU-minutes, while three other simulations shared the
+machine for most of its first 28 minutes, so both figures read high. Each corner's loop bench took
+23 minutes, over the 15 minutes that a single run may take on this machine.
