@@ -377,8 +377,10 @@ covers it.
        random-jitter estimate lost its unkicked twin (43% fewer Newton iterations,
        ``doc/notes/isf-single-run.md``). On a clean clone of commit 0404c39 ``.ci/run`` took
        33 minutes and 158 CPU-minutes, with three other simulations on the machine for most of
-       it, and each corner's ``loop`` bench took 23 minutes. The row ``ci_budget`` stands in
-       ``signoff/pending``.
+       it, and each corner's ``loop`` bench took 23 minutes. On a clean clone of commit 56ca0b3,
+       alone on the machine, it took 25 minutes and 136 CPU-minutes, inside the budget, but each
+       corner's ``loop`` bench took 16.7 minutes against 15 for a single run. The row
+       ``ci_budget`` stands in ``signoff/pending`` for that.
    * - L6
      - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
        points.

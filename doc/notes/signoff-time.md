@@ -39,3 +39,5 @@ from the kicked run alone (`doc/notes/isf-single-run.md`). The clean-clone `.ci/
 0404c39 then took 33 minutes and 158 CPU-minutes, while three other simulations shared the
 machine for most of its first 28 minutes, so both figures read high. Each corner's loop bench took
 23 minutes, over the 15 minutes that a single run may take on this machine.
+The clean-clone `.ci/run` of commit 56ca0b3, alone on the machine, took 25 minutes and 136
+CPU-minutes with the same figures; its loop bench took 16.7 minutes a corner.
