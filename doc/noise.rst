@@ -27,7 +27,8 @@ kick, for four more periods after the ``ramp_b`` and ``lat_b`` series, and for f
 after the last kick has settled (1.5 periods after it). The free-running edges are fitted to
 these stretches with one period for the whole run, a drift of that period linear in time, and an
 offset for each ramp in each stretch, which takes up the kicks in between. The period drifts
-because the bias settles after the start, by about 3 fs over the first 14 ns at tt, so a single
+because the bias settles after the start, by about 3 fs over the first 14 ns at tt (``model`` bench
+at tt through ``signoff sim``, schematic, commit 4acf7e2), so a single
 period would bias every delay by a femtosecond or two. The delay that each kick adds is the
 shift of the kicked edges from the fitted ones at the last edge before the next kick, less the
 shift at the last edge of the same ramp before the kick. Each kick's phase is read on the run's

@@ -32,7 +32,7 @@ The iterations fall by 43% at every corner and the CPU by 43% to 51%. The figure
 `noise_isf` decks that the `model` bench runs wrote, run again by ngspice alone, at most two at a
 time on this machine (CPU of the process, iterations from `rusage`). The whole `model` bench
 through `signoff sim` took 514, 356 and 404 CPU-seconds at tt, ss and ff before (commit bb56768)
-and 445, 363 and 416 after. Other jobs shared the machine, and the two-run deck took between 141
+and 445, 363 and 416 after (commit 4acf7e2). Other jobs shared the machine, and the two-run deck took between 141
 and 213 CPU-seconds in runs of the same size, so the bench totals carry that spread.
 
 ## Results
@@ -40,7 +40,7 @@ and 213 CPU-seconds in runs of the same size, so the bench totals carry that spr
 `rj_rms_ps` from the `model` bench through `signoff sim` (schematic, estimate with the BSIM-CMG
 default noise parameters):
 
-| corner | before (bb56768) | after |
+| corner | before (bb56768) | after (4acf7e2) |
 |---|---|---|
 | tt | 2.7919 ps | 2.7918 ps |
 | ss | 2.3567 ps | 2.3533 ps |
