@@ -144,17 +144,22 @@ foreach side late early
     meas tran ok_cold find v(phase_ok) at=0.68n
     let passed = ok_cold gt vcold / 2
 
-    * 20 ps must read 1 and 30 ps must read 0 from a cold start
+    * 20 ps must read 1 and 30 ps must read 0 from a cold start. Otherwise the halvings move
+    * to 10 to 20 or 30 to 40 ps, so that the window edge lands outside its limits as well
     if step = 0
       echo "phase_ok_cold_20_$side = $&passed"
       if passed = 0
         let pfd_ok = 0
+        let inside = 10
+        let outside = 20
       end
     end
     if step = 1
       echo "phase_ok_cold_30_$side = $&passed"
       if passed = 1
         let pfd_ok = 0
+        let inside = 30
+        let outside = 40
       end
     end
     if step > 1

@@ -29,6 +29,14 @@ last skew that read `phase_ok` = 1 and the first that read 0 in three halvings o
 The +/-20 ps cases read 1 and the +/-30 ps cases read 0 at every corner from a cold start, and the
 +/-20 ps cases also read 1 from the samplers preset to a locked cycle.
 
+Both edges are held at 20 to 30 ps at every corner as the rows `phase_ok_window_late` and
+`phase_ok_window_early`. Since halvings between 20 and 30 ps can only give an edge inside those
+limits, the bench halves 10 to 20 ps instead when the 20 ps case reads 0, and 30 to 40 ps when the
+30 ps case reads 1. Two runs at tt in scratch copies with the late RC resistor changed (signoff sim,
+schematic) gave 39.4 ps for the late edge with 60k, and 10.6 ps for both edges with 3k, since
+`phase_ok` needs both samples high. The landed design gave 25.6 ps for both edges at tt again, in
+99 s of CPU for the whole bench.
+
 ## Why two kinds of delay
 
 The window must stay within 20 to 30 ps, a spread of 1.5 over the corners. A delay of one kind
