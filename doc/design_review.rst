@@ -246,7 +246,9 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        early) are 25.6/25.6 ps at tt, 26.9/25.6 ps at ss and 24.4/24.4 ps at ff.
      - ``pfd`` bench at tt, ss and ff through signoff sim, schematic: the window edges by halving
        20 to 30 ps from a cold start, and the +/-20 ps cases from a cold start and from the state
-       of a locked cycle.
+       of a locked cycle. Both edges are kept as the project's own rows ``phase_ok_window_late``
+       and ``phase_ok_window_early``, 20 to 30 ps at every corner in sign-off. ``pfd`` bench at tt
+       through signoff sim of commit a88c703, schematic: 25.6/25.6 ps, both rows met.
 
 Review of the replica path change
 ---------------------------------

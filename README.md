@@ -49,7 +49,8 @@ the project allows (`doc/design_review.rst`, L5).
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
-| phase detector, both signs at 5 to 200 ps | all cases | all, with the phase_ok window's edges at 24.4 to 26.9 ps | every corner | schematic | `pfd` bench |
+| phase detector, both signs at 5 to 200 ps | all cases | all | every corner | schematic | `pfd` bench |
+| phase_ok window edges, late and early | 20 to 30 ps | 24.4 to 26.9 ps | every corner | schematic | `pfd` bench, from a cold start |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
@@ -120,6 +121,22 @@ installs Icarus from the system's packages where it is missing, and the Python p
 `signoff run signoff/tyrinjectclock.toml` is signed off; `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending`, which lists each row not yet met with its figure and reason and
 each part not yet built.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+project, and the row named beside it must then fail. The layout fault is not built yet, since the
+logic has no layout, and stands in `signoff/pending`.
+
+| patch | slip | row that fails |
+|---|---|---|
+| `logic_exact_lock_count.patch` | lock qualification and loss detection accept only a count of exactly 8N | `logic_bench` |
+| `pump_up_halved.patch` | both UP sources of the charge pump drawn with half their fins | `lock_time` |
+| `out_buffer_pull_up_one_fin.patch` | the PMOS of the output buffer's first stage drawn with 1 fin instead of 3 | `duty_high` |
+
+With the buffer fault the `duty` bench at ss reads 57.4 to 59.4% over the mismatch seeds, against
+49.97 to 50.90% without it (signoff sim of a patched copy and of the design, schematic), and the
+fault's run took 1.8 and 2.4 CPU-minutes in two runs.
 
 ## Layout of the repository
 
