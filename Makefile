@@ -1,8 +1,9 @@
 CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
+JOBS ?= 2
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic osc inj pfd pump divider pulse buffer duty junction
+.PHONY: test signoff loop loop-ci model noise logic osc inj pfd pump divider pulse buffer duty junction crossings
 
 test:
 	python3 -m pytest -q tests
@@ -33,3 +34,7 @@ noise:
 
 logic:
 	$(SIM) logic --corner tt
+
+# each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
+crossings:
+	python3 benches/crossings.py --jobs $(JOBS)

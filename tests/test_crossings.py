@@ -1,0 +1,47 @@
+import importlib.util
+import pathlib
+
+PATH = pathlib.Path(__file__).resolve().parents[1] / "benches/crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", PATH)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def test_figures_from_a_log():
+    log = "\n".join([
+        "pulse_width_ps = 15.62",
+        "t_low               =  2.969017e-07",
+        "clamp_high_ns = ",
+        "phase_ok                              0.664942",
+        "Error: measure  t_mid  when(WHEN) : out of interval",
+        "pfd_ok = 1",
+        "pfd_ok = 0",
+    ])
+    found = crossings.figures(log)
+    assert found == {"pulse_width_ps": 15.62, "t_low": 2.969017e-07, "pfd_ok": 0.0}
+
+
+def test_judge_against_the_bench_and_the_row():
+    rows = {"osc_fmax": (4.8, None), "dj_pp": (None, 5)}
+    assert crossings.judge(1, "pfd_both_signs", 1, {"pfd_both_signs": (1, None)}) is None
+    assert crossings.judge(0, None, 1, rows) == "fail"
+    assert crossings.judge(1, None, 0, rows) == "fail"
+    assert crossings.judge(4.7, "osc_fmax", None, rows) == "miss"
+    assert crossings.judge(4.9, "osc_fmax", None, rows) is None
+    assert crossings.judge(5.1, "dj_pp", None, rows) == "miss"
+    assert crossings.judge(4.9, "dj_pp", None, rows) is None
+
+
+def test_every_row_named_is_in_the_limits():
+    rows = crossings.limits()
+    named = [row for entry in crossings.BENCHES for _, row, _ in entry[3] if row]
+    assert named and all(row in rows for row in named)
+
+
+def test_arguments_of_each_case():
+    assert crossings.arguments("pulse", "ff_hot_low")[-6:] == [
+        "--corner", "ff", "--at", "temp=125", "--at", "vdd=0.665"]
+    assert crossings.arguments("pulse", "ss_passives_low")[-2:] == ["--at", "cscale=0.85"]
+    assert crossings.arguments("inj", "ff_passives_high")[-4:] == [
+        "--at", "rscale=1.15", "--at", "cscale=1.15"]
+    assert crossings.arguments("pfd", "ss_passives_low") is None
