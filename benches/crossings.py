@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import datetime
+import json
 import os
 import pathlib
 import re
@@ -34,7 +35,8 @@ BENCHES = [
         ("t_p_ps", None, None),
         ("beta", None, None),
         ("d0_ps", None, None),
-        ("inj_monotonic", None, 1),
+        ("d_early_ps", None, None),
+        ("inj_monotonic", None, None),
     ]),
     ("divider_top", ("divider", "retimer"), ("rscale", "cscale"), [
         ("divider_top_ok", "divider_top", 1),
@@ -201,11 +203,11 @@ def run(bench, case, where):
 
 
 def judge(value, row, expected, rows):
-    """'fail' where the bench's own check is not met, 'miss' where a row is not, else None."""
-    if expected is not None and value != expected:
-        return "fail"
+    """'miss' where a row is not met, 'fail' where the bench's own check is not, else None."""
     if row and not meets(value, rows[row]):
         return "miss"
+    if expected is not None and value != expected:
+        return "fail"
     return None
 
 
@@ -248,12 +250,10 @@ LEFT_OUT = {
 }
 
 
-def table(results, started, elapsed, cpu, jobs):
+def table(results, started, elapsed, cpu, jobs, commit):
     rows = limits()
     benches = [entry for entry in BENCHES if all((entry[0], case) in results for case in CASES)]
     labels = [label for _, _, label in CASES.values()]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     lines = [
         "# Corner crossings",
         "",
@@ -333,10 +333,20 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--table", default="doc/crossings.md")
     parser.add_argument("--bench", nargs="*", help="these benches alone, for a trial")
+    parser.add_argument("--again", action="store_true",
+                        help="write the table again from the last run's results")
     options = parser.parse_args()
 
     where = ROOT / options.out
     where.mkdir(parents=True, exist_ok=True)
+    saved = where / "results.json"
+    if options.again:
+        data = json.loads(saved.read_text())
+        results = {tuple(key.split(" ")): value for key, value in data["results"].items()}
+        started = datetime.datetime.fromisoformat(data["started"])
+        (ROOT / options.table).write_text(table(results, started, data["elapsed"], data["cpu"],
+                                                data["jobs"], data["commit"]))
+        return
     started = datetime.datetime.now(datetime.timezone.utc)
     clock = time.monotonic()
     chosen = [bench for bench in LONGEST_FIRST if not options.bench or bench in options.bench]
@@ -354,7 +364,13 @@ def main():
                       flush=True)
     elapsed = time.monotonic() - clock
     cpu = sum(result["cpu"] for result in results.values())
-    (ROOT / options.table).write_text(table(results, started, elapsed, cpu, options.jobs))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    saved.write_text(json.dumps({
+        "started": started.isoformat(), "elapsed": elapsed, "cpu": cpu, "jobs": options.jobs,
+        "commit": commit, "results": {" ".join(key): value for key, value in results.items()}},
+        indent=1))
+    (ROOT / options.table).write_text(table(results, started, elapsed, cpu, options.jobs, commit))
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ def test_figures_from_a_log():
 def test_judge_against_the_bench_and_the_row():
     rows = {"osc_fmax": (4.8, None), "dj_pp": (None, 5)}
     assert crossings.judge(1, "pfd_both_signs", 1, {"pfd_both_signs": (1, None)}) is None
+    assert crossings.judge(0, "pfd_both_signs", 1, {"pfd_both_signs": (1, None)}) == "miss"
     assert crossings.judge(0, None, 1, rows) == "fail"
     assert crossings.judge(1, None, 0, rows) == "fail"
     assert crossings.judge(4.7, "osc_fmax", None, rows) == "miss"
