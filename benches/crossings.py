@@ -187,19 +187,27 @@ def run(bench, case, where):
     log = where / f"{bench}-{case}.log"
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
+        _, _, usage = os.wait4(process.pid, 0)
     found = {}
     for path in sorted(out.glob(f"spec/{bench}/*/*.log")):
         if path.name in ("run.log", "command.log"):
             found.update(figures(path.read_text(errors="replace")))
-    failure = None
-    if os.waitstatus_to_exitcode(status) != 0 or not found:
-        lines = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
-        failure = lines[0] if lines else "no output"
-        failure = re.sub(r"^\S+ \S+ [^:]*: ", "", failure)
-        failure = re.sub(r" and \d+ more; see .*$", "", failure)
-    return {"figures": found, "cpu": cpu, "failure": failure}
+    return {"figures": found, "cpu": usage.ru_utime + usage.ru_stime,
+            "failure": failure(log.read_text(errors="replace"), found)}
+
+
+def failure(output, found):
+    """What stopped a signoff run, from its output, or None where it printed its figures.
+
+    signoff also exits non-zero where a row is missed, so the exit status alone says nothing.
+    """
+    lines = [line for line in output.splitlines() if line.strip()]
+    if not lines:
+        return "no output"
+    first = re.sub(r"^\S+ \S+[^:]*: ", "", lines[0])
+    if found and re.match(r"\w+=\S", first):
+        return None
+    return re.sub(r" and \d+ more; see .*$", "", first)
 
 
 def judge(value, row, expected, rows):
@@ -343,6 +351,10 @@ def main():
     if options.again:
         data = json.loads(saved.read_text())
         results = {tuple(key.split(" ")): value for key, value in data["results"].items()}
+        for (bench, case), result in results.items():
+            log = where / f"{bench}-{case}.log"
+            if "rescaled" not in result and log.exists():
+                result["failure"] = failure(log.read_text(errors="replace"), result["figures"])
         started = datetime.datetime.fromisoformat(data["started"])
         (ROOT / options.table).write_text(table(results, started, data["elapsed"], data["cpu"],
                                                 data["jobs"], data["commit"]))

@@ -46,3 +46,14 @@ def test_arguments_of_each_case():
     assert crossings.arguments("inj", "ff_passives_high")[-4:] == [
         "--at", "rscale=1.15", "--at", "cscale=1.15"]
     assert crossings.arguments("pfd", "ss_passives_low") is None
+
+
+def test_failure_of_a_run():
+    stopped = ("pump ss temp=-40.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4e-07"
+               " and 1 more; see build/x/run.log\nNot a sign-off.")
+    assert crossings.failure(stopped, {"clamp_low_ns": 296.8}).startswith("ngspice: doAnalyses")
+    assert "see build" not in crossings.failure(stopped, {})
+    missed = "pfd ss temp=-40.0: vsup=0.665, pfd_ok=0\nrow pfd_both_signs, missed on the schematic"
+    assert crossings.failure(missed, {"pfd_ok": 0.0}) is None
+    assert crossings.failure(missed, {}) is not None
+    assert crossings.failure("", {"pfd_ok": 1.0}) == "no output"
