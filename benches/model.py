@@ -1,7 +1,9 @@
 """Model bench: every block measured at the corner, the sampled model fitted, and its loops run."""
 
+import dataclasses
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -20,6 +22,14 @@ SETTLED_WITHIN = 1e-12
 DRIFT_TEMPERATURES = (-40.0, 125.0)
 DRIFT_SPAN = 3
 WRITE = "TYRINJECTCLOCK_WRITE_CASES"
+SEED_CYCLES = 300
+MORE_CYCLES = 100
+MOST_CYCLES = 1200
+DJ_CYCLES = 8
+NEAR_TOP = 0.025
+OFFSET_BUDGET = 2e-12
+# deterministic jitter of the transistor loop, clean-clone sign-off of 8ba82df
+LOOP_DJ_PS = {"tt": 2.86, "ss": 3.07, "ff": 1.57}
 
 
 def run_line(corner, what):
@@ -165,6 +175,154 @@ def drift(corner, parameters, near):
     return results
 
 
+def seeded(parameters, nominal_zero, detector, nominal_pump, pump):
+    """The parameters with a seed's detector-zero offset and its pump currents, each current
+    scaled by the seed's copy against the nominal copy of the mismatch run."""
+    def scaled(measured, label):
+        return [value * seed / plain for value, seed, plain in
+                zip(measured, pump[label], nominal_pump[label])]
+
+    return dataclasses.replace(
+        parameters,
+        detector_zero_tphi_s=parameters.detector_zero_tphi_s + detector["zero_s"] - nominal_zero,
+        pump_up_a=scaled(parameters.pump_up_a, "up0"), pump_dn_a=scaled(parameters.pump_dn_a, "dn0"),
+        pump_up_inj_a=scaled(parameters.pump_up_inj_a, "up1"),
+        pump_dn_inj_a=scaled(parameters.pump_dn_inj_a, "dn1"))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def mismatch_runs(corner, parameters, point, foot):
+    """Detector paths and charge pump with 20 seeds, and the model's lock point with each."""
+    from tyrinjectclock import mismatch
+
+    paths = blocks.tuning.paths(ngspice.folder(), blocks.KIT)
+    seeds = blocks.SEEDS
+    tags = blocks.copy_tags(seeds)
+    sigma = f"sigma {mismatch.SIGMA * 1e3:g} mV/sqrt(nfin), seeds {seeds[0]} to {seeds[-1]}"
+
+    detector = blocks.paths_mismatch(corner, paths, seeds)
+    nominal = detector["nominal"]
+    run_line(corner, f"detector paths, a nominal copy and 20 threshold-mismatch copies in one "
+                     f"transient ({sigma}), no oscillator, schematic")
+    print(f"paths_nominal_zero_ps = {nominal['zero_s'] * 1e12:.3f}")
+    lock_offsets, replica_offsets, missing = [], [], []
+    for seed, tag in zip(seeds, tags[1:]):
+        if "missing" in detector[tag]:
+            missing.append(seed)
+            print(f"seed {seed}: no {detector[tag]['missing']} edge, so the detector sees no "
+                  f"edge on that side in this cycle")
+            continue
+        lock_offsets.append(detector[tag]["zero_s"] - nominal["zero_s"])
+        replica_offsets.append(detector[tag]["replica_s"] - nominal["replica_s"])
+        print(f"seed {seed} lock-point offset {lock_offsets[-1] * 1e12:+.3f} ps, replica-path "
+              f"offset {replica_offsets[-1] * 1e12:+.3f} ps")
+    print(f"lock_offset_max_ps = {max(abs(v) for v in lock_offsets) * 1e12:.3f}")
+    print(f"replica_offset_max_ps = {max(abs(v) for v in replica_offsets) * 1e12:.3f}")
+    print(f"paths_seeds_missing = {len(missing)}")
+
+    pump = blocks.pump_mismatch(corner, paths, seeds)
+    run_line(corner, f"charge pump at dc, a nominal copy and 20 threshold-mismatch copies in one "
+                     f"run, each with a {blocks.PUMP_BIAS * 1e6:g} uA bench bias ({sigma}), "
+                     f"schematic")
+    reset = parameters.reset_pulse_s
+    offsets = {0: [], 1: []}
+    for seed, tag in zip(seeds, tags[1:]):
+        words = []
+        for inj in (0, 1):
+            values = [model.static_offset(up, dn, reset) for up, dn in
+                      zip(pump[tag][f"up{inj}"], pump[tag][f"dn{inj}"])]
+            offsets[inj] += values
+            words.append(f"injection {'on' if inj else 'off'} "
+                         + " ".join(f"{v * 1e12:+.2f}" for v in values))
+        print(f"seed {seed} pump offset ps at vctrl "
+              f"{' '.join(f'{v:g}' for v in pump['volts'])}: {', '.join(words)}")
+    worst = max(abs(v) for v in offsets[0] + offsets[1])
+    print(f"pump_offset_off_max_ps = {max(abs(v) for v in offsets[0]) * 1e12:.3f}")
+    print(f"pump_offset_on_max_ps = {max(abs(v) for v in offsets[1]) * 1e12:.3f}")
+    print(f"pump offset: worst {worst * 1e12:.2f} ps against the plan's "
+          f"{OFFSET_BUDGET * 1e12:g} ps static-offset budget "
+          f"({'inside' if worst <= OFFSET_BUDGET else 'outside'})")
+
+    sweep = np.array(pump["sweep"])
+    ends = [int(np.argmin(np.abs(sweep - v))) for v in (pump["volts"][0], pump["volts"][-1])]
+    top = np.abs(sweep - parameters.window_high_v) <= NEAR_TOP + 1e-9
+    ends_error, sink, top_error, top_cold = [], [], [], []
+    for tag in tags[1:]:
+        dummy, cold = np.array(pump[tag]["dummy"]), np.array(pump[tag]["dummy_cold"])
+        ends_error.append(np.max(np.abs(dummy[ends])))
+        sink.append(min(pump[tag]["sink"][index] for index in ends))
+        top_error.append(np.max(np.abs(dummy[top])))
+        top_cold.append(np.max(np.abs(cold[top])))
+    run_line(corner, "the same run, injection on, both sources steered to the dummy node, "
+                     f"vctrl {sweep[0]:g} to {sweep[-1]:g} V at {corner['temp']:g} C and at "
+                     f"{blocks.COLD:g} C")
+    print(f"dummy_error_ends_max_mv = {max(ends_error) * 1e3:.2f}")
+    print(f"dummy_sink_min_ua = {min(sink) * 1e6:.2f}")
+    print(f"dummy_error_top_max_mv = {max(top_error) * 1e3:.2f}")
+    print(f"dummy_error_top_cold_max_mv = {max(top_cold) * 1e3:.2f}")
+    spice = sum(ngspice.CPU_SECONDS.get(name, 0.0) for name in ("paths", "pump_mismatch"))
+
+    before = cpu_seconds()
+    dj = model.deterministic_jitter(point["loop"], point["band"], DJ_CYCLES)
+    run_line(corner, f"sampled model, TIE of the oscillator edges over {DJ_CYCLES} reference "
+                     f"cycles in lock, nominal parameters")
+    print(f"dj_model_pp_ps = {dj * 1e12:.3f}")
+    loop_dj = LOOP_DJ_PS.get(corner["name"])
+    if loop_dj is not None:
+        print(f"deterministic jitter: model {dj * 1e12:.2f} ps, transistor loop {loop_dj:.2f} ps "
+              f"(loop bench, clean-clone sign-off of 8ba82df)")
+    results = []
+    for seed, tag in zip(seeds, tags[1:]):
+        if seed in missing:
+            continue
+        changed = seeded(parameters, nominal["zero_s"], detector[tag], pump["nominal"], pump[tag])
+        found = model.lock_point(changed, True, F_REF, band=point["band"], cycles=SEED_CYCLES,
+                                 start=point["loop"])
+        cycles = SEED_CYCLES
+        while not found["settled"] and cycles < MOST_CYCLES:
+            found = model.lock_point(changed, True, F_REF, band=point["band"],
+                                     cycles=MORE_CYCLES, start=found["loop"])
+            cycles += MORE_CYCLES
+        found["dj_s"] = model.deterministic_jitter(found["loop"], found["band"], DJ_CYCLES)
+        found["parameters"] = changed
+        results.append(found)
+        print(f"seed {seed} lock: t_phi {found['tphi_s'] * 1e12:.2f} ps, slope "
+              f"{found['slope']:.3f}, foot distance {(found['tphi_s'] - foot) * 1e12:.2f} ps, "
+              f"dj {found['dj_s'] * 1e12:.2f} ps, settled {int(found['settled'])} after "
+              f"{cycles} cycles")
+    run_line(corner, f"sampled model with each seed's detector-zero offset and pump currents, "
+                     f"from the nominal lock until settled ({SEED_CYCLES} to {MOST_CYCLES} "
+                     f"cycles)")
+    worst = max(range(len(results)), key=lambda index: results[index]["dj_s"])
+    check = model.lock_point(results[worst]["parameters"], True, F_REF, band=point["band"])
+    check_dj = model.deterministic_jitter(check["loop"], check["band"], DJ_CYCLES)
+    print(f"seed {[s for s in seeds if s not in missing][worst]} from the analytic start over {SETTLE_CYCLES} cycles: t_phi "
+          f"{check['tphi_s'] * 1e12:.2f} ps ({(check['tphi_s'] - results[worst]['tphi_s']) * 1e12:+.3f}), "
+          f"dj {check_dj * 1e12:.2f} ps ({(check_dj - results[worst]['dj_s']) * 1e12:+.3f})")
+    print(f"mismatch_settled = {int(all(found['settled'] for found in results))}")
+    # a seed whose detector paths drop an edge has no lock point, so the worst figures over
+    # the seeds are left out rather than given over the rest
+    worst_dj = max(found["dj_s"] for found in results)
+    nearest = min(found["tphi_s"] - foot for found in results)
+    flattest = min(found["slope"] for found in results)
+    if missing:
+        print(f"over the {len(results)} seeds that lock: deterministic jitter "
+              f"{worst_dj * 1e12:.3f} ps, foot distance {nearest * 1e12:.2f} ps, slope "
+              f"{flattest:.4f}; seeds {' '.join(map(str, missing))} have no lock point")
+    else:
+        print(f"dj_mismatch_pp_ps = {worst_dj * 1e12:.3f}")
+        print(f"foot_distance_min_ps = {nearest * 1e12:.2f}")
+        print(f"slope_mismatch_min = {flattest:.4f}")
+    print(f"mismatch cpu: detector paths {ngspice.CPU_SECONDS.get('paths', 0):.1f} s, pump "
+          f"{ngspice.CPU_SECONDS.get('pump_mismatch', 0):.1f} s, model "
+          f"{cpu_seconds() - before:.1f} s")
+    print(f"mismatch_cpu_s = {spice + cpu_seconds() - before:.1f}")
+
+
 def main():
     corner = ngspice.corner()
     parameters, figures = blocks.measure_with_figures(corner)
@@ -196,6 +354,8 @@ def main():
     print(f"slope_lock = {point['slope']:.4f}")
     print(f"foot_ps = {foot * 1e12:.2f}")
     print(f"foot_distance_ps = {(point['tphi_s'] - foot) * 1e12:.2f}")
+
+    mismatch_runs(corner, parameters, point, foot)
 
     lowest, cycles, _ = enable_transient(parameters, point["band"])
     run_line(corner, "sampled model, tracking settled with injection off, then injection on")

@@ -300,3 +300,64 @@ def test_pump_stops_at_the_rails():
     loop = model.Loop(parameters, True, F_REF, vctrl=0.6, bias_up=True)
     run(loop, band, 100, inj_en=False)
     assert 0.0 <= loop.state[0] <= parameters.supply_v
+
+
+def test_every_oscillator_edge_is_recorded():
+    parameters = quiet(model.typical())
+    band = model.search_band(parameters, True, F_REF)
+    vctrl = parameters.vctrl_for(band, 16 * F_REF * 1.0008)
+    loop = model.Loop(parameters, True, F_REF, vctrl=vctrl, bias_up=True)
+    run(loop, band, 100)
+    loop.edges = []
+    run(loop, band, 5)
+    assert len(loop.edges) == 80
+    assert np.all(np.diff(loop.edges) > 0)
+
+
+def test_deterministic_jitter_is_the_injection_sawtooth():
+    # with the pump quiet the loop locks where D equals the detuning, and the injection takes
+    # that out at one edge a reference cycle, so the TIE over 16 edges spans 15/16 of it
+    parameters = quiet(model.typical())
+    band = model.search_band(parameters, True, F_REF)
+    vctrl = parameters.vctrl_for(band, 16 * F_REF * 1.0008)
+    loop = model.Loop(parameters, True, F_REF, vctrl=vctrl, bias_up=True)
+    last = run(loop, band, 200)[-1]
+    detuning = PERIOD - 16 / last.frequency_hz
+    assert model.deterministic_jitter(loop, band) == pytest.approx(15 / 16 * detuning,
+                                                                   rel=0.02)
+
+
+def test_deterministic_jitter_leaves_the_loop_alone():
+    parameters = model.typical()
+    point = model.lock_point(parameters, True, F_REF)
+    before = (point["loop"].time, point["loop"].theta, point["loop"].edges)
+    model.deterministic_jitter(point["loop"], point["band"])
+    assert (point["loop"].time, point["loop"].theta, point["loop"].edges) == before
+
+
+def test_lock_point_from_a_settled_start():
+    parameters = model.typical()
+    point = model.lock_point(parameters, True, F_REF)
+    changed = dataclasses.replace(
+        parameters, detector_zero_tphi_s=parameters.detector_zero_tphi_s + 1e-12,
+        pump_dn_inj_a=[0.9 * current for current in parameters.pump_dn_inj_a])
+    full = model.lock_point(changed, True, F_REF)
+    short = model.lock_point(changed, True, F_REF, band=point["band"], cycles=300,
+                             start=point["loop"])
+    assert short["settled"] and full["settled"]
+    assert short["tphi_s"] == pytest.approx(full["tphi_s"], abs=0.05e-12)
+    assert abs(short["tphi_s"] - point["tphi_s"]) > 1e-12
+    assert point["loop"].parameters is parameters
+
+
+def test_lock_point_start_needs_its_band():
+    parameters = model.typical()
+    point = model.lock_point(parameters, True, F_REF)
+    with pytest.raises(ValueError):
+        model.lock_point(parameters, True, F_REF, start=point["loop"])
+
+
+@pytest.mark.parametrize("up, dn, expected", [(40e-6, 44e-6, 4.0e-12), (44e-6, 40e-6, -4.0e-12),
+                                              (40e-6, 40e-6, 0.0)])
+def test_static_offset_sign_and_size(up, dn, expected):
+    assert model.static_offset(up, dn, 40e-12) == pytest.approx(expected, abs=1e-18)

@@ -8,7 +8,7 @@ import re
 import numpy as np
 from scipy import optimize
 
-from tyrinjectclock import model, ngspice, tuning
+from tyrinjectclock import mismatch, model, ngspice, tuning
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
@@ -660,3 +660,211 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
                                  f"{temp_value:g} C, parts {', '.join(parameters.measured)}")
     parameters.check()
     return parameters, figures
+
+
+# detector paths under threshold mismatch: every copy its own instances, fed from shared sources
+SEEDS = tuple(range(101, 121))
+DETECTOR_ROLES = (("inj", "edge_latch"), ("inj", "pulse_gen"), ("replica", "pulse_gen"),
+                  ("replica", "pulse_latch"), ("replica", "replica_load"),
+                  ("replica", "retimer"), ("ref", "edge_latch"), ("divided", "retimer"),
+                  ("div", "edge_latch"))
+PATHS_SOURCES = """
+.include {kit}
+.include {cells}
+vsupply vdd 0 {{vdd}}
+vreference reference 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
+vreference_b reference_b 0 pwl(0 {{vdd}} {edge:g} {{vdd}} {rise:g} 0)
+vdivided divided 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
+vclock clock 0 pwl(0 0 {early:g} 0 {early_rise:g} {{vdd}} {early_end:g} {{vdd}} {early_fall:g} 0
++ {clock:g} 0 {clock_rise:g} {{vdd}})
+"""
+PATHS_COPY = """
+xref_drive_{tag} 0 vdd reference ref_{tag} BUFx2_ASAP7_75t_R
+xrefb_drive_{tag} 0 vdd reference_b refb_{tag} BUFx2_ASAP7_75t_R
+xdivided_drive_{tag} 0 vdd divided divout_{tag} BUFx2_ASAP7_75t_R
+xclock_drive_{tag} 0 vdd clock outp_{tag} BUFx2_ASAP7_75t_R
+xinj_latch_{tag} ref_{tag} refb_{tag} inj_ref_{tag} vdd 0 {edge_latch_inj}
+xpulse_inj_{tag} inj_ref_{tag} vdd inj_{tag} vdd 0 {pulse_gen_inj}
+xpulse_replica_{tag} inj_ref_{tag} vdd replica_pulse_{tag} vdd 0 {pulse_gen_replica}
+xreplica_outp_{tag} replica_pulse_{tag} refb_{tag} replica_outp_{tag} vdd 0 {pulse_latch_replica}
+xreplica_load_{tag} replica_pulse_{tag} replica_outp_{tag} vdd 0 {replica_load_replica}
+xreplica_retimer_{tag} replica_outp_{tag} vdd refb_{tag} replica_retimed_{tag} vdd 0 {retimer_replica}
+xref_latch_{tag} replica_retimed_{tag} refb_{tag} ref_edge_{tag} vdd 0 {edge_latch_ref}
+xretimer_{tag} outp_{tag} divout_{tag} 0 div_retimed_{tag} vdd 0 {retimer_divided}
+xdiv_latch_{tag} div_retimed_{tag} refb_{tag} div_edge_{tag} vdd 0 {edge_latch_div}
+Ninj_load_{tag} inj_ramp_{tag} inj_{tag} 0 0 nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n
+Cinj_ramp_{tag} inj_ramp_{tag} 0 {{52f*cscale}}
+xoutp_load_{tag} 0 outp_{tag} vdd 0 replica_load
+Nref_edge_n_{tag} ref_edge_load_{tag} ref_edge_{tag} 0 0 nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n
+Nref_edge_p_{tag} ref_edge_load_{tag} ref_edge_{tag} vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n
+Ndiv_edge_n_{tag} div_edge_load_{tag} div_edge_{tag} 0 0 nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n
+Ndiv_edge_p_{tag} div_edge_load_{tag} div_edge_{tag} vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n
+Cw_ref_{tag} ref_{tag} 0 {{cwire}}
+Cw_refb_{tag} refb_{tag} 0 {{cwire}}
+Cw_inj_ref_{tag} inj_ref_{tag} 0 {{cwire}}
+Cw_inj_{tag} inj_{tag} 0 {{cwire}}
+Cw_outp_{tag} outp_{tag} 0 {{cwire}}
+Cw_replica_pulse_{tag} replica_pulse_{tag} 0 {{cwire}}
+Cw_replica_outp_{tag} replica_outp_{tag} 0 {{cwire}}
+Cw_replica_retimed_{tag} replica_retimed_{tag} 0 {{cwire}}
+Cw_ref_edge_{tag} ref_edge_{tag} 0 {{cwire}}
+Cw_div_retimed_{tag} div_retimed_{tag} 0 {{cwire}}
+Cw_div_edge_{tag} div_edge_{tag} 0 {{cwire}}
+.ic v(xinj_latch_{tag}.qb)={{vdd}} v(xref_latch_{tag}.qb)={{vdd}} v(xdiv_latch_{tag}.qb)={{vdd}}
++ v(xreplica_outp_{tag}.qb)={{vdd}} v(div_retimed_{tag})=0 v(xretimer_{tag}.s_z)={{vdd}}
+"""
+PATHS_PROBES = ("inj", "ref_edge", "outp", "div_edge")
+
+
+def copy_tags(seeds):
+    return ["nominal"] + [f"s{seed}" for seed in seeds]
+
+
+def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e-9, start="uic"):
+    """Detector zero and its replica-path part of a nominal copy and of each seed's copy.
+
+    The oscillator is left out: an outp-like edge from a kit buffer clocks each divided-path
+    retimer, so only the offsets against the nominal copy carry over to the loop. Returns
+    {tag: {"zero_s", "replica_s"}} with zero_s as blocks.detector_zero takes it and replica_s
+    the injection pulse minus ref_edge. A seed's copy that leaves out an edge gets
+    {"missing": probe} instead.
+    """
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    # the divided retimer is clocked once with its data low before the edge that counts, as
+    # outp clocks it every cycle in the loop; the run starts from rest (uic) and its nodes have
+    # settled by the first clock edge
+    early, edge, clock = 15e-12, 55e-12, 115e-12
+    tags = copy_tags(seeds)
+    own, copies = [], []
+    for tag, seed in zip(tags, (None,) + tuple(seeds)):
+        text, _ = mismatch.own_copies(cells, DETECTOR_ROLES, tag, seed)
+        own.append(text)
+        names = {f"{cell}_{role}": f"{cell}_{role}_{tag}" for role, cell in DETECTOR_ROLES}
+        copies.append(PATHS_COPY.format(tag=tag, **names))
+    netlist = where / "paths_cells.spice"
+    netlist.write_text("\n".join(own) + "\n")
+    vectors = " ".join(f"v({probe}_{tag})" for tag in tags for probe in PATHS_PROBES)
+    body = "\n".join([PATHS_SOURCES.format(kit=paths["kit"], cells=netlist, edge=edge,
+                                           rise=edge + 20e-12, early=early,
+                                           early_rise=early + 20e-12, early_end=early + 40e-12,
+                                           early_fall=early + 60e-12, clock=clock,
+                                           clock_rise=clock + 20e-12)] + copies + [
+        f".tran {step:g} {stop:g} 0 {step:g} {start}", ".control", "option method=trap", "run",
+        f"wrdata paths.txt {vectors}", ".endc"])
+    ngspice.run_settling("paths", body, temp=temp)
+    time, waves = ngspice.read_table(where / "paths.txt", len(tags) * len(PATHS_PROBES))
+    result = {}
+    for index, tag in enumerate(tags):
+        found = {}
+        for offset, probe in enumerate(PATHS_PROBES):
+            rises = crossings(time, waves[index * len(PATHS_PROBES) + offset], vdd / 2)
+            rises = rises[rises > edge]
+            if len(rises):
+                found[probe] = rises[0]
+            elif tag == tags[0]:
+                raise ngspice.SimulationError(f"detector paths: no {probe} edge in copy {tag}")
+            else:
+                found = {"missing": probe}
+                break
+        if "missing" in found:
+            result[tag] = found
+            continue
+        replica = found["inj"] - found["ref_edge"]
+        result[tag] = {"zero_s": float(replica + found["div_edge"] - found["outp"]),
+                       "replica_s": float(replica), "edges": found}
+    return result
+
+
+# charge pump under threshold mismatch: every copy its own pump and bench bias, at dc
+PUMP_ROLES = (("pump", "charge_pump"),)
+PUMP_BIAS = 10e-6
+PUMP_SOURCES = """
+.include {kit}
+.include {cells}
+vsupply vdd 0 {{vdd}}
+vlow vlow 0 0.2
+vmid vmid 0 0.325
+vhigh vhigh 0 0.45
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vinj inj 0 0
+vcontrol vctrl 0 0.325
+"""
+PUMP_COPY = """
+iicp_{tag} icp_{tag} 0 {bias:g}
+xcp_{tag} up upb dn dnb inj 0 0 0 icp_{tag} vlow vmid vhigh out_{tag} vdd 0 charge_pump_pump_{tag}
+vmeter_{tag} vctrl out_{tag} 0
+"""
+PUMP_POINTS = (0.2, 0.325, 0.45)
+SWEEP = (0.175, 0.475, 0.0125)
+COLD = -40.0
+
+
+def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
+    """Pump currents and the dummy node of a nominal copy and of each seed's.
+
+    UP and DN currents into vctrl, injection off and on, at PUMP_POINTS; with injection on and
+    both sources steered to the dummy node, the dummy node minus vctrl and the current in the
+    dummy buffer's output sink over the SWEEP of vctrl, and the dummy node again at -40 C.
+    Returns {"volts", "sweep", tag: {"up0", "dn0", "up1", "dn1": A at volts, "dummy",
+    "dummy_cold": V, "sink": A over the sweep}}.
+    """
+    vdd = corner["vdd"]
+    where = ngspice.folder()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    volts = np.round(np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2]), 6)
+    tags = copy_tags(seeds)
+    own = [mismatch.own_copies(cells, PUMP_ROLES, tag, seed)[0]
+           for tag, seed in zip(tags, (None,) + tuple(seeds))]
+    netlist = where / "pump_cells.spice"
+    netlist.write_text("\n".join(own) + "\n")
+    meters = " ".join(f"i(vmeter_{tag})" for tag in tags)
+    dummies = " ".join(f"v(xcp_{tag}.dummy)" for tag in tags)
+    sinks = " ".join(f"@n.xcp_{tag}.nbuf_out[ids]" for tag in tags)
+    low, high = PUMP_POINTS[0], PUMP_POINTS[-1]
+    sweep = "dc vcontrol {} {} {}".format(*SWEEP)
+    runs = [f"save {meters} {dummies} {sinks}"]
+    for name, drive in (("up", {"up": vdd, "upb": 0}), ("dn", {"dn": vdd, "dnb": 0})):
+        for inj in (0, 1):
+            runs += [f"alter v{node} dc = {value}" for node, value in drive.items()]
+            runs += [f"alter vinj dc = {inj * vdd}",
+                     f"dc vcontrol {low} {high} {PUMP_POINTS[1] - low:g}",
+                     f"wrdata pump_mismatch_{name}{inj}.txt {meters}"]
+            runs += [f"alter v{node} dc = {vdd if node.endswith('b') else 0}" for node in drive]
+    runs += [f"alter vinj dc = {vdd}", sweep, f"wrdata pump_mismatch_dummy.txt {dummies}",
+             f"wrdata pump_mismatch_sink.txt {sinks}"]
+    cold = corner_temperature(corner, temp) != COLD
+    if cold:
+        runs += [f"option temp={COLD:g}", sweep, f"wrdata pump_mismatch_cold.txt {dummies}"]
+    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist)]
+                     + [PUMP_COPY.format(tag=tag, bias=PUMP_BIAS) for tag in tags]
+                     + [".control"] + runs + [".endc"])
+    ngspice.run_settling("pump_mismatch", body, temp=temp)
+
+    def table(name, axis_values):
+        axis, columns = ngspice.read_table(where / f"pump_mismatch_{name}.txt", len(tags))
+        if len(axis) != len(axis_values) or np.max(np.abs(axis - axis_values)) > 1e-6:
+            raise ngspice.SimulationError(f"pump mismatch: {name} has {len(axis)} points, "
+                                          f"not {len(axis_values)}")
+        return columns
+
+    result = {"volts": list(PUMP_POINTS), "sweep": [float(v) for v in volts]}
+    for tag in tags:
+        result[tag] = {}
+    for label in ("up0", "up1", "dn0", "dn1"):
+        # current from vctrl into the pump output is positive for DN
+        sign = -1 if label.startswith("up") else 1
+        for tag, column in zip(tags, table(label, np.array(PUMP_POINTS))):
+            result[tag][label] = [float(sign * value) for value in column]
+    for tag, column in zip(tags, table("dummy", volts)):
+        result[tag]["dummy"] = [float(v) for v in column - volts]
+    for tag, column in zip(tags, table("sink", volts)):
+        result[tag]["sink"] = [float(abs(i)) for i in column]
+    for tag, column in zip(tags, table("cold", volts) if cold else [None] * len(tags)):
+        result[tag]["dummy_cold"] = ([float(v) for v in column - volts] if cold
+                                     else result[tag]["dummy"])
+    return result

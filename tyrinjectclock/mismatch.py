@@ -35,3 +35,32 @@ def add_threshold_mismatch(text, cells, seed, sigma=SIGMA):
     if missing:
         raise ValueError(f"no devices found in {', '.join(sorted(missing))}")
     return "\n".join(out), draws
+
+
+def subcircuit(text, cell):
+    """The .subckt to .ends lines of one cell."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise ValueError(f"no subcircuit {cell}")
+    return match.group(0)
+
+
+def own_copies(text, roles, tag, seed=None, sigma=SIGMA):
+    """Renamed copies of cells, one for each (role, cell), named {cell}_{role}_{tag}.
+
+    Two instances of one subcircuit share its draws, so every instance that must mismatch
+    against another gets a copy of its own. One generator, seeded by seed, draws for every
+    copy in role order; seed None leaves the copies as drawn.
+    """
+    names, parts = [], []
+    for role, cell in roles:
+        name = f"{cell}_{role}_{tag}"
+        body = subcircuit(text, cell)
+        body = re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{name}", body, count=1)
+        body = re.sub(rf"(?im)^(\.ends)\s+{re.escape(cell)}\s*$", r"\1", body)
+        names.append(name)
+        parts.append(body)
+    joined = "\n".join(parts)
+    if seed is None:
+        return joined, {}
+    return add_threshold_mismatch(joined, names, seed, sigma)

@@ -276,14 +276,16 @@ class Loop:
         self.pending_step = 0.0
         self.slips = 0
         self.cycles = 0
+        self.edges = None
 
     def step_reference(self, step):
         self.pending_step += step
 
-    def _trajectory(self, rates, end, run_from, pulse, half):
+    def _trajectory(self, rates, end, run_from, pulse, half, every=False):
         """Oscillator phase up to end: θ rises at each (start, frequency) of rates from run_from
         and stands still for D once the injected edge has passed. Returns the divided edges, the
-        end phase, t_phi, D and the pauses that reach past end."""
+        end phase, t_phi, D and the pauses that reach past end, and with every the time of each
+        oscillator edge (whole θ) as well."""
         parameters = self.parameters
         theta0 = self.theta
         stops = [(max(start, run_from), start + length - max(start, run_from), level)
@@ -354,6 +356,11 @@ class Loop:
                 count += 1
         later = [(max(start, end), start + length - max(start, end), level)
                  for start, length, level in stops if start + length > end]
+        if every:
+            edges = ([time_of(float(count)) for count in
+                      range(math.floor(theta0) + 1, math.floor(theta1) + 1)]
+                     if rates[0][1] > 0 else [])
+            return divided, theta1, tphi, delay, later, edges
         return divided, theta1, tphi, delay, later
 
     def _detector(self, reference, end, divided, shift):
@@ -430,8 +437,9 @@ class Loop:
         second = first
         for _ in range(30):
             half = 1 / (first + second) if first > 0 else parameters.injection_period_s / 2
+            rates = [(begin, first), (reference, second)]
             divided, theta1, tphi, delay, later = self._trajectory(
-                [(begin, first), (reference, second)], end, max(run_from, begin), pulse, half)
+                rates, end, max(run_from, begin), pulse, half)
             segments, pfd, since, slips = self._detector(reference, end, divided,
                                                          disturbance.get("detector", 0.0))
             up, dn = parameters.pump_currents(self.state[0], inj_en)
@@ -448,6 +456,9 @@ class Loop:
                 break
         frequency = ((first * (reference - begin) + second * (end - reference)) / length
                      if running else 0.0)
+        if self.edges is not None:
+            self.edges += self._trajectory(rates, end, max(run_from, begin), pulse, half,
+                                           every=True)[-1]
 
         # detector error and phase_ok at this cycle's reference edge
         shift = disturbance.get("detector", 0.0)
@@ -549,9 +560,18 @@ def settled(samples, tolerance=0.05e-12, span=50):
     return bool(np.all(np.isfinite(tail)) and np.ptp(tail) <= tolerance)
 
 
-def lock_point(parameters, ratio16=True, f_ref=250e6, band=None):
-    """Settled injection lock: band, vctrl, t_phi, D and the slope of D there."""
-    loop, band, samples = settle(parameters, ratio16, f_ref, True, band)
+def lock_point(parameters, ratio16=True, f_ref=250e6, band=None, cycles=600, start=None):
+    """Settled injection lock: band, vctrl, t_phi, D and the slope of D there.
+
+    start, a settled loop at band, is copied with these parameters in place of its own and run
+    on, so that a small change of the parameters settles in fewer cycles.
+    """
+    if start is not None:
+        if band is None:
+            raise ValueError("a start needs its band")
+        start = copy.deepcopy(start)
+        start.parameters = parameters
+    loop, band, samples = settle(parameters, ratio16, f_ref, True, band, cycles, start)
     last = samples[-1]
     half = 1 / (2 * last.frequency_hz)
     step = 0.25e-12
@@ -562,6 +582,25 @@ def lock_point(parameters, ratio16=True, f_ref=250e6, band=None):
             "tphi_s": last.tphi_s, "delay_s": last.delay_s, "error_s": last.error_s,
             "detuning_s": 1 / f_ref - ratio / last.frequency_hz, "slope": slope,
             "frequency_hz": last.frequency_hz}
+
+
+def static_offset(up, dn, reset):
+    """Detector error in lock from a pump mismatch over the reset pulse, positive for a late
+    divided edge: the weaker current must run alone for the time that makes up the difference."""
+    return reset * (dn - up) / up if dn > up else -reset * (up - dn) / dn
+
+
+def deterministic_jitter(loop, band, cycles=8):
+    """Peak-to-peak TIE of the oscillator's rising edges over whole reference cycles, run on
+    from a copy of a settled loop with injection on; the model has no noise, so this is its
+    deterministic jitter, taken as measure.dj_pp takes it from a transistor run."""
+    from tyrinjectclock import measure
+
+    run = copy.deepcopy(loop)
+    run.edges = []
+    for _ in range(cycles):
+        run.cycle(band, True, True, False, False, False)
+    return measure.dj_pp(run.edges, 1 / run.period)
 
 
 INPUTS = ("oscillator", "injection", "detector", "vctrl")

@@ -1,0 +1,43 @@
+import pytest
+
+from tyrinjectclock import mismatch
+
+CELLS = """.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+.ends inv
+.subckt buf a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends buf
+"""
+
+
+def test_copies_are_renamed_and_drawn_apart():
+    text, draws = mismatch.own_copies(CELLS, [("left", "inv"), ("right", "inv")], "s7", 7)
+    assert ".subckt inv_left_s7 a y vdd vss" in text
+    assert ".subckt inv_right_s7 a y vdd vss" in text
+    assert "buf" not in text
+    assert len(draws) == 4
+    assert draws["inv_left_s7.nn"] != draws["inv_right_s7.nn"]
+
+
+def test_copies_repeat_with_their_seed():
+    first = mismatch.own_copies(CELLS, [("one", "inv"), ("one", "buf")], "a", 3)
+    second = mismatch.own_copies(CELLS, [("one", "inv"), ("one", "buf")], "a", 3)
+    other = mismatch.own_copies(CELLS, [("one", "inv"), ("one", "buf")], "a", 4)
+    assert first == second
+    assert first[1] != other[1]
+
+
+def test_nominal_copies_carry_no_draws():
+    text, draws = mismatch.own_copies(CELLS, [("one", "inv")], "nominal")
+    assert draws == {}
+    assert "delvtrand" not in text
+    assert text.splitlines()[0] == ".subckt inv_one_nominal a y vdd vss"
+
+
+def test_zero_sigma_and_unknown_cells():
+    text, draws = mismatch.own_copies(CELLS, [("one", "inv")], "x", 1, sigma=0.0)
+    assert set(draws.values()) == {0.0}
+    with pytest.raises(ValueError):
+        mismatch.own_copies(CELLS, [("one", "nand")], "x", 1)
