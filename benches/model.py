@@ -185,7 +185,8 @@ def seeded(parameters, nominal_zero, detector, nominal_pump, pump):
     return dataclasses.replace(
         parameters,
         detector_zero_tphi_s=parameters.detector_zero_tphi_s + detector["zero_s"] - nominal_zero,
-        pump_up_a=scaled(parameters.pump_up_a, "up0"), pump_dn_a=scaled(parameters.pump_dn_a, "dn0"),
+        pump_up_a=scaled(parameters.pump_up_a, "up0"),
+        pump_dn_a=scaled(parameters.pump_dn_a, "dn0"),
         pump_up_inj_a=scaled(parameters.pump_up_inj_a, "up1"),
         pump_dn_inj_a=scaled(parameters.pump_dn_inj_a, "dn1"))
 
@@ -297,12 +298,14 @@ def mismatch_runs(corner, parameters, point, foot):
     run_line(corner, f"sampled model with each seed's detector-zero offset and pump currents, "
                      f"from the nominal lock until settled ({SEED_CYCLES} to {MOST_CYCLES} "
                      f"cycles)")
+    locked = [seed for seed in seeds if seed not in missing]
     worst = max(range(len(results)), key=lambda index: results[index]["dj_s"])
     check = model.lock_point(results[worst]["parameters"], True, F_REF, band=point["band"])
     check_dj = model.deterministic_jitter(check["loop"], check["band"], DJ_CYCLES)
-    print(f"seed {[s for s in seeds if s not in missing][worst]} from the analytic start over {SETTLE_CYCLES} cycles: t_phi "
-          f"{check['tphi_s'] * 1e12:.2f} ps ({(check['tphi_s'] - results[worst]['tphi_s']) * 1e12:+.3f}), "
-          f"dj {check_dj * 1e12:.2f} ps ({(check_dj - results[worst]['dj_s']) * 1e12:+.3f})")
+    moved = check["tphi_s"] - results[worst]["tphi_s"]
+    print(f"seed {locked[worst]} from the analytic start over {SETTLE_CYCLES} cycles: t_phi "
+          f"{check['tphi_s'] * 1e12:.2f} ps ({moved * 1e12:+.3f}), dj {check_dj * 1e12:.2f} ps "
+          f"({(check_dj - results[worst]['dj_s']) * 1e12:+.3f})")
     print(f"mismatch_settled = {int(all(found['settled'] for found in results))}")
     # a seed whose detector paths drop an edge has no lock point, so the worst figures over
     # the seeds are left out rather than given over the rest

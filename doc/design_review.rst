@@ -200,8 +200,11 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - serious
      - Shorten the reset path (the steered sources need no turn-on time) and hold DN to UP across
        the window, for example by servoing the NMOS bias from the dummy buffer's current.
-     - Pump and detector bench: charge per cycle against phase error at three ``vctrl`` points and
-       three corners with mismatch seeds (pending ``review_pump_offset``).
+     - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e: the pump offset
+       of 20 mismatch seeds at three ``vctrl`` points, injection off and on, reaches 17.2, 28.1
+       and 16.1 ps against the 2 ps budget, so the case holds and stays pending
+       (``review_pump_offset``, design note "Mismatch runs of the detector paths and the charge
+       pump").
    * - C2
      - The plan's line Delta = beta * (t_phi + t_p / 2) does not describe the transistors: D(0) is
        about 6 ps at tt, so the lock point has to sit on the rising part of D(t_phi), where the
@@ -218,15 +221,20 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        the dummy node away from ``vctrl``.
      - serious
      - A class-AB output or a larger source, or the servo of C1.
-     - Pump bench with ``inj_en`` high at the window ends, ss and ff, with seeds, printing the
-       dummy error (pending ``review_dummy_buffer``).
+     - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e, with 20 seeds:
+       the buffer's sink runs out at a window end with 9, 18 and 9 seeds, and at ss for the
+       nominal copy at the window top (dummy error up to 288 mV at ff). The case holds and stays
+       pending (``review_dummy_buffer``).
    * - C4
      - The buffer's slvt pmos pair has little headroom at the top of the window at 0.665 V, and
        less when cold.
      - serious
      - A complementary input pair, or a lower window top with the fine range re-derived.
-     - Buffer sweep of ``vctrl`` from 0.18 to 0.47 V at every corner and the crossings (pending
-       ``review_buffer_headroom``).
+     - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e: ``vctrl`` from
+       0.175 to 0.475 V at -40 C and at the corner's own temperature (at ss the low-supply cold
+       case). The nominal copy stays within 0.7 mV of ``vctrl`` near the window top when cold,
+       and the seeds reach 268, 200 and 313 mV there, where the buffer runs out as in C3
+       (pending ``review_buffer_headroom``). The crossings are pending (``crossings``).
    * - C5
      - The injection path (edge_latch, then pulse_gen) and the replica path (pulse_gen, then an
        edge_latch set by a pulse) are not copies of each other; the pulse-set latch slows near its
@@ -290,8 +298,11 @@ shared one. The results of the project's own runs are in the last column.
      - major
      - One ``edge_latch`` now sets both pulse generators. The other pairs remain and are to be
        shown with seeds.
-     - 20-seed run of the two paths at three corners (pending ``review_replica_mismatch``); the
-       model's ``dj_mismatch`` row.
+     - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e, 20 seeds: the
+       replica-path offset reaches 1.12, 1.69 and 1.41 ps, and the detector paths move the lock
+       point by up to 1.30, 1.93 and 1.03 ps. At ff seed 108 drops the replica path
+       (``ref_edge`` stops at 0.37 V). The model's ``dj_mismatch`` row misses at tt and ss
+       (5.87 and 6.85 ps) and has no figure at ff.
    * - D4
      - The description gave a pulse latency shorter than the ``edge_latch`` set delay ahead of it.
      - minor
@@ -389,6 +400,10 @@ covers it.
        the last t_phi at which D is within 0.5 ps of its early value.
      - ``loop`` bench prints ``foot_ps`` and ``foot_distance_ps`` (the transistor lock point's
        distance to the foot) and the ``model`` bench the model's, at every corner, sign-off run of commit bfc34da.
+       With 20 mismatch seeds the ``model`` bench prints ``foot_distance_min_ps``, held above
+       zero by the project's own row ``foot_distance_mismatch``: -0.13 ps at tt, 11.04 ps at ss,
+       none at ff (seed 108 drops the replica path), through ``signoff sim`` on commit b06a04e;
+       the row stands in ``signoff/pending``.
    * - L7
      - ``benches/loop.py`` loaded ``benches/osc.py`` by its file path, and two benches repeated the
        tuning-chain netlist.

@@ -93,6 +93,44 @@ bottom of the window, so the tracking loop's share of the correction depends on 
 puts ``vctrl``. The ``loop`` bench therefore runs the model at the preset code of its transistor
 run (design note "Model: the step response must run at the transistor run's code").
 
+Deterministic jitter
+--------------------
+
+The model has no noise, so the spread of its oscillator edges in lock is deterministic jitter.
+``deterministic_jitter`` runs a copy of the settled loop on for eight reference cycles with every
+oscillator edge recorded (the times at which the phase reaches a whole number, each pause of ``D``
+included) and takes the peak-to-peak TIE over whole reference cycles with ``measure.dj_pp``, as
+the ``loop`` bench does for the transistors. With the pump quiet this is the injection sawtooth,
+15/16 of the detuning at N = 16; with the pump on it also carries the ripple of ``v̄_ctrl``.
+
+Mismatch
+--------
+
+The lock point is set by the detector's zero and by the pump's currents, so the ``model`` bench
+runs both under threshold mismatch (``delvtrand``, sigma 10 mV/sqrt(nfin), seeds 101 to 120) and
+locks the model once per seed. Each seed has its own renamed copy of every subcircuit involved, so
+that two instances of one cell differ from each other.
+
+The detector paths are one transient of a nominal copy and the 20 seeds' copies, each fed by its
+own kit buffers from shared sources. A copy holds the injection ``edge_latch``, both
+``pulse_gen`` cells, ``pulse_latch`` with ``replica_load``, both ``retimer`` cells and the
+``edge_latch`` pair ahead of the phase detector, with the injection gate, an ``outp`` copy and the
+phase detector's input gates as loads. The oscillator is left out, and an ``outp``-like edge from a
+kit buffer clocks the divided path's retimer, so only each seed's offset against the nominal copy
+(``t_phi0`` of the seed minus that of the nominal copy) is carried into the model. The replica-path
+offset is the part of it from the injection pulse against ``ref_edge``.
+
+The pump is one dc run of a nominal copy and the seeds' copies, each with a 10 uA bench bias in
+place of the bias cell. Each seed's four current curves enter the model scaled by their ratio to
+the nominal copy's, so the parameters measured with the bias cell keep their level. The same run
+holds injection on with both sources steered to the dummy node and sweeps ``vctrl`` from 0.175 to
+0.475 V, at the corner's temperature and at -40 C, for the dummy node's error and the current left
+in the dummy buffer's output sink.
+
+Each seed's lock starts from a copy of the nominal settled loop with the seed's parameters and runs
+300 cycles, then 100 more at a time until it has settled, at most 1200 in all. The seed with the largest deterministic jitter is locked again from the analytic start
+over 600 cycles, and the bench prints the difference.
+
 Parameters
 ----------
 
@@ -192,6 +230,41 @@ runs after it are at N = 16 and 250 MHz.
 At tt the drift case fails. A code picked from the tuning at -40 C leaves -50.2% of the fine range
 at 125 C (the target lies beyond the window), and one picked at 125 C leaves -40.3% at -40 C, and
 the model locks in neither case (``doc/notes/model-drift.md``).
+
+The deterministic jitter and the mismatch figures below are from one run of the ``model`` bench
+through ``signoff sim`` at each corner on commit b06a04e, schematic. The transistor loop's figure
+is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
+replica path, so the worst figures there are over the other 19 seeds and the bench prints none
+(design note "Mismatch runs of the detector paths and the charge pump").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - deterministic jitter, nominal (``dj_model_pp_ps``)
+     - 2.95 ps
+     - 4.24 ps
+     - 1.11 ps
+   * - deterministic jitter of the transistor loop (``loop.dj_pp_ps``)
+     - 2.86 ps
+     - 3.07 ps
+     - 1.57 ps
+   * - deterministic jitter, worst of 20 seeds (``dj_mismatch_pp_ps``)
+     - 5.87 ps
+     - 6.85 ps
+     - 3.89 ps (19 seeds)
+   * - distance to the foot of D, least seed (``foot_distance_min_ps``)
+     - -0.13 ps
+     - 11.04 ps
+     - 5.58 ps (19 seeds)
+   * - slope of D at the lock point, least seed (``slope_mismatch_min``)
+     - -0.003
+     - 0.236
+     - -0.152 (19 seeds)
 
 ``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
 logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or

@@ -67,12 +67,18 @@ def test_injection_decay_follows_one_minus_slope(slope):
     assert ratios == pytest.approx(np.full(6, 1 - slope), abs=0.01)
 
 
-def test_lock_where_delay_equals_detuning():
+def quiet_lock(cycles=200):
+    """A loop with the pump quiet, run into injection lock 0.08% fast."""
     parameters = quiet(model.typical())
     band = model.search_band(parameters, True, F_REF)
     vctrl = parameters.vctrl_for(band, 16 * F_REF * 1.0008)
     loop = model.Loop(parameters, True, F_REF, vctrl=vctrl, bias_up=True)
-    last = run(loop, band, 200)[-1]
+    last = run(loop, band, cycles)[-1]
+    return parameters, band, loop, last
+
+
+def test_lock_where_delay_equals_detuning():
+    parameters, band, loop, last = quiet_lock()
     detuning = PERIOD - 16 / last.frequency_hz
     assert detuning > 2e-12
     assert last.delay_s == pytest.approx(detuning, abs=0.01e-12)
@@ -303,11 +309,7 @@ def test_pump_stops_at_the_rails():
 
 
 def test_every_oscillator_edge_is_recorded():
-    parameters = quiet(model.typical())
-    band = model.search_band(parameters, True, F_REF)
-    vctrl = parameters.vctrl_for(band, 16 * F_REF * 1.0008)
-    loop = model.Loop(parameters, True, F_REF, vctrl=vctrl, bias_up=True)
-    run(loop, band, 100)
+    _, band, loop, _ = quiet_lock(100)
     loop.edges = []
     run(loop, band, 5)
     assert len(loop.edges) == 80
@@ -317,11 +319,7 @@ def test_every_oscillator_edge_is_recorded():
 def test_deterministic_jitter_is_the_injection_sawtooth():
     # with the pump quiet the loop locks where D equals the detuning, and the injection takes
     # that out at one edge a reference cycle, so the TIE over 16 edges spans 15/16 of it
-    parameters = quiet(model.typical())
-    band = model.search_band(parameters, True, F_REF)
-    vctrl = parameters.vctrl_for(band, 16 * F_REF * 1.0008)
-    loop = model.Loop(parameters, True, F_REF, vctrl=vctrl, bias_up=True)
-    last = run(loop, band, 200)[-1]
+    _, band, loop, last = quiet_lock()
     detuning = PERIOD - 16 / last.frequency_hz
     assert model.deterministic_jitter(loop, band) == pytest.approx(15 / 16 * detuning,
                                                                    rel=0.02)

@@ -412,6 +412,11 @@ def window_edge(passed, blocked):
 
 
 # pump currents, clamps and window voltages at dc, with the bias cell
+DRIVES = """vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vinj inj 0 0"""
 PUMP = """
 .include {kit}
 vsupply vdd 0 {{vdd}}
@@ -419,11 +424,7 @@ venable enable_in 0 {{vdd}}
 xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
 xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
 .option gminsteps=0
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vinj inj 0 0
+{drives}
 vhl hold_low 0 0
 vhm hold_mid 0 0
 vhh hold_high 0 0
@@ -463,7 +464,8 @@ def pump(corner, paths, temp=None):
         runs.append(f"print i(vmeter) > clamp_{hold}.txt")
         runs.append(f"alter v{hold} dc = 0")
         clamps.append(hold)
-    log = ngspice.run_settling("pump", PUMP.format(kit=paths["kit"], runs="\n".join(runs)),
+    log = ngspice.run_settling("pump", PUMP.format(kit=paths["kit"], drives=DRIVES,
+                                                   runs="\n".join(runs)),
                                temp=temp)
     window = {}
     for node in ("vlow", "vmid", "vhigh"):
@@ -787,11 +789,7 @@ vsupply vdd 0 {{vdd}}
 vlow vlow 0 0.2
 vmid vmid 0 0.325
 vhigh vhigh 0 0.45
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vinj inj 0 0
+{drives}
 vcontrol vctrl 0 0.325
 """
 PUMP_COPY = """
@@ -840,7 +838,7 @@ def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
     cold = corner_temperature(corner, temp) != COLD
     if cold:
         runs += [f"option temp={COLD:g}", sweep, f"wrdata pump_mismatch_cold.txt {dummies}"]
-    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist)]
+    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, drives=DRIVES)]
                      + [PUMP_COPY.format(tag=tag, bias=PUMP_BIAS) for tag in tags]
                      + [".control"] + runs + [".endc"])
     ngspice.run_settling("pump_mismatch", body, temp=temp)
