@@ -10,9 +10,13 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# the whole transistor loop from the preset start until it has settled
+# the whole transistor loop from the preset start until it has settled; a run away from
+# N = 16 at 250 MHz gets its own folder unless OUT names one
+LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)))
+
 loop:
-	LOOP_CYCLES=$(or $(CYCLES),60) $(SIM) loop --corner $(CORNER)
+	LOOP_CYCLES=$(or $(CYCLES),60) LOOP_RATIO=$(or $(RATIO),16) LOOP_FREF=$(or $(FREF),250) \
+	$(SIM) loop --corner $(CORNER) $(if $(LOOP_OUT),--out $(LOOP_OUT))
 
 loop-ci:
 	$(SIM) loop --corner $(CORNER)

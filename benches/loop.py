@@ -11,8 +11,34 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tyrinjectclock import blocks, measure, model, ngspice, tuning  # noqa: E402
 
-RATIO = 16
-F_REF = 250e6
+RATIOS = (12, 16)
+REFERENCES_MHZ = (250.0, 281.25)
+
+
+def settings(environment):
+    """Divide ratio and reference frequency (Hz) from LOOP_RATIO and LOOP_FREF (MHz), by default
+    N = 16 at 250 MHz as the sign-off runs."""
+    ratio_text = environment.get("LOOP_RATIO", "").strip() or "16"
+    reference_text = environment.get("LOOP_FREF", "").strip() or "250"
+    try:
+        ratio = int(ratio_text)
+    except ValueError:
+        ratio = None
+    if ratio not in RATIOS:
+        raise ValueError(f"LOOP_RATIO={ratio_text!r}: the ratio must be 12 or 16")
+    try:
+        reference = float(reference_text)
+    except ValueError:
+        reference = None
+    if reference not in REFERENCES_MHZ:
+        raise ValueError(f"LOOP_FREF={reference_text!r}: the reference must be 250 or 281.25 (MHz)")
+    return ratio, reference * 1e6
+
+
+try:
+    RATIO, F_REF = settings(os.environ)
+except ValueError as failure:
+    sys.exit(f"loop: {failure}")
 PERIOD = 1 / F_REF
 TARGET = RATIO * F_REF
 EARLY = 60e-12
@@ -49,7 +75,7 @@ vcode1 b1 0 {{vdd*{bit1}}}
 vcode2 b2 0 {{vdd*{bit2}}}
 vcode3 b3 0 {{vdd*{bit3}}}
 vcode4 b4 0 {{vdd*{bit4}}}
-vratio ratio16 0 {{vdd}}
+vratio ratio16 0 {{vdd*{ratio16}}}
 vhold_low hold_low 0 0
 vhold_mid hold_mid 0 0
 vhold_high hold_high 0 0
@@ -122,7 +148,7 @@ def deck(corner, paths, code, control, reference, inject, stop, name, step=TIME_
     return BENCH.format(kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
                         top=ROOT / "ip/tyrinjectclock.sp", code=code, vctrl=f"{control:.5f}",
                         reference=reference, inject=inject, step=step, stop=stop, name=name,
-                        **bits)
+                        ratio16=int(RATIO == 16), **bits)
 
 
 def traces(name):
@@ -227,7 +253,8 @@ def plot(rows, corner, path):
     lower.plot(index, [row["vctrl"] for row in rows], marker=".", color="tab:red")
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("reference cycle")
-    upper.set_title(f"whole transistor loop, {corner}, N = {RATIO}, reference 60 ps early")
+    upper.set_title(f"whole transistor loop, {corner}, N = {RATIO} at {F_REF / 1e6:g} MHz, "
+                    f"reference 60 ps early")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -239,8 +266,8 @@ def model_step(corner, code):
     # the law near the run's code is all the step needs
     codes = tuple(sorted({max(code - NEAR, 0), code, min(code + NEAR, 31)}))
     parameters, _ = blocks.measure_with_figures(corner, parts=STEP_PARTS, codes=codes,
-                                                fine_code=code)
-    response = model.step_response(parameters, True, F_REF, STEP, STEP_CYCLES, band=code)
+                                                fine_code=code, target=TARGET)
+    response = model.step_response(parameters, RATIO == 16, F_REF, STEP, STEP_CYCLES, band=code)
     return parameters, response
 
 
@@ -314,10 +341,11 @@ def main():
     lock_tphi = np.nanmean(tphi[-MEASURED:])
     spent = ngspice.CPU_SECONDS["loop"]
 
-    print(f"run: loop at {corner['name']}, whole transistor loop, N = {RATIO}, "
-          f"{F_REF / 1e6:g} MHz, {len(rows)} reference cycles from code {code} and vctrl "
-          f"{control:.4f} V, reference {EARLY * 1e12:g} ps early; jitter, spur and power over the "
-          f"{MEASURED} cycles before the last; {TIME_STEP * 1e12:g} ps time-step limit")
+    print(f"run: loop at {corner['name']}, whole transistor loop, N = {RATIO} at "
+          f"{F_REF / 1e6:g} MHz ({TARGET / 1e9:g} GHz), {len(rows)} reference cycles from code "
+          f"{code} and vctrl {control:.4f} V, reference {EARLY * 1e12:g} ps early; jitter, spur "
+          f"and power over the {MEASURED} cycles before the last; {TIME_STEP * 1e12:g} ps "
+          f"time-step limit")
     print(f"run: step at {corner['name']}, the same whole transistor run, reference "
           f"{STEP * 1e12:g} ps later from cycle {CYCLES}, against "
           f"the model at the same code with parameters of this bench "

@@ -27,12 +27,19 @@ RAMP = (15, 40, 70, 95)
 SKEWS = (-38, -28, -18, 18, 28, 38)
 
 
+def stretch(target):
+    """Factor on a run length sized for TARGET, so a slower target still sees the same number of
+    oscillator periods; a faster one keeps the length."""
+    return max(1.0, TARGET / target)
+
+
 def corner_temperature(corner, temp):
     return corner["temp"] if temp is None else temp
 
 
 # oscillator tuning
-def tune(corner, paths, codes=CODES, fine_code=None, temp=None, name="tune", fine=FINE):
+def tune(corner, paths, codes=CODES, fine_code=None, temp=None, name="tune", fine=FINE,
+         target=TARGET):
     """Free-running frequency at the window points of codes, and at more vctrl points of one code.
 
     Returns {(code, vctrl): hz}. fine_code None picks the code nearest the target at mid-window.
@@ -64,7 +71,7 @@ def tune(corner, paths, codes=CODES, fine_code=None, temp=None, name="tune", fin
         run(code, tuning.CONTROLS)
     if fine_code is None:
         law = fit_tuning(table)
-        fine_code = model.search_band(law, True, TARGET / 16)
+        fine_code = model.search_band(law, True, target / 16)
     if fine:
         run(fine_code, fine)
     return table, fine_code
@@ -162,7 +169,7 @@ def pulse_runs(name, paths, vdd, points, stop, temp):
     return {label: ngspice.read_table(where / f"{label}.txt", 2) for *_, label in points}
 
 
-def injection(corner, paths, code, control, temp=None):
+def injection(corner, paths, code, control, temp=None, target=TARGET):
     """D(t_phi) from well before the ramp start to the end of ramp_a, with the inj bench's
     definitions: t_phi is the inj 50% rise minus the outp 50% rise that starts ramp_a, D the delay
     of the next outp 50% fall against the run without a pulse."""
@@ -170,7 +177,7 @@ def injection(corner, paths, code, control, temp=None):
     # the pulsed runs repeat the free run up to their pulse, so its start-up cancels in D and
     # the pulse can come early
     settle, probe, never = 0.2e-9, 0.05e-9, 1.0
-    stop = settle + 0.6e-9
+    stop = settle + 0.6e-9 * stretch(target)
     tables = pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
                                                  (code, control, never, "inj_free")], stop, temp)
     ptime, (_, pinj) = tables["inj_probe"]
@@ -296,7 +303,7 @@ wrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)
 """
 
 
-def detector_zero(corner, paths, code, control, temp=None):
+def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
     """t_phi at which the detector sees zero error: inj minus ref_edge, plus the divided path's
     delay from the outp edge that its retimer takes to div_edge.
 
@@ -310,7 +317,7 @@ def detector_zero(corner, paths, code, control, temp=None):
     tuning.run_preset("zero", lambda high, low: ZERO.format(
         kit=paths["kit"], load=ROOT / "benches/serializer_load.sp", control=f"{control:.5f}",
         edge=edge, rise=edge + 20e-12, data=data, data_rise=data + 20e-12, high=high, low=low,
-        stop=0.8e-9, **bits), temp)
+        stop=0.8e-9 * stretch(target), **bits), temp)
     time, (outp, inj, ref_edge, div_edge, retimed) = ngspice.read_table(
         ngspice.folder() / "zero.txt", 5)
     pulse = crossings(time, inj, vdd / 2)
@@ -593,9 +600,11 @@ def measure(corner, parts=PARTS, codes=CODES, temp=None):
     return measure_with_figures(corner, parts, codes, temp)[0]
 
 
-def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=None):
+def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=None,
+                         target=TARGET):
     """measure, and the figures behind each part; fine_code is the code tuned at more vctrl
-    points (by default the one nearest the target)."""
+    points (by default the one nearest target). The injection and detector zero are measured
+    at target."""
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise ValueError(f"unknown parts {sorted(unknown)}")
@@ -607,7 +616,8 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
     figures = {}
 
     if "tuning" in parts:
-        table, fine_code = tune(corner, paths, codes, fine_code=fine_code, temp=temp)
+        table, fine_code = tune(corner, paths, codes, fine_code=fine_code, temp=temp,
+                                target=target)
         parameters = fit_tuning(table, parameters)
         parameters.measured.append("tuning")
         figures["tuning_table"] = table
@@ -626,10 +636,10 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
                 parameters, pump_v=pumped["volts"], pump_up_a=pumped["up0"],
                 pump_dn_a=pumped["dn0"], pump_up_inj_a=pumped["up1"], pump_dn_inj_a=pumped["dn1"])
             parameters.measured.append("pump")
-    code = model.search_band(parameters, True, TARGET / 16)
-    control = parameters.vctrl_for(code, TARGET) or parameters.window_mid_v
+    code = model.search_band(parameters, True, target / 16)
+    control = parameters.vctrl_for(code, target) or parameters.window_mid_v
     if "injection" in parts:
-        injected = injection(corner, paths, code, control, temp=temp)
+        injected = injection(corner, paths, code, control, temp=temp, target=target)
         parameters = dataclasses.replace(
             parameters, injection_tphi_s=[float(t) for t in injected["tphi_s"]],
             injection_delay_s=[float(d) for d in injected["delay_s"]],
@@ -637,7 +647,7 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
         parameters.measured.append("injection")
         figures["injection"] = injected
     if "detector" in parts:
-        zero = detector_zero(corner, paths, code, control, temp=temp)
+        zero = detector_zero(corner, paths, code, control, temp=temp, target=target)
         window = detector(corner, paths, temp=temp)
         parameters = dataclasses.replace(
             parameters, detector_zero_tphi_s=zero["zero_tphi_s"],
