@@ -81,7 +81,8 @@ def test_reference_follows_the_setting(monkeypatch):
 def test_block_runs_lengthen_only_below_the_sign_off_target():
     from tyrinjectclock import blocks
 
-    assert blocks.stretch(4.0e9) == 1.0
-    assert blocks.stretch(4.5e9) == 1.0
-    assert blocks.stretch(3.0e9) == pytest.approx(4 / 3)
-    assert 0.6e-9 * blocks.stretch(blocks.TARGET) == 0.6e-9
+    assert blocks.run_length(0.6e-9, 4, blocks.TARGET) == 0.6e-9
+    assert blocks.run_length(0.6e-9, 4, 4.5e9) == 0.6e-9
+    assert blocks.run_length(0.6e-9, 4, 3.0e9) == pytest.approx(4 / 3.0e9)
+    assert blocks.run_length(0.8e-9, 3.2, 3.375e9) == pytest.approx(3.2 / 3.375e9)
+    assert blocks.run_length(0.8e-9, 1, 3.0e9) == 0.8e-9

@@ -27,10 +27,10 @@ RAMP = (15, 40, 70, 95)
 SKEWS = (-38, -28, -18, 18, 28, 38)
 
 
-def stretch(target):
-    """Factor on a run length sized for TARGET, so a slower target still sees the same number of
-    oscillator periods; a faster one keeps the length."""
-    return max(1.0, TARGET / target)
+def run_length(sized, periods, target):
+    """A run length sized for TARGET, or periods of the oscillator at a slower target where
+    that is longer."""
+    return sized if target >= TARGET else max(sized, periods / target)
 
 
 def corner_temperature(corner, temp):
@@ -177,7 +177,7 @@ def injection(corner, paths, code, control, temp=None, target=TARGET):
     # the pulsed runs repeat the free run up to their pulse, so its start-up cancels in D and
     # the pulse can come early
     settle, probe, never = 0.2e-9, 0.05e-9, 1.0
-    stop = settle + 0.6e-9 * stretch(target)
+    stop = settle + run_length(0.6e-9, 4, target)
     tables = pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
                                                  (code, control, never, "inj_free")], stop, temp)
     ptime, (_, pinj) = tables["inj_probe"]
@@ -317,7 +317,7 @@ def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
     tuning.run_preset("zero", lambda high, low: ZERO.format(
         kit=paths["kit"], load=ROOT / "benches/serializer_load.sp", control=f"{control:.5f}",
         edge=edge, rise=edge + 20e-12, data=data, data_rise=data + 20e-12, high=high, low=low,
-        stop=0.8e-9 * stretch(target), **bits), temp)
+        stop=run_length(0.8e-9, 3.2, target), **bits), temp)
     time, (outp, inj, ref_edge, div_edge, retimed) = ngspice.read_table(
         ngspice.folder() / "zero.txt", 5)
     pulse = crossings(time, inj, vdd / 2)
