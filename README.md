@@ -107,6 +107,22 @@ The temperature drift after lock does not hold (`drift_lock`, unmet after three 
 the logic's flow, its layout plot, the doubled wire loads and the datasheet are not built; each
 stands in `signoff/pending` with its reason.
 
+## Loop at N = 12 and at 281.25 MHz
+
+`make loop` also runs the whole transistor loop at N = 12 or at the top of the reference range
+(`RATIO=12`, `FREF=281.25`). The ratio pin, the preset, the reference and the model's step response
+then follow the setting, and the run goes to its own folder. One run at ff was made for each of the
+two settings below, with 60 cycles before the step (`loop` bench through `signoff sim`, schematic,
+timed with `/usr/bin/time`, each beside one other run on two cores). Both stopped early on a time
+step too small in the solver, so neither gave a lock verdict, deterministic jitter, spur, step
+error, lock point or distance to the foot, and both stand in `signoff/pending` (note Loop bench at
+N = 12 and at 281.25 MHz).
+
+| setting | commit | outcome | preset | cycles run | CPU | wall |
+|---|---|---|---|---|---|---|
+| N = 12, 250 MHz (3.0 GHz) | 62e1d4b | stopped at 21.40 ns, not settling: the divider's first count was 16 periods and the loop was slipping | code 2, 0.3115 V | 5 of 68 | 514 s | 6.0 min |
+| N = 16, 281.25 MHz (4.5 GHz) | 908c434 | stopped at 21.53 ns while settling, detector error -17 ps in cycle 4 | code 7, 0.2967 V | 5 of 68 | 389 s | 5.3 min |
+
 ## Set-up on a fresh machine
 
 ```
@@ -139,7 +155,7 @@ each part not yet built.
 |---|---|
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run` on the whole configuration |
-| `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count) |
+| `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count, `RATIO=12` and `FREF=281.25` the setting, `OUT=` the folder) |
 | `make loop-ci CORNER=tt` | the `loop` bench as CI runs it |
 | `make model MODE=16` | the model from cold start at tt with the logic in the loop, and its step response against the transistors' (`MODE=12` for N = 12) |
 | `make noise` | the random-jitter estimate by source at ss, ff and tt, and the phase-noise plot |
