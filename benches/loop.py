@@ -15,23 +15,23 @@ RATIOS = (12, 16)
 REFERENCES_MHZ = (250.0, 281.25)
 
 
+def choice(environment, name, default, read, allowed, meaning):
+    text = environment.get(name, "").strip() or default
+    try:
+        value = read(text)
+    except ValueError:
+        value = None
+    if value not in allowed:
+        raise ValueError(f"{name}={text!r}: {meaning}")
+    return value
+
+
 def settings(environment):
     """Divide ratio and reference frequency (Hz) from LOOP_RATIO and LOOP_FREF (MHz), by default
     N = 16 at 250 MHz as the sign-off runs."""
-    ratio_text = environment.get("LOOP_RATIO", "").strip() or "16"
-    reference_text = environment.get("LOOP_FREF", "").strip() or "250"
-    try:
-        ratio = int(ratio_text)
-    except ValueError:
-        ratio = None
-    if ratio not in RATIOS:
-        raise ValueError(f"LOOP_RATIO={ratio_text!r}: the ratio must be 12 or 16")
-    try:
-        reference = float(reference_text)
-    except ValueError:
-        reference = None
-    if reference not in REFERENCES_MHZ:
-        raise ValueError(f"LOOP_FREF={reference_text!r}: the reference must be 250 or 281.25 (MHz)")
+    ratio = choice(environment, "LOOP_RATIO", "16", int, RATIOS, "the ratio must be 12 or 16")
+    reference = choice(environment, "LOOP_FREF", "250", float, REFERENCES_MHZ,
+                       "the reference must be 250 or 281.25 (MHz)")
     return ratio, reference * 1e6
 
 
