@@ -123,6 +123,11 @@ N = 12 and at 281.25 MHz).
 | N = 12, 250 MHz (3.0 GHz) | 62e1d4b | stopped at 21.40 ns, not settling: the divider's first count was 16 periods and the loop was slipping | code 2, 0.3115 V | 5 of 68 | 514 s | 6.0 min |
 | N = 16, 281.25 MHz (4.5 GHz) | 908c434 | stopped at 21.53 ns while settling, detector error -17 ps in cycle 4 | code 7, 0.2967 V | 5 of 68 | 389 s | 5.3 min |
 
+The same two decks with 10 aF on every node (`cshunt=1e-17`), run by hand at ff, went through all
+68.5 cycles and locked by the bench's rule: at N = 12 from cycle 12 with 2.53 ps of deterministic
+jitter and a spur of -47.2 dBc, at 281.25 MHz from cycle 1 with 2.14 ps and -46.4 dBc. These are
+scratch runs outside the bench, with no step error.
+
 ## Set-up on a fresh machine
 
 ```

@@ -39,6 +39,21 @@ not probed). At tt the same setting started at code 6 and counted 12 from the fi
 assumes that the first divided interval is already N periods long. The alignment run cannot see the
 second divided edge, because `div_edge` is not cleared before the first reference edge.
 
+## The same decks with 10 aF a node
+
+Both failing decks were run by hand to their end with `cshunt=1e-17` and nothing else changed, and
+their waveforms were read with the bench's own cycle, lock, jitter and spur functions (scratch runs
+at ff, schematic; no model step, so no step error or foot). Both ran through all 68.5 cycles.
+
+| setting | locked by the bench's rule | from cycle | DJ | spur | `tphi_ps` | detector error | CPU |
+|---|---|---|---|---|---|---|---|
+| N = 12, 250 MHz | yes | 12 | 2.53 ps | -47.2 dBc | -0.03 | -5.9 ps | 1863 s |
+| N = 16, 281.25 MHz | yes | 1 | 2.14 ps | -46.4 dBc | -3.80 | -2.0 ps | 1790 s |
+
+At N = 12 the loop came back from the long first count after 11 to 14 edges a cycle in cycles 1
+to 8. The detector error then crept from -17.6 ps (cycle 18) to -4.9 ps (cycle 58) while `vctrl`
+fell by 2.3 mV, too slowly to fail the bench's drift rule (0.01 ps of detuning a cycle).
+
 ## Dry checks at tt
 
 Before the ff runs both settings ran at tt with 16 cycles before the step (`loop` bench through
