@@ -1,8 +1,9 @@
 CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
+JOBS ?= 1
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic osc inj pfd pump divider pulse buffer duty junction
+.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction
 
 test:
 	python3 -m pytest -q tests
@@ -33,3 +34,7 @@ noise:
 
 logic:
 	$(SIM) logic --corner tt
+
+# osc, duty, inj and loop at every corner, at the own wire load and at twice it, into README.md
+wireload:
+	python3 benches/wireload.py --jobs $(JOBS)

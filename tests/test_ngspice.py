@@ -74,6 +74,16 @@ def test_temperature_run(monkeypatch, tmp_path):
     assert not ngspice.temperature_run()
 
 
+def test_temperature_run_with_parameter(monkeypatch, tmp_path):
+    corner_env(monkeypatch, "ff", -40)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ff_cwire_2.55e-16_temp_-40"))
+    assert ngspice.temperature_run()
+    assert not ngspice.own_temperature()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "ff_cwire_2.55e-16"))
+    assert not ngspice.temperature_run()
+    assert ngspice.own_temperature()
+
+
 def test_unknown_corner_is_an_error(monkeypatch):
     corner_env(monkeypatch, "nokit", 25)
     with pytest.raises(ngspice.SimulationError, match="nokit"):

@@ -54,9 +54,13 @@ def own_temperature():
 
 
 def temperature_run():
-    """True where signoff runs the bench for a row's temperature list, in a folder CORNER_temp_T."""
+    """True where signoff runs the bench for a row's temperature list, in a folder CORNER_temp_T.
+
+    A parameter set with signoff sim --at goes into the name ahead of the temperature
+    (ff_cwire_2.55e-16_temp_-40), and the folder without _temp_ is still the own run.
+    """
     name = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve().name
-    return bool(re.fullmatch(rf"{re.escape(corner()['name'])}_temp_.+", name))
+    return bool(re.fullmatch(rf"{re.escape(corner()['name'])}(_.+)?_temp_[^_]+", name))
 
 
 def folder():

@@ -107,6 +107,19 @@ The temperature drift after lock does not hold (`drift_lock`, unmet after three 
 the logic's flow, its layout plot, the doubled wire loads and the datasheet are not built; each
 stands in `signoff/pending` with its reason.
 
+## Doubled wire loads
+
+Nothing analog is drawn on ASAP7, so doubled wire loads stand in for the layout's. `make wireload`
+runs the `osc`, `duty`, `inj` and `loop` benches at every corner through `signoff sim`, once at the
+corner's own `cwire` and once at twice it (`--at cwire=`), each run in its own folder under
+`build/wireload/`. The one parameter sets every `{cwire}` of the cells and of the benches, since
+it reaches the header that signoff writes and `SIGNOFF_CWIRE`, which the command benches read.
+The oscillator rows keep their temperature list, so each `osc` run also covers -40 C and 125 C.
+A row is marked where it fails or keeps less than 3% of its limit at twice the wire load.
+
+<!-- make wireload: begin -->
+<!-- make wireload: end -->
+
 ## Set-up on a fresh machine
 
 ```
@@ -145,9 +158,9 @@ each part not yet built.
 | `make noise` | the random-jitter estimate by source at ss, ff and tt, and the phase-noise plot |
 | `make logic` | the logic bench and its reset test |
 | `make osc`, `inj`, `pfd`, `pump`, `divider`, `pulse`, `buffer`, `duty`, `junction` | one bench at `CORNER` through `signoff sim` |
+| `make wireload JOBS=4` | the doubled wire loads (above), `JOBS` runs side by side |
 
-The specification's targets `make wireload` and `make datasheet` do not exist yet; they stand in
-`signoff/pending`.
+The specification's target `make datasheet` does not exist yet; it stands in `signoff/pending`.
 
 ## Corners
 
