@@ -124,8 +124,8 @@ class Run:
 
     def collect(self):
         """Figures of every run folder, each checked for the wire load it was given."""
-        if self.status:
-            self.problems.append(f"signoff sim exited with {self.status}")
+        # signoff sim also exits 1 for a row that is unmet or not judged at this corner, so the
+        # exit status alone does not say that a bench failed
         base = self.folder / "spec" / self.bench
         folders = sorted(path for path in base.glob("*") if path.is_dir()) if base.exists() else []
         if not folders:
@@ -144,9 +144,9 @@ class Run:
             log = folder / "command.log" if (folder / "command.log").exists() else folder / "run.log"
             text = log.read_text(errors="replace") if log.exists() else ""
             found = figures(text)
-            if not found:
-                last = text.strip().splitlines()[-1:] or ["no log"]
-                self.problems.append(f"{folder.name}: {last[0].strip()}")
+            last = (text.strip().splitlines() or ["no log"])[-1].strip()
+            if not found or last.startswith(f"{self.bench}:"):
+                self.problems.append(f"{folder.name}: {last}")
             temperature = float(re.search(rf"^\.temp ({NUMBER})", head, re.M).group(1))
             place = temperature if "_temp_" in folder.name else None
             self.places[place] = found
