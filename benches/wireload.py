@@ -153,18 +153,9 @@ class Run:
         return self
 
     def figure(self, name, temperature):
-        """A figure of the run at a row's temperature, or of its own run where temperature is None.
-
-        A row at the corner's own temperature is read from the own run, and where signoff ran
-        that temperature once for both, from the run of the list.
-        """
-        if temperature is None:
-            found = self.places.get(None)
-            if found is None:
-                found = self.places.get(float(self.corner["temp"]), {})
-        else:
-            found = self.places.get(float(temperature), {})
-        return found.get(name)
+        """A figure at a row's temperature, or of the own run where temperature is None."""
+        place = None if temperature is None else float(temperature)
+        return self.places.get(place, {}).get(name)
 
 
 def plan(config, benches, corners):
