@@ -336,8 +336,12 @@ covers it.
      - serious
      - The oscillator and its tuning chain were scaled for random jitter
        (``doc/notes/ico-scale.md``), holding every oscillator row at least 3% inside its limit.
-     - ``osc`` bench at every corner and both temperature ends, sign-off run of commit bfc34da; the doubled wire loads are
-       pending (``wireload``).
+     - ``osc`` bench at every corner and both temperature ends, sign-off run of commit bfc34da.
+       With every wire load doubled (``make wireload`` on a clean clone of commit 036aa9e,
+       schematic) the highest band at ss and -40 C reaches 5.133 GHz (6.9% inside) and every
+       oscillator row keeps at least 6.9%. The ``loop`` bench stops at 2x at every corner in
+       its detector measurement (note "loop: detector measurement fails with doubled wire
+       loads"), pending as ``wireload_*``.
    * - L3
      - The divider bench runs at 4 GHz only, while the oscillator reaches about 10 GHz at ff (code
        31, window top), where the search's probes run; a divider that drops edges there lets the

@@ -1,0 +1,51 @@
+# loop: detector measurement fails with doubled wire loads
+
+## What was seen
+
+`make wireload` on a clean clone of commit 036aa9e (schematic, every wire load at twice the
+corner's `cwire`) ran the `loop` bench at every corner. Each 2x run finished its whole transistor
+loop and then stopped in the detector part of the model's parameters, so the bench printed no
+figure and every loop row is a failed run in the table of the README's section Doubled wire loads.
+
+| corner | cwire at 2x | where the bench stopped |
+|---|---|---|
+| tt | 0.30 fF | phase_ok is low at every swept skew |
+| ss | 0.345 fF | detector: no whole pump pulse at -38 ps |
+| ff | 0.255 fF | phase_ok is low at every swept skew |
+
+The detector deck sets both edge latches from 9 ps pulses through kit inverters and moves the
+divided edge by -38, -28, -18, 18, 28 and 38 ps. At the own wire load `phase_ok` holds at +/-18 ps
+and clears at +/-28 ps at every corner. At 2x it is low already at +/-18 ps at tt and ff, so the
+window is narrower than 18 ps on both sides. At ss neither pump output pulses at any skew and
+`phase_ok` stays high. Which path at ss no longer responds to the deck's pulses has not been traced.
+
+## The transistor loop at 2x
+
+The traces of the three 2x transistor runs were read again with the bench's own functions
+(cycles, lock test, deterministic jitter, spur, supply power over the same 8 cycles). The lock
+test's drift limit used the oscillator gain of the 1x run, because the 2x run printed none. On the
+1x runs this reproduces the bench's printed figures exactly.
+
+| corner | locked | settle cycles | dj_pp (ps) | spur (dBc) | power (mW) | phase_ok high, measured cycles | detector error in lock (ps) |
+|---|---|---|---|---|---|---|---|
+| tt 1x | yes | 2 | 2.86 | -39.0 | 1.694 | 100% | -2.1 |
+| tt 2x | yes | 2 | 3.40 | -37.3 | 1.708 | 100% | +1.6 |
+| ss 1x | yes | 4 | 3.07 | -40.7 | 1.426 | 100% | +4.4 |
+| ss 2x | yes | 4 | 4.08 | -35.8 | 1.441 | 0% | +7.0 |
+| ff 1x | yes | 2 | 1.58 | -51.9 | 2.095 | 100% | -1.2 |
+| ff 2x | yes | 2 | 2.03 | -41.6 | 2.104 | 100% | -1.1 |
+
+The loop locks at every corner with doubled wire loads, and jitter, spur and power stay inside
+their limits (the ss jitter keeps 18%). At ss, however, `phase_ok` is low in every measured cycle
+of the locked loop. The logic ends tracking on 16 cycles of `phase_ok` and declares loss of lock
+on its misses, so at ss with doubled wire loads the IP would not report lock. Step agreement has
+no figure at any corner, since the model's detector parameters could not be measured.
+
+The `pfd` bench cannot be run with `--at cwire`, because its deck uses `{cwire}` only inside
+the cells and `signoff sim` refuses it.
+
+## Fix
+
+None yet. No circuit was changed for this record; each loop row stands in `signoff/pending` as
+`wireload_ROW` until a change to the phase detector's window or its drive is chosen and the
+wire-load run repeated.
