@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic osc inj pfd pump divider pulse buffer duty junction crossings
+.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings
 
 test:
 	python3 -m pytest -q tests
@@ -42,3 +42,7 @@ logic:
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
 crossings:
 	python3 benches/crossings.py --jobs $(JOBS)
+
+# osc, duty, inj and loop at every corner, at the own wire load and at twice it, into README.md
+wireload:
+	python3 benches/wireload.py --jobs $(JOBS)
