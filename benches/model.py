@@ -227,8 +227,8 @@ def mismatch_runs(corner, parameters, point, foot):
 
     pump = blocks.pump_mismatch(corner, paths, seeds)
     run_line(corner, f"charge pump at dc, a nominal copy and 20 threshold-mismatch copies in one "
-                     f"run, each with a {blocks.PUMP_BIAS * 1e6:g} uA bench bias ({sigma}), "
-                     f"schematic")
+                     f"run a drive state, each with a {blocks.PUMP_BIAS * 1e6:g} uA bench bias "
+                     f"({sigma}), started from the nominal copy's operating point, schematic")
     reset = parameters.reset_pulse_s
     offsets = {0: [], 1: []}
     for seed, tag in zip(seeds, tags[1:]):
@@ -265,7 +265,8 @@ def mismatch_runs(corner, parameters, point, foot):
     print(f"dummy_sink_min_ua = {min(sink) * 1e6:.2f}")
     print(f"dummy_error_top_max_mv = {max(top_error) * 1e3:.2f}")
     print(f"dummy_error_top_cold_max_mv = {max(top_cold) * 1e3:.2f}")
-    spice = sum(ngspice.CPU_SECONDS.get(name, 0.0) for name in ("paths", "pump_mismatch"))
+    pump_cpu = sum(ngspice.CPU_SECONDS.get(name, 0.0) for name in blocks.PUMP_RUNS)
+    spice = ngspice.CPU_SECONDS.get("paths", 0.0) + pump_cpu
 
     before = cpu_seconds()
     dj = model.deterministic_jitter(point["loop"], point["band"], DJ_CYCLES)
@@ -321,7 +322,7 @@ def mismatch_runs(corner, parameters, point, foot):
         print(f"foot_distance_min_ps = {nearest * 1e12:.2f}")
         print(f"slope_mismatch_min = {flattest:.4f}")
     print(f"mismatch cpu: detector paths {ngspice.CPU_SECONDS.get('paths', 0):.1f} s, pump "
-          f"{ngspice.CPU_SECONDS.get('pump_mismatch', 0):.1f} s, model "
+          f"{pump_cpu:.1f} s, model "
           f"{cpu_seconds() - before:.1f} s")
     print(f"mismatch_cpu_s = {spice + cpu_seconds() - before:.1f}")
 

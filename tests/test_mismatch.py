@@ -41,3 +41,27 @@ def test_zero_sigma_and_unknown_cells():
     assert set(draws.values()) == {0.0}
     with pytest.raises(ValueError):
         mismatch.own_copies(CELLS, [("one", "nand")], "x", 1)
+
+
+def test_pump_states_drive_their_own_nets():
+    from tyrinjectclock import blocks
+
+    text = blocks.pump_drive("dn1")
+    assert "vdn_dn1 dn_dn1 0 {1*vdd}" in text
+    assert "vdnb_dn1 dnb_dn1 0 {0*vdd}" in text
+    assert "vup_dn1 up_dn1 0 {0*vdd}" in text
+    assert "vinj_dn1 inj_dn1 0 {1*vdd}" in text
+    copy = blocks.pump_copies(["dn1"], ["s101"])[0]
+    assert "xcp_dn1_s101 up_dn1 upb_dn1 dn_dn1 dnb_dn1 inj_dn1" in copy
+    assert "charge_pump_pump_s101" in copy
+    assert set(blocks.PUMP_RUNS) == {"pump_nominal"} | {f"pump_{state}"
+                                                        for state in blocks.PUMP_STATES}
+
+
+def test_pump_nodesets_start_every_copy_from_the_nominal_one():
+    from tyrinjectclock import blocks
+
+    nominal = {"up0": {"dummy": 0.3, "icp": 0.35}, "dummy": {"dummy": 0.2, "icp": 0.34}}
+    lines = blocks.pump_nodesets(nominal, ["up0"], ["nominal", "s101"]).splitlines()
+    assert lines == [".nodeset v(xcp_up0_nominal.dummy)=0.3", ".nodeset v(icp_up0_nominal)=0.35",
+                     ".nodeset v(xcp_up0_s101.dummy)=0.3", ".nodeset v(icp_up0_s101)=0.35"]

@@ -716,6 +716,8 @@ Cw_div_edge_{tag} div_edge_{tag} 0 {{cwire}}
 + v(xreplica_outp_{tag}.qb)={{vdd}} v(div_retimed_{tag})=0 v(xretimer_{tag}.s_z)={{vdd}}
 """
 PATHS_PROBES = ("inj", "ref_edge", "outp", "div_edge")
+# KLU factors the matrix of 21 copies in a fraction of Sparse's time, with the same figures
+KLU = ".option klu"
 
 
 def copy_tags(seeds):
@@ -753,8 +755,8 @@ def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e
                                            early_rise=early + 20e-12, early_end=early + 40e-12,
                                            early_fall=early + 60e-12, clock=clock,
                                            clock_rise=clock + 20e-12)] + copies + [
-        f".tran {step:g} {stop:g} 0 {step:g} {start}", ".control", "option method=trap", "run",
-        f"wrdata paths.txt {vectors}", ".endc"])
+        KLU, f".tran {step:g} {stop:g} 0 {step:g} {start}", ".control", "option method=trap",
+        "run", f"wrdata paths.txt {vectors}", ".endc"])
     ngspice.run_settling("paths", body, temp=temp)
     time, waves = ngspice.read_table(where / "paths.txt", len(tags) * len(PATHS_PROBES))
     result = {}
@@ -782,6 +784,13 @@ def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e
 # charge pump under threshold mismatch: every copy its own pump and bench bias, at dc
 PUMP_ROLES = (("pump", "charge_pump"),)
 PUMP_BIAS = 10e-6
+PUMP_POINTS = (0.2, 0.325, 0.45)
+SWEEP = (0.175, 0.475, 0.0125)
+COLD = -40.0
+# up, dn and inj of each drive state; in the dummy state both sources are steered to the dummy node
+PUMP_STATES = {"up0": (1, 0, 0), "up1": (1, 0, 1), "dn0": (0, 1, 0), "dn1": (0, 1, 1),
+               "dummy": (0, 0, 1)}
+PUMP_RUNS = ("pump_nominal",) + tuple(f"pump_{state}" for state in PUMP_STATES)
 PUMP_SOURCES = """
 .include {kit}
 .include {cells}
@@ -789,17 +798,78 @@ vsupply vdd 0 {{vdd}}
 vlow vlow 0 0.2
 vmid vmid 0 0.325
 vhigh vhigh 0 0.45
-{drives}
-vcontrol vctrl 0 0.325
+vcontrol vctrl 0 {control:g}
+"""
+PUMP_DRIVE = """
+vup_{state} up_{state} 0 {{{up}*vdd}}
+vupb_{state} upb_{state} 0 {{{upb}*vdd}}
+vdn_{state} dn_{state} 0 {{{dn}*vdd}}
+vdnb_{state} dnb_{state} 0 {{{dnb}*vdd}}
+vinj_{state} inj_{state} 0 {{{inj}*vdd}}
 """
 PUMP_COPY = """
-iicp_{tag} icp_{tag} 0 {bias:g}
-xcp_{tag} up upb dn dnb inj 0 0 0 icp_{tag} vlow vmid vhigh out_{tag} vdd 0 charge_pump_pump_{tag}
-vmeter_{tag} vctrl out_{tag} 0
+iicp_{name} icp_{name} 0 {bias:g}
+xcp_{name} up_{state} upb_{state} dn_{state} dnb_{state} inj_{state} 0 0 0 icp_{name} vlow vmid
++ vhigh out_{name} vdd 0 charge_pump_pump_{tag}
+vmeter_{name} vctrl out_{name} 0
 """
-PUMP_POINTS = (0.2, 0.325, 0.45)
-SWEEP = (0.175, 0.475, 0.0125)
-COLD = -40.0
+
+
+def pump_drive(state):
+    up, dn, inj = PUMP_STATES[state]
+    return PUMP_DRIVE.format(state=state, up=up, upb=1 - up, dn=dn, dnb=1 - dn, inj=inj)
+
+
+def pump_copies(states, tags):
+    return [PUMP_COPY.format(name=f"{state}_{tag}", state=state, tag=tag, bias=PUMP_BIAS)
+            for state in states for tag in tags]
+
+
+def pump_nominal(corner, paths, netlist, temp=None):
+    """Node voltages of the nominal copy in each drive state at the bottom of the window, as
+    {state: {node: V}}, nodes named inside the copy ("dummy") and "icp" for its bias node."""
+    where = ngspice.folder()
+    vdd = corner["vdd"]
+    lines = [PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=PUMP_POINTS[0]),
+             PUMP_DRIVE.format(state="nominal", up=0, upb=0, dn=0, dnb=0, inj=0),
+             PUMP_COPY.format(name="nominal", state="nominal", tag="nominal", bias=PUMP_BIAS),
+             ".control"]
+    for state, (up, dn, inj) in PUMP_STATES.items():
+        levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "inj": inj}
+        lines += [f"alter v{node}_nominal dc = {level * vdd:g}" for node, level in levels.items()]
+        lines += ["op", f"print all > pump_nominal_{state}.txt"]
+    lines.append(".endc")
+    # source stepping alone finds these points in half the steps of the usual gmin stepping
+    body = "\n".join(lines)
+    ngspice.run_first("pump_nominal", [ngspice.with_solver(body, ".option noopiter gminsteps=0")]
+                      + ngspice.solver_variants(body), temp=temp)
+
+    result = {}
+    for state in PUMP_STATES:
+        voltages = {}
+        for line in (where / f"pump_nominal_{state}.txt").read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            name = name.strip().lower()
+            # the models' internal nodes take no nodeset
+            if name.startswith("xcp_nominal.") and "#" not in name:
+                voltages[name.removeprefix("xcp_nominal.")] = float(value)
+            elif name == "icp_nominal":
+                voltages["icp"] = float(value)
+        if "dummy" not in voltages:
+            raise ngspice.SimulationError(f"pump mismatch: no nominal operating point in {state}")
+        result[state] = voltages
+    return result
+
+
+def pump_nodesets(nominal, states, tags):
+    lines = []
+    for state in states:
+        for tag in tags:
+            name = f"{state}_{tag}"
+            for node, value in nominal[state].items():
+                net = f"icp_{name}" if node == "icp" else f"xcp_{name}.{node}"
+                lines.append(f".nodeset v({net})={value:.6g}")
+    return "\n".join(lines)
 
 
 def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
@@ -810,8 +880,11 @@ def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
     dummy buffer's output sink over the SWEEP of vctrl, and the dummy node again at -40 C.
     Returns {"volts", "sweep", tag: {"up0", "dn0", "up1", "dn1": A at volts, "dummy",
     "dummy_cold": V, "sink": A over the sweep}}.
+
+    Every copy starts its operating point from the nominal copy's node voltages in its own
+    drive state, solved first in a run of that copy alone. From there Newton converges in a
+    few steps, where a start from zero needs gmin or source stepping on the whole run.
     """
-    vdd = corner["vdd"]
     where = ngspice.folder()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     volts = np.round(np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2]), 6)
@@ -820,28 +893,33 @@ def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
            for tag, seed in zip(tags, (None,) + tuple(seeds))]
     netlist = where / "pump_cells.spice"
     netlist.write_text("\n".join(own) + "\n")
-    meters = " ".join(f"i(vmeter_{tag})" for tag in tags)
-    dummies = " ".join(f"v(xcp_{tag}.dummy)" for tag in tags)
-    sinks = " ".join(f"@n.xcp_{tag}.nbuf_out[ids]" for tag in tags)
+    nominal = pump_nominal(corner, paths, netlist, temp)
+
+    # one run a pumping state
+    pumping = [state for state in PUMP_STATES if state != "dummy"]
     low, high = PUMP_POINTS[0], PUMP_POINTS[-1]
+    for state in pumping:
+        meters = " ".join(f"i(vmeter_{state}_{tag})" for tag in tags)
+        runs = [".control", f"save {meters}", f"dc vcontrol {low} {high} {PUMP_POINTS[1] - low:g}",
+                f"wrdata pump_mismatch_{state}.txt {meters}"]
+        body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=low),
+                          KLU, pump_drive(state)] + pump_copies([state], tags)
+                         + [pump_nodesets(nominal, [state], tags)] + runs + [".endc"])
+        ngspice.run_settling(f"pump_{state}", body, temp=temp)
+
+    # the dummy state over the sweep, at the corner's temperature and at -40 C
+    dummies = " ".join(f"v(xcp_dummy_{tag}.dummy)" for tag in tags)
+    sinks = " ".join(f"@n.xcp_dummy_{tag}.nbuf_out[ids]" for tag in tags)
     sweep = "dc vcontrol {} {} {}".format(*SWEEP)
-    runs = [f"save {meters} {dummies} {sinks}"]
-    for name, drive in (("up", {"up": vdd, "upb": 0}), ("dn", {"dn": vdd, "dnb": 0})):
-        for inj in (0, 1):
-            runs += [f"alter v{node} dc = {value}" for node, value in drive.items()]
-            runs += [f"alter vinj dc = {inj * vdd}",
-                     f"dc vcontrol {low} {high} {PUMP_POINTS[1] - low:g}",
-                     f"wrdata pump_mismatch_{name}{inj}.txt {meters}"]
-            runs += [f"alter v{node} dc = {vdd if node.endswith('b') else 0}" for node in drive]
-    runs += [f"alter vinj dc = {vdd}", sweep, f"wrdata pump_mismatch_dummy.txt {dummies}",
-             f"wrdata pump_mismatch_sink.txt {sinks}"]
+    runs = [".control", f"save {dummies} {sinks}", sweep,
+            f"wrdata pump_mismatch_dummy.txt {dummies}", f"wrdata pump_mismatch_sink.txt {sinks}"]
     cold = corner_temperature(corner, temp) != COLD
     if cold:
         runs += [f"option temp={COLD:g}", sweep, f"wrdata pump_mismatch_cold.txt {dummies}"]
-    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, drives=DRIVES)]
-                     + [PUMP_COPY.format(tag=tag, bias=PUMP_BIAS) for tag in tags]
-                     + [".control"] + runs + [".endc"])
-    ngspice.run_settling("pump_mismatch", body, temp=temp)
+    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=SWEEP[0]),
+                      KLU, pump_drive("dummy")] + pump_copies(["dummy"], tags)
+                     + [pump_nodesets(nominal, ["dummy"], tags)] + runs + [".endc"])
+    ngspice.run_settling("pump_dummy", body, temp=temp)
 
     def table(name, axis_values):
         axis, columns = ngspice.read_table(where / f"pump_mismatch_{name}.txt", len(tags))
@@ -853,7 +931,7 @@ def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
     result = {"volts": list(PUMP_POINTS), "sweep": [float(v) for v in volts]}
     for tag in tags:
         result[tag] = {}
-    for label in ("up0", "up1", "dn0", "dn1"):
+    for label in pumping:
         # current from vctrl into the pump output is positive for DN
         sign = -1 if label.startswith("up") else 1
         for tag, column in zip(tags, table(label, np.array(PUMP_POINTS))):
