@@ -258,7 +258,7 @@ def mismatch_runs(corner, parameters, point, foot):
         sink.append(min(pump[tag]["sink"][index] for index in ends))
         top_error.append(np.max(np.abs(dummy[top])))
         top_cold.append(np.max(np.abs(cold[top])))
-    run_line(corner, "the same run, injection on, both sources steered to the dummy node, "
+    run_line(corner, "the dummy state's run, injection on, both sources steered to the dummy node, "
                      f"vctrl {sweep[0]:g} to {sweep[-1]:g} V at {corner['temp']:g} C and at "
                      f"{blocks.COLD:g} C")
     print(f"dummy_error_ends_max_mv = {max(ends_error) * 1e3:.2f}")

@@ -17,12 +17,12 @@ to within 0.015 ps, in 5.4 CPU-seconds against 17.3, since that operating point 
 gmin stepping. In the same run a 2 ps step limit moved the offsets by at most 0.015 ps against
 1 ps. A 3 ps limit moved them by 0.16 ps and was not used.
 
-The pump is one dc run of 21 copies, each with a 10 uA bench bias. With a bias cell in every
-copy the same run had not finished after 147 CPU-seconds at tt and was stopped. Each drive state
-is a dc sweep of its own, and each sweep solves its operating point again with gmin stepping,
-which is most of the run's cost. One sweep through every state, the drive ramped between states
-by a behavioural source, gave the same currents to 0.01 uA with two seeds but fell back on gmin
-stepping about ten times and cost more.
+The pump runs 21 copies, each with a 10 uA bench bias, in one dc run for each drive state
+(UP and DN, injection off and on, and the dummy state with both sources steered to the dummy
+node). Each copy's operating point starts from a nodeset, the node voltages of the nominal copy in
+the same state, which a run of that copy alone finds first by source stepping. From there Newton
+converges in 10 to 16 iterations on the 21 copies. The dummy state is swept over vctrl at the
+corner's temperature and again at -40 C. Every 21-copy run, and the detector paths, use KLU.
 
 ## Results
 
@@ -40,7 +40,6 @@ stepping about ten times and cost more.
 | deterministic jitter, worst seed (ps) | 5.87 | 6.85 | 3.89 (19 seeds) |
 | distance of the lock point to the foot of D, least seed (ps) | -0.13 | 11.04 | 5.58 (19 seeds) |
 | slope of D at the lock point, least seed | -0.003 | 0.236 | -0.152 (19 seeds) |
-| CPU of the mismatch part of the bench (s) | 148.5 | 108.9 | 136.2 |
 
 The seeds' lock points run 300 cycles from the nominal lock, and 100 more at a time until settled
 (up to 500 at ss). The worst seed, locked again from the analytic start over 600 cycles, moved by
@@ -48,13 +47,48 @@ at most 0.009 ps in t_phi and 0.002 ps in jitter at tt and ff, and 0.002 ps at s
 
 ## Cost
 
-The mismatch part of the bench took 148.5, 108.9 and 136.2 CPU-seconds at tt, ss and ff
-(detector paths 39.9, 39.2 and 47.7 s, pump 92.4, 51.1 and 71.1 s, model 16.3, 18.7 and 17.4 s),
-against the 60 CPU-seconds a corner allowed for it. The whole `model` bench took 537, 435 and 486
-CPU-seconds of user time against 401 at tt before (commit 377e557), with the three corners and
-other jobs sharing the machine. The pump's operating points are the largest part. Each of its six
-sweeps starts from scratch, and a way to solve them once, or with fewer seeds' copies a sweep, is
-still needed.
+The mismatch part of the bench is allowed 60 CPU-seconds a corner. With the bench of commit
+b06a04e it took 148.5, 108.9 and 136.2 CPU-seconds at tt, ss and ff, most of it in the pump run,
+whose six dc sweeps each solved their operating point from zero with gmin stepping (700 to 830
+Newton iterations each, and 2470 where gmin stepping failed and source stepping took over).
+
+The ngspice CPU below comes from runs of `blocks.pump_mismatch` and `blocks.paths_mismatch` alone
+(schematic, corner from the environment), before and after the change, one after the other on the
+shared machine. CPU time on this machine varies by about 20% with the load of other jobs.
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| pump, one run of six dc sweeps from zero (s) | 73.7 | 48.2 | 64.1 |
+| pump, nominal copy, then one run a state from its nodesets (s) | 5.7 | 6.2 | 4.5 |
+| detector paths, Sparse (s) | 41.8 | 43.7 | 34.6 |
+| detector paths, KLU (s) | 37.5 | 32.2 | 31.2 |
+
+The new pump run gave the same figures as the old at every corner and seed, to 0.017 uA in the
+currents (DN with injection on at ff, inside the solver's tolerance), 0.004 mV in the dummy node
+and 0.005 uA in the sink current. With KLU the detector paths took the same 519 iterations over
+154 time points, and no offset moved by more than 0.0001 ps at any corner. A back-to-back run of
+the same paths deck at tt took 32 and 39 s with KLU against 46 s with Sparse.
+
+Tried on the way, at tt:
+
+| attempt | Newton iterations | CPU (s) |
+|---|---|---|
+| six dc sweeps from zero (before) | 6668 | 74 |
+| the same sweeps, nodesets of the nominal copy in the dummy state | 2641 | 60 |
+| one dc sweep of a state index through every state, drives and vctrl as behavioural pwl sources of the index, 3 points between states | 12724 | 231 |
+| nominal copy first, then the four pumping states side by side in one run of 84 copies | 16 | 11.3 (4.5 with KLU) |
+| nominal copy first (707 on one copy), then one run a state (used) | 14 to 16 a pumping state, 239 for both dummy sweeps | 5.7 |
+
+Nodesets from the dummy state were enough for DN with injection on and for the dummy sweeps, but
+UP with either injection setting, and DN with injection off, still fell back on gmin stepping. In
+the pumping states the dummy node moves away from vctrl, since the buffer cannot carry the current
+of the source steered to it (the nominal copy's dummy node sits at 15 and 62 mV with UP and at 256
+and 501 mV with DN, at tt with vctrl at 0.2 V). The sweep through every state failed in the same
+way. Newton from the previous state did not converge within 1000 iterations (three copies, `itl2`
+200 and 1000), and every failure fell back on gmin stepping. The run of 84 copies converged in 16
+iterations, but Sparse's reorder took 3.9 s and each iteration cost several times that of a
+21-copy run. The detector paths' stop cannot be brought in, since the last seed's `ref_edge`
+crosses at 237 ps at ss against the stop at 250 ps.
 
 No row holds the dummy node's error. A limit from the offset budget needs the capacitance of the
 pump's source nodes, which the run does not measure, and the buffer already runs out of current.
