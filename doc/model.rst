@@ -120,12 +120,14 @@ kit buffer clocks the divided path's retimer, so only each seed's offset against
 (``t_phi0`` of the seed minus that of the nominal copy) is carried into the model. The replica-path
 offset is the part of it from the injection pulse against ``ref_edge``.
 
-The pump is one dc run of a nominal copy and the seeds' copies, each with a 10 uA bench bias in
-place of the bias cell. Each seed's four current curves enter the model scaled by their ratio to
-the nominal copy's, so the parameters measured with the bias cell keep their level. The same run
-holds injection on with both sources steered to the dummy node and sweeps ``vctrl`` from 0.175 to
-0.475 V, at the corner's temperature and at -40 C, for the dummy node's error and the current left
-in the dummy buffer's output sink.
+The pump holds a nominal copy and the seeds' copies, each with a 10 uA bench bias in place of the
+bias cell, in one dc run for each drive state. Every copy starts its operating point from the node
+voltages of the nominal copy in the same state, which a run of that copy alone finds first. Each
+seed's four current curves enter the model scaled by their ratio to the nominal copy's, so the
+parameters measured with the bias cell keep their level. The run with injection on and both
+sources steered to the dummy node sweeps ``vctrl`` from 0.175 to 0.475 V, at the corner's
+temperature and at -40 C, for the dummy node's error and the current left in the dummy buffer's
+output sink.
 
 Each seed's lock starts from a copy of the nominal settled loop with the seed's parameters and runs
 300 cycles, then 100 more at a time until it has settled, at most 1200 in all. The seed with the largest deterministic jitter is locked again from the analytic start

@@ -21,8 +21,8 @@ The pump runs 21 copies, each with a 10 uA bench bias, in one dc run for each dr
 (UP and DN, injection off and on, and the dummy state with both sources steered to the dummy
 node). Each copy's operating point starts from a nodeset, the node voltages of the nominal copy in
 the same state, which a run of that copy alone finds first by source stepping. From there Newton
-converges in 10 to 16 iterations on the 21 copies. The dummy state is swept over vctrl at the
-corner's temperature and again at -40 C. Every 21-copy run, and the detector paths, use KLU.
+converges in 14 to 16 iterations on the 21 copies. The dummy state is swept over vctrl at the
+corner's temperature and again at -40 C. The detector paths and every 21-copy pump run use KLU.
 
 ## Results
 
@@ -54,7 +54,7 @@ Newton iterations each, and 2470 where gmin stepping failed and source stepping 
 
 The ngspice CPU below comes from runs of `blocks.pump_mismatch` and `blocks.paths_mismatch` alone
 (schematic, corner from the environment), before and after the change, one after the other on the
-shared machine. CPU time on this machine varies by about 20% with the load of other jobs.
+shared machine. CPU time on this machine varies by up to a third with the load of other jobs.
 
 | run | tt | ss | ff |
 |---|---|---|---|
@@ -68,6 +68,13 @@ currents (DN with injection on at ff, inside the solver's tolerance), 0.004 mV i
 and 0.005 uA in the sink current. With KLU the detector paths took the same 519 iterations over
 154 time points, and no offset moved by more than 0.0001 ps at any corner. A back-to-back run of
 the same paths deck at tt took 32 and 39 s with KLU against 46 s with Sparse.
+
+Through `signoff sim` at tt, with the `model` bench of commit c9ff06c on the schematic, the
+mismatch part took 46.5 CPU-seconds (detector paths 27.4 s, pump 4.3 s, model 14.8 s), and 58.8 s
+(36.9, 6.8 and 15.1 s) in a run of commit 579c08d, whose bench differs only in a printed line,
+beside more jobs. Every mismatch figure of both runs equals the tt column above. ss and ff
+have not been run through the bench since. From the parts above and the model's 18.7 and 17.4 s
+before, the part comes to about 57 s at ss and 53 s at ff.
 
 Tried on the way, at tt:
 
