@@ -203,9 +203,11 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        the window, for example by servoing the NMOS bias from the dummy buffer's current.
      - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e: the pump offset
        of 20 mismatch seeds at three ``vctrl`` points, injection off and on, reaches 17.2, 28.1
-       and 16.1 ps against the 2 ps budget, so the case holds and stays pending
-       (``review_pump_offset``, design note "Mismatch runs of the detector paths and the charge
-       pump").
+       and 16.1 ps against the 2 ps budget. First design attempt, commit 44b62bf (mirrors as
+       series pairs, a 40 uA DN copy leg, wider steering switches, reset path unchanged): 5.14,
+       7.95 and 4.33 ps in the same bench, so the case holds and stays pending
+       (``review_pump_offset``, design notes "Mismatch runs of the detector paths and the charge
+       pump" and "charge_pump: mirror mismatch and the dummy buffer's source").
    * - C2
      - The plan's line Delta = beta * (t_phi + t_p / 2) does not describe the transistors: D(0) is
        about 6 ps at tt, so the lock point has to sit on the rising part of D(t_phi), where the
@@ -224,8 +226,10 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - A class-AB output or a larger source, or the servo of C1.
      - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e, with 20 seeds:
        the buffer's sink runs out at a window end with 9, 18 and 9 seeds, and at ss for the
-       nominal copy at the window top (dummy error up to 288 mV at ff). The case holds and stays
-       pending (``review_dummy_buffer``).
+       nominal copy at the window top (dummy error up to 288 mV at ff). First design attempt,
+       commit 44b62bf (a 50 uA source): the sink keeps at least 35.2, 25.4 and 33.7 uA at the
+       window ends with every seed at tt, ss and ff, and the dummy error there is at most 39, 59
+       and 33 mV, so the case no longer holds at these corners. The crossings were not run.
    * - C4
      - The buffer's slvt pmos pair has little headroom at the top of the window at 0.665 V, and
        less when cold.
@@ -234,7 +238,10 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e: ``vctrl`` from
        0.175 to 0.475 V at -40 C and at the corner's own temperature (at ss the low-supply cold
        case). The nominal copy stays within 0.7 mV of ``vctrl`` near the window top when cold,
-       and the seeds reach 268, 200 and 313 mV there, where the buffer runs out as in C3
+       and the seeds reach 268, 200 and 313 mV there, where the buffer runs out as in C3. With
+       the 50 uA source of commit 44b62bf the seeds reach 33.2, 33.7 and 32.3 mV there when cold
+       and about the same at the corner's own temperature, which points at the buffer's input
+       offset under mismatch rather than its headroom. No limit for this error is derived yet
        (pending ``review_buffer_headroom``). The crossings are pending (``crossings``).
    * - C5
      - The injection path (edge_latch, then pulse_gen) and the replica path (pulse_gen, then an

@@ -232,10 +232,11 @@ at 125 C (the target lies beyond the window), and one picked at 125 C leaves -40
 the model locks in neither case (``doc/notes/model-drift.md``).
 
 The deterministic jitter and the mismatch figures below are from one run of the ``model`` bench
-through ``signoff sim`` at each corner on commit b06a04e, schematic. The transistor loop's figure
+through ``signoff sim`` at each corner on commit 44b62bf, schematic. The transistor loop's figure
 is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
 replica path, so the worst figures there are over the other 19 seeds and the bench prints none
-(design note "Mismatch runs of the detector paths and the charge pump").
+(design notes "Mismatch runs of the detector paths and the charge pump" and "charge_pump: mirror
+mismatch and the dummy buffer's source").
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +247,25 @@ replica path, so the worst figures there are over the other 19 seeds and the ben
      - ss
      - ff
    * - deterministic jitter, nominal (``dj_model_pp_ps``)
-     - 2.95 ps
-     - 4.24 ps
-     - 1.11 ps
+     - 2.88 ps
+     - 4.32 ps
+     - 1.05 ps
    * - deterministic jitter of the transistor loop (``loop.dj_pp_ps``)
      - 2.86 ps
      - 3.07 ps
      - 1.57 ps
    * - deterministic jitter, worst of 20 seeds (``dj_mismatch_pp_ps``)
-     - 5.87 ps
-     - 6.85 ps
-     - 3.89 ps (19 seeds)
+     - 4.10 ps
+     - 5.47 ps
+     - 2.27 ps (19 seeds)
    * - distance to the foot of D, least seed (``foot_distance_min_ps``)
-     - -0.13 ps
-     - 11.04 ps
-     - 5.58 ps (19 seeds)
+     - 6.37 ps
+     - 17.03 ps
+     - 12.53 ps (19 seeds)
    * - slope of D at the lock point, least seed (``slope_mismatch_min``)
-     - -0.003
-     - 0.236
-     - -0.152 (19 seeds)
+     - 0.386
+     - 0.365
+     - 0.365 (19 seeds)
 
 ``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
 logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or
