@@ -243,9 +243,15 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - minor
      - Done in a changed form (see D1 to D5 below): one edge_latch sets both pulse generators,
        and the replica pulse sets ``pulse_latch``, whose gate is the pulse itself, onto the
-       ``outp`` copy.
+       ``outp`` copy. Under mismatch the 6.4 ps pulse at ff still collapsed (seed 108), so the
+       ``pulse_gen`` nand stack went to 6 fins a device, which gives 8.8 ps at ff and 12.5 ps at
+       tt (design note "pulse_gen: runt pulses under mismatch at ff").
      - ``pulse`` bench at tt, ss and ff (run outside sign-off, no rows); the ``loop`` bench at ff
-       in the sign-off run.
+       in the sign-off run. After the resize, commit 1d16ac2: ``pulse`` bench at tt and ff
+       through ``signoff sim`` (peak 101% of vdd at both), and the detector paths alone at tt,
+       ss and ff with 20 seeds, where no seed drops an edge and the least replica pulse peak at
+       ff is 96% of vdd (94% with 1.5 times the sigma). The ``loop`` bench has not been run on
+       the resize.
    * - C6
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
@@ -286,6 +292,11 @@ shared one. The results of the project's own runs are in the last column.
      - None yet. The loop at ff locked with ``tphi_ps`` = -1.5 ps, since the detector settles 3.9
        ps off zero there, so the pulse overlaps the ramp start (``loop`` bench at ff, 24 cycles,
        schematic, sign-off run of commit 4d7d804). The slope of D at that point is not shown.
+       Since commit 1d16ac2 the pulse at ff is 8.8 ps wide against a ``pulse_latch`` set delay of
+       5.5 ps (``pulse`` bench at ff through ``signoff sim``), so it ends about 3 ps after the
+       ``outp`` edge even at the replica's own lock point. The model at ff on that commit locks
+       at ``tphi_lock_ps`` = -5.35 ps with a slope of 0.64 (``model`` bench through ``signoff
+       sim``); the ``loop`` bench has not been run on it.
      - ``loop`` bench at ff in the sign-off run; the slope at the lock point stays pending under
        ``review_injection_slope``.
    * - D2
@@ -305,7 +316,11 @@ shared one. The results of the project's own runs are in the last column.
        replica-path offset reaches 1.12, 1.69 and 1.41 ps, and the detector paths move the lock
        point by up to 1.30, 1.93 and 1.03 ps. At ff seed 108 drops the replica path
        (``ref_edge`` stops at 0.37 V). The model's ``dj_mismatch`` row misses at tt and ss
-       (5.87 and 6.85 ps) and has no figure at ff.
+       (5.87 and 6.85 ps) and has no figure at ff. With the ``pulse_gen`` resize of commit
+       1d16ac2 no seed drops an edge. The replica-path offset reaches 1.09, 1.70 and 0.70 ps and
+       the lock-point offset 1.27, 1.94 and 0.89 ps (detector paths alone at tt, ss and ff), and
+       the ``model`` bench prints ``dj_mismatch_pp_ps`` = 6.43 ps at tt and 6.58 ps at ff over
+       all 20 seeds, set by the pump offsets (C1).
    * - D4
      - The description gave a pulse latency shorter than the ``edge_latch`` set delay ahead of it.
      - minor
@@ -406,7 +421,8 @@ covers it.
        With 20 mismatch seeds the ``model`` bench prints ``foot_distance_min_ps``, held above
        zero by the project's own row ``foot_distance_mismatch``: -0.13 ps at tt, 11.04 ps at ss,
        none at ff (seed 108 drops the replica path), through ``signoff sim`` on commit b06a04e;
-       the row stands in ``signoff/pending``.
+       the row stands in ``signoff/pending``. On commit 1d16ac2, where no seed drops an edge, the
+       ``model`` bench prints -0.03 ps at tt and 15.45 ps at ff.
    * - L7
      - ``benches/loop.py`` loaded ``benches/osc.py`` by its file path, and two benches repeated the
        tuning-chain netlist.

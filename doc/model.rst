@@ -235,7 +235,11 @@ The deterministic jitter and the mismatch figures below are from one run of the 
 through ``signoff sim`` at each corner on commit b06a04e, schematic. The transistor loop's figure
 is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
 replica path, so the worst figures there are over the other 19 seeds and the bench prints none
-(design note "Mismatch runs of the detector paths and the charge pump").
+(design note "Mismatch runs of the detector paths and the charge pump"). After the ``pulse_gen``
+resize of commit 1d16ac2 no seed drops an edge, and the ``model`` bench on that commit gives
+3.32 and 2.59 ps nominal and 6.43 and 6.58 ps worst deterministic jitter at tt and ff, a least
+foot distance of -0.03 and 15.45 ps and a least slope of 0.029 and -0.162 over all 20 seeds (design note "pulse_gen: runt pulses under
+mismatch at ff"). The table keeps the figures of one commit.
 
 .. list-table::
    :header-rows: 1

@@ -82,4 +82,6 @@ below zero. Both come from the pump offset, which moves the lock point by up to 
 At ff seed 108 drops the replica path: its injection pulse reaches 0.50 V against 0.69 V in the
 nominal copy, and `ref_edge` stops at 0.37 V, so the phase detector would see no reference edge.
 This is the narrow replica pulse of review C5 at ff. The bench prints no jitter, foot distance or
-slope over the seeds at ff for that reason, so their rows fail there as not measured.
+slope over the seeds at ff for that reason, so their rows fail there as not measured. The
+cause and the `pulse_gen` resize that removes it are in the design note "pulse_gen: runt pulses
+under mismatch at ff".
