@@ -15,9 +15,8 @@ The cause is the ratioed end of the pulse. `late` falls slowly, because it follo
 delay stage, so the pulse ends where the nand pull-up `Npa_b` wins against the weakening stack of
 two 3-fin devices. The width at ff (6.4 ps nominal) was then only just above the width at which
 `pulseb` still reaches ground, and seed 108 shortened it below that point with draws of one to
-three sigma on several devices. The 20 seeds at ff gave
-injection pulse peaks down to 68% and 52% of vdd (seeds 108 and 118), against 93% in the nominal
-copy.
+three sigma on several devices. The 20 seeds at ff gave injection pulse peaks down to 68% and
+52% of vdd (seeds 108 and 118), against 93% in the nominal copy.
 
 The nand stack now has 6 fins a device, so `pulseb` reaches ground within the short overlap at
 ff, and `Npa_b` has 3 fins to end the pulse against it. The delay stage's pmos went from 40 nm to
@@ -40,6 +39,7 @@ the detector's zero in t_phi does not move with it (-5.21 ps at ff in the `model
 | `pulse_latch` set delay, tt / ff | 7.3 / 5.5 ps | 7.3 / 5.5 ps | same runs |
 | least pulse peak over 20 seeds at ff, injection / replica | 51.6% / 59.6% | 96.5% / 95.9% | detector-path deck of `blocks.paths_mismatch`, scratch script |
 | least pulse peak over 20 seeds at ff with 1.5 times the sigma, injection / replica | not run | 92.9% / 94.1% | same deck |
+| least pulse peak over 20 seeds at tt / ss, replica | 96.1% / not run | 99.1% / 99.4% | same deck |
 | least pulse width over 20 seeds at ff, injection / replica | 0.32 / 1.92 ps | 7.30 / 7.54 ps | same deck |
 | seeds that drop an edge, tt / ss / ff | 0 / 0 / 1 (108) | 0 / 0 / 0 | `blocks.paths_mismatch` alone at each corner, scratch script |
 | lock-point offset, worst seed, tt / ss / ff | 1.30 / 1.93 / 1.03 ps | 1.27 / 1.94 / 0.89 ps | same runs |
