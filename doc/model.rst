@@ -238,7 +238,12 @@ through ``signoff sim`` at each corner on commit 44b62bf, schematic. The transis
 is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
 replica path, so the worst figures there are over the other 19 seeds and the bench prints none
 (design notes "Mismatch runs of the detector paths and the charge pump" and "charge_pump: mirror
-mismatch and the dummy buffer's source").
+mismatch and the dummy buffer's source"). After the ``pulse_gen`` resize of commit 1d16ac2 no
+seed drops an edge, and the ``model`` bench on that commit, with the pump as it was before the
+series mirrors, gives 3.32 and 2.59 ps nominal and 6.43 and 6.58 ps worst deterministic jitter at
+tt and ff, a least foot distance of -0.03 and 15.45 ps and a least slope of 0.029 and -0.162 over
+all 20 seeds (design note "pulse_gen: runt pulses under mismatch at ff"). The table keeps the
+figures of one commit.
 
 .. list-table::
    :header-rows: 1
