@@ -56,7 +56,7 @@ BENCHES = [
         ("latch_clear_ps", None, None),
         ("latch_swing_pct", None, None),
     ]),
-    ("pfd", ("pfd",), (), [
+    ("pfd", ("pfd",), ("rscale", "cscale"), [
         ("pfd_ok", "pfd_both_signs", 1),
         ("phase_ok_cold_20_late", None, 1),
         ("phase_ok_cold_30_late", None, 0),
@@ -294,10 +294,10 @@ def table(results, started, elapsed, cpu, jobs, commit, written=None):
         "",
         "`--at` sets one parameter and is given once for each. signoff sets a parameter on a deck",
         "only where the deck's own text names it. The pulse and buffer decks name cscale alone, and",
-        "their cells hold no scaled resistor. The pfd and pump decks name neither scale, although the",
-        "pfd and loop_filter cells hold both, so their passive cases are run by ngspice on the deck",
-        "that signoff wrote for the other case of the same process, with its temperature and supply",
-        "set back to the corner's and both scales crossed.",
+        "their cells hold no scaled resistor. The pump deck names neither scale, although the",
+        "loop_filter cell holds both, so its passive cases are run by ngspice on the deck that",
+        "signoff wrote for the other case of the same process, with its temperature and supply set",
+        "back to the corner's and both scales crossed.",
         "",
         "## Benches",
         "",

@@ -45,7 +45,9 @@ def test_arguments_of_each_case():
     assert crossings.arguments("pulse", "ss_passives_low")[-2:] == ["--at", "cscale=0.85"]
     assert crossings.arguments("inj", "ff_passives_high")[-4:] == [
         "--at", "rscale=1.15", "--at", "cscale=1.15"]
-    assert crossings.arguments("pfd", "ss_passives_low") is None
+    assert crossings.arguments("pfd", "ss_passives_low")[-4:] == [
+        "--at", "rscale=0.85", "--at", "cscale=0.85"]
+    assert crossings.arguments("pump", "ss_passives_low") is None
 
 
 def test_failure_of_a_run():
