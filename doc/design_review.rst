@@ -250,14 +250,18 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
      - minor
-     - Done: the two samples are one circuit with the reference and divided edges swapped, an RC
-       delay on the clock and a chain of five rvt inverters on the data. The window edges (late,
-       early) are 25.6/25.6 ps at tt, 26.9/25.6 ps at ss and 24.4/24.4 ps at ff.
-     - ``pfd`` bench at tt, ss and ff through signoff sim, schematic: the window edges by halving
-       20 to 30 ps from a cold start, and the +/-20 ps cases from a cold start and from the state
-       of a locked cycle. Both edges are kept as the project's own rows ``phase_ok_window_late``
-       and ``phase_ok_window_early``, 20 to 30 ps at every corner in sign-off. ``pfd`` bench at tt
-       through signoff sim of commit a88c703, schematic: 25.6/25.6 ps, both rows met.
+     - Done in a second form. A first form (an RC delay on each flop's clock against a chain of
+       rvt inverters on its data) held the three corners but left 20 to 30 ps at the four corner
+       crossings and with doubled wire loads. Each sample is now an arbiter between two copies of
+       one path that differ only in their resistor (11.7k against 5.85k) into the overlap
+       capacitance of an off device, so device delays and setup time cancel and only rscale moves
+       the window (pfd: phase_ok window).
+     - ``pfd`` bench through ``signoff sim`` at commit 03d0095, schematic: both rows met and
+       ``pfd_ok`` 1 at tt, ss, ff, the four crossings, and tt and ff with doubled wire loads
+       (edges 20.6 to 29.4 ps). At ss with doubled wire loads the bench's reference edge latch
+       misses its 9 ps set pulse, so only a private deck with a 20 ps pulse gives that case.
+       ``loop`` bench at ss, same commit: ``phase_ok`` high in every measured cycle and every
+       loop row met. No mismatch run of the window was made.
 
 Review of the replica path change
 ---------------------------------

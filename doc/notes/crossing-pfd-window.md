@@ -25,9 +25,10 @@ corners, where the passives spread with the devices (24.4 to 26.9 ps). Crossed p
 RC delay against the chain by a factor of about 1.8, and the temperature crossings move the chain
 alone, so the window leaves its range on both sides.
 
-The circuit was not changed. A delay of devices alone spreads further than 20 to 30 ps over the
-corners (`pfd: phase_ok window`, section "Why two kinds of delay"), and the crossings show that
-the difference of device and RC delays spreads further still. The proposed fix is to take the
-window from a delay that the loop itself holds, such as a replica of the oscillator's stage on its
-tuning current, and to run the pfd bench at the three corners and the four crossings. The bench
-should also search beyond 20 and 30 ps so that it finds an edge that lies outside.
+## Fix
+
+The window is now taken from a resistor and the overlap capacitance of an off device, in two
+matched paths read by an arbiter, so that the devices' delays cancel and only the resistor moves
+the window over the crossings (pfd: phase_ok window). The pfd deck now names rscale and cscale, so
+its passive cases run through `signoff sim` with `--at`. At commit 03d0095 `pfd_ok` reads 1 and
+both edges lie within 20 to 30 ps in all four cases.

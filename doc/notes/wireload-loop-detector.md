@@ -17,7 +17,9 @@ The detector deck sets both edge latches from 9 ps pulses through kit inverters 
 divided edge by -38, -28, -18, 18, 28 and 38 ps. At the own wire load `phase_ok` holds at +/-18 ps
 and clears at +/-28 ps at every corner. At 2x it is low already at +/-18 ps at tt and ff, so the
 window is narrower than 18 ps on both sides. At ss neither pump output pulses at any skew and
-`phase_ok` stays high. Which path at ss no longer responds to the deck's pulses has not been traced.
+`phase_ok` stays high. The `pfd` bench later showed that at ss with doubled wire loads an edge
+latch no longer sets from a 9 ps pulse through a kit INVx1. The detector deck sets both latches
+that way, which would explain the missing pulses, but the detector deck was not run again.
 
 ## The transistor loop at 2x
 
@@ -41,11 +43,13 @@ of the locked loop. The logic ends tracking on 16 cycles of `phase_ok` and decla
 on its misses, so at ss with doubled wire loads the IP would not report lock. Step agreement has
 no figure at any corner, since the model's detector parameters could not be measured.
 
-The `pfd` bench cannot be run with `--at cwire`, because its deck uses `{cwire}` only inside
-the cells and `signoff sim` refuses it.
+The `pfd` bench could not be run with `--at cwire` at the time, because its deck used `{cwire}`
+only inside the cells and `signoff sim` refused it. Its deck now loads its own nets with
+`{cwire}`.
 
 ## Fix
 
-None yet. No circuit was changed for this record; each loop row stands in `signoff/pending` as
-`wireload_ROW` until a change to the phase detector's window or its drive is chosen and the
-wire-load run repeated.
+The `phase_ok` window was rebuilt so that it no longer depends on device delays (pfd: phase_ok
+window, which gives the `pfd` bench's window at tt and ff with doubled wire loads). The loop rows
+stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again. The detector
+deck's 9 ps set pulses are unchanged, so that run may still stop there at ss.
