@@ -350,9 +350,10 @@ vhigh vhigh 0 0.45
 iicp icp 0 10u
 vref refsrc 0 pulse(0 {{vdd}} 0 3p 3p 0.497n 4n)
 xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R
-vps pulsesrc 0 pulse({{vdd}} 0 0.1985n 3p 3p 9p 4n)
+* 20 ps set pulses: at 9 ps the reference latch no longer set at ss with doubled wire loads
+vps pulsesrc 0 pulse({{vdd}} 0 0.1985n 3p 3p 20p 4n)
 xps 0 vdd pulsesrc set_ref INVx1_ASAP7_75t_R
-vds divsrc 0 pulse({{vdd}} 0 {{0.1985n+skew}} 3p 3p 9p 4n)
+vds divsrc 0 pulse({{vdd}} 0 {{0.1985n+skew}} 3p 3p 20p 4n)
 xds 0 vdd divsrc set_div INVx1_ASAP7_75t_R
 xlref set_ref clr ref_edge vdd 0 edge_latch
 xldiv set_div clr div_edge vdd 0 edge_latch

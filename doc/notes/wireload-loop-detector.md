@@ -51,5 +51,12 @@ only inside the cells and `signoff sim` refused it. Its deck now loads its own n
 
 The `phase_ok` window was rebuilt so that it no longer depends on device delays (pfd: phase_ok
 window, which gives the `pfd` bench's window at tt and ff with doubled wire loads). The loop rows
-stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again. The detector
-deck's 9 ps set pulses are unchanged, so that run may still stop there at ss.
+stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again.
+
+The detector deck of the model's parameters set both edge latches from 9 ps pulses, narrower
+than any pulse the latches see in the loop, where a retimer's edge sets them. At ss with doubled
+wire loads the reference latch no longer set from it. The deck now uses 20 ps pulses. Its
+`blocks.detector` run alone at ss (schematic, on the cells of commit e682609) gives the same
+`phase_ok` readings and a reset pulse of 62.95 ps against 62.93 ps with 9 ps pulses at the own
+wire load, and with doubled wire loads it now measures (reset pulse 78.5 ps, `phase_ok` high at
++/-18 and +/-28 ps).
