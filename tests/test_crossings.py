@@ -57,3 +57,25 @@ def test_failure_of_a_run():
     assert crossings.failure(missed, {"pfd_ok": 0.0}) is None
     assert crossings.failure(missed, {}) is not None
     assert crossings.failure("", {"pfd_ok": 1.0}) == "no output"
+
+
+def test_a_table_reads_back_as_its_results():
+    results = {}
+    for bench, _, _, figures in crossings.BENCHES:
+        for index, case in enumerate(crossings.CASES):
+            found = {name: 1.0 + index / 7 for name, _, _ in figures[:-1]}
+            results[bench, case] = {"figures": found, "cpu": 100.0 + index, "failure": None}
+    results["pump", "ss_cold"]["failure"] = "ngspice: Timestep too small"
+    results["pfd", "ss_passives_low"]["rescaled"] = "ss_cold"
+    rerun = {"benches": ["pulse", "pump"], "commit": "abc1234", "jobs": 1, "cpu": 1200.0,
+             "elapsed": 1260.0, "started": "2026-12-23T01:30:00+00:00"}
+    utc = crossings.datetime.timezone.utc
+    started = crossings.datetime.datetime(2026, 12, 22, 23, 58, tzinfo=utc)
+    text = crossings.table(results, started, 2076.0, 3966.0, 2, "07b2420", reruns=[rerun])
+    run, found = crossings.read_table(text)
+    assert run["commit"] == "07b2420" and run["jobs"] == 2
+    assert [entry["benches"] for entry in run["reruns"]] == [["pulse", "pump"]]
+    assert found["pump", "ss_cold"]["failure"] == "ngspice: Timestep too small"
+    assert found["pfd", "ss_passives_low"]["rescaled"] == "ss_cold"
+    assert crossings.table(found, started, run["elapsed"], run["cpu"], run["jobs"], run["commit"],
+                           reruns=run["reruns"]) == text
