@@ -29,6 +29,9 @@ ic icpc 0 10u
 xcl 0 one 0 one 0 hl hm hh icpc vlow vmid vhigh vclamp vdd 0 charge_pump
 xlf vclamp 0 loop_filter
 .ic v(vclamp)=0.45 v(xlf.nz)=0.45
+* a stricter truncation error check (trtol 1 for the default 7) carries the clamp transient
+* through the hold_low release at ss and -40 C, where the default stops on a time step too small
+.options trtol=1
 .control
 set width=300
 dc vc 0.2 0.45 0.05

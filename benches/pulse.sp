@@ -48,6 +48,10 @@ xedge_load 0 qe vdd 0 replica_load
 xff_e 0 vdd qe de qne DFFHQNx1_ASAP7_75t_R
 xde 0 vdd qne de INVx1_ASAP7_75t_R
 
+* stored states at the start: both edge latches cleared, both flops with qn high. Without them the
+* operating point at ss and -40 C does not converge.
+.ic v(xrep_latch.qb)={vdd} v(xlatch_e.qb)={vdd} v(qnp)={vdd} v(qne)={vdd}
+
 .tran 0.5p {t0+4*tref-0.5n} 0 0.5p
 
 .control
