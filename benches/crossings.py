@@ -460,20 +460,19 @@ def main():
             "commit": head()}
 
     # a run of some benches keeps the other benches' results and the first run's header
-    run, merged = earlier(saved, ROOT / options.table) if options.bench else (None, {})
-    if run:
+    first, merged = earlier(saved, ROOT / options.table) if options.bench else (None, {})
+    if first:
         this["benches"] = chosen
-        run["reruns"] = [rerun for rerun in run["reruns"]
-                         if set(rerun["benches"]) - set(chosen)] + [this]
+        first["reruns"] = [rerun for rerun in first["reruns"]
+                           if set(rerun["benches"]) - set(chosen)] + [this]
     else:
-        run = {**this, "reruns": []}
+        first = {**this, "reruns": []}
     merged.update(results)
     saved.write_text(json.dumps({
-        **run, "results": {" ".join(key): value for key, value in merged.items()}}, indent=1))
+        **first, "results": {" ".join(key): value for key, value in merged.items()}}, indent=1))
     (ROOT / options.table).write_text(table(
-        merged, datetime.datetime.fromisoformat(run["started"]), run["elapsed"], run["cpu"],
-        run["jobs"], run["commit"], reruns=run["reruns"]))
-
+        merged, datetime.datetime.fromisoformat(first["started"]), first["elapsed"], first["cpu"],
+        first["jobs"], first["commit"], reruns=first["reruns"]))
 
 if __name__ == "__main__":
     sys.exit(main())
