@@ -47,7 +47,7 @@ First review
        (``doc/notes/loop-lock-point.md``).
      - ``loop`` bench prints ``tphi_ps`` and ``tphi_min_ps`` and the replica delay; ``make
        crossings`` runs the ``pulse`` bench's replica and edge-latch delays at the crossings
-       (``doc/crossings.md``), where ss and -40 C is pending (``crossing_pulse_gen``).
+       (``doc/crossings.md``).
    * - R4
      - Kit flip-flops would be clocked by a 6 to 14 ps pulse and could miss or randomly capture.
      - serious
