@@ -1,12 +1,9 @@
 .subckt charge_pump up upb dn dnb inj_en hold_low hold_mid hold_high icp vlow vmid vhigh vctrl vdd vss
 
 * mirrors from the bias current at icp
-Npdiode_a pdiode_mid icp vdd vdd pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ 16 fins, two in series: 1.8 mv of sigma at 10 ua
-Npdiode_b icp icp pdiode_mid vdd pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ series pair works as one 80 nm device
-Npleg_a pleg_mid icp vdd vdd pmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ 4 units: a 40 ua leg, so the dn mirror copies 1:1
-Npleg_b nleg icp pleg_mid vdd pmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ series pair, as the diode
-Nndiode_a ndiode_mid nleg vss vss nmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ 64 fins: 40 ua at the density of the sources
-Nndiode_b nleg nleg ndiode_mid vss nmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ series pair, as the sources
+Npdiode icp icp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ unit: 4 fins at 10 ua
+Npleg nleg icp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ unit copy into the nmos diode
+Nndiode nleg nleg vss vss nmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ unit: 4 fins at 10 ua
 
 * enables
 Nrun_na run hold_low vss vss nmos_rvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nor of the holds
@@ -39,35 +36,29 @@ Ngate_dns_p nleg stepb gate_dns vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729
 Ngate_dns_off gate_dns stepb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ off without injection
 
 * sources, always flowing and steered
-Nsrc_up_a source_up_mid gate_up vdd vdd pmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ 4 units: 40 ua, stacked as the diode
-Nsrc_up_b source_up gate_up source_up_mid vdd pmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ series pair keeps the mirror ratio
-Nsrc_ups_a source_ups_mid gate_ups vdd vdd pmos_lvt l=40n nfin=192 asej=139.968f adej=139.968f psej=10422n pdej=10422n $ 12 units: the 120 ua step
-Nsrc_ups_b source_ups gate_ups source_ups_mid vdd pmos_lvt l=40n nfin=192 asej=139.968f adej=139.968f psej=10422n pdej=10422n $ series pair
-Nsrc_dn_a source_dn_mid gate_dn vss vss nmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ 4 units: 40 ua, stacked as the diode
-Nsrc_dn_b source_dn gate_dn source_dn_mid vss nmos_lvt l=40n nfin=64 asej=46.656f adej=46.656f psej=3510n pdej=3510n $ series pair keeps the mirror ratio
-Nsrc_dns_a source_dns_mid gate_dns vss vss nmos_lvt l=40n nfin=192 asej=139.968f adej=139.968f psej=10422n pdej=10422n $ 12 units: the 120 ua step
-Nsrc_dns_b source_dns gate_dns source_dns_mid vss nmos_lvt l=40n nfin=192 asej=139.968f adej=139.968f psej=10422n pdej=10422n $ series pair
+Nsrc_up source_up gate_up vdd vdd pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ 4 units: 40 ua
+Nsrc_ups source_ups gate_ups vdd vdd pmos_lvt l=40n nfin=48 asej=34.992f adej=34.992f psej=2646n pdej=2646n $ 12 units: the 120 ua step
+Nsrc_dn source_dn gate_dn vss vss nmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ 4 units: 40 ua
+Nsrc_dns source_dns gate_dns vss vss nmos_lvt l=40n nfin=48 asej=34.992f adej=34.992f psej=2646n pdej=2646n $ 12 units: the 120 ua step
 
 * steering pairs: to vctrl while pumping, to the dummy node otherwise
-Nsteer_up vctrl upb source_up vdd pmos_lvt l=20n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ 16 fins: small drop leaves headroom to the stacked source
-Nsteer_upd dummy up source_up vdd pmos_lvt l=20n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ twin of the pumping switch
-Nsteer_ups vctrl upb source_ups vdd pmos_lvt l=20n nfin=32 asej=23.328f adej=23.328f psej=1782n pdej=1782n $ 32 fins for the step
-Nsteer_upsd dummy up source_ups vdd pmos_lvt l=20n nfin=32 asej=23.328f adej=23.328f psej=1782n pdej=1782n $ twin of the pumping switch
-Nsteer_dn vctrl dn source_dn vss nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ 12 fins: small drop leaves headroom to the stacked source
-Nsteer_dnd dummy dnb source_dn vss nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ twin of the pumping switch
-Nsteer_dns vctrl dn source_dns vss nmos_lvt l=20n nfin=24 asej=17.496f adej=17.496f psej=1350n pdej=1350n $ 24 fins for the step
-Nsteer_dnsd dummy dnb source_dns vss nmos_lvt l=20n nfin=24 asej=17.496f adej=17.496f psej=1350n pdej=1350n $ twin of the pumping switch
+Nsteer_up vctrl upb source_up vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: 30 mv at 40 ua
+Nsteer_upd dummy up source_up vdd pmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ twin of the pumping switch
+Nsteer_ups vctrl upb source_ups vdd pmos_lvt l=20n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ 16 fins for the step
+Nsteer_upsd dummy up source_ups vdd pmos_lvt l=20n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ twin of the pumping switch
+Nsteer_dn vctrl dn source_dn vss nmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: 30 mv at 40 ua
+Nsteer_dnd dummy dnb source_dn vss nmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ twin of the pumping switch
+Nsteer_dns vctrl dn source_dns vss nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ 12 fins for the step
+Nsteer_dnsd dummy dnb source_dns vss nmos_lvt l=20n nfin=12 asej=8.748f adej=8.748f psej=702n pdej=702n $ twin of the pumping switch
 
 * unity buffer holds the dummy node at vctrl, so a steered source sees no step in drain voltage
-Nbuf_tail_a buffer_tail_mid icp vdd vdd pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ unit: 10 ua tail
-Nbuf_tail_b buffer_tail icp buffer_tail_mid vdd pmos_lvt l=40n nfin=16 asej=11.664f adej=11.664f psej=918n pdej=918n $ series pair, as the diode
+Nbuf_tail buffer_tail icp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ unit: 10 ua tail
 Nbuf_in buffer_in dummy buffer_tail vdd pmos_slvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ slvt pair: works down to 0.2 v
 Nbuf_fb buffer_out vctrl buffer_tail vdd pmos_slvt l=40n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ slvt pair
 Nbuf_ld buffer_in buffer_in vss vss nmos_lvt l=40n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ mirror load
 Nbuf_lo buffer_out buffer_in vss vss nmos_lvt l=40n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ mirror load
-Nbuf_out dummy buffer_out vss vss nmos_lvt l=20n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ 8 fins: sinks the larger source at the load's density
-Nbuf_src_a buffer_source_mid icp vdd vdd pmos_lvt l=40n nfin=80 asej=58.32f adej=58.32f psej=4374n pdej=4374n $ 5 units: 50 ua covers dn minus up with injection on
-Nbuf_src_b dummy icp buffer_source_mid vdd pmos_lvt l=40n nfin=80 asej=58.32f adej=58.32f psej=4374n pdej=4374n $ series pair, as the diode
+Nbuf_out dummy buffer_out vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ output sink
+Nbuf_src dummy icp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ output source, two units: covers the up and dn mismatch
 Cdummy dummy vss {1p*cscale}
 
 * clamps to the window ends and middle
@@ -108,13 +99,4 @@ Cw_buffer_out buffer_out vss {cwire}
 Cw_hold_lowb hold_lowb vss {cwire}
 Cw_hold_highb hold_highb vss {cwire}
 Cw_hold_midb hold_midb vss {cwire}
-Cw_pdiode_s1 pdiode_mid vss {cwire}
-Cw_pleg_s1 pleg_mid vss {cwire}
-Cw_ndiode_s1 ndiode_mid vss {cwire}
-Cw_src_up_s1 source_up_mid vss {cwire}
-Cw_src_ups_s1 source_ups_mid vss {cwire}
-Cw_src_dn_s1 source_dn_mid vss {cwire}
-Cw_src_dns_s1 source_dns_mid vss {cwire}
-Cw_buf_tail_s1 buffer_tail_mid vss {cwire}
-Cw_buf_src_s1 buffer_source_mid vss {cwire}
 .ends

@@ -121,3 +121,12 @@ copy), and the random part is about 2.3% (one sigma). The reset path of the dete
 shortened, and the remaining steps are a shorter reset pulse or the servo of review C1. The
 deterministic jitter under mismatch still misses the 5 ps row at ss (5.47 ps), where the nominal
 copy alone gives 4.32 ps.
+
+## Not landed
+
+With this change and the other of the pair (the pump's series mirrors and the pulse_gen resize)
+merged, the `model` bench at ff stopped in the pump's 21-copy mismatch run, which found no
+operating point in the UP state with injection on (commit e682609), and the `loop` bench at ff
+stopped on a time step too small at 107 ns at `xdut.xband_dac.gate0` (commit 8493d97), both
+through `signoff sim` on the schematic. The cells went back to their earlier form, and the change
+stays on its own branch as the first design attempt until both ff runs go through.

@@ -68,3 +68,12 @@ in t_phi and 0.14 ps in its distance to the foot against the model reference. Th
 deterministic jitter there rose by 0.37 ps and that of the worst seed by 0.56 ps, and seed 119
 still locks on the foot (design review C1). The `loop` bench has not been run on the change, so
 the transistor loop's jitter at ff (1.57 ps before) is not known.
+
+## Not landed
+
+With this change and the other of the pair (the pump's series mirrors and the pulse_gen resize)
+merged, the `model` bench at ff stopped in the pump's 21-copy mismatch run, which found no
+operating point in the UP state with injection on (commit e682609), and the `loop` bench at ff
+stopped on a time step too small at 107 ns at `xdut.xband_dac.gate0` (commit 8493d97), both
+through `signoff sim` on the schematic. The cells went back to their earlier form, and the change
+stays on its own branch as the first design attempt until both ff runs go through.
