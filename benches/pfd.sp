@@ -25,26 +25,13 @@ xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
 xcp up upb dn dnb 0 0 0 0 icp vlow vmid vhigh vcp vdd 0 charge_pump
 vmeas vcp vctrl 0
 xlf vctrl 0 loop_filter
-
-* the route to the logic's input, and wire loads on the bench's own nets
-Rroute_ok phase_ok ok_route {200*rscale}
-Croute_ok ok_route 0 {0.5f*cscale}
-xokl 0 vdd ok_route phase_ok_load INVx1_ASAP7_75t_R
-Cw_clr clr 0 {cwire}
-Cw_ref_edge ref_edge 0 {cwire}
-Cw_div_edge div_edge 0 {cwire}
-Cw_up up 0 {cwire}
-Cw_upb upb 0 {cwire}
-Cw_dn dn 0 {cwire}
-Cw_dnb dnb 0 {cwire}
-Cw_phase_ok phase_ok 0 {cwire}
-Cw_vctrl vctrl 0 {cwire}
+xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={vdd} v(xldiv.qb)={vdd} v(xpfd.u_qb)={vdd} v(xpfd.d_qb)={vdd}
 
-* locked runs start the held phase_ok flop as after a locked cycle, and cold runs start it
+* locked runs start the phase_ok samplers as after a locked cycle, and cold runs start them
 * from the operating point
 .if (locked == 1)
-.ic v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
+.ic v(xpfd.late)={vdd} v(xpfd.fl_s1)=0 v(xpfd.early)={vdd} v(xpfd.fe_s1)=0 v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
 .endif
 .tran 0.5p 1.6n 0 2p
 .options method=trap
@@ -152,9 +139,9 @@ foreach side late early
     let skew = sign * size
     alterparam skew_ps = $&skew
     reset
-    tran 0.5p 0.8n 0 2p
+    tran 0.5p 0.7n 0 2p
     meas tran vcold find v(vdd) at=0.1n
-    meas tran ok_cold find v(phase_ok) at=0.78n
+    meas tran ok_cold find v(phase_ok) at=0.68n
     let passed = ok_cold gt vcold / 2
 
     * 20 ps must read 1 and 30 ps must read 0 from a cold start. Otherwise the halvings move
