@@ -203,7 +203,7 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        the window, for example by servoing the NMOS bias from the dummy buffer's current.
      - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e: the pump offset
        of 20 mismatch seeds at three ``vctrl`` points, injection off and on, reaches 17.2, 28.1
-       and 16.1 ps against the 2 ps budget. First design attempt, commit 44b62bf (mirrors as
+       and 16.1 ps against the 2 ps budget. First design attempt, not landed, commit 44b62bf (mirrors as
        series pairs, a 40 uA DN copy leg, wider steering switches, reset path unchanged): 5.14,
        7.95 and 4.33 ps in the same bench, so the case holds and stays pending
        (``review_pump_offset``, design notes "Mismatch runs of the detector paths and the charge
@@ -216,8 +216,10 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - Take D(t_phi) from the injection bench at every corner; set pulse width, injection device
        and trim so that the slope at the lock point is at least 0.21 and Delta at most 3.5 ps over
        the spread of t_phi.
-     - Injection bench at every corner printing the slope at the loop's t_phi; the 20 ps step's
-       decay in the loop (pending ``review_injection_slope``).
+     - The project's own row ``injection_slope``: the slope of D(t_phi) at the model's lock point,
+       at least 0.21 at every corner, ``model`` bench in sign-off. Through ``signoff sim`` on
+       commit e682609 it gave 0.486 at tt and 0.387 at ss; the 20 ps step's decay in the loop is
+       held by ``step_agreement``.
    * - C3
      - With injection on, the dummy buffer must carry DN minus UP all the time; at the window ends
        this (about 14 uA at tt) nears its 20 uA source, and with mismatch it can run out, pulling
@@ -226,10 +228,12 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - A class-AB output or a larger source, or the servo of C1.
      - ``model`` bench at tt, ss and ff through ``signoff sim``, commit b06a04e, with 20 seeds:
        the buffer's sink runs out at a window end with 9, 18 and 9 seeds, and at ss for the
-       nominal copy at the window top (dummy error up to 288 mV at ff). First design attempt,
-       commit 44b62bf (a 50 uA source): the sink keeps at least 35.2, 25.4 and 33.7 uA at the
+       nominal copy at the window top (dummy error up to 288 mV at ff). First design attempt, not
+       landed, commit 44b62bf (a 50 uA source): the sink keeps at least 35.2, 25.4 and 33.7 uA at the
        window ends with every seed at tt, ss and ff, and the dummy error there is at most 39, 59
-       and 33 mV, so the case no longer holds at these corners. The crossings were not run.
+       and 33 mV. Merged with the ``pulse_gen`` resize, the ``model`` bench at ff found no operating
+       point in that pump's mismatch run, so the cells went back and the case stands pending
+       (``review_dummy_buffer``).
    * - C4
      - The buffer's slvt pmos pair has little headroom at the top of the window at 0.665 V, and
        less when cold.
@@ -242,7 +246,7 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        the 50 uA source of commit 44b62bf the seeds reach 33.2, 33.7 and 32.3 mV there when cold
        and about the same at the corner's own temperature, which points at the buffer's input
        offset under mismatch rather than its headroom. No limit for this error is derived yet
-       (pending ``review_buffer_headroom``). The crossings are pending (``crossings``).
+       (pending ``review_buffer_headroom``). The crossings of the landed pump are in ``doc/crossings.md``.
    * - C5
      - The injection path (edge_latch, then pulse_gen) and the replica path (pulse_gen, then an
        edge_latch set by a pulse) are not copies of each other; the pulse-set latch slows near its
@@ -252,7 +256,9 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        and the replica pulse sets ``pulse_latch``, whose gate is the pulse itself, onto the
        ``outp`` copy. Under mismatch the 6.4 ps pulse at ff still collapsed (seed 108), so the
        ``pulse_gen`` nand stack went to 6 fins a device, which gives 8.8 ps at ff and 12.5 ps at
-       tt (design note "pulse_gen: runt pulses under mismatch at ff").
+       tt (design note "pulse_gen: runt pulses under mismatch at ff"). That resize is a first
+       attempt, not landed: merged with the pump attempt of C1, the ``loop`` bench at ff stopped on
+       a time step too small, so the cell went back.
      - ``pulse`` bench at tt, ss and ff (run outside sign-off, no rows); the ``loop`` bench at ff
        in the sign-off run. After the resize, commit 1d16ac2: ``pulse`` bench at tt and ff
        through ``signoff sim`` (peak 101% of vdd at both), and the detector paths alone at tt,
@@ -263,18 +269,16 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
      - minor
-     - Done in a second form. A first form (an RC delay on each flop's clock against a chain of
-       rvt inverters on its data) held the three corners but left 20 to 30 ps at the four corner
-       crossings and with doubled wire loads. Each sample is now an arbiter between two copies of
-       one path that differ only in their resistor (11.7k against 5.85k) into the overlap
-       capacitance of an off device, so device delays and setup time cancel and only rscale moves
-       the window (pfd: phase_ok window).
-     - ``pfd`` bench through ``signoff sim`` at commit 03d0095, schematic: both rows met and
-       ``pfd_ok`` 1 at tt, ss, ff, the four crossings, and tt and ff with doubled wire loads
-       (edges 20.6 to 29.4 ps). At ss with doubled wire loads the bench's reference edge latch
-       misses its 9 ps set pulse, so only a private deck with a 20 ps pulse gives that case.
-       ``loop`` bench at ss, same commit: ``phase_ok`` high in every measured cycle and every
-       loop row met. No mismatch run of the window was made.
+     - Done: the two samples are one circuit with the reference and divided edges swapped, an RC
+       delay on the clock and a chain of five rvt inverters on the data. It holds the three
+       corners but leaves 20 to 30 ps at the four corner crossings and with doubled wire loads
+       (pending ``crossing_pfd``). A second form, each sample an arbiter between two copies of
+       one path that differ only in their resistor, was not landed (pfd: phase_ok window).
+     - ``pfd`` bench in sign-off at tt, ss and ff, schematic: rows ``phase_ok_window_late`` and
+       ``phase_ok_window_early``, 20 to 30 ps at every corner. The arbiter form held every corner,
+       crossing and doubled-load case at tt and ff through ``signoff sim`` at commit 03d0095, but
+       in the clean-clone sign-off of commit 00dcd09 the ``model`` bench at ff found no operating
+       point in its detector-zero run and the ``loop`` bench at ff missed its drift limit.
 
 Review of the replica path change
 ---------------------------------
@@ -303,19 +307,19 @@ shared one. The results of the project's own runs are in the last column.
      - None yet. The loop at ff locked with ``tphi_ps`` = -1.5 ps, since the detector settles 3.9
        ps off zero there, so the pulse overlaps the ramp start (``loop`` bench at ff, 24 cycles,
        schematic, sign-off run of commit 4d7d804). The slope of D at that point is not shown.
-       Since commit 1d16ac2 the pulse at ff is 8.8 ps wide against a ``pulse_latch`` set delay of
+       With the resize of commit 1d16ac2 (not landed, see C5) the pulse at ff is 8.8 ps wide against a ``pulse_latch`` set delay of
        5.5 ps (``pulse`` bench at ff through ``signoff sim``), so it ends about 3 ps after the
        ``outp`` edge even at the replica's own lock point. The model at ff on that commit locks
        at ``tphi_lock_ps`` = -5.35 ps with a slope of 0.64 (``model`` bench through ``signoff
        sim``); the ``loop`` bench has not been run on it.
-     - ``loop`` bench at ff in the sign-off run; the slope at the lock point stays pending under
-       ``review_injection_slope``.
+     - ``loop`` bench at ff in the sign-off run; the slope at the model's lock point is the row
+       ``injection_slope`` (C2).
    * - D2
      - A lock point on the foot of D(t_phi) has a slope near beta / 2, which gives about 6 MHz of
        injection bandwidth against the 8 MHz that the plan assumes.
      - major
-     - Same case as C2; the slope is to be taken from the injection bench at the loop's t_phi.
-     - Pending ``review_injection_slope``.
+     - Same case as C2; the slope is taken from the injection sweep at the model's lock point.
+     - Row ``injection_slope`` (C2).
    * - D3
      - Random offsets of the unshared stages (two ``edge_latch`` cells ahead of the pulse
        generators, the pulse generator pair, ``pulse_latch`` against the oscillator, the retimers
@@ -328,7 +332,7 @@ shared one. The results of the project's own runs are in the last column.
        point by up to 1.30, 1.93 and 1.03 ps. At ff seed 108 drops the replica path
        (``ref_edge`` stops at 0.37 V). The model's ``dj_mismatch`` row misses at tt and ss
        (5.87 and 6.85 ps) and has no figure at ff. With the ``pulse_gen`` resize of commit
-       1d16ac2 no seed drops an edge. The replica-path offset reaches 1.09, 1.70 and 0.70 ps and
+       1d16ac2, not landed (see C5), no seed drops an edge. The replica-path offset reaches 1.09, 1.70 and 0.70 ps and
        the lock-point offset 1.27, 1.94 and 0.89 ps (detector paths alone at tt, ss and ff), and
        the ``model`` bench prints ``dj_mismatch_pp_ps`` = 6.43 ps at tt and 6.58 ps at ff over
        all 20 seeds, set by the pump offsets (C1).
@@ -436,7 +440,7 @@ covers it.
        With 20 mismatch seeds the ``model`` bench prints ``foot_distance_min_ps``, held above
        zero by the project's own row ``foot_distance_mismatch``: -0.13 ps at tt, 11.04 ps at ss,
        none at ff (seed 108 drops the replica path), through ``signoff sim`` on commit b06a04e;
-       the row stands in ``signoff/pending``. On commit 1d16ac2, where no seed drops an edge, the
+       the row stands in ``signoff/pending``. On commit 1d16ac2 (not landed, see C5), where no seed drops an edge, the
        ``model`` bench prints -0.03 ps at tt and 15.45 ps at ff.
    * - L7
      - ``benches/loop.py`` loaded ``benches/osc.py`` by its file path, and two benches repeated the

@@ -234,7 +234,9 @@ at 125 C (the target lies beyond the window), and one picked at 125 C leaves -40
 the model locks in neither case (``doc/notes/model-drift.md``).
 
 The deterministic jitter and the mismatch figures below are from one run of the ``model`` bench
-through ``signoff sim`` at each corner on commit 44b62bf, schematic. The transistor loop's figure
+through ``signoff sim`` at each corner on commit 44b62bf, schematic, a pump attempt that was
+not landed (the landed pump's figures are in the design note "Mismatch runs of the detector
+paths and the charge pump"). The transistor loop's figure
 is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
 replica path, so the worst figures there are over the other 19 seeds and the bench prints none
 (design notes "Mismatch runs of the detector paths and the charge pump" and "charge_pump: mirror

@@ -50,7 +50,7 @@ the project allows (`doc/design_review.rst`, L5).
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
 | phase detector, both signs at 5 to 200 ps | all cases | all | every corner | schematic | `pfd` bench |
-| phase_ok window edges, late and early | 20 to 30 ps | 21.9 to 28.1 ps | every corner | schematic | `pfd` bench, from a cold start |
+| phase_ok window edges, late and early | 20 to 30 ps | 24.4 to 26.9 ps | every corner | schematic | `pfd` bench, from a cold start |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
@@ -224,6 +224,11 @@ failed run and stands in `signoff/pending` as `wireload_ROW`. Read again from th
 the loop locks at every corner with jitter, spur and power inside their limits, but `phase_ok` is
 low in every measured cycle at ss (note "loop: detector measurement fails with doubled wire
 loads").
+
+Since that run the detector deck of the model's parameters sets its latches with 20 ps pulses,
+with which it measures at ss with doubled wire loads. A rebuilt `phase_ok` window that held 20 to
+30 ps with doubled wire loads at tt and ff was not landed (note "pfd: phase_ok window"). `make
+wireload` has not been run again, so the loop rows stay pending at twice the wire load.
 
 ## Loop at N = 12 and at 281.25 MHz
 

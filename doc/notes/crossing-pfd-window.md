@@ -27,8 +27,8 @@ alone, so the window leaves its range on both sides.
 
 ## Fix
 
-The window is now taken from a resistor and the overlap capacitance of an off device, in two
-matched paths read by an arbiter, so that the devices' delays cancel and only the resistor moves
-the window over the crossings (pfd: phase_ok window). The pfd deck now names rscale and cscale, so
-its passive cases run through `signoff sim` with `--at`. At commit 03d0095 `pfd_ok` reads 1 and
-both edges lie within 20 to 30 ps in all four cases.
+A redesign took the window from a resistor and the overlap capacitance of an off device, in two
+matched paths read by an arbiter, so that the devices' delays cancel. At commit 03d0095
+`pfd_ok` read 1 and both edges lay within 20 to 30 ps in all four cases, but the change was not
+landed, since the `model` and `loop` benches at ff failed with it in the clean-clone sign-off of
+commit 00dcd09 (pfd: phase_ok window). The crossing stays pending.

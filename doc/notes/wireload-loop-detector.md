@@ -49,9 +49,9 @@ only inside the cells and `signoff sim` refused it. Its deck now loads its own n
 
 ## Fix
 
-The `phase_ok` window was rebuilt so that it no longer depends on device delays (pfd: phase_ok
-window, which gives the `pfd` bench's window at tt and ff with doubled wire loads). The loop rows
-stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again.
+A rebuilt `phase_ok` window that no longer depends on device delays held 20 to 30 ps in the `pfd`
+bench at tt and ff with doubled wire loads, but was not landed (pfd: phase_ok window). The loop
+rows stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again.
 
 The detector deck of the model's parameters set both edge latches from 9 ps pulses, narrower
 than any pulse the latches see in the loop, where a retimer's edge sets them. At ss with doubled
