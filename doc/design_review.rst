@@ -217,9 +217,9 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        and trim so that the slope at the lock point is at least 0.21 and Delta at most 3.5 ps over
        the spread of t_phi.
      - The project's own row ``injection_slope``: the slope of D(t_phi) at the model's lock point,
-       at least 0.21 at every corner, ``model`` bench in sign-off. Through ``signoff sim`` on
-       commit e682609 it gave 0.486 at tt and 0.387 at ss; the 20 ps step's decay in the loop is
-       held by ``step_agreement``.
+       at least 0.21 at every corner, ``model`` bench in sign-off: 0.436, 0.387 and 0.437 at tt, ss
+       and ff in the clean-clone sign-off of commit 59f6a8d. The 20 ps step's decay in the loop
+       is held by ``step_agreement``.
    * - C3
      - With injection on, the dummy buffer must carry DN minus UP all the time; at the window ends
        this (about 14 uA at tt) nears its 20 uA source, and with mismatch it can run out, pulling
