@@ -211,6 +211,120 @@ def kit_cells(where, names):
     return path
 
 
+def _statements(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def _subcircuits(text):
+    found, current = {}, None
+    for line in _statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1].lower(), {"ports": words[2:], "body": []})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(words)
+    return found
+
+
+def junction(nfin):
+    """Diffusion areas and perimeters of an nfin device, as the IP's own cells draw them."""
+    return (f"asej={0.729 * nfin:.4g}f adej={0.729 * nfin:.4g}f "
+            f"psej={54 * nfin + 54:g}n pdej={54 * nfin + 54:g}n")
+
+
+def merged_cell(text, name):
+    """A kit cell with its extracted resistors shorted, its capacitors kept and junction areas on
+    every device.
+
+    The extracted cells join device terminals through resistive pieces whose inner nodes have no
+    capacitance. Merging every resistor's ends leaves only nodes that carry the wiring
+    capacitance, and the devices get the junction areas that the kit's netlist leaves out.
+    """
+    cells = _subcircuits(text)
+    top = cells.get(name.lower())
+    if top is None:
+        raise SimulationError(f"kit cell not found: {name}")
+    parent = {}
+
+    def find(node):
+        node = node.lower()
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    ports = [port.lower() for port in top["ports"]]
+    for port in ports:
+        find(port)
+    devices, capacitors = [], []
+    for words in top["body"]:
+        kind = words[0][0].lower()
+        if kind == "m":
+            devices.append(words)
+        elif kind == "c":
+            capacitors.append(words[1:4])
+        elif kind == "x":
+            cell = cells.get(words[-1].lower())
+            if cell is None or len(cell["ports"]) != len(words) - 2:
+                raise SimulationError(f"{name}: cannot flatten {' '.join(words)}")
+            local = dict(zip((port.lower() for port in cell["ports"]),
+                             (node.lower() for node in words[1:-1])))
+            inner = words[0].lower()
+
+            def node_of(node, local=local, inner=inner):
+                node = node.lower()
+                return local.get(node, f"{inner}.{node}")
+
+            for element in cell["body"]:
+                kind = element[0][0].lower()
+                if kind == "r":
+                    a, b = find(node_of(element[1])), find(node_of(element[2]))
+                    if a != b:
+                        # a port stays the name of its merged node
+                        if b in ports:
+                            a, b = b, a
+                        parent[b] = a
+                elif kind == "c":
+                    capacitors.append([node_of(element[1]), node_of(element[2]), element[3]])
+                else:
+                    raise SimulationError(f"{name}: unexpected element {element[0]}")
+        elif kind != "r":
+            raise SimulationError(f"{name}: unexpected element {words[0]}")
+    lines = [f".subckt {name} {' '.join(top['ports'])}"]
+    for words in devices:
+        nfin = next((int(word.split("=")[1]) for word in words if word.lower().startswith("nfin=")),
+                    None)
+        if nfin is None:
+            raise SimulationError(f"{name}: no fin count on {words[0]}")
+        terminals = [find(node) for node in words[1:5]]
+        kept = [word for word in words[5:] if not word.lower().startswith(("w=", "$"))]
+        lines.append(f"N{words[0]} {' '.join(terminals)} {' '.join(kept)} {junction(nfin)}")
+    for index, (a, b, value) in enumerate(capacitors):
+        a, b = find(a), find(b)
+        if a != b:
+            lines.append(f"c{index} {a} {b} {value}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def merged_kit_cells(where, names):
+    """The named kit cells in merged form (merged_cell), written into the run folder."""
+    source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    text = source.read_text()
+    path = where / "kit_cells_merged.sp"
+    path.write_text("\n".join(merged_cell(text, name) for name in names) + "\n")
+    return path
+
+
 def read_table(path, columns):
     """Rows of a wrdata file as a list of column arrays (time, value, time, value ...)."""
     import numpy as np

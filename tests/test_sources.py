@@ -1,0 +1,74 @@
+import os
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from tyrinjectclock import measure, ngspice
+from tyrinjectclock.sources import Clock
+
+PERIOD = 4e-9
+VDD = 0.7
+
+
+def edges(clock, stop, rising=True, step=0.5e-12):
+    time = np.arange(0, stop, step)
+    return measure.edges(time, clock.value(time, VDD), VDD / 2, rising=rising)
+
+
+def test_rising_edges_fall_on_the_period():
+    clock = Clock(250e6, 1.3e-9)
+    found = edges(clock, 6 * PERIOD)
+    assert np.allclose(found, 1.3e-9 + PERIOD * np.arange(len(found)), atol=0.05e-12)
+    assert len(found) == 6
+
+
+def test_duty_sets_the_falling_edge():
+    for duty in (0.45, 0.55):
+        clock = Clock(250e6, 1e-9, duty=duty)
+        rise, fall = edges(clock, 3 * PERIOD), edges(clock, 3 * PERIOD, rising=False)
+        high = fall[fall > rise[0]][0] - rise[0]
+        assert high == pytest.approx(duty * PERIOD, abs=0.1e-12)
+
+
+def test_edge_is_the_ten_to_ninety_time():
+    for edge in (30e-12, 15e-12):
+        clock = Clock(250e6, 1e-9, edge=edge)
+        time = np.arange(0.8e-9, 1.2e-9, 0.05e-12)
+        wave = clock.value(time, VDD)
+        low = measure.edges(time, wave, 0.1 * VDD)[0]
+        high = measure.edges(time, wave, 0.9 * VDD)[0]
+        assert high - low == pytest.approx(edge, rel=0.02)
+
+
+def test_steps_move_the_edges_after_them():
+    clock = Clock(250e6, 1e-9, steps=((3, 20e-12), (5, -4e-12)))
+    found = edges(clock, 8 * PERIOD)
+    expected = clock.rising_edges(len(found))
+    assert np.allclose(found, expected, atol=0.05e-12)
+    assert expected[3] - expected[2] == pytest.approx(PERIOD + 20e-12)
+    assert expected[5] - expected[4] == pytest.approx(PERIOD - 4e-12)
+
+
+@pytest.mark.parametrize("options", [dict(duty=0.0), dict(duty=1.2), dict(edge=0.0),
+                                     dict(edge=1e-9), dict(steps=((0, 1e-12),)),
+                                     dict(steps=((4, 1e-12), (2, 1e-12))),
+                                     dict(steps=((2, 2e-9),))])
+def test_garbled_settings_fail(options):
+    with pytest.raises(ValueError):
+        Clock(250e6, 1e-9, **options)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a CI tool")
+def test_ngspice_expression_matches(tmp_path):
+    clock = Clock(281.25e6, 0.7e-9, duty=0.45, steps=((2, 20e-12),))
+    deck = "\n".join(["source", clock.source("ref", "ref", VDD), "rload ref 0 1meg",
+                      ".tran 1p 12n", ".control", "run", "wrdata out.txt v(ref)", ".endc",
+                      ".end"])
+    (tmp_path / "deck.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    time, (wave,) = ngspice.read_table(tmp_path / "out.txt", 1)
+    found = measure.edges(time, wave, VDD / 2)
+    assert np.allclose(found, clock.rising_edges(len(found)), atol=0.3e-12)

@@ -1,0 +1,92 @@
+"""Clock sources without breakpoints: a squared sine whose phase moves smoothly for each step.
+
+A piecewise-linear or pulse source puts a breakpoint on every corner of its waveform, and ngspice
+restarts its integration there with a backward-Euler step. In the whole-loop decks such restarts
+on the reference edges ended runs on a time step too small, so the decks drive their clocks from
+this behavioural source, squared by the bench's own driver.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+# tanh argument between the 10% and 90% points
+EDGE_SPAN = 2 * math.atanh(0.8)
+# width of a phase step against the period; the step is centred a quarter period before its
+# rising edge, where the squared sine is flat at either rail
+STEP_WIDTH = 1 / 40
+
+
+@dataclasses.dataclass(frozen=True)
+class Clock:
+    frequency: float
+    first_rise: float
+    duty: float = 0.5
+    edge: float = 30e-12
+    steps: tuple = ()
+
+    def __post_init__(self):
+        if not self.frequency > 0 or not math.isfinite(self.frequency):
+            raise ValueError(f"frequency {self.frequency!r} must be positive")
+        if not 0.1 <= self.duty <= 0.9:
+            raise ValueError(f"duty {self.duty!r} must lie between 0.1 and 0.9")
+        if not 0 < self.edge < 0.1 / self.frequency:
+            raise ValueError(f"edge {self.edge!r} must be positive and under a tenth of a period")
+        last = -1
+        for index, shift in self.steps:
+            if int(index) != index or index <= last or index < 1:
+                raise ValueError(f"step edges {[s[0] for s in self.steps]} must rise from 1 on")
+            if abs(shift) > 0.2 / self.frequency:
+                raise ValueError(f"step {shift!r} over a fifth of a period")
+            last = index
+
+    @property
+    def period(self):
+        return 1 / self.frequency
+
+    @property
+    def level(self):
+        """Sine level at which the squared wave crosses its middle."""
+        return math.sin(math.pi * (0.5 - self.duty))
+
+    @property
+    def gain(self):
+        slope = 2 * math.pi * self.frequency * math.sqrt(1 - self.level ** 2)
+        return EDGE_SPAN / (self.edge * slope)
+
+    def _step_centre(self, index):
+        return self.first_rise + index * self.period - self.period / 4
+
+    def rising_edges(self, count):
+        """The first count rising middle crossings."""
+        edges = self.first_rise + self.period * np.arange(count)
+        for index, shift in self.steps:
+            edges[index:] += shift
+        return edges
+
+    def phase(self, time):
+        time = np.asarray(time, dtype=float)
+        angle = 2 * math.pi * self.frequency * (time - self.first_rise) + math.asin(self.level)
+        width = STEP_WIDTH * self.period
+        for index, shift in self.steps:
+            angle = angle - math.pi * self.frequency * shift * (
+                1 + np.tanh((time - self._step_centre(index)) / width))
+        return angle
+
+    def value(self, time, vdd):
+        return vdd / 2 * (1 + np.tanh(self.gain * (np.sin(self.phase(time)) - self.level)))
+
+    def expression(self, vdd):
+        """The same waveform as an ngspice B-source expression of time."""
+        width = STEP_WIDTH * self.period
+        angle = (f"{2 * math.pi * self.frequency:.12e}*(time{-self.first_rise:+.12e})"
+                 f"{math.asin(self.level):+.12e}")
+        for index, shift in self.steps:
+            angle += (f"{-math.pi * self.frequency * shift:+.12e}"
+                      f"*(1+tanh((time{-self._step_centre(index):+.12e})/{width:.12e}))")
+        return (f"{vdd / 2:.6g}*(1+tanh({self.gain:.9e}*(sin({angle}){-self.level:+.12e})))")
+
+    def source(self, name, node, vdd):
+        """A B-source line driving node between 0 and vdd volts."""
+        return f"b{name} {node} 0 v={self.expression(vdd)}"
