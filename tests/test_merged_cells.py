@@ -55,3 +55,21 @@ def test_missing_cell_or_part_fails():
                             "INVx9_TEST")
     with pytest.raises(ngspice.SimulationError):
         ngspice.merged_cell(CELL.replace(" nfin=2", ""), "INVx9_TEST")
+
+
+def test_ports_joined_by_a_resistor_fail():
+    shorted = CELL.replace("r2 4 2 0.4", "r2 4 vss 0.4")
+    with pytest.raises(ngspice.SimulationError, match="joins ports"):
+        ngspice.merged_cell(shorted, "INVx9_TEST")
+
+
+def test_files_are_named_after_their_cells(tmp_path, monkeypatch):
+    netlist = tmp_path / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(CELL + CELL.replace("INVx9_TEST", "INVx8_TEST"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    one = ngspice.merged_kit_cells(tmp_path, ["INVx9_TEST"])
+    both = ngspice.merged_kit_cells(tmp_path, ["INVx9_TEST", "INVx8_TEST"])
+    assert one != both
+    assert ".subckt INVx8_TEST" not in one.read_text()
+    assert ".subckt INVx8_TEST" in both.read_text() and ".subckt INVx9_TEST" in both.read_text()

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tyrinjectclock import measure, ngspice
-from tyrinjectclock.sources import Clock
+from tyrinjectclock.sources import Clock, Edges
 
 PERIOD = 4e-9
 VDD = 0.7
@@ -72,3 +72,49 @@ def test_ngspice_expression_matches(tmp_path):
     time, (wave,) = ngspice.read_table(tmp_path / "out.txt", 1)
     found = measure.edges(time, wave, VDD / 2)
     assert np.allclose(found, clock.rising_edges(len(found)), atol=0.3e-12)
+
+
+def test_single_edges_cross_at_their_times():
+    pulse = Edges((100e-12, 140e-12), edge=16e-12)
+    time = np.arange(0, 300e-12, 0.05e-12)
+    wave = pulse.value(time, VDD)
+    assert measure.edges(time, wave, VDD / 2) == pytest.approx([100e-12], abs=0.01e-12)
+    assert measure.edges(time, wave, VDD / 2, rising=False) == pytest.approx([140e-12],
+                                                                             abs=0.01e-12)
+    low = measure.edges(time, wave, 0.1 * VDD)[0]
+    high = measure.edges(time, wave, 0.9 * VDD)[0]
+    assert high - low == pytest.approx(16e-12, rel=0.01)
+    assert wave[0] == pytest.approx(0, abs=1e-6) and wave[-1] == pytest.approx(0, abs=1e-6)
+
+
+def test_high_start_falls_first_and_after_moves_every_edge():
+    pulse = Edges((50e-12, 90e-12), edge=2.4e-12, high=True)
+    time = np.arange(0, 200e-12, 0.01e-12)
+    wave = pulse.value(time, VDD, after=30e-12)
+    assert wave[0] == pytest.approx(VDD)
+    assert measure.edges(time, wave, VDD / 2, rising=False) == pytest.approx([80e-12],
+                                                                             abs=0.01e-12)
+    assert measure.edges(time, wave, VDD / 2) == pytest.approx([120e-12], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("options", [dict(times=()), dict(times=(1e-9, 0.5e-9)),
+                                     dict(times=(1e-9, 1.03e-9)), dict(times=(float("nan"),)),
+                                     dict(times=(1e-9,), edge=0.0),
+                                     dict(times=(1e-9,), after="t ref")])
+def test_garbled_edges_fail(options):
+    with pytest.raises(ValueError):
+        Edges(**{"edge": 20e-12, **options})
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a CI tool")
+def test_ngspice_edges_match(tmp_path):
+    pulse = Edges((0.3e-9, 0.5e-9), edge=16e-12, high=True, after="shift")
+    deck = "\n".join(["edges", ".param shift=0.2n", pulse.source("src", "src", VDD),
+                      "rload src 0 1meg", ".tran 1p 1.2n", ".control", "run",
+                      "wrdata out.txt v(src)", ".endc", ".end"])
+    (tmp_path / "deck.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    time, (wave,) = ngspice.read_table(tmp_path / "out.txt", 1)
+    assert measure.edges(time, wave, VDD / 2, rising=False) == pytest.approx([0.5e-9],
+                                                                             abs=0.1e-12)
+    assert measure.edges(time, wave, VDD / 2) == pytest.approx([0.7e-9], abs=0.1e-12)

@@ -289,6 +289,8 @@ def merged_cell(text, name):
                 if kind == "r":
                     a, b = find(node_of(element[1])), find(node_of(element[2]))
                     if a != b:
+                        if a in ports and b in ports:
+                            raise SimulationError(f"{name}: a resistor joins ports {a} and {b}")
                         # a port stays the name of its merged node
                         if b in ports:
                             a, b = b, a
@@ -317,10 +319,15 @@ def merged_cell(text, name):
 
 
 def merged_kit_cells(where, names):
-    """The named kit cells in merged form (merged_cell), written into the run folder."""
+    """The named kit cells in merged form (merged_cell), written into the run folder.
+
+    The file is named after its cells, so that benches asking for other cells in the same
+    folder do not overwrite it.
+    """
     source = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.sp"
     text = source.read_text()
-    path = where / "kit_cells_merged.sp"
+    short = sorted({name.split("_")[0].lower() for name in names})
+    path = where / f"kit_merged_{'_'.join(short)}.sp"
     path.write_text("\n".join(merged_cell(text, name) for name in names) + "\n")
     return path
 

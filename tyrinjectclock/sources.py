@@ -90,3 +90,60 @@ class Clock:
     def source(self, name, node, vdd):
         """A B-source line driving node between 0 and vdd volts."""
         return f"b{name} {node} 0 v={self.expression(vdd)}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Edges:
+    """Single edges at given middle crossings, alternately rising and falling from the first
+    level, each a tanh of time with edge from 10 to 90%.
+
+    after names a deck parameter added to every time, so that alterparam can move the edges
+    between the runs of one deck.
+    """
+
+    times: tuple
+    edge: float = 32e-12
+    high: bool = False
+    after: str = ""
+
+    def __post_init__(self):
+        if not self.times:
+            raise ValueError("no edge times")
+        times = [float(time) for time in self.times]
+        if not all(math.isfinite(time) for time in times):
+            raise ValueError(f"edge times {self.times!r} must be finite")
+        if not 0 < self.edge < 1e-9:
+            raise ValueError(f"edge {self.edge!r} must lie between 0 and 1 ns")
+        # closer edges would not reach the rails between them
+        if any(later - earlier < 2 * self.edge for earlier, later in zip(times, times[1:])):
+            raise ValueError(f"edge times {self.times!r} must rise by at least twice the edge")
+        if self.after and not self.after.isidentifier():
+            raise ValueError(f"parameter name {self.after!r} is not a name")
+
+    @property
+    def width(self):
+        return self.edge / EDGE_SPAN
+
+    def _signs(self):
+        first = -1 if self.high else 1
+        return [first * (-1) ** index for index in range(len(self.times))]
+
+    def value(self, time, vdd, after=0.0):
+        time = np.asarray(time, dtype=float)
+        wave = np.full(time.shape, vdd if self.high else 0.0)
+        for sign, at in zip(self._signs(), self.times):
+            wave = wave + sign * vdd / 2 * (1 + np.tanh((time - at - after) / self.width))
+        return wave
+
+    def expression(self, vdd):
+        """The same waveform as an ngspice B-source expression of time."""
+        shift = f"-{{{self.after}}}" if self.after else ""
+        terms = [f"{vdd if self.high else 0:.6g}"]
+        for sign, at in zip(self._signs(), self.times):
+            terms.append(f"{sign * vdd / 2:+.6g}*(1+tanh((time{-float(at):+.12e}{shift})"
+                         f"/{self.width:.12e}))")
+        return "".join(terms)
+
+    def source(self, name, node, vdd):
+        """A B-source line driving node between 0 and vdd volts."""
+        return f"b{name} {node} 0 v={self.expression(vdd)}"
