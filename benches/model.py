@@ -393,6 +393,7 @@ def main():
                      "sensitivity, shaped by the sampled model (estimate, BSIM-CMG default "
                      "noise parameters)")
     print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
+    print(f"rj_linearity_worst_ratio = {estimate.figures['linearity_ratio']:.4f}")
 
     if corner["name"] == "tt":
         results = drift(corner, parameters, point["band"])

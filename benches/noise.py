@@ -80,11 +80,14 @@ def main():
     print(f"oscillator code {figures['code']}, vctrl {figures['vctrl_v']:.4f} V, "
           f"{figures['f0_hz'] / 1e9:.4f} GHz, tail current {figures['tail_a'] * 1e6:.2f} uA")
     print(f"impulse sensitivity linear within {100 * figures['linearity_worst']:.2f}% over "
-          f"{figures['linearity_count']} kicks of twice the charge, either sign")
+          f"{figures['linearity_count']} kicks of twice the charge, either sign, on "
+          f"{', '.join(noise.LINEARITY)} (limit {100 * noise.LINEAR_LIMIT:g}%)")
     for name, (variance, flicker, nodes) in figures["timing"].items():
         print(f"{name} timing: {math.sqrt(variance) * 1e15:.1f} fs rms white a edge over {nodes} "
               f"switching nodes, flicker {flicker:.3g} s^2")
     print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
+    print(f"linearity_worst_ratio = {figures['linearity_ratio']:.4f}")
+    print(f"linearity_count = {figures['linearity_count']}")
     for name in noise.SOURCES:
         print(f"rj_{name}_ps = {estimate.by_source[name] * 1e12:.4f}")
     print(f"pn_free_1mhz_dbc = {figures['pn_1mhz_dbc']:.2f}")
@@ -98,6 +101,9 @@ def main():
     print(f"rj_tuning_chain_ps = {figures['rj_tuning_chain_s'] * 1e12:.4f}")
     print(f"cpu_parameters_s = {measured - begin:.1f}")
     print(f"cpu_estimate_s = {estimated - measured:.1f}")
+    for stage, seconds in figures["cpu_s"].items():
+        print(f"cpu_{stage}_s = {seconds:.1f}")
+    print(f"isf_kicks = {figures['kicks']}")
 
     # scaling the ramp capacitance and every current of the core by k keeps the frequency,
     # divides the sensitivity by k and multiplies the device noise by k, so the core's share

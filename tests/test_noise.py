@@ -140,6 +140,25 @@ def test_kick_shifts_read_known_delays_of_both_signs(sign):
     assert found == pytest.approx(delays, abs=1e-18)
 
 
+def test_kick_shifts_place_edges_by_their_own_time_and_skip_unsettled_ones():
+    period = 250e-12
+    reference, kinds = ramps(count=41, period=period)
+    # the run's edges are 20 ps early after the kicks before, so the first kick lands 10 ps
+    # after edge 10 of the run and 10 ps before it in the free run; edge 14 lands 1 ps after
+    # the second kick and takes only half of it
+    kicked = reference - 20e-12
+    kicks = np.array([kicked[10] + 10e-12, kicked[14] - 1e-12, kicked[15] + 10e-12])
+    delays = np.array([0.6e-12, -0.4e-12, 0.3e-12])
+    for time, delay in zip(kicks, delays):
+        kicked[kicked > time] += delay
+    kicked[14] -= delays[1] / 2
+    found = noise.kick_shifts(reference, kicked, kicks, kinds, settle=period / 4)
+    assert found == pytest.approx(delays, abs=1e-18)
+    # read at once, the half-taken edge splits the second kick's delay with the third
+    assert noise.kick_shifts(reference, kicked, kicks, kinds, settle=0.0)[2] != pytest.approx(
+        delays[2], abs=1e-15)
+
+
 def test_kick_shifts_fail_on_unpaired_or_missing_edges():
     reference, kinds = ramps()
     kicks = np.array([1.5e-9])
@@ -236,6 +255,8 @@ def plateau(phase):
 
 
 def linearity_inputs(drift=0.013):
+    """Small kicks at every phase and, at the phases of LINEARITY, larger kicks that read the
+    same ISF a little off the small kick's phase, as the paired kicks of the run do."""
     grid = np.arange(20) / 20
     isf = {node: (grid, plateau(grid)) for node in noise.LINEARITY}
     table = {}
@@ -248,34 +269,182 @@ def linearity_inputs(drift=0.013):
 
 
 def test_linear_kicks_give_unit_ratios_off_the_schedule_phase():
-    ratios = noise.linearity(*linearity_inputs())
-    assert len(ratios) >= noise.LINEAR_COUNT
+    rows = noise.linearity(*linearity_inputs())
+    ratios = noise.check_linearity(rows)
+    assert {row[0] for row in rows} == set(noise.LINEARITY)
     assert ratios == pytest.approx(1.0, abs=1e-9)
 
 
-def test_a_large_kick_that_does_half_again_is_caught_in_either_sign():
+def changed_kick(node, factor, scale=None):
+    """The inputs with one larger kick on node, where the ISF is large, scaled by factor."""
     isf, table = linearity_inputs()
-    for scale in noise.LINEAR_SCALES:
-        rows = table[("ramp_a", scale)]
-        wide = next(j for j, row in enumerate(rows) if abs(row[2]) > 15e3)
-        index, phase, value = rows[wide]
-        changed = {key: list(value) for key, value in table.items()}
-        changed[("ramp_a", scale)][wide] = (index, phase, 1.5 * value)
-        ratios = noise.linearity(isf, changed)
-        assert np.max(np.abs(ratios - 1)) == pytest.approx(0.5, abs=1e-9)
+    scale = noise.LINEAR_SCALES[0] if scale is None else scale
+    rows = table[(node, scale)]
+    wide = next(j for j, row in enumerate(rows) if abs(row[2]) > 15e3)
+    index, phase, value = rows[wide]
+    rows[wide] = (index, phase, factor * value)
+    return isf, table
 
 
-def test_a_kick_of_the_wrong_sign_reads_minus_one():
+@pytest.mark.parametrize("node", list(noise.LINEARITY))
+@pytest.mark.parametrize("scale", noise.LINEAR_SCALES)
+def test_a_large_kick_that_does_half_again_fails_the_estimate(node, scale):
+    rows = noise.linearity(*changed_kick(node, 1.5, scale))
+    assert max(abs(row[3] - 1) for row in rows) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(noise.NoiseError, match=f"not linear.*{node}"):
+        noise.check_linearity(rows)
+
+
+def test_a_kick_of_the_wrong_sign_reads_minus_one_and_fails():
+    rows = noise.linearity(*changed_kick("ramp_b", -1.0, noise.LINEAR_SCALES[1]))
+    assert min(row[3] for row in rows) == pytest.approx(-1.0, abs=1e-9)
+    with pytest.raises(noise.NoiseError, match="not linear"):
+        noise.check_linearity(rows)
+
+
+def test_the_limit_is_the_stated_one_either_side():
+    for factor, fails in ((1 + 0.99 * noise.LINEAR_LIMIT, False), (1 + 1.01 * noise.LINEAR_LIMIT, True),
+                          (1 - 0.99 * noise.LINEAR_LIMIT, False), (1 - 1.01 * noise.LINEAR_LIMIT, True)):
+        rows = noise.linearity(*changed_kick("sharp_a", factor))
+        if fails:
+            with pytest.raises(noise.NoiseError):
+                noise.check_linearity(rows)
+        else:
+            noise.check_linearity(rows)
+
+
+def test_a_quadratic_response_beyond_the_limit_fails():
+    # delay a q + b q^2: the small kick reads a (1 + x), the kick of twice the charge a (1 + 2x)
+    for x, fails in ((0.05, False), (0.1, True)):
+        isf, table = linearity_inputs()
+        small = {node: (phases, values * (1 + x)) for node, (phases, values) in isf.items()}
+        large = {key: [(index, phase, value * (1 + 2 * x) if key[1] > 0 else value * (1 - 2 * x))
+                       for index, phase, value in rows] for key, rows in table.items()}
+        rows = noise.linearity(small, large)
+        if fails:
+            with pytest.raises(noise.NoiseError, match="not linear"):
+                noise.check_linearity(rows)
+        else:
+            noise.check_linearity(rows)
+
+
+def test_a_missing_or_non_finite_ratio_fails():
     isf, table = linearity_inputs()
-    rows = table[("ramp_b", noise.LINEAR_SCALES[1])]
-    index, phase, value = next(row for row in rows if abs(row[2]) > 15e3)
-    rows[rows.index((index, phase, value))] = (index, phase, -value)
-    assert np.min(noise.linearity(isf, table)) == pytest.approx(-1.0, abs=1e-9)
-
-
-def test_too_few_large_kicks_where_the_isf_is_large_fails():
-    isf, table = linearity_inputs()
+    with pytest.raises(noise.NoiseError, match="lat_a"):
+        noise.check_linearity(noise.linearity(isf, {key: rows for key, rows in table.items()
+                                                    if key[0] != "lat_a"}))
     with pytest.raises(noise.NoiseError):
-        noise.linearity(isf, {key: rows[:1] for key, rows in table.items()})
-    with pytest.raises(noise.NoiseError):
-        noise.linearity(isf, {})
+        noise.check_linearity(noise.linearity(isf, {}))
+    rows = noise.linearity(isf, table)
+    rows[0] = rows[0][:3] + (float("nan"),)
+    with pytest.raises(noise.NoiseError, match="not linear"):
+        noise.check_linearity(rows)
+
+
+# the kicked run, made up: edges of both ramps and outp moved by each kick's delay
+PERIOD = 250e-12
+
+
+def made_up_isf(node, phase):
+    """ISF in s/C: broad on the ramps, narrow on the latch and slope-enhancement nodes."""
+    phase = np.mod(phase, 1.0)
+    if node.startswith("ramp"):
+        return plateau(phase - (0.0 if node == "ramp_a" else 0.5)) / 4
+    centre = {"lat_a": 0.9, "lat_b": 0.4, "sharp_a": 0.4, "seb_a": 0.42}[node]
+    height = {"lat": 0.6e3, "sharp": 14e3, "seb": -1.4e3}[node.split("_")[0]]
+    gap = np.mod(phase - centre + 0.5, 1.0) - 0.5
+    return height * np.exp(-0.5 * (gap / 0.04) ** 2)
+
+
+def made_up_run(quadratic=None, wrong=None):
+    """A run of the schedule's kicks on a free-running oscillator: the delay of a kick of
+    charge q at phase p is made_up_isf q + b q^2, with b = quadratic[node] times the small
+    kick's q made_up_isf, and a kick at (node, index, scale) in wrong delays the other way."""
+    plan = noise.schedule(noise.kick_list(), noise.PHASES, PERIOD,
+                          start=noise.START + noise.FREE * PERIOD, pause=noise.PAUSE,
+                          paused=noise.PAUSED)
+    stop = plan[-1][3] + (noise.SETTLED + noise.FREE + 1) * PERIOD
+    nominal = []
+    for n in range(int(stop / PERIOD) + 1):
+        nominal += [(n * PERIOD, "outp"), ((n + 0.15) * PERIOD, "ramp_a"),
+                    ((n + 0.65) * PERIOD, "ramp_b")]
+    shift, pending, last_rise = 0.0, list(plan), None
+    edges = {"outp": [], "ramp_a": [], "ramp_b": []}
+    for at, kind in nominal:
+        while pending and pending[0][3] < at + shift:
+            node, index, scale, time = pending.pop(0)
+            phase = (time - last_rise) / PERIOD
+            small = noise.CHARGE[node.split("_")[0]]
+            linear = made_up_isf(node, phase)
+            bend = (quadratic or {}).get(node, 0.0) * linear / small
+            delay = linear * scale * small + bend * (scale * small) ** 2
+            shift += -delay if (node, index, scale) in (wrong or ()) else delay
+        edges[kind].append(at + shift)
+        if kind == "outp":
+            last_rise = at + shift
+    time = np.arange(0, stop, 0.5e-12)
+    waves = {}
+    for kind, times in edges.items():
+        times = np.array(times)
+        # ramps rise through 35% of their swing at the edge; outp through vdd/2
+        level = noise.RAMP_LEVEL if kind != "outp" else 0.5
+        up, down = times - level * 20e-12, times + (1 - level) * 20e-12
+        points = np.column_stack([up, down, down + 80e-12, down + 100e-12]).ravel()
+        values = np.tile([0.0, 1.0, 1.0, 0.0], len(times))
+        waves[kind] = np.interp(time, points, values)
+    return plan, (time, waves)
+
+
+def test_the_made_up_run_gives_back_its_isf_and_unit_ratios(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plan, run = made_up_run()
+    isf, ratios, f0 = noise.sensitivity({"vdd": 1.0}, plan, run, PERIOD)
+    assert f0 == pytest.approx(1 / PERIOD, rel=1e-9)
+    for node in noise.KICKED:
+        phases, values = isf[node]
+        assert values == pytest.approx(made_up_isf(node, phases), abs=1e-3 * 14e3)
+    # the narrow ISF read between its samples at the larger kick's phase
+    assert ratios == pytest.approx(1.0, abs=0.05)
+    assert (tmp_path / "isf_linearity.txt").exists()
+
+
+@pytest.mark.parametrize("node", ["sharp_a", "lat_a", "ramp_b"])
+def test_a_kick_response_that_is_not_linear_fails_the_estimate(tmp_path, monkeypatch, node):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plan, run = made_up_run(quadratic={node: 0.3})
+    with pytest.raises(noise.NoiseError, match=f"not linear.*{node}"):
+        noise.sensitivity({"vdd": 1.0}, plan, run, PERIOD)
+
+
+def test_a_larger_kick_of_the_wrong_sign_fails_the_estimate(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wrong = [row[:3] for row in noise.kick_list() if row[0] == "sharp_a" and row[2] != 1.0]
+    plan, run = made_up_run(wrong=wrong)
+    with pytest.raises(noise.NoiseError, match="not linear"):
+        noise.sensitivity({"vdd": 1.0}, plan, run, PERIOD)
+
+
+def test_larger_kicks_follow_their_small_kick_one_period_on():
+    plan = noise.schedule(noise.kick_list(), noise.PHASES, PERIOD, start=2e-9)
+    for before, after in zip(plan[:-1], plan[1:]):
+        if after[2] != 1.0:
+            assert after[:2] == before[:2]
+            assert after[3] - before[3] == pytest.approx(noise.PAIR_GAP * PERIOD, rel=1e-9)
+    scales = [row[2] for row in plan]
+    assert scales.count(1.0) == len(noise.KICKED) * noise.PHASES
+    assert len(scales) - scales.count(1.0) == sum(len(v) for v in noise.LINEARITY.values())
+    assert set(noise.SENSED) >= {"seb_a", "seb_b", "sharp_b"}
+
+
+@pytest.mark.parametrize("smooth", [True, False])
+def test_kick_sources_carry_the_charge(smooth):
+    lines = noise.kick_source("ramp_a", [(1.0, 2e-9), (-2.0, 3e-9)], smooth=smooth)
+    text = " ".join(lines)
+    if smooth:
+        assert "pwl" not in text and len(lines) == 2
+        # steps of the behavioural source times the coupling capacitance
+        steps = [float(term.split("*")[0]) for term in lines[0].split("v=0")[1].split("(time")[0:1]]
+        assert 2 * steps[0] * noise.KICK_COUPLING == pytest.approx(noise.CHARGE["ramp"])
+        assert lines[1].split()[-1] == f"{noise.KICK_COUPLING:g}"
+    else:
+        assert "pwl(" in text

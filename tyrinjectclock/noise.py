@@ -12,10 +12,12 @@ import math
 import os
 import pathlib
 import re
+import resource
 
 import numpy as np
 
 from tyrinjectclock import ngspice, tuning
+from tyrinjectclock.sources import EDGE_SPAN
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET = 4.0e9
@@ -26,20 +28,38 @@ SOURCES = ("oscillator", "injection", "loop", "detector", "buffer")
 NOISE_NOTE = "BSIM-CMG default noise parameters (the model cards set none; flicker noia 6.25e39)"
 
 # impulse sensitivity
-KICKED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a")
-MIRRORED = {"sharp_b": "sharp_a"}
+KICKED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "seb_a")
+MIRRORED = {"sharp_b": "sharp_a", "seb_b": "seb_a"}
 FORCED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b", "seb_a", "seb_b")
-SENSED = ("ramp_a", "ramp_b", "lat_a", "lat_b", "sharp_a", "sharp_b")
+SENSED = FORCED
 CHARGE = {"ramp": 200e-18, "lat": 80e-18, "sharp": 40e-18, "seb": 40e-18}
 RAMP_LEVEL = 0.35
 PHASES = 20
-# kicks of twice the charge, of alternating sign so that the run's edges do not drift
-LINEARITY = {"ramp_a": tuple(range(0, PHASES, 2)), "ramp_b": tuple(range(1, PHASES, 2))}
+# kicks of twice the charge one period after the small kick at the same phase, of alternating
+# sign so that the run's edges do not drift; the narrow ISF of sharp_a and lat_a needs every phase
+LINEARITY = {"ramp_a": tuple(range(0, PHASES, 2)), "ramp_b": tuple(range(1, PHASES, 2)),
+             "lat_a": tuple(range(PHASES)), "sharp_a": tuple(range(PHASES))}
 LINEAR_SCALES = (2.0, -2.0)
 LINEAR_FLOOR = 0.5
-LINEAR_COUNT = 6
+LINEAR_COUNT = 1
+# a delay a q + b q^2 of the charge q puts the small kick's ISF off the linear one by
+# x = b q / a; the kick of twice the charge then reads r = (1 + 2x) / (1 + x) of it, so
+# x = (r - 1) / (2 - r), a quarter at r = 1.2, and the kick of minus twice the charge reads
+# r = (1 - 2x) / (1 + x), x = (1 - r) / (2 + r), 7% at r = 0.8; the ISF enters the core's
+# jitter in proportion, so beyond these ratios the estimate fails
+LINEAR_LIMIT = 0.2
 KICK_WIDTH = 2e-12
+# smooth kicks: 10 to 90% of the charge within 1.1 ps, as in the triangle of KICK_WIDTH, through
+# a coupling capacitor of 1 aF, under 1% of the wire load alone on a kicked node; it sets the
+# charge, so it is not scaled with the corner's capacitance. The triangles' breakpoints left
+# errors of up to 0.7 ps/fC in the small ISF of sharp_a, seb_a and the latch nodes
+KICK_SMOOTH = True
+KICK_SPAN = 1.1e-12
+KICK_COUPLING = 1e-18
 GAP = 1.04
+PAIR_GAP = 1.0
+# edges read for a kick's delay lie at least this many periods after the kick before
+EDGE_SETTLE = 0.25
 START = 0.6e-9
 # free-running stretches, in periods, from which the period and its drift are fitted: before
 # the first kick, after the last one settles, and a pause after the series of some nodes
@@ -62,6 +82,12 @@ FORCE_OFF = 1e12
 
 class NoiseError(ngspice.SimulationError):
     pass
+
+
+def _child_cpu():
+    """CPU seconds of the finished ngspice runs of this process."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 @dataclasses.dataclass
@@ -160,7 +186,7 @@ def crossings(time, wave, level, rising=None):
         wave[index + 1] - wave[index])
 
 
-def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
+def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH, settle=None):
     """Delay added by each kick: edges of the kicked run minus the free-running ones.
 
     reference holds the free-running edges and kicked the same edges with the kicks, kicks the
@@ -168,10 +194,18 @@ def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
     delay of kick k is the shift at the last edge before kick k+1 (or the run's end) minus the
     shift at the last edge of the same kind before kick k, so a slow offset between kinds
     cancels. A later edge is a positive delay.
+
+    The kicks act on the run's own edges, which the kicks before have moved by up to tens of
+    picoseconds from the free-running ones, so an edge lies before or after a kick by its own
+    time. An edge within settle after a kick has not taken all of it (an edge that the kick's
+    charge straddles, or a node that couples into the ramp for a moment), so both edges of a
+    kick lie at least settle after the kick before them, in the kind whose edges allow it,
+    the later edge's first.
     """
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
+    settle = guard if settle is None else settle
     if len(kicks) == 0 or np.any(np.diff(kicks) <= 0):
         raise NoiseError("kick times are missing or not rising")
     kinds = np.zeros(len(reference), int) if kinds is None else np.asarray(kinds)
@@ -185,26 +219,33 @@ def kick_shifts(reference, kicked, kicks, kinds=None, guard=KICK_WIDTH):
     spacing = np.min(np.diff(reference))
     if np.max(np.abs(shift)) > spacing / 2:
         raise NoiseError("the kicked run's edges moved by more than half their spacing")
-    bounds = list(kicks - guard) + [reference[-1] + 1.0]
+    ends = list(kicks - guard) + [kicked[-1] + 1.0]
+    starts = [-math.inf] + list(kicks + settle)
     delays = []
     for k in range(len(kicks)):
-        after = np.where(reference < bounds[k + 1])[0][-1]
-        before = np.where((reference < bounds[k]) & (kinds == kinds[after]))[0]
-        if not len(before) or reference[after] <= kicks[k]:
-            raise NoiseError(f"no edge between kick {k} and the next")
-        delays.append(shift[after] - shift[before[-1]])
+        after = np.where((kicked < ends[k + 1]) & (kicked >= starts[k + 1]))[0][::-1]
+        for index in after:
+            before = np.where((kicked < ends[k]) & (kicked >= starts[k])
+                              & (kinds == kinds[index]))[0]
+            if len(before):
+                delays.append(shift[index] - shift[before[-1]])
+                break
+        else:
+            raise NoiseError(f"no settled edge of one kind on both sides of kick {k}")
     return np.array(delays)
 
 
-def kick_phases(rising, kicks):
-    """Phase in cycles of each kick after the rising edge before it."""
+def kick_phases(rising, kicks, period=None):
+    """Phase in cycles of each kick after the rising edge before it, over period where given,
+    else over the cycle that holds the kick (which the kick itself has stretched)."""
     rising = np.asarray(rising, dtype=float)
     phases = []
     for t in kicks:
         index = np.searchsorted(rising, t) - 1
         if index < 0 or index + 1 >= len(rising):
             raise NoiseError(f"kick at {t:g} s has no edge on both sides")
-        phases.append((t - rising[index]) / (rising[index + 1] - rising[index]))
+        cycle = period if period else rising[index + 1] - rising[index]
+        phases.append((t - rising[index]) / cycle)
     return np.array(phases)
 
 
@@ -218,19 +259,38 @@ def periodic_resample(phases, values, grid):
     return np.interp(np.mod(grid, 1.0), x, y)
 
 
-def schedule(nodes, phases, period, start=START, gap=GAP, pause=0, paused=()):
+def schedule(nodes, phases, period, start=START, gap=GAP, pause=0, paused=(), pair_gap=PAIR_GAP):
     """Kick times (node, phase index, charge scale, time): each kick at least gap periods on,
-    and pause periods more after the series of a node in paused."""
+    and pause periods more after the series of a node in paused.
+
+    A kick on the same node at the same phase as the kick before it (a larger kick that checks
+    the smaller one's linearity) follows it by pair_gap periods, so that both land at the same
+    phase of the run's edges, apart from the first kick's own delay.
+    """
     plan, last = [], start - gap * period
     for node, index, scale in nodes:
         if plan and plan[-1][0] in paused and node != plan[-1][0]:
             last += pause * period
+        step = pair_gap if plan and plan[-1][:2] == (node, index) else gap
         phase = index / phases
-        cycles = math.ceil((last + gap * period - start) / period - phase)
+        cycles = math.ceil((last + step * period - start) / period - phase - 1e-9)
         time = start + (cycles + phase) * period
         plan.append((node, index, scale, time))
         last = time
     return plan
+
+
+def kick_list():
+    """(node, phase index, charge scale) of every kick in order: each kicked node's phases in
+    turn, a larger kick of LINEARITY at the same phase right after its small one."""
+    nodes = []
+    for node in KICKED:
+        larger = LINEARITY.get(node, ())
+        for index in range(PHASES):
+            nodes.append((node, index, 1.0))
+            if index in larger:
+                nodes.append((node, index, LINEAR_SCALES[larger.index(index) % 2]))
+    return nodes
 
 
 # decks
@@ -329,27 +389,43 @@ def trim(corner, paths, code, control, gain_v, tolerance=5e-3, tries=4):
                      f"at vctrl {control:.4f}")
 
 
+def kick_source(node, kicks, smooth=None):
+    """Deck lines that put scale times the node's charge into xico.node at each (scale, time).
+
+    Smooth kicks are steps of a behavioural voltage, each a tanh of time, through a coupling
+    capacitor: the charge is the capacitance times the step whatever the time steps, and the
+    source has no breakpoint. Otherwise a piecewise-linear current gives triangles of
+    KICK_WIDTH, with three breakpoints a kick.
+    """
+    smooth = KICK_SMOOTH if smooth is None else smooth
+    charge = CHARGE[node.split("_")[0]]
+    if smooth:
+        width = KICK_SPAN / EDGE_SPAN
+        terms = "".join(f"{scale * charge / KICK_COUPLING / 2:+.6e}*(1+tanh((time-{time:.9e})"
+                        f"/{width:.6e}))" for scale, time in kicks)
+        return [f"bkick_{node} kick_{node} 0 v=0{terms}",
+                f"ckick_{node} kick_{node} xico.{node} {KICK_COUPLING:g}"]
+    points = ["0 0"]
+    for scale, time in kicks:
+        peak = scale * charge / (KICK_WIDTH / 2)
+        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}",
+                   f"{time + KICK_WIDTH / 2:.6e} 0"]
+    return [f"ikick_{node} 0 xico.{node} pwl({' '.join(points)})"]
+
+
 def isf_run(corner, paths, code, control, period):
     """The kicked transient, free-running for FREE periods before the first kick and after the
     last; returns the kick plan and the run's waves."""
     vdd = corner["vdd"]
-    nodes = [(node, index, 1.0) for node in KICKED for index in range(PHASES)]
-    nodes += [(node, index, LINEAR_SCALES[k % 2]) for node, indices in LINEARITY.items()
-              for k, index in enumerate(indices)]
-    plan = schedule(nodes, PHASES, period, start=START + FREE * period, pause=PAUSE,
+    plan = schedule(kick_list(), PHASES, period, start=START + FREE * period, pause=PAUSE,
                     paused=PAUSED)
     stop = plan[-1][3] + (SETTLED + FREE) * period
+    (ngspice.folder() / "isf_plan.txt").write_text(
+        f"# node phase-index charge-scale time (s), period {period:.9e} s\n"
+        + "".join(f"{node} {index} {scale:+g} {time:.9e}\n" for node, index, scale, time in plan))
     kicks = []
     for node in KICKED:
-        charge = CHARGE[node.split("_")[0]]
-        points = ["0 0"]
-        for name, _, scale, time in plan:
-            if name != node:
-                continue
-            peak = scale * charge / (KICK_WIDTH / 2)
-            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}",
-                       f"{time + KICK_WIDTH / 2:.6e} 0"]
-        kicks.append(f"ikick_{node} 0 xico.{node} pwl({' '.join(points)})")
+        kicks += kick_source(node, [(scale, time) for name, _, scale, time in plan if name == node])
     probes = ["outp"] + [f"xico.{node}" for node in FORCED + ("tail",)]
 
     def make(high, low):
@@ -435,10 +511,11 @@ def sensitivity(corner, plan, run, period):
     kicked, kinds = np.concatenate(found)[order], np.concatenate(kinds)[order]
     reference = free_running(kicked, kinds, free_windows(plan, period))
     times = np.array([row[3] for row in plan])
-    delays = kick_shifts(reference, kicked, times, kinds)
+    delays = kick_shifts(reference, kicked, times, kinds, settle=EDGE_SETTLE * period)
     # the kicks add up to tens of ps by the end of the run, so each kick's phase is read on the
-    # run's own edges
-    phases = kick_phases(crossings(time, waves["outp"], vdd / 2, rising=True), times)
+    # run's own edges, over the free-running period
+    phases = kick_phases(crossings(time, waves["outp"], vdd / 2, rising=True), times,
+                         (reference[-1] - reference[0]) / (len(reference) - 1) * 2)
     table = {}
     for (node, index, scale, _), delay, phase in zip(plan, delays, phases):
         charge = scale * CHARGE[node.split("_")[0]]
@@ -449,30 +526,53 @@ def sensitivity(corner, plan, run, period):
         isf[node] = (np.array([row[1] for row in rows]), np.array([row[2] for row in rows]))
     for node, twin in MIRRORED.items():
         isf[node] = (np.mod(isf[twin][0] + 0.5, 1.0), isf[twin][1])
-    ratios = linearity(isf, table)
+    rows = linearity(isf, table)
+    (ngspice.folder() / "isf_linearity.txt").write_text(
+        "# node scale phase ratio, larger kicks over the small kicks' ISF\n"
+        + "".join(f"{node} {scale:+g} {phase:.4f} {ratio:.5f}\n" for node, scale, phase, ratio in rows))
+    ratios = check_linearity(rows)
     first = reference[kinds == kinds[0]]
-    return isf, np.array(ratios), (len(first) - 1) / (first[-1] - first[0])
+    return isf, ratios, (len(first) - 1) / (first[-1] - first[0])
 
 
 def linearity(isf, table, floor=LINEAR_FLOOR):
-    """Ratios of the sensitivity from the larger kicks to the small kicks' ISF at the same phase.
+    """(node, scale, phase, ratio) of every larger kick: its sensitivity over the small kicks'
+    ISF at the same phase.
 
     The ISF is read at each large kick's measured phase, since the run's period drifts off the
     schedule's, and only where it is at least floor of its largest value, so a steep part of
     the ISF does not turn a phase error into a false nonlinearity.
     """
-    ratios = []
+    rows = []
     for node in LINEARITY:
+        if node not in isf:
+            raise NoiseError(f"{node} has no small kicks to compare the larger ones with")
         phases, values = isf[node]
         largest = np.max(np.abs(values))
         for scale in LINEAR_SCALES:
             for _, phase, value in table.get((node, scale), []):
                 small = periodic_resample(phases, values, np.array([phase]))[0]
                 if abs(small) >= floor * largest:
-                    ratios.append(value / small)
-    if len(ratios) < LINEAR_COUNT:
-        raise NoiseError(f"only {len(ratios)} larger kicks land where the ISF is large")
-    return np.array(ratios)
+                    rows.append((node, scale, float(phase), float(value / small)))
+    return rows
+
+
+def check_linearity(rows, limit=LINEAR_LIMIT, count=LINEAR_COUNT):
+    """The ratios of linearity(), or NoiseError where a node has fewer than count of them or
+    one ratio is off one by more than limit: the estimate then has no figure."""
+    for node in LINEARITY:
+        found = sum(1 for row in rows if row[0] == node)
+        if found < count:
+            raise NoiseError(f"only {found} larger kicks on {node} land where its ISF is large "
+                             f"(at least {count} needed)")
+    broken = [row for row in rows if not math.isfinite(row[3])]
+    worst = broken[0] if broken else max(rows, key=lambda row: abs(row[3] - 1))
+    if broken or abs(worst[3] - 1) > limit:
+        node, scale, phase, ratio = worst
+        raise NoiseError(f"impulse sensitivity not linear: a kick of {scale:+g} times the charge "
+                         f"on {node} at phase {phase:.3f} gives {ratio:.3f} times the small "
+                         f"kicks' ISF (limit {1 - limit:.2f} to {1 + limit:.2f})")
+    return np.array([row[3] for row in rows])
 
 
 def cycle_points(corner, run, settled):
@@ -779,9 +879,18 @@ def estimate(corner, parameters, parameters_from="given"):
     if control is None:
         control = parameters.window_mid_v
     gain_v = parameters.fine_gain(code, control)
-    control, period, gain_v = trim(corner, paths, code, control, gain_v)
+    cpu, mark = {}, _child_cpu()
 
+    def spent(stage):
+        nonlocal mark
+        now = _child_cpu()
+        cpu[stage] = cpu.get(stage, 0.0) + now - mark
+        mark = now
+
+    control, period, gain_v = trim(corner, paths, code, control, gain_v)
+    spent("trim")
     plan, run = isf_run(corner, paths, code, control, period)
+    spent("isf")
     isf, ratios, f0 = sensitivity(corner, plan, run, period)
     if abs(f0 / TARGET - 1) > 0.05:
         raise NoiseError(f"the oscillator runs at {f0 / 1e9:.3f} GHz at code {code}, "
@@ -793,6 +902,7 @@ def estimate(corner, parameters, parameters_from="given"):
     h = {node: periodic_resample(*isf[node], grid) for node in SENSED}
     white, flicker, inject, analysed = cycle_noise(corner, paths, code, control, points, h,
                                                    inject_index)
+    spent("cycle")
     white_rate, flicker_rate = rate_coefficients(white, flicker)
 
     frequency = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 81)
@@ -801,6 +911,7 @@ def estimate(corner, parameters, parameters_from="given"):
 
     # tuning current and loop
     f_tune, spectra, gain_i, current = tuning_noise(corner, paths, code, control, tail)
+    spent("tuning")
     per_amp = gain_v / gain_i
     tune = {group: np.exp(np.interp(np.log(frequency), np.log(f_tune), np.log(s)))
             for group, s in spectra.items()}
@@ -808,6 +919,7 @@ def estimate(corner, parameters, parameters_from="given"):
     unshaped["oscillator"] = free + tuning_psd["oscillator"]
 
     f_loop, pump_on, pump_off, filter_psd, impedance = loop_noise(corner, control)
+    spent("loop")
     duty = parameters.reset_pulse_s * F_REF
     log_f = np.log(frequency)
     on = np.exp(np.interp(log_f, np.log(f_loop), np.log(pump_on)))
@@ -822,6 +934,7 @@ def estimate(corner, parameters, parameters_from="given"):
     timing = {}
     for name in ("injection", "detector", "buffer"):
         timing[name] = timing_noise(corner, paths, name)
+    spent("timing")
     device = injection_device(inject, isf, inject_phase, parameters.pulse_width_s)
     variance, flick, _ = timing["injection"]
     unshaped["injection"] = timing_psd(frequency, variance + device, flick, F_REF, f0)
@@ -850,12 +963,13 @@ def estimate(corner, parameters, parameters_from="given"):
     figures = {
         "tuning_share_1mhz": share, "rj_core_s": core, "rj_tuning_chain_s": chain, "f0_hz": f0, "code": code, "vctrl_v": control, "kv_hz_per_v": gain_v,
         "tuning_a_per_v": gain_i, "tail_a": current, "linearity_worst": float(
-            np.max(np.abs(ratios - 1))) if len(ratios) else float("nan"),
-        "linearity_count": len(ratios), "white_rate": white_rate, "flicker_rate": flicker_rate,
+            np.max(np.abs(ratios - 1))), "linearity_ratio": float(
+            ratios[np.argmax(np.abs(ratios - 1))]), "linearity_count": len(ratios), "white_rate": white_rate, "flicker_rate": flicker_rate,
         "pn_1mhz_dbc": 10 * math.log10(oscillator_psd(1e6, f0, white_rate, flicker_rate) / 2),
         "pn_10mhz_dbc": 10 * math.log10(oscillator_psd(1e7, f0, white_rate, flicker_rate) / 2),
         "isf_rms": float(np.sqrt(np.mean(gamma ** 2))), "isf_dc": float(np.mean(gamma)),
         "q_max_c": q_max, "duty": duty, "cycle_points": analysed, "timing": timing, "injection_device_s2": device,
+        "cpu_s": cpu, "kicks": len(plan),
     }
     for node in SENSED:
         figures[f"isf_{node}_rms_ps_per_fc"] = float(np.sqrt(np.mean(h[node] ** 2))) * 1e-3
