@@ -17,7 +17,7 @@ import resource
 import numpy as np
 
 from tyrinjectclock import ngspice, tuning
-from tyrinjectclock.sources import EDGE_SPAN
+from tyrinjectclock.sources import EDGE_SPAN, Edges
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET = 4.0e9
@@ -716,8 +716,8 @@ def loop_noise(corner, control):
 
 # timing blocks
 INJECTION = """
-vref ref_src 0 pwl(0 0 {edge:.4e} 0 {rise:.4e} {{vdd}})
-xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
+{reference}
+xref_drive ref_src ref_in vdd 0 bench_buffer
 Cpad ref_in 0 {{11f*cscale}}
 xref_buffer ref_in ref refb vdd 0 ref_buffer
 xinj_latch ref refb inj_ref vdd 0 edge_latch
@@ -732,11 +732,15 @@ Cw_inj inj 0 {{cwire}}
 """
 
 DETECTOR = """
-vclock clock_src 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0 0.32n 0 0.34n {{vdd}} {edge:.4e} {{vdd}} {rise:.4e} 0)
-xclock_drive 0 vdd clock_src outp INVx2_ASAP7_75t_R
-vdata data_src 0 pwl(0 0 0.40n 0 0.42n {{vdd}})
-xdata_drive 0 vdd data_src data_b INVx1_ASAP7_75t_R
-xdata_inv 0 vdd data_b divout INVx1_ASAP7_75t_R
+{clock}
+* two inverters of kit INVx1 size side by side drive like the kit INVx2
+xclock_drive_a clock_src outp vdd 0 bench_inverter
+xclock_drive_b clock_src outp vdd 0 bench_inverter
+{data}
+xdata_drive data_src data_b vdd 0 bench_inverter
+xdata_inv data_b divout vdd 0 bench_inverter
+* a wire load in place of the extracted wiring of the kit cells that drove the data
+Cw_data_b data_b 0 {{cwire}}
 vrefb refb 0 dc 0
 vref_edge ref_edge 0 dc 0
 xretimer outp divout 0 div_retimed vdd 0 retimer
@@ -753,8 +757,8 @@ Cw_outp outp 0 {{cwire}}
 
 BUFFER = """
 .include {load}
-vclock clock_src 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.22n 0 0.32n 0 0.34n {{vdd}} {edge:.4e} {{vdd}} {rise:.4e} 0)
-xclock_drive 0 vdd clock_src outp INVx1_ASAP7_75t_R
+{clock}
+xclock_drive clock_src outp vdd 0 bench_inverter
 xout_buffer outp clk_out vdd 0 out_buffer
 xtree clk_out vdd 0 serializer_load_lite
 Cw_outp outp 0 {{cwire}}
@@ -774,7 +778,14 @@ TIMING = {
 }
 EDGE = 0.6e-9
 KIT = tuning.KIT + ("INVx4_ASAP7_75t_R",)
+# single edges without breakpoints, squared by the bench drivers: 10 to 90% within 16 ps and the
+# middle 10 ps on, as the 20 ps linear edges that the decks had; the clock falls at 0.21 ns,
+# rises at 0.33 ns and falls at EDGE, which the driver inverts, and the data rises at 0.41 ns
 EDGE_RISE = 20e-12
+DRIVE_EDGE = 0.8 * EDGE_RISE
+CLOCK_EDGES = (0.21e-9, 0.33e-9, EDGE + EDGE_RISE / 2)
+DATA_EDGES = (0.41e-9,)
+DRIVERS = ROOT / "benches/drivers.sp"
 
 
 def timing_noise(corner, paths, name):
@@ -786,12 +797,16 @@ def timing_noise(corner, paths, name):
     where = ngspice.folder()
     cells = _cells()
     kit = paths["kit"]
-    circuit = spec["circuit"].format(edge=EDGE, rise=EDGE + EDGE_RISE,
-                                     load=ROOT / "benches/serializer_load.sp")
+    circuit = spec["circuit"].format(
+        reference=Edges((EDGE + EDGE_RISE / 2,), DRIVE_EDGE).source("ref", "ref_src", vdd),
+        clock=Edges(CLOCK_EDGES, DRIVE_EDGE, high=True).source("clock", "clock_src", vdd),
+        data=Edges(DATA_EDGES, DRIVE_EDGE).source("data", "data_src", vdd),
+        load=ROOT / "benches/serializer_load.sp")
     nets = list(spec["nets"])
     for instance, cell in spec["cells"].items():
         nets += [f"{instance}.{node}" for node in internal_nodes(cells, cell)]
-    head = [f".include {kit}", "vsupply vdd 0 {vdd}", circuit, NOISE_INPUT, ".option gminsteps=0"]
+    head = [f".include {kit}", f".include {DRIVERS}", "vsupply vdd 0 {vdd}", circuit, NOISE_INPUT,
+            ".option gminsteps=0"]
     initial = " ".join(f"v({node})={value * vdd:.4f}" for node, value in spec["ic"].items())
 
     # transient: crossing times and slopes
@@ -871,7 +886,8 @@ def injection_device(inject, isf, phase, width):
 def estimate(corner, parameters, parameters_from="given"):
     corner = _corner(corner)
     where = ngspice.folder()
-    paths = tuning.paths(where, kit=KIT)
+    # kit cells with their extracted resistors merged, so that every node has capacitance
+    paths = {"kit": ngspice.merged_kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
     from tyrinjectclock import model
 
     code = model.search_band(parameters, RATIO16, F_REF)
