@@ -33,7 +33,7 @@ def parameters_for(corner):
             f"model parameters measured by tyrinjectclock.blocks in this run ({', '.join(parts)})")
 
 
-def plot(estimate, where):
+def plot(estimate, where, note):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -51,7 +51,7 @@ def plot(estimate, where):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"phase noise in lock at 4.0 GHz, {estimate.corner}, schematic estimate\n"
-                   f"{noise.NOISE_NOTE}", fontsize=8)
+                   f"{note}", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -66,6 +66,13 @@ def cpu_seconds():
 
 def main():
     corner = ngspice.corner()
+    note = noise.NOISE_NOTE
+    # a sensitivity run: every device's flicker coefficients this many times BSIM-CMG's defaults
+    scale = float(os.environ.get("NOISE_FLICKER_SCALE", "1"))
+    if scale != 1:
+        os.environ["SIGNOFF_HEADER"] = str(noise.flicker_header(ngspice.folder(), scale))
+        note = (f"flicker sensitivity: noia, noib and noic of every model card at {scale:g} times "
+                f"the BSIM-CMG defaults, which the cards otherwise leave in place")
     begin = cpu_seconds()
     parameters, source = parameters_for(corner)
     measured = cpu_seconds()
@@ -76,7 +83,7 @@ def main():
     print(f"run: noise bench, corner {corner['name']}, {corner['temp']:g} C, estimate from the "
           f"schematic's sensitivities (impulse sensitivity from charge kicks in a transient) and "
           f"device noise (.noise at the cycle's bias points), shaped by the sampled model; "
-          f"{source}; {noise.NOISE_NOTE}")
+          f"{source}; {note}")
     print(f"oscillator code {figures['code']}, vctrl {figures['vctrl_v']:.4f} V, "
           f"{figures['f0_hz'] / 1e9:.4f} GHz, tail current {figures['tail_a'] * 1e6:.2f} uA")
     print(f"impulse sensitivity linear within {100 * figures['linearity_worst']:.2f}% over "
@@ -85,6 +92,7 @@ def main():
     for name, (variance, flicker, nodes) in figures["timing"].items():
         print(f"{name} timing: {math.sqrt(variance) * 1e15:.1f} fs rms white a edge over {nodes} "
               f"switching nodes, flicker {flicker:.3g} s^2")
+    print(f"flicker_scale = {scale:g}")
     print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
     print(f"linearity_worst_ratio = {figures['linearity_ratio']:.4f}")
     print(f"linearity_count = {figures['linearity_count']}")
@@ -117,7 +125,7 @@ def main():
         print(f"resize_{name} = {max(factor, 1.0):.3f}")
 
     where = ngspice.folder()
-    plot(estimate, where)
+    plot(estimate, where, note)
     rows = ["frequency_hz " + " ".join(noise.SOURCES) + " free_running"]
     for index, f in enumerate(estimate.frequency_hz):
         rows.append(f"{f:.6e} " + " ".join(f"{estimate.shaped[name][index]:.6e}"

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -448,3 +449,21 @@ def test_kick_sources_carry_the_charge(smooth):
         assert lines[1].split()[-1] == f"{noise.KICK_COUPLING:g}"
     else:
         assert "pwl(" in text
+
+
+def test_flicker_header_scales_every_card_and_refuses_cards_of_its_own(tmp_path, monkeypatch):
+    cards = tmp_path / "cards.pm"
+    cards.write_text(".model nmos_rvt bsimcmg_va type = 1\n* general\n+version = 107\n"
+                     ".model pmos_rvt bsimcmg_va type = -1\n+version = 107\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {cards}\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    path = noise.flicker_header(tmp_path, 10)
+    text = path.read_text()
+    assert str(cards) not in text and ".param vdd=0.7" in text
+    copy = pathlib.Path(text.split(".include ")[1].split()[0]).read_text()
+    assert copy.count("+noia = 6.25e+40 noib = 3.125e+25 noic = 8.75e+08") == 2
+    assert copy.index("+noia") < copy.index("+version")
+    cards.write_text(".model nmos_rvt bsimcmg_va type = 1\n+noia = 1e40\n")
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_header(tmp_path, 10)

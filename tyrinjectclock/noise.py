@@ -80,8 +80,41 @@ NOISE_INPUT = "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k noisy=0"
 FORCE_OFF = 1e12
 
 
+# BSIM-CMG 107's flicker coefficients and their defaults; the flicker PSD is linear in the three
+FLICKER = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
+
+
 class NoiseError(ngspice.SimulationError):
     pass
+
+
+def flicker_header(where, scale):
+    """signoff's corner header with every model card's flicker coefficients at scale times
+    BSIM-CMG's defaults, which apply since the cards set none; returns the new header's path."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    lines, cards = [], 0
+    for line in header.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            source = pathlib.Path(match.group(1))
+            text = source.read_text()
+            if re.search(r"^\s*\.model\s", text, re.M | re.I):
+                if re.search(r"\bnoi[abc]\b", text, re.I):
+                    raise NoiseError(f"{source.name} sets flicker coefficients of its own")
+                added = " ".join(f"{name} = {value * scale:.6g}" for name, value in FLICKER.items())
+                text, count = re.subn(r"^(\s*\.model\s+\S+\s+bsimcmg\S*.*)$",
+                                      lambda found: f"{found.group(1)}\n+{added}", text,
+                                      flags=re.M | re.I)
+                cards += count
+                copy = where / f"flicker_x{scale:g}_{source.name}"
+                copy.write_text(text)
+                line = f".include {copy}"
+        lines.append(line)
+    if not cards:
+        raise NoiseError(f"no BSIM-CMG model card in {header}")
+    path = where / f"header_flicker_x{scale:g}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def _child_cpu():
