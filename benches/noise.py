@@ -96,6 +96,8 @@ def main():
     print(f"rj_rms_ps = {estimate.rj_rms_s * 1e12:.4f}")
     print(f"linearity_worst_ratio = {figures['linearity_ratio']:.4f}")
     print(f"linearity_count = {figures['linearity_count']}")
+    print(f"isf_edge_scatter_fs = {figures['edge_scatter_s'] * 1e15:.2f}")
+    print(f"isf_step_ps = {figures['step_s'] * 1e12:g}")
     for name in noise.SOURCES:
         print(f"rj_{name}_ps = {estimate.by_source[name] * 1e12:.4f}")
     print(f"pn_free_1mhz_dbc = {figures['pn_1mhz_dbc']:.2f}")

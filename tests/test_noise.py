@@ -399,7 +399,8 @@ def made_up_run(quadratic=None, wrong=None):
 def test_the_made_up_run_gives_back_its_isf_and_unit_ratios(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     plan, run = made_up_run()
-    isf, ratios, f0 = noise.sensitivity({"vdd": 1.0}, plan, run, PERIOD)
+    isf, ratios, f0, scatter = noise.sensitivity({"vdd": 1.0}, plan, run, PERIOD)
+    assert scatter < 1e-18
     assert f0 == pytest.approx(1 / PERIOD, rel=1e-9)
     for node in noise.KICKED:
         phases, values = isf[node]
@@ -467,3 +468,17 @@ def test_flicker_header_scales_every_card_and_refuses_cards_of_its_own(tmp_path,
     cards.write_text(".model nmos_rvt bsimcmg_va type = 1\n+noia = 1e40\n")
     with pytest.raises(noise.NoiseError):
         noise.flicker_header(tmp_path, 10)
+
+
+def test_edges_that_scatter_in_the_free_running_stretches_fail_the_estimate(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plan, (time, waves) = made_up_run()
+    # 20 fs of scatter, every fourth period, as a time step that does not resolve the edges
+    rising = noise.crossings(time, waves["ramp_a"], noise.RAMP_LEVEL, rising=True)
+    moved = waves["ramp_a"].copy()
+    for index, edge in enumerate(rising):
+        if index % 4 == 1:
+            span = (time > edge - 30e-12) & (time < edge + 30e-12)
+            moved[span] = np.interp(time[span] - 20e-15, time, waves["ramp_a"])
+    with pytest.raises(noise.NoiseError, match="scatter"):
+        noise.sensitivity({"vdd": 1.0}, plan, (time, dict(waves, ramp_a=moved)), PERIOD)

@@ -68,6 +68,12 @@ PAUSE = 4
 PAUSED = ("ramp_b", "lat_b")
 SETTLED = 1.5
 STEP = 2e-12
+# at ff the latch's faster edges at the 2 ps step left the free-running edges of the kicked run
+# scattering by 20 fs rms about their fit, 2 fs at 1.5 ps (noise bench, ff, branch noise)
+CORNER_STEP = {"ff": 1.5e-12}
+# the kicked run's free-running edges may scatter by this much rms about their fit: a tenth of
+# the 48 fs that the small kick on a latch node moves the edges at the latch's largest ISF
+EDGE_SCATTER = 5e-15
 TUNING = ("nmirror_in", "nmirror_out")
 
 # .noise grids
@@ -405,7 +411,7 @@ def trim(corner, paths, code, control, gain_v, tolerance=5e-3, tries=4):
     for attempt in range(tries):
         name = f"trim{attempt}"
         tuning.run_preset(f"noise_{name}", lambda h, l: tuning.deck(
-            corner, paths, [(code, round(control, 5), name)], step=STEP,
+            corner, paths, [(code, round(control, 5), name)], step=time_step(corner),
             stop=tuning.SETTLE + 8 / TARGET, initial={"lat_a": h * vdd, "lat_b": l * vdd}),
             corner["temp"])
         time, (wave,) = ngspice.read_table(ngspice.folder() / f"{name}.txt", 1)
@@ -460,11 +466,12 @@ def isf_run(corner, paths, code, control, period):
     for node in KICKED:
         kicks += kick_source(node, [(scale, time) for name, _, scale, time in plan if name == node])
     probes = ["outp"] + [f"xico.{node}" for node in FORCED + ("tail",)]
+    step = time_step(corner)
 
     def make(high, low):
         lines = [_tuning_circuit(paths, extra="\n".join(kicks))]
         lines.append(f".ic v(xico.lat_a)={high * vdd:.4f} v(xico.lat_b)={low * vdd:.4f}")
-        lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
+        lines.append(f".tran {step:g} {stop:g} 0 {step:g}")
         lines.append(".control")
         lines.append("option method=trap")
         lines += _bits(code) + [f"alterparam control={control:.5f}", "reset", "run",
@@ -490,12 +497,13 @@ def free_windows(plan, period, start=START, guard=KICK_WIDTH):
     return windows
 
 
-def free_running(edges, kinds, windows):
+def free_running(edges, kinds, windows, with_scatter=False):
     """Edges the run would have had without its kicks.
 
     In each window, every ramp's edges keep their own offset, and the period, with a drift
     linear in time, is fitted to all windows together. The kicks shift the edges between the
-    windows, which the per-window offsets take up.
+    windows, which the per-window offsets take up. with_scatter adds the rms of the edges about
+    the fit, the run's timing resolution.
     """
     edges = np.asarray(edges, dtype=float)
     kinds = np.asarray(kinds)
@@ -517,13 +525,21 @@ def free_running(edges, kinds, windows):
             columns.append(mine.astype(float))
         rows |= inside
     columns += [scaled, scaled ** 2]
-    solution = np.linalg.lstsq(np.array(columns).T[rows], edges[rows], rcond=None)[0]
+    matrix = np.array(columns).T[rows]
+    solution = np.linalg.lstsq(matrix, edges[rows], rcond=None)[0]
+    scatter = float(np.sqrt(np.mean((edges[rows] - matrix @ solution) ** 2)))
 
     # anchored on the first window, where no kick has acted yet
     offsets = np.zeros(len(edges))
     for position, kind in enumerate(ramps):
         offsets[kinds == kind] = solution[position]
-    return offsets + solution[-2] * scaled + solution[-1] * scaled ** 2
+    reference = offsets + solution[-2] * scaled + solution[-1] * scaled ** 2
+    return (reference, scatter) if with_scatter else reference
+
+
+def time_step(corner):
+    """Time step of the trim and kicked runs at a corner."""
+    return CORNER_STEP.get(corner.get("name"), STEP)
 
 
 def sensitivity(corner, plan, run, period):
@@ -533,16 +549,22 @@ def sensitivity(corner, plan, run, period):
     time, waves = run
 
     # the ramps' linear part gives the edge times: an interpolated crossing there is exact,
-    # where the fast outp edge leaves an error of 0.1 ps at the transient's time step
+    # where the fast outp edge leaves an error of 0.1 ps at the transient's time step; the
+    # swing is read after the start, whose first cycles can overshoot
     found, kinds = [], []
     for kind, node in enumerate(("ramp_a", "ramp_b")):
-        low, high = np.min(waves[node]), np.max(waves[node])
+        running = waves[node][time >= START]
+        low, high = np.min(running), np.max(running)
         hits = crossings(time, waves[node], low + RAMP_LEVEL * (high - low), rising=True)
         found.append(hits)
         kinds.append(np.full(len(hits), kind))
     order = np.argsort(np.concatenate(found))
     kicked, kinds = np.concatenate(found)[order], np.concatenate(kinds)[order]
-    reference = free_running(kicked, kinds, free_windows(plan, period))
+    reference, scatter = free_running(kicked, kinds, free_windows(plan, period), with_scatter=True)
+    if scatter > EDGE_SCATTER:
+        raise NoiseError(f"the kicked run's free-running edges scatter by {scatter * 1e15:.1f} fs "
+                         f"rms about their fit, over {EDGE_SCATTER * 1e15:g} fs: the time step "
+                         f"does not resolve the small kicks")
     times = np.array([row[3] for row in plan])
     delays = kick_shifts(reference, kicked, times, kinds, settle=EDGE_SETTLE * period)
     # the kicks add up to tens of ps by the end of the run, so each kick's phase is read on the
@@ -565,7 +587,7 @@ def sensitivity(corner, plan, run, period):
         + "".join(f"{node} {scale:+g} {phase:.4f} {ratio:.5f}\n" for node, scale, phase, ratio in rows))
     ratios = check_linearity(rows)
     first = reference[kinds == kinds[0]]
-    return isf, ratios, (len(first) - 1) / (first[-1] - first[0])
+    return isf, ratios, (len(first) - 1) / (first[-1] - first[0]), scatter
 
 
 def linearity(isf, table, floor=LINEAR_FLOOR):
@@ -940,7 +962,7 @@ def estimate(corner, parameters, parameters_from="given"):
     spent("trim")
     plan, run = isf_run(corner, paths, code, control, period)
     spent("isf")
-    isf, ratios, f0 = sensitivity(corner, plan, run, period)
+    isf, ratios, f0, scatter = sensitivity(corner, plan, run, period)
     if abs(f0 / TARGET - 1) > 0.05:
         raise NoiseError(f"the oscillator runs at {f0 / 1e9:.3f} GHz at code {code}, "
                          f"vctrl {control:.3f}, not near {TARGET / 1e9:.1f} GHz")
@@ -1018,7 +1040,7 @@ def estimate(corner, parameters, parameters_from="given"):
         "pn_10mhz_dbc": 10 * math.log10(oscillator_psd(1e7, f0, white_rate, flicker_rate) / 2),
         "isf_rms": float(np.sqrt(np.mean(gamma ** 2))), "isf_dc": float(np.mean(gamma)),
         "q_max_c": q_max, "duty": duty, "cycle_points": analysed, "timing": timing, "injection_device_s2": device,
-        "cpu_s": cpu, "kicks": len(plan),
+        "cpu_s": cpu, "kicks": len(plan), "edge_scatter_s": scatter, "step_s": time_step(corner),
     }
     for node in SENSED:
         figures[f"isf_{node}_rms_ps_per_fc"] = float(np.sqrt(np.mean(h[node] ** 2))) * 1e-3
