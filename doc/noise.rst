@@ -15,35 +15,51 @@ Method
 ------
 
 The oscillator runs free at the band code nearest 4.0 GHz, with ``vctrl`` trimmed to within
-0.5% of it, on the tuning chain of ``tyrinjectclock.tuning``. One transient kicks ``ramp_a``,
-``ramp_b``, ``lat_a``, ``lat_b`` and ``sharp_a`` (the first slope-enhancement stage) at 20
-phases each with a 2 ps triangular current pulse of known charge (200 aC on a ramp, 80 aC on a
-latch node, 40 aC on ``sharp_a``). The kicks are at least 1.04 periods apart. The edges are
-read at the ramps' crossings of 35% of their swing, where the ramp is linear and an
-interpolated crossing is exact.
+0.5% of it, on the tuning chain of ``tyrinjectclock.tuning``, its kit cells in merged form (the
+extracted resistors shorted, every device with junction areas). One transient kicks ``ramp_a``,
+``ramp_b``, ``lat_a``, ``lat_b``, ``sharp_a`` (the first slope-enhancement stage) and ``seb_a``
+(the second) at 20 phases each with a kick of known charge: 200 aC on a ramp, 80 aC on a latch
+node, 40 aC on ``sharp_a`` and ``seb_a``. A kick is a step of a behavioural voltage, a tanh of
+time with 10 to 90% of the charge within 1.1 ps, through a 1 aF coupling capacitor, so its charge
+is the capacitance times the step whatever the time steps, and the run has no breakpoint. The
+kicks are at least 1.04 periods apart. The edges are read at the ramps' crossings of 35% of their
+swing, where the ramp is linear and an interpolated crossing is exact. The run takes a 2 ps step,
+1.5 ps at ff, where the latch's faster edges at 2 ps left the free-running edges scattering by
+19 fs rms (``noise`` bench at ff, commit 510f1b4 of branch noise, schematic), against 1.1 fs at
+1.5 ps in the run below.
 
 The delays come from this one run. The transient runs free for five periods before the first
 kick, for four more periods after the ``ramp_b`` and ``lat_b`` series, and for five periods
 after the last kick has settled (1.5 periods after it). The free-running edges are fitted to
 these stretches with one period for the whole run, a drift of that period linear in time, and an
-offset for each ramp in each stretch, which takes up the kicks in between. The period drifts
-because the bias settles after the start, by about 3 fs over the first 14 ns at tt (``model`` bench
-at tt through ``signoff sim``, schematic, commit 4acf7e2), so a single
-period would bias every delay by a femtosecond or two. The delay that each kick adds is the
-shift of the kicked edges from the fitted ones at the last edge before the next kick, less the
-shift at the last edge of the same ramp before the kick. Each kick's phase is read on the run's
-own ``outp`` edges, since the kicks add up to tens of picoseconds by the end of the run.
+offset for each ramp in each stretch, which takes up the kicks in between. The estimate fails
+where the edges of these stretches scatter by more than 5 fs rms about the fit, a tenth of the
+50 fs or so that a small kick on a latch node moves the edges at the latch's largest ISF. The delay of
+a kick is the shift of the kicked edges from the fitted ones at the last edge before the next
+kick, less the shift at the last edge of the same ramp before the kick. An edge lies before or
+after a kick by its own time in the run, which the kicks before have moved by tens of
+picoseconds, and
+both edges lie at least a quarter period after the kick before them, since an edge right after
+a kick has not taken all of it; where one ramp's edges do not allow that, the other ramp's are
+read. Each kick's phase is read on the run's own ``outp`` edges over the free-running period.
 
-Twenty more kicks of twice the charge, of alternating sign, at every other phase of both ramps
-check that the response is linear. Each is compared with the small kicks' ISF at its own phase,
-where that ISF is at least half its largest value, and fewer than six such ratios fail the run.
-``sharp_b`` takes the ISF of ``sharp_a`` half a period later. The second slope-enhancement stage
-(``seb_a``, ``seb_b``) is held in the noise runs but not kicked, since its sensitivity was below
-3.2 ps/fC in the development run at tt, against 22 ps/fC on the ramps.
+Kicks of twice the charge, of alternating sign, check that the response is linear: on
+``lat_a`` and ``sharp_a`` at every phase, and on ``ramp_a`` and ``ramp_b`` at every other
+phase. Each follows its small kick one period later at the same phase, so both land at the same
+point of the cycle apart from the small kick's own delay. Its sensitivity is compared with the
+small kicks' ISF at its measured phase where that ISF is at least half its largest value. A
+ratio more than 20% from one fails the estimate, so that the bench prints no figure, and so does
+a node of the four with no such ratio. A delay ``a q + b q^2`` of the charge ``q`` reads
+``r = (1 + 2x)/(1 + x)`` for the kick of twice the charge and ``(1 - 2x)/(1 + x)`` for the kick of
+minus twice the charge, with ``x = b q / a`` the small kick's own error; the limit holds ``x``
+under a quarter and under 7%, and the ISF enters the core's jitter in proportion. ``sharp_b``
+and ``seb_b`` take the ISF of ``sharp_a`` and ``seb_a`` half a period later. The causes of the
+ratios that the earlier estimate printed are in the note *Impulse-sensitivity linearity check
+that could not fail*.
 
 At 20 points of one period in the last free-running stretch, every ramp, latch and
-slope-enhancement node is held at its transient value. The currents into the kicked nodes are
-summed with the ISF at that point as weights (current-controlled current sources into a
+slope-enhancement node is held at its transient value. The currents into all eight held nodes
+are summed with the ISF at that point as weights (current-controlled current sources into a
 noiseless 1 ohm resistor), and ``.noise`` gives each device's ISF-weighted white and flicker
 noise. The white part is averaged over the cycle. The flicker part of each device is averaged
 over the cycle before it is squared, so only the ISF's dc value converts it. Points where every
@@ -59,17 +75,23 @@ The other sources come from ``.noise`` of their own circuits:
   filter's own noise at ``vctrl``;
 - the timing of the injection pulse (reference buffer, edge latch, pulse generator), of the
   divided path (retimer, edge latch, detector) and of the output buffer into the serializer
-  load. Every switching node of the path is held free at its crossing while all other nodes
-  of the block are forced to their transient values, and its noise voltage over its slope is
-  its timing noise. The white part is sampled once a reference edge (once an output edge for
-  the buffer). The reference path's copy of the detector is counted as equal to the divided
-  path. The injection device's own noise is charge taken over one pulse width through the ISF
-  of ``ramp_a``. The divider is retimed by ``outp``, so its own timing does not reach the
-  detector.
+  load. Their decks are driven by single edges without breakpoints (10 to 90% within 16 ps, as
+  the 20 ps linear edges before), squared by the project's bench drivers, and the serializer
+  load's kit cells are merged. Every switching node of the path is held free at its crossing
+  while all other nodes of the block are forced to their transient values, and its noise
+  voltage over its slope is its timing noise. The white part is sampled once a reference edge
+  (once an output edge for the buffer). The reference path's copy of the detector is counted as
+  equal to the divided path. The injection device's own noise is charge taken over one pulse
+  width through the ISF of ``ramp_a``. The divider is retimed by ``outp``, so its own timing does
+  not reach the detector.
 
 Each source is carried as the one-sided phase PSD ``S_phi(f)`` in rad^2/Hz at the output,
 ``L(f) = S_phi(f)/2``, and shaped by ``model.noise_transfer`` with the corner's parameters. The
 random jitter is ``sqrt(integral of S_phi from 10 kHz to 100 MHz) / (2 pi f_out)``.
+
+Setting ``NOISE_FLICKER_SCALE`` for the ``noise`` bench sets ``noia``, ``noib`` and ``noic`` of
+every model card to that many times the BSIM-CMG defaults, which the cards otherwise leave in
+place; the flicker PSD is linear in the three.
 
 Not estimated: reference noise (excluded by the specification), supply noise, the noise of the
 control logic and of the ``phase_ok`` sampler, and noise folded through the harmonics of the
@@ -78,49 +100,48 @@ switching in the tuning chain and the charge pump (only their low-frequency part
 Result
 ------
 
-Runs of the ``noise`` bench (``signoff sim`` of a working copy of the configuration, bench
-``noise_bias``) on the schematic with the low-noise bias cell (``doc/notes/noise-bias-fm.md``).
-At tt and ss the model parameters come from ``tests/cases/model_tt.json`` and
-``model_ss.json``; at ff they are measured by ``tyrinjectclock.blocks`` in the same run. Every figure is an estimate with the
-BSIM-CMG default noise parameters.
+One run of the ``noise`` bench at ss, ff and tt in that order, as ``make noise`` runs it
+(``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on commit f6efc97 of branch noise,
+schematic. The model parameters come from ``tests/cases/model_ss.json``, ``model_ff.json`` and
+``model_tt.json``. Every figure is an estimate with the BSIM-CMG default noise parameters.
 
 .. list-table::
    :header-rows: 1
 
    * - source
-     - tt, code 11, 4.004 GHz
-     - ss, code 19, 4.012 GHz
-     - ff, code 5, 3.996 GHz
+     - tt, code 10, 3.999 GHz
+     - ss, code 17, 4.006 GHz
+     - ff, code 5, 3.992 GHz
      - budget line
-   * - oscillator core (ramps, latch, slope enhancement)
-     - 1.83 ps
-     - 2.57 ps
-     - 1.47 ps
+   * - oscillator core (ramps, latch, both slope-enhancement stages)
+     - 0.96 ps
+     - 1.33 ps
+     - 0.81 ps
      - 2.0 ps
    * - tuning chain (bias, band DAC, mirror)
-     - 3.75 ps
-     - 5.13 ps
-     - 3.81 ps
+     - 2.47 ps
+     - 1.81 ps
+     - 2.33 ps
      - in the oscillator line
    * - oscillator with its tuning chain
-     - 4.18 ps
-     - 5.74 ps
-     - 4.08 ps
+     - 2.65 ps
+     - 2.24 ps
+     - 2.47 ps
      - 2.0 ps
    * - tracking loop (charge pump, filter, V-to-I)
-     - 1.37 ps
-     - 1.55 ps
-     - 1.90 ps
+     - 0.88 ps
+     - 0.47 ps
+     - 1.07 ps
      - 1.0 ps
    * - pulse generator and injection
-     - 0.19 ps
-     - 0.26 ps
-     - 0.10 ps
+     - 0.17 ps
+     - 0.31 ps
+     - 0.09 ps
      - 1.0 ps
    * - divider and detector
-     - 0.17 ps
-     - 0.21 ps
-     - 0.18 ps
+     - 0.19 ps
+     - 0.14 ps
+     - 0.19 ps
      - 0.5 ps
    * - buffer
      - 0.01 ps
@@ -128,24 +149,61 @@ BSIM-CMG default noise parameters.
      - 0.01 ps
      - 0.5 ps
    * - total
-     - 4.40 ps
-     - 5.95 ps
-     - 4.51 ps
-     - 2.6 ps (limit 4 ps)
+     - 2.80 ps
+     - 2.31 ps
+     - 2.69 ps
+     - 2.6 ps (limit 4 ps, 3 ps stretch)
 
-The estimate misses the 4 ps limit at every corner and the plan's 2.6 ps by far. The
-remaining tuning-chain noise at tt is mostly the ico's tuning mirror (2.5 ps) and the band DAC
-units' degeneration resistors (1.4 ps), split with the typical model parameters. Both are white
-noise of the 45 uA tail current at 0.7 V, and only more tail current with a larger ramp
-capacitance lowers them. The bias cell now gives about 2.1 ps and the V-to-I 1.3 ps.
+The total meets the 4 ps limit and the 3 ps stretch at every corner, and the plan's 2.6 ps at ss
+only. The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
+1 MHz at tt, 93% at ff, 74% at ss). The same bench on commit 288dbd0 (the branch's base, before
+the changes above) gave 2.80, 2.35 and 2.71 ps at tt, ss and ff, with the oscillator core at
+0.95, 1.38 and 0.85 ps.
 
-The free-running oscillator core gives -77.9 dBc/Hz at 1 MHz and -98.2 dBc/Hz at 10 MHz at tt.
-The kicks of twice the charge agree with the small kicks within 15% (tt), 7% (ss) and 24% (ff)
-where the ISF is at least half its largest value, over 9 ratios at each corner. At tt the ratios on
-the flat part of the ramps' ISF lie within 1% of one, and the larger ones fall on its steep sides.
+The free-running oscillator core gives -83.6 dBc/Hz at 1 MHz and -103.9 dBc/Hz at 10 MHz at tt,
+-81.8 and -102.2 at ss, and -84.6 and -104.9 at ff. The ISF rms in ps/fC:
 
-``noise.estimate`` alone costs 165 s of CPU at tt, 178 s at ss and 164 s at ff. With the model
-parameters measured in the same run the bench costs 5.5 minutes of CPU at ff.
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - tt
+     - ss
+     - ff
+   * - ``ramp_a``, ``ramp_b``
+     - 3.79, 3.79
+     - 3.43, 3.44
+     - 4.41, 4.41
+   * - ``lat_a``, ``lat_b``
+     - 0.20, 0.21
+     - 0.55, 0.58
+     - 0.32, 0.28
+   * - ``sharp_a`` (``sharp_b``)
+     - 3.79
+     - 5.25
+     - 2.83
+   * - ``seb_a`` (``seb_b``)
+     - 0.25
+     - 0.75
+     - 0.23
+
+The kicks of twice the charge agree with the small kicks within 6.7% at tt (12 ratios, worst 0.933
+on ``lat_a``), 8.2% at ss (14 ratios, worst 1.081 on ``lat_a``) and 6.6% at ff (14 ratios, worst
+0.934 on ``lat_a``), against the 20% limit. By node the worst ratios are 1.048, 1.033, 0.933 and
+1.045 on ``ramp_a``, ``ramp_b``, ``lat_a`` and ``sharp_a`` at tt, 1.044, 1.035, 1.081 and 1.071 at
+ss, and 1.064, 1.052, 0.934 and 0.973 at ff. The free-running edges of the kicked run scatter by
+1.05, 1.42 and 1.11 fs rms about their fit at tt, ss and ff.
+
+With every device's flicker coefficients ten times the defaults (``NOISE_FLICKER_SCALE=10``, the
+same bench and commit, tt), the total is 2.88 ps: oscillator with its tuning chain 2.72 ps (core
+0.97 ps, tuning chain 2.55 ps), tracking loop 0.89 ps, and the other lines unchanged. The free
+oscillator core gives -81.4 dBc/Hz at 1 MHz and -103.6 at 10 MHz, 2.2 and 0.3 dB above the
+default, and the total rises by 0.07 ps.
+
+``noise.estimate`` costs 84.6 s of CPU at tt, 84.0 s at ss and 94.6 s at ff in these runs, of
+which the kicked transient is 62.3, 67.9 and 71.5 s; with 120 kicks and pulse-shaped currents it
+cost 66.1, 66.9 and 73.1 s (the same bench on commit 288dbd0). The tt run with the flicker
+setting, the same work, took 77.6 s. Other jobs shared the machine in every run.
 
 The phase-noise plot by source at tt is written by the bench (``phase_noise.png``):
 

@@ -69,10 +69,12 @@ PAUSED = ("ramp_b", "lat_b")
 SETTLED = 1.5
 STEP = 2e-12
 # at ff the latch's faster edges at the 2 ps step left the free-running edges of the kicked run
-# scattering by 20 fs rms about their fit, 2 fs at 1.5 ps (noise bench, ff, branch noise)
+# scattering by 19 fs rms about their fit (noise bench at ff, commit 510f1b4), 1.1 fs at 1.5 ps
+# (commit f6efc97)
 CORNER_STEP = {"ff": 1.5e-12}
 # the kicked run's free-running edges may scatter by this much rms about their fit: a tenth of
-# the 48 fs that the small kick on a latch node moves the edges at the latch's largest ISF
+# the 50 fs or so that the small kick on a latch node moves the edges at the latch's largest ISF
+# (0.66 ps/fC at tt)
 EDGE_SCATTER = 5e-15
 TUNING = ("nmirror_in", "nmirror_out")
 
