@@ -51,8 +51,9 @@ LINEAR_LIMIT = 0.2
 KICK_WIDTH = 2e-12
 # smooth kicks: 10 to 90% of the charge within 1.1 ps, as in the triangle of KICK_WIDTH, through
 # a coupling capacitor of 1 aF, under 1% of the wire load alone on a kicked node; it sets the
-# charge, so it is not scaled with the corner's capacitance. The triangles' breakpoints left
-# errors of up to 0.7 ps/fC in the small ISF of sharp_a, seb_a and the latch nodes
+# charge, so it is not scaled with the corner's capacitance. Triangles of current put three
+# breakpoints in each kick and moved the small ISF of seb_a, sharp_a and the latch nodes by up to
+# 1.1 ps/fC where it is near zero (noise bench at tt, branch noise)
 KICK_SMOOTH = True
 KICK_SPAN = 1.1e-12
 KICK_COUPLING = 1e-18
@@ -545,8 +546,8 @@ def time_step(corner):
 
 
 def sensitivity(corner, plan, run, period):
-    """ISF in s/C of each kicked node over phase, the mirrored nodes, the linearity check, and
-    the free-running frequency."""
+    """ISF in s/C of each kicked node over phase, the mirrored nodes, the linearity check's
+    ratios, the free-running frequency and the scatter of the free-running edges (s)."""
     vdd = corner["vdd"]
     time, waves = run
 
