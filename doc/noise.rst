@@ -155,7 +155,10 @@ schematic. The model parameters come from ``tests/cases/model_ss.json``, ``model
      - 2.6 ps (limit 4 ps, 3 ps stretch)
 
 The total meets the 4 ps limit and the 3 ps stretch at every corner, and the plan's 2.6 ps at ss
-only. The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
+only. The ``model`` bench, whose ``rj_rms_ps`` is the sign-off figure and whose parameters it
+measures in the same run, gave 2.80, 2.32 and 2.68 ps at tt, ss and ff, with worst ratios 1.061,
+1.077 and 1.067 (``signoff sim`` of the model bench at each corner, the code of commit f6efc97,
+schematic). The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
 1 MHz at tt, 93% at ff, 74% at ss). The same bench on commit 288dbd0 (the branch's base, before
 the changes above) gave 2.80, 2.35 and 2.71 ps at tt, ss and ff, with the oscillator core at
 0.95, 1.38 and 0.85 ps.
