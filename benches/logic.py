@@ -63,8 +63,11 @@ def cocotb_cases(folder):
     if len(found) != len(outcome):
         raise BenchError(f"{len(outcome)} cases ran but {len(found)} wrote a record")
     failures = 0
+    rows = {}
     for path in found:
         record = json.loads(path.read_text())
+        for name, value in record.get("rows", {}).items():
+            rows.setdefault(name, []).append((value, record["case"]))
         missed = [c for c in record["checks"] if not c["ok"]]
         failures += bool(missed)
         figures = ", ".join(f"{key} {value}" for key, value in record["figures"].items())
@@ -74,7 +77,20 @@ def cocotb_cases(folder):
             print(f"  missed: {check['check']} ({check['detail']})")
     if failures != sum(not passed for passed in outcome.values()):
         raise BenchError("records and cocotb results disagree on the failures")
-    return failures
+    return failures, rows
+
+
+def print_rows(rows):
+    """The worst of each row's figure over the cases that give it. A row that a case could not
+    measure is not printed, so that its check fails."""
+    for name, values in sorted(rows.items()):
+        unmeasured = [case for value, case in values if value is None]
+        if unmeasured:
+            print(f"{name}: not measured in {', '.join(unmeasured)}")
+            continue
+        value, case = max(values)
+        print(f"{name} = {value:g}")
+        print(f"{name}: worst in {case} of {len(values)} cases")
 
 
 def main():
@@ -82,11 +98,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         unknown = reset_test(folder)
-        failures = cocotb_cases(folder)
+        failures, rows = cocotb_cases(folder)
     except (BenchError, cosim.CosimError, OSError, ElementTree.ParseError,
             json.JSONDecodeError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+    print_rows(rows)
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failures}")
     return 0

@@ -5,12 +5,24 @@ import os
 import pathlib
 
 import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from tyrinjectclock import cosim, model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECORDS = pathlib.Path(os.environ.get("LOGIC_RECORDS", "records"))
 LOCK_LIMIT_S = 3e-6
+TRACK_LIMIT = 300
+TRACK_SHARE = 0.75
+# steps of the relock after a loss of lock, in reference cycles: tracking up to its limit,
+# injection settle, two qualification windows and the read-back of the second count
+RELOCK_LIMIT = TRACK_LIMIT + 32 + 64 + 4
+# div4 cycles from the last reference edge to the fall of lock: two synchroniser stages and
+# the compare stage before the 64 counted cycles, and one more where the first stage misses
+# the last change of the reference-domain toggle
+WATCHDOG_DROP_LIMIT = 3 + 64 + 1
+WINDOWS = (20e-12, 30e-12)
 CORNERS = ("tt", "ss", "ff")
 F_REF = (250e6, 281.25e6)
 CTRL_16 = cosim.ENABLE | cosim.RATIO16 | cosim.INJECT
@@ -18,10 +30,14 @@ CTRL_12 = cosim.ENABLE | cosim.INJECT
 
 
 class Record:
+    """One case's checks and printed figures. rows holds the figures of the project's own rows;
+    the bench prints the worst over the cases of each."""
+
     def __init__(self, name):
         self.name = name
         self.checks = []
         self.figures = {}
+        self.rows = {}
 
     def check(self, label, ok, detail=""):
         self.checks.append({"check": label, "ok": bool(ok), "detail": str(detail)})
@@ -30,8 +46,8 @@ class Record:
     def finish(self):
         RECORDS.mkdir(parents=True, exist_ok=True)
         (RECORDS / f"{self.name}.json").write_text(
-            json.dumps({"case": self.name, "checks": self.checks, "figures": self.figures},
-                       indent=1))
+            json.dumps({"case": self.name, "checks": self.checks, "figures": self.figures,
+                        "rows": self.rows}, indent=1))
         failed = [c for c in self.checks if not c["ok"]]
         assert not failed, "checks failed: " + "; ".join(f"{c['check']} ({c['detail']})"
                                                          for c in failed)
@@ -194,8 +210,17 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
                      f"chose {chosen}, nearest {nearest}")
         track = after
     record.figures["code"] = chosen
+    return check_tracking_to_lock(record, trace, track, ratio16, inject, release_s)
 
-    # tracking
+
+def check_tracking_to_lock(record, trace, track, ratio16, inject=True, release_s=None,
+                           prefix=""):
+    """Tracking from trace[track], then injection settle, qualification and lock.
+
+    Its figures are named with prefix. Returns the cycle of lock or None.
+    """
+    lock_target = 8 * (16 if ratio16 else 12)
+    marks = toggles(trace, track)
     settle = first(trace, lambda e: e["state"] != "track", track + 1)
     if not record.check("tracking ends", settle is not None):
         return None
@@ -203,7 +228,7 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
                  all(not trace[k]["inj_en"] and not trace[k]["hold_low"]
                      and not trace[k]["hold_mid"] and not trace[k]["hold_high"]
                      for k in range(track, settle)))
-    record.figures["tracking_cycles"] = settle - track
+    record.figures[prefix + "tracking_cycles"] = settle - track
     if trace[settle]["state"] != "settle":
         record.check("tracking ends in settle", False, trace[settle]["state"])
         return None
@@ -211,7 +236,7 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
     earlier = [trace[k]["phase_ok"] for k in range(settle - 19, settle - 3)]
     record.check("tracking ends on the 16th consecutive phase_ok",
                  all(seen) and not (all(earlier) and settle - 19 + 2 >= track)
-                 and settle - track <= 200, f"{settle - track} cycles")
+                 and settle - track <= TRACK_LIMIT, f"{settle - track} cycles")
 
     # injection, qualification and lock
     qualify = [t for t in marks if t > settle][:3]
@@ -222,7 +247,7 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
     if not record.check("lock asserts", locked is not None):
         return None
     counts = [trace[t + 4]["held"] for t in qualify[1:3] if t + 4 < len(trace)]
-    record.figures["qualification_counts"] = counts
+    record.figures[prefix + "qualification_counts"] = counts
     record.check("lock after two 32-cycle windows within one count of 8N",
                  len(qualify) == 3 and qualify[1] - qualify[0] == 32
                  and qualify[2] - qualify[1] == 32 and locked == qualify[2] + 4
@@ -232,7 +257,7 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
     record.check("lock with injection as set", trace[locked]["inj_en"] == int(inject))
     if release_s is not None:
         seconds = trace[locked]["time_s"] - release_s
-        record.figures["lock_time_us"] = round(seconds * 1e6, 4)
+        record.figures[prefix + "lock_time_us"] = round(seconds * 1e6, 4)
         record.check("lock within 3 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
     return locked
 
@@ -255,9 +280,47 @@ async def start_from_reset(dut, corner, ratio16, f_ref):
     await until_lock(harness, 1000)
     locked = check_sequence(record, harness.trace, ratio16, release_s=harness.release_s,
                             restart=harness.applied[-1] if harness.applied else None)
+    tracking_share(record)
     if locked is not None:
         await harness.run(70)
         check_locked_through(record, harness.trace, locked, harness.index)
+    no_sticky(record, harness.trace)
+    record.finish()
+
+
+def no_sticky(record, trace):
+    """A start with a running reference: no timeout, no lost reference, no loss of lock."""
+    record.check("no sticky status bit set", not any(
+        e[key] for e in trace for key in ("track_timeout", "reference_lost", "lock_lost",
+                                          "band_fail")))
+
+
+def tracking_share(record):
+    cycles = record.figures.get("tracking_cycles")
+    share = None if cycles is None else round(cycles / TRACK_LIMIT, 4)
+    record.figures["tracking_share"] = share
+    record.rows["tracking_share_max"] = share
+    record.check(f"tracking within {TRACK_SHARE} of its {TRACK_LIMIT}-cycle limit",
+                 share is not None and share <= TRACK_SHARE, f"{cycles} cycles")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, ratio16=(True, False), f_ref=F_REF, window=WINDOWS)
+async def tracking_window(dut, corner, ratio16, f_ref, window):
+    """Both edges of the phase_ok window at one end of the 20 to 30 ps row."""
+    parameters, source = corner_parameters(corner)
+    parameters = dataclasses.replace(parameters, phase_ok_early_s=window, phase_ok_late_s=window)
+    name = (f"tracking_{corner}_n{16 if ratio16 else 12}_{f_ref / 1e6:g}mhz"
+            f"_window{window * 1e12:g}ps")
+    record = Record(name)
+    record.figures["parameters"] = source
+    harness = await started(dut, parameters, ratio16, f_ref)
+    await until_lock(harness, 1200)
+    trace = harness.trace
+    check_sequence(record, trace, ratio16, release_s=harness.release_s,
+                   restart=harness.applied[-1] if harness.applied else None)
+    tracking_share(record)
+    no_sticky(record, trace)
     record.finish()
 
 
@@ -390,17 +453,19 @@ async def jittered_window_edges(dut):
     record.finish()
 
 
-async def locked_typical(dut, record, **options):
+async def locked_typical(dut, name, **options):
+    """A typical start to lock at N = 16 and 250 MHz. Returns the case's record, the harness and
+    the cycle of lock or None."""
+    record = Record(name)
     harness = await started(dut, model.typical(), **options)
     await until_lock(harness, 1000)
     locked = check_sequence(record, harness.trace, True, release_s=harness.release_s)
-    return harness, locked
+    return record, harness, locked
 
 
 @cocotb.test()
 async def isolated_phase_ok_misses(dut):
-    record = Record("isolated_phase_ok_misses")
-    harness, locked = await locked_typical(dut, record)
+    record, harness, locked = await locked_typical(dut, "isolated_phase_ok_misses")
     if locked is not None:
         begin = harness.index
         harness.disturb = lambda k, count, ok: (count, ok and (k - begin) % 6 != 0)
@@ -412,11 +477,34 @@ async def isolated_phase_ok_misses(dut):
     record.finish()
 
 
+def outage(record, trace, begin, end):
+    """Band and output frequency from trace[begin] to trace[end], lock excluded."""
+    bands = sorted({trace[k]["band"] for k in range(begin, end)})
+    frequencies = [trace[k]["frequency_hz"] for k in range(begin, end)
+                   if trace[k]["frequency_hz"]]
+    record.figures["outage_bands"] = bands
+    record.figures["outage_clk_out_ghz"] = ([round(min(frequencies) / 1e9, 4),
+                                             round(max(frequencies) / 1e9, 4)]
+                                            if frequencies else None)
+    record.check("no band search over the outage",
+                 not any(trace[k]["state"] in ("search", "check") for k in range(begin, end)))
+    return bands
+
+
+def check_return_to_tracking(record, trace, dropped, band, label):
+    """A loss of lock or a miss in qualification: tracking at once at the band in use."""
+    entry = trace[dropped]
+    return record.check(f"{label} returns to tracking at band {band} with injection off",
+                        entry["state"] == "track" and entry["band"] == band
+                        and not entry["inj_en"] and not entry["lock"],
+                        f"{entry['state']}, band {entry['band']}, inj_en {entry['inj_en']}")
+
+
 @cocotb.test()
 async def phase_ok_burst(dut):
-    record = Record("phase_ok_burst")
-    harness, locked = await locked_typical(dut, record)
+    record, harness, locked = await locked_typical(dut, "phase_ok_burst")
     if locked is not None:
+        band = harness.trace[locked]["band"]
         begin = harness.index
         misses = {begin + 2, begin + 7, begin + 12, begin + 17}
         harness.disturb = lambda k, count, ok: (count, ok and k not in misses)
@@ -428,12 +516,20 @@ async def phase_ok_burst(dut):
                      f"dropped at {dropped}, fourth miss at {begin + 17}")
         record.check("three misses kept it", dropped is None or dropped > begin + 12 + 3)
         record.check("loss of lock is sticky", trace[-1]["lock_lost"])
-        record.check("loss of lock restarts the sequence",
-                     dropped is not None and trace[dropped]["state"] == "bias")
         if dropped is not None:
+            check_return_to_tracking(record, trace, dropped, band, "loss of lock")
             await until_lock(harness, 1000)
-            relocked = check_sequence(record, harness.trace, True, start=dropped)
-            record.check("lock again after the restart", relocked is not None)
+            trace = harness.trace
+            relocked = check_tracking_to_lock(record, trace, dropped, True, prefix="relock_")
+            if record.check("lock again at the same band", relocked is not None
+                            and trace[relocked]["band"] == band):
+                cycles = relocked - dropped
+                record.figures["relock_cycles"] = cycles
+                record.figures["relock_us"] = round(cycles / 250e6 * 1e6, 4)
+                record.rows["relock_burst_cycles"] = cycles
+                outage(record, trace, dropped, relocked)
+                record.check(f"relock within {RELOCK_LIMIT} cycles", cycles <= RELOCK_LIMIT,
+                             cycles)
             harness.write(cosim.STATUS, 2)
             await harness.run(3)
             record.check("loss of lock clears on a write of one",
@@ -442,22 +538,34 @@ async def phase_ok_burst(dut):
 
 
 @cocotb.test()
-async def count_miss_in_lock(dut):
-    record = Record("count_miss_in_lock")
-    harness, locked = await locked_typical(dut, record)
+@cocotb.parametrize(counts=(2, 34))
+async def count_high_in_lock(dut, counts):
+    """One window counts high by counts div4 cycles. Two high is a loss of lock that the band
+    in use can close; 34 high lies beyond the fine range of any band."""
+    name = "count_miss_in_lock" if counts == 2 else "count_outside_reach_in_lock"
+    record, harness, locked = await locked_typical(dut, name)
     if locked is not None:
         await harness.run(40)
         extra = harness.index + 10
-        harness.disturb = lambda k, count, ok: (count + 8 if k == extra else count, ok)
+        harness.disturb = lambda k, count, ok: (count + 4 * counts if k == extra else count, ok)
         await harness.run(80, until=lambda entry: not entry["lock"])
         harness.disturb = None
+        await harness.run(30)
         trace = harness.trace
         dropped = first(trace, lambda e: not e["lock"], locked)
         window = [t for t in toggles(trace, locked) if t > extra][:1]
-        record.check("a count two high drops lock at its read-back",
-                     dropped is not None and window and dropped == window[0] + 4,
-                     f"dropped {dropped}, window closed {window}")
-        record.check("loss of lock is sticky", trace[-1]["lock_lost"])
+        record.figures["count"] = trace[window[0] + 4]["held"] if window else None
+        record.check(f"a count {counts} high drops lock at its read-back with loss of lock",
+                     dropped is not None and window and dropped == window[0] + 4
+                     and trace[-1]["lock_lost"], f"dropped {dropped}, window closed {window}")
+        if dropped is not None and counts == 2:
+            check_return_to_tracking(record, trace, dropped, trace[locked]["band"],
+                                     "a count off by two")
+        elif dropped is not None:
+            record.check("and runs the band search from code 16",
+                         trace[dropped]["state"] == "bias" and trace[dropped]["band"] == 16
+                         and first(trace, lambda e: e["state"] == "search",
+                                   dropped) == dropped + 16, trace[dropped]["state"])
     record.finish()
 
 
@@ -474,32 +582,57 @@ async def count_miss_in_qualification(dut):
     qualify = first(trace, lambda e: e["state"] == "qualify")
     record.check("no lock on a count two high", not any(e["lock"] for e in trace),
                  trace[-1]["state"])
-    record.check("qualification restarts the sequence",
-                 first(trace, lambda e: e["state"] == "bias", qualify) == qualify + 36,
-                 first(trace, lambda e: e["state"] == "bias", qualify))
+    back = first(trace, lambda e: e["state"] != "qualify", qualify)
+    record.check("the count's read-back returns to tracking", back == qualify + 36, back)
+    if back is not None:
+        check_return_to_tracking(record, trace, back, trace[qualify]["band"], "the count")
     record.finish()
 
 
 @cocotb.test()
 async def tracking_timeout(dut):
+    """No phase_ok in the first tracking; it returns for the second."""
     record = Record("tracking_timeout")
     harness = await started(dut, model.typical())
     harness.disturb = lambda k, count, ok: (count, False)
     await harness.run(700, until=lambda entry: entry["state"] == "track")
     begin = harness.index - 1
-    await harness.run(210, until=lambda entry: entry["state"] != "track")
+    band = harness.trace[begin]["band"]
+    await harness.run(TRACK_LIMIT + 10, until=lambda entry: entry["state"] != "track")
+    harness.disturb = None
     trace = harness.trace
-    record.check("tracking gives up after 200 cycles", harness.index - 1 - begin == 200,
-                 harness.index - 1 - begin)
-    record.check("and restarts the sequence", trace[-1]["state"] == "bias"
-                 and not trace[-1]["band_fail"] and not any(e["lock"] for e in trace))
+    end = harness.index - 1
+    record.figures["timeout_cycles"] = end - begin
+    record.check(f"tracking gives up after {TRACK_LIMIT} cycles", end - begin == TRACK_LIMIT,
+                 end - begin)
+    record.check("sets the sticky timeout bit and nothing else",
+                 trace[end]["track_timeout"] and not trace[end - 1]["track_timeout"]
+                 and not trace[end]["band_fail"] and not trace[end]["lock_lost"]
+                 and not any(e["lock"] for e in trace))
+    record.check("and runs the band search again from code 16",
+                 trace[end]["state"] == "bias" and trace[end]["band"] == 16
+                 and first(trace, lambda e: e["state"] == "search", end) is None)
+    await until_lock(harness, 1000)
+    trace = harness.trace
+    search = first(trace, lambda e: e["state"] == "search", end)
+    record.check("the search follows the 16-cycle bias wait",
+                 search == end + 16, f"search at {search}, timeout at {end}")
+    relocked = check_sequence(record, trace, True, start=end)
+    record.figures["relock_after_timeout_cycles"] = (None if relocked is None
+                                                     else relocked - end)
+    record.check("and locks at the same band", relocked is not None
+                 and trace[relocked]["band"] == band)
+    record.check("the timeout bit stays set through the relock", trace[-1]["track_timeout"])
+    harness.write(cosim.STATUS, 8)
+    await harness.run(3)
+    record.check("the timeout bit clears on a write of one",
+                 not harness.trace[-1]["track_timeout"] and harness.trace[-1]["lock"])
     record.finish()
 
 
 @cocotb.test()
 async def ratio_write_in_lock(dut):
-    record = Record("ratio_write_in_lock")
-    harness, locked = await locked_typical(dut, record)
+    record, harness, locked = await locked_typical(dut, "ratio_write_in_lock")
     if locked is not None:
         await harness.run(10)
         harness.write(cosim.CTRL, CTRL_12)
@@ -508,6 +641,12 @@ async def ratio_write_in_lock(dut):
         restart = first(trace, lambda e: e["state"] == "bias", locked)
         record.check("ratio write restarts", restart is not None and not trace[-1]["lock"]
                      and not trace[-1]["ratio16"])
+        changes = {key: first(trace, lambda e: e[key] != trace[locked][key], locked)
+                   for key in ("ratio16", "lock", "inj_en")}
+        record.figures["changed_at"] = changes
+        record.check("ratio16 changes at the edge where lock and inj_en drop",
+                     changes["ratio16"] is not None
+                     and changes["ratio16"] == changes["lock"] == changes["inj_en"], changes)
         if restart is not None:
             written = trace[restart]["time_s"]
             await until_lock(harness, 1000)
@@ -521,8 +660,7 @@ async def ratio_write_in_lock(dut):
 
 @cocotb.test()
 async def band_override_in_lock(dut):
-    record = Record("band_override_in_lock")
-    harness, locked = await locked_typical(dut, record)
+    record, harness, locked = await locked_typical(dut, "band_override_in_lock")
     if locked is not None:
         code = harness.trace[locked]["band"]
         parameters = model.typical()
@@ -565,8 +703,7 @@ async def injection_disabled(dut):
 
 @cocotb.test()
 async def restart_and_disable(dut):
-    record = Record("restart_and_disable")
-    harness, locked = await locked_typical(dut, record)
+    record, harness, locked = await locked_typical(dut, "restart_and_disable")
     if locked is not None:
         begin = harness.index
         harness.write(cosim.CTRL, CTRL_16 | cosim.RESTART)
@@ -588,13 +725,19 @@ async def restart_and_disable(dut):
     record.finish()
 
 
+async def in_search(dut, name):
+    """A typical start up to its first probe. Returns the record, the harness and the probe's
+    first cycle."""
+    record = Record(name)
+    harness = await started(dut, model.typical())
+    await harness.run(400, until=lambda entry: entry["state"] == "search")
+    return record, harness, harness.index - 1
+
+
 @cocotb.test()
 async def oscillator_stops_in_search(dut):
     """div4 stops between the second and third probes, after the second count was held."""
-    record = Record("oscillator_stops_in_search")
-    harness = await started(dut, model.typical())
-    await harness.run(400, until=lambda entry: entry["state"] == "search")
-    opening = harness.index - 1
+    record, harness, opening = await in_search(dut, "oscillator_stops_in_search")
     stop = opening + 52 + 48 + 2
     harness.disturb = lambda k, count, ok: (0.0 if k >= stop else count, ok)
     await harness.run(200, until=lambda entry: entry["state"] == "fail")
@@ -617,7 +760,125 @@ async def phase_ok_miss_in_qualification(dut):
     await harness.run(60)
     harness.disturb = None
     trace = harness.trace
-    restart = first(trace, lambda e: e["state"] == "bias", miss)
-    record.check("one miss in qualification restarts without lock",
-                 restart == miss + 3 and not any(e["lock"] for e in trace), restart)
+    back = first(trace, lambda e: e["state"] != "qualify", miss)
+    band = trace[miss]["band"]
+    record.check("one miss in qualification returns to tracking without lock",
+                 back == miss + 3 and not any(e["lock"] for e in trace), back)
+    if back is not None:
+        check_return_to_tracking(record, trace, back, band, "the miss")
+        await until_lock(harness, 1000)
+        trace = harness.trace
+        locked = check_tracking_to_lock(record, trace, back, True,
+                                        release_s=harness.release_s, prefix="relock_")
+        if record.check("lock at the same band", locked is not None
+                        and trace[locked]["band"] == band):
+            record.figures["relock_cycles"] = locked - back
+            outage(record, trace, back, locked)
+    record.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio16=(True, False))
+async def reference_stops_in_lock(dut, ratio16):
+    """ref_clk held low for 2 us in lock with div4 running, then the reference returns."""
+    n = 16 if ratio16 else 12
+    record = Record(f"reference_stops_in_lock_n{n}")
+    harness = await started(dut, model.typical(), ratio16)
+    await until_lock(harness, 1000)
+    locked = check_sequence(record, harness.trace, ratio16, release_s=harness.release_s,
+                            restart=harness.applied[-1] if harness.applied else None)
+    if locked is None:
+        record.finish()
+        return
+    band = harness.trace[locked]["band"]
+    await harness.run(20)
+    stop = round(2e-6 * 250e6)
+    # the edge of the next cycle to run is the last one before the stop
+    last_edge = harness.origin_fs + harness.index * harness.period_fs
+    seen = {"div4": []}
+
+    async def watch():
+        await FallingEdge(dut.lock)
+        seen["fall_fs"] = get_sim_time("fs")
+
+    async def div4_edges():
+        while True:
+            await RisingEdge(dut.div4)
+            seen["div4"].append(get_sim_time("fs"))
+
+    watcher = cocotb.start_soon(watch())
+    counter = cocotb.start_soon(div4_edges())
+    harness.stop_reference(stop)
+    await harness.run(stop + 1)
+    counter.cancel()
+    trace = harness.trace
+    returned = harness.index
+    fell = seen.get("fall_fs")
+    if not record.check("lock drops while the reference is stopped", fell is not None):
+        watcher.cancel()
+        record.finish()
+        return
+    drop = sum(last_edge < t <= fell for t in seen["div4"])
+    record.figures["drop_div4_cycles"] = drop
+    record.figures["drop_reference_cycles"] = round((fell - last_edge) / harness.period_fs, 2)
+    record.rows["reference_lost_drop_div4"] = drop
+    record.check(f"lock drops within {WATCHDOG_DROP_LIMIT} div4 cycles of the last reference edge",
+                 drop is not None and 64 <= drop <= WATCHDOG_DROP_LIMIT, drop)
+    record.check("lock stays low to the end of the stop",
+                 not any(trace[k]["lock"] for k in range(returned - stop // 2, returned)))
+    await harness.run(40)
+    trace = harness.trace
+    held = first(trace, lambda e: e["state"] == "bias", returned)
+    record.check("the returning reference finds the sequencer held in bias, injection off",
+                 held is not None and held <= returned + 4 and not trace[held]["inj_en"]
+                 and trace[held]["hold_mid"] and trace[held]["band"] == band, held)
+    record.check("reference lost and loss of lock set", trace[-1]["reference_lost"]
+                 and trace[-1]["lock_lost"] and not trace[-1]["band_fail"]
+                 and not trace[-1]["track_timeout"])
+    await until_lock(harness, 1000)
+    trace = harness.trace
+    track = first(trace, lambda e: e["state"] == "track", returned)
+    if held is not None and track is not None:
+        record.figures["bias_cycles_after_return"] = track - returned
+        record.check("then tracking at the band in use after the bias wait",
+                     all(trace[k]["state"] == "bias" for k in range(held, track))
+                     and 16 <= track - held <= 24 and trace[track]["band"] == band,
+                     f"bias {held} to {track}")
+        relocked = check_tracking_to_lock(record, trace, track, ratio16, prefix="relock_")
+        if record.check("lock again at the same band", relocked is not None
+                        and trace[relocked]["band"] == band):
+            record.figures["relock_cycles_after_return"] = relocked - returned
+            outage(record, trace, returned, relocked)
+    harness.write(cosim.STATUS, 16 | 2)
+    await harness.run(3)
+    record.check("reference lost clears on a write of one", not harness.trace[-1]["reference_lost"]
+                 and not harness.trace[-1]["lock_lost"])
+    record.finish()
+
+
+@cocotb.test()
+async def reference_stops_in_search(dut):
+    """ref_clk held low for 100 cycles in the third probe: the search starts again."""
+    record, harness, opening = await in_search(dut, "reference_stops_in_search")
+    await harness.run(2 * 52 + 20)
+    stop = 100
+    harness.stop_reference(stop)
+    await harness.run(stop + 1)
+    returned = harness.index
+    await until_lock(harness, 1000)
+    trace = harness.trace
+    held = first(trace, lambda e: e["state"] == "bias", returned)
+    record.check("the returning reference finds the sequencer held in bias",
+                 held is not None and held <= returned + 4, held)
+    search = first(trace, lambda e: e["state"] == "search", held) if held else None
+    record.check("the search starts again from code 16 after the bias wait",
+                 search is not None and 16 <= search - held <= 24
+                 and trace[search]["band"] == 16, f"bias {held}, search {search}")
+    record.figures["probes_before_stop"] = (returned - opening - stop - 1) // 52 + 1
+    record.figures["bias_cycles_after_return"] = None if search is None else search - returned
+    # the bias wait counts from the cycle where the watchdog has let go, checked above
+    locked = (check_sequence(record, trace, True, start=held, restart=search - 17)
+              if search else None)
+    record.check("reference lost set, loss of lock not", trace[-1]["reference_lost"]
+                 and not trace[-1]["lock_lost"] and locked is not None)
     record.finish()

@@ -25,23 +25,32 @@ module control (
   localparam logic [3:0] IDLE = 4'd0;
   localparam logic [3:0] BIAS = 4'd1;
   localparam logic [3:0] SEARCH = 4'd2;
-  localparam logic [3:0] CHECK = 4'd3;
+  localparam logic [3:0] FAIL = 4'd3;
   localparam logic [3:0] TRACK = 4'd4;
   localparam logic [3:0] SETTLE = 4'd5;
   localparam logic [3:0] QUALIFY = 4'd6;
   localparam logic [3:0] LOCKED = 4'd7;
-  localparam logic [3:0] FAIL = 4'd8;
+  // the end-code check reads as search in STATUS, whose state field has three bits
+  localparam logic [3:0] CHECK = 4'd8;
 
   localparam int COUNT_BITS = 10;
-  localparam logic [7:0] BIAS_CYCLES = 8'd16;
-  localparam logic [7:0] SEARCH_WINDOW = 8'd48;
-  localparam logic [7:0] READ_DELAY = 8'd4;
-  localparam logic [7:0] CHECK_SETTLE = 8'd4;
-  localparam logic [7:0] TRACK_LIMIT = 8'd200;
+  localparam int TIMER_BITS = 9;
+  localparam logic [TIMER_BITS-1:0] BIAS_CYCLES = 9'd16;
+  localparam logic [TIMER_BITS-1:0] SEARCH_WINDOW = 9'd48;
+  localparam logic [TIMER_BITS-1:0] READ_DELAY = 9'd4;
+  localparam logic [TIMER_BITS-1:0] CHECK_SETTLE = 9'd4;
+  // The worst tracking time of the logic bench, over the corners' model parameters, both
+  // ratios, both reference ends and the phase_ok window at 20 and 30 ps, stays within
+  // three quarters of this limit.
+  localparam logic [TIMER_BITS-1:0] TRACK_LIMIT = 9'd300;
   localparam logic [4:0] TRACK_GOOD = 5'd16;
-  localparam logic [7:0] INJECTION_SETTLE = 8'd32;
-  localparam logic [7:0] LOCK_WINDOW = 8'd32;
+  localparam logic [TIMER_BITS-1:0] INJECTION_SETTLE = 9'd32;
+  localparam logic [TIMER_BITS-1:0] LOCK_WINDOW = 9'd32;
   localparam logic [4:0] MISS_LIMIT = 5'd4;
+  // A window count this far from 8N lies outside the fine range of every band at every
+  // corner of the model parameter files (widest 29.7 counts over 32 cycles, ff, 250 MHz).
+  localparam logic [COUNT_BITS-1:0] REACH = 10'd32;
+  localparam logic [6:0] WATCHDOG_CYCLES = 7'd64;
 
   // reset synchronisers
   logic ref_reset_meta, ref_reset_n;
@@ -107,11 +116,48 @@ module control (
       acked_before <= acked;
     end
 
+  // reference watchdog, div4 domain
+  // beat changes at every reference edge. After WATCHDOG_CYCLES div4 cycles in which its
+  // synchronised copy has not changed, starved rises and drops lock at once. starved stays
+  // high until the reference domain, running again, has answered with reference_held.
+  logic beat, reference_held;
+  logic beat_meta, beat_sync, beat_last;
+  logic held_meta, held_sync;
+  logic [6:0] silent, silent_next;
+  logic starved;
+
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) beat <= 1'b0;
+    else beat <= ~beat;
+
+  assign silent_next = beat_sync != beat_last ? '0
+                     : silent == WATCHDOG_CYCLES ? silent : silent + 1'b1;
+
+  always_ff @(posedge div4 or negedge div4_reset_n)
+    if (!div4_reset_n) begin
+      {beat_last, beat_sync, beat_meta} <= 3'b000;
+      {held_sync, held_meta} <= 2'b00;
+      silent <= '0;
+      starved <= 1'b0;
+    end else begin
+      {beat_last, beat_sync, beat_meta} <= {beat_sync, beat_meta, beat};
+      {held_sync, held_meta} <= {held_meta, reference_held};
+      silent <= silent_next;
+      if (silent_next == WATCHDOG_CYCLES) starved <= 1'b1;
+      else if (held_sync) starved <= 1'b0;
+    end
+
+  // starved reaches the sequencer through two stages once the reference runs again
+  logic starved_meta, starved_sync;
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) {reference_held, starved_sync, starved_meta} <= 3'b000;
+    else {reference_held, starved_sync, starved_meta} <= {starved_sync, starved_meta, starved};
+
   // registers
   logic enable_q, ratio16_q, inject_q, override_q, restart_q;
   logic [4:0] band_override_q;
-  logic lock_lost_q, band_fail_q;
-  logic set_lock_lost, set_band_fail;
+  logic lock_lost_q, band_fail_q, timeout_q, reference_lost_q;
+  logic set_lock_lost, set_band_fail, set_timeout, set_reference_lost;
   logic write_ctrl, write_band, write_status;
   logic [3:0] state;
   logic [4:0] code;
@@ -130,6 +176,8 @@ module control (
       band_override_q <= 5'd16;
       lock_lost_q <= 1'b0;
       band_fail_q <= 1'b0;
+      timeout_q <= 1'b0;
+      reference_lost_q <= 1'b0;
     end else begin
       restart_q <= (write_ctrl && (bus_wdata[4] || bus_wdata[1] != ratio16_q
                                    || bus_wdata[3] != override_q))
@@ -143,13 +191,20 @@ module control (
       if (write_band) band_override_q <= bus_wdata[4:0];
       lock_lost_q <= set_lock_lost || (lock_lost_q && !(write_status && bus_wdata[1]));
       band_fail_q <= set_band_fail || (band_fail_q && !(write_status && bus_wdata[2]));
+      timeout_q <= set_timeout || (timeout_q && !(write_status && bus_wdata[3]));
+      reference_lost_q <= set_reference_lost
+                          || (reference_lost_q && !(write_status && bus_wdata[4]));
     end
+
+  logic [2:0] state_field;
+  assign state_field = state == CHECK ? SEARCH[2:0] : state[2:0];
 
   always_comb
     case (bus_addr)
       ADDR_CTRL: bus_rdata = {4'b0, override_q, inject_q, ratio16_q, enable_q};
       ADDR_BAND: bus_rdata = {3'b0, band_override_q};
-      ADDR_STATUS: bus_rdata = {1'b0, state, band_fail_q, lock_lost_q, lock};
+      ADDR_STATUS: bus_rdata = {state_field, reference_lost_q, timeout_q, band_fail_q,
+                                lock_lost_q, lock};
       default: bus_rdata = {3'b0, code};
     endcase
 
@@ -159,12 +214,14 @@ module control (
   assign dead_floor = ratio16_q ? 10'd96 : 10'd72;
   assign lock_target = ratio16_q ? 10'd128 : 10'd96;
 
-  logic dead, slow, lock_count_ok;
+  logic dead, slow, lock_count_ok, lock_count_reachable;
   logic [COUNT_BITS-1:0] search_error;
   assign dead = window_count < dead_floor;
   assign slow = window_count < search_target;
   assign search_error = slow ? search_target - window_count : window_count - search_target;
   assign lock_count_ok = window_count + 1'b1 >= lock_target && window_count <= lock_target + 1'b1;
+  assign lock_count_reachable = window_count + REACH >= lock_target
+                                && window_count <= lock_target + REACH;
 
   logic phase_ok_q;
   always_ff @(posedge ref_clk or negedge ref_reset_n)
@@ -173,7 +230,7 @@ module control (
 
   // sequencer
   logic [3:0] state_n;
-  logic [7:0] timer, timer_n;
+  logic [TIMER_BITS-1:0] timer, timer_n;
   logic [2:0] step, step_n;
   logic [4:0] code_n, sar, sar_n, best_code, best_code_n, probe_best;
   logic [COUNT_BITS-1:0] best_error, best_error_n;
@@ -181,6 +238,7 @@ module control (
   logic [4:0] good, good_n;
   logic [1:0] windows, windows_n;
   logic inject_latched, inject_latched_n;
+  logic band_kept, band_kept_n;
   logic [15:0] misses, misses_n;
   logic [4:0] miss_count, miss_count_n;
   logic better, check_fail;
@@ -210,31 +268,53 @@ module control (
     good_n = good;
     windows_n = windows;
     inject_latched_n = inject_latched;
+    band_kept_n = band_kept;
     misses_n = misses;
     miss_count_n = miss_count;
     toggle = 1'b0;
     set_lock_lost = 1'b0;
     set_band_fail = 1'b0;
+    set_timeout = 1'b0;
+    set_reference_lost = 1'b0;
 
     if (!enable_q) begin
       state_n = IDLE;
       timer_n = '0;
     end else if (restart_q || state == IDLE) begin
+      // a restart, a ratio write or an override write runs the band search again
       state_n = BIAS;
-      timer_n = 8'd1;
+      timer_n = 9'd1;
       step_n = '0;
       sar_n = '0;
       code_n = override_q ? band_override_q : 5'd16;
       best_code_n = code_n;
       best_error_n = '1;
       check_pending_n = 1'b0;
+      band_kept_n = 1'b0;
+    end else if (starved_sync) begin
+      // The reference stopped. Bias holds, with vctrl at mid-window and injection off, until
+      // the watchdog has seen the reference again. A band that has tracked is kept; an
+      // interrupted search starts again.
+      state_n = BIAS;
+      timer_n = 9'd1;
+      check_pending_n = 1'b0;
+      // reference_held is starved_sync one cycle later, so this is its first cycle
+      set_reference_lost = !reference_held;
+      set_lock_lost = !reference_held && state == LOCKED;
+      if (!band_kept && !override_q) begin
+        step_n = '0;
+        sar_n = '0;
+        code_n = 5'd16;
+        best_code_n = code_n;
+        best_error_n = '1;
+      end
     end else begin
       case (state)
         BIAS:
           if (timer == BIAS_CYCLES) begin
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             good_n = '0;
-            if (override_q) begin
+            if (override_q || band_kept) begin
               state_n = TRACK;
             end else begin
               state_n = SEARCH;
@@ -252,7 +332,7 @@ module control (
               best_code_n = probe_best;
               if (better) best_error_n = search_error;
               sar_n = slow ? code : sar;
-              timer_n = 8'd1;
+              timer_n = 9'd1;
               if (step == 3'd4) begin
                 if (sar_n == 5'd31) begin
                   state_n = CHECK;
@@ -283,7 +363,7 @@ module control (
           if (timer == CHECK_SETTLE + SEARCH_WINDOW) begin
             toggle = 1'b1;
             state_n = TRACK;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             good_n = '0;
             check_pending_n = 1'b1;
           end
@@ -299,15 +379,19 @@ module control (
             end
           end else if (good_n == TRACK_GOOD) begin
             state_n = SETTLE;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             inject_latched_n = inject_q;
+            band_kept_n = 1'b1;
           end else if (timer == TRACK_LIMIT) begin
+            // only a tracking timeout or a count outside the band's reach searches again
+            set_timeout = 1'b1;
             state_n = BIAS;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             step_n = '0;
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
+            band_kept_n = 1'b0;
           end
         end
 
@@ -315,23 +399,31 @@ module control (
           if (timer == INJECTION_SETTLE) begin
             toggle = 1'b1;
             state_n = QUALIFY;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             windows_n = '0;
           end
 
+        // A phase_ok miss or a count off by more than one returns to tracking at the band in
+        // use with injection off; a count outside the band's reach runs the search.
         QUALIFY: begin
           if (timer == LOCK_WINDOW) begin
             toggle = 1'b1;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             windows_n = windows + 1'b1;
           end
-          if (!phase_ok_q || (timer == READ_DELAY && windows != 2'd0 && !lock_count_ok)) begin
+          if (timer == READ_DELAY && windows != 2'd0 && !lock_count_reachable) begin
             state_n = BIAS;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             step_n = '0;
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
+            band_kept_n = 1'b0;
+          end else if (!phase_ok_q || (timer == READ_DELAY && windows != 2'd0
+                                       && !lock_count_ok)) begin
+            state_n = TRACK;
+            timer_n = 9'd1;
+            good_n = '0;
           end else if (timer == READ_DELAY && windows == 2'd2) begin
             state_n = LOCKED;
             misses_n = '0;
@@ -339,21 +431,29 @@ module control (
           end
         end
 
+        // Loss of lock returns to tracking at the band in use with injection off; a count
+        // outside the band's reach runs the search.
         LOCKED: begin
           misses_n = misses_shifted;
           miss_count_n = miss_count + {4'b0, !phase_ok_q} - {4'b0, oldest_miss};
           if (timer == LOCK_WINDOW) begin
             toggle = 1'b1;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
           end
-          if (miss_count_n >= MISS_LIMIT || (timer == READ_DELAY && !lock_count_ok)) begin
+          if (timer == READ_DELAY && !lock_count_reachable) begin
             set_lock_lost = 1'b1;
             state_n = BIAS;
-            timer_n = 8'd1;
+            timer_n = 9'd1;
             step_n = '0;
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
+            band_kept_n = 1'b0;
+          end else if (miss_count_n >= MISS_LIMIT || (timer == READ_DELAY && !lock_count_ok)) begin
+            set_lock_lost = 1'b1;
+            state_n = TRACK;
+            timer_n = 9'd1;
+            good_n = '0;
           end
         end
 
@@ -378,6 +478,7 @@ module control (
       good <= '0;
       windows <= '0;
       inject_latched <= 1'b0;
+      band_kept <= 1'b0;
       misses <= '0;
       miss_count <= '0;
     end else begin
@@ -393,30 +494,36 @@ module control (
       good <= good_n;
       windows <= windows_n;
       inject_latched <= inject_latched_n;
+      band_kept <= band_kept_n;
       misses <= misses_n;
       miss_count <= miss_count_n;
     end
 
-  // outputs to the analog core
+  // outputs to the analog core; ratio16 is registered with the restart that a ratio write
+  // causes, so that it changes at the edge where lock and inj_en drop
+  logic lock_q;
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) begin
       band <= 5'd16;
+      ratio16 <= 1'b1;
       inj_en <= 1'b0;
       bias_en <= 1'b0;
       hold_low <= 1'b0;
       hold_mid <= 1'b0;
       hold_high <= 1'b0;
-      lock <= 1'b0;
+      lock_q <= 1'b0;
     end else begin
       band <= code_n;
+      ratio16 <= ratio16_q;
       inj_en <= inject_latched_n && (state_n == SETTLE || state_n == QUALIFY || state_n == LOCKED);
       bias_en <= state_n != IDLE;
       hold_low <= state_n == CHECK && !check_high_n;
       hold_mid <= state_n == BIAS || state_n == SEARCH || state_n == FAIL;
       hold_high <= state_n == CHECK && check_high_n;
-      lock <= state_n == LOCKED;
+      lock_q <= state_n == LOCKED;
     end
 
-  assign ratio16 = ratio16_q;
+  // the watchdog drops lock without waiting for a reference edge
+  assign lock = lock_q && !starved;
 
 endmodule

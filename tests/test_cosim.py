@@ -46,11 +46,18 @@ def test_div4_rejects_a_garbled_count(bad):
 
 
 def test_status_word_fields():
-    word = 1 | 4 | (7 << 3)
+    word = 1 | 4 | (7 << 5)
     assert cosim.decode_status(word) == {"lock": 1, "lock_lost": 0, "band_fail": 1,
-                                         "state": "locked"}
-    assert cosim.decode_status(2 | (3 << 3)) == {"lock": 0, "lock_lost": 1, "band_fail": 0,
-                                                 "state": "check"}
+                                         "track_timeout": 0, "reference_lost": 0,
+                                         "status_state": "locked"}
+    assert cosim.decode_status(2 | 8 | 16 | (3 << 5)) == {
+        "lock": 0, "lock_lost": 1, "band_fail": 0, "track_timeout": 1, "reference_lost": 1,
+        "status_state": "fail"}
+
+
+def test_status_state_field_has_three_bits():
+    assert [cosim.decode_status(code << 5)["status_state"] for code in range(8)] == \
+        ["idle", "bias", "search", "fail", "track", "settle", "qualify", "locked"]
 
 
 def trace(locks, period=4e-9):

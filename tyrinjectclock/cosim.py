@@ -25,7 +25,8 @@ THREADS = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS
 
 CTRL, BAND, STATUS, CODE = 0, 1, 2, 3
 ENABLE, RATIO16, INJECT, OVERRIDE, RESTART = 1, 2, 4, 8, 16
-STATES = ("idle", "bias", "search", "check", "track", "settle", "qualify", "locked", "fail")
+# the sequencer's state codes; STATUS shows the three low bits, and the end-code check as search
+STATES = ("idle", "bias", "search", "fail", "track", "settle", "qualify", "locked", "check")
 
 FS = 1e-15
 SAMPLE_FS = 1000
@@ -56,9 +57,12 @@ def div4_edges(phase, oscillator_cycles):
 
 
 def decode_status(word):
-    state = (word >> 3) & 0xF
     return {"lock": word & 1, "lock_lost": (word >> 1) & 1, "band_fail": (word >> 2) & 1,
-            "state": STATES[state] if state < len(STATES) else f"state{state}"}
+            "track_timeout": (word >> 3) & 1, "reference_lost": (word >> 4) & 1,
+            "status_state": STATES[(word >> 5) & 7]}
+
+
+STICKY = ("lock_lost", "band_fail", "track_timeout", "reference_lost")
 
 
 def first_lock(trace, release_s):
@@ -110,6 +114,7 @@ class Harness:
         self.aligning = False
         self.near_reference = []
         self.applied = []
+        self.stopped = range(0)
 
     def _push(self, when, name, value):
         heapq.heappush(self.events, (int(round(when)), self.sequence, name, value))
@@ -154,6 +159,15 @@ class Harness:
     def write(self, address, data):
         self.writes.append((address, data))
 
+    def stop_reference(self, cycles):
+        """Holds ref_clk low for the next cycles reference periods while div4 runs on.
+
+        The model runs on meanwhile with injection off and vctrl clamped at the bottom of the
+        window, where the detector, left in its DN state by a divided edge with no reference
+        edge after it, drives the filter. No bus write is made while the reference is stopped.
+        """
+        self.stopped = range(self.index + 1, self.index + 1 + cycles)
+
     def align_div4(self):
         """From the next cycle on, delay div4 so that its rising edges fall on reference edges.
 
@@ -188,7 +202,12 @@ class Harness:
         outputs = self.outputs()
         writing = int(self.dut.bus_write.value)
         status = decode_status(int(self.dut.bus_rdata.value)) if not writing else None
-        sample = self.plant.cycle(outputs)
+        stopped = self.index in self.stopped
+        if stopped:
+            sample = self.plant.cycle({**outputs, "inj_en": 0, "hold_low": 1, "hold_mid": 0,
+                                       "hold_high": 0})
+        else:
+            sample = self.plant.cycle(outputs)
         count = float(sample.oscillator_cycles)
         phase_ok = bool(sample.phase_ok)
         if self.disturb is not None:
@@ -209,25 +228,29 @@ class Harness:
 
         # reference, phase_ok and bus for the next edge
         self._push(edge + self.period_fs // 2, "ref_clk", 0)
-        self._push(edge + self.period_fs, "ref_clk", 1)
+        if self.index + 1 not in self.stopped:
+            self._push(edge + self.period_fs, "ref_clk", 1)
         self._push(edge + self.period_fs + self.period_fs // 8, "phase_ok", int(phase_ok))
         if writing:
             self._push(edge + self.period_fs // 4, "bus_write", 0)
             self._push(edge + self.period_fs // 4, "bus_addr", STATUS)
-        elif self.writes:
+        elif self.writes and self.index + 1 not in self.stopped:
             address, data = self.writes.pop(0)
             self._push(edge + self.period_fs // 4, "bus_addr", address)
             self._push(edge + self.period_fs // 4, "bus_wdata", data)
             self._push(edge + self.period_fs // 4, "bus_write", 1)
             self.applied.append(self.index + 1)
 
+        state = int(self.dut.state.value)
         entry = {"cycle": self.index, "time_s": edge * FS, **outputs,
-                 "oscillator_cycles": count, "phase_ok": phase_ok,
+                 "state": STATES[state] if state < len(STATES) else f"state{state}",
+                 "reference_stopped": stopped, "oscillator_cycles": count, "phase_ok": phase_ok,
                  "tphi_s": _number(sample.tphi_s), "error_s": _number(sample.error_s),
+                 "frequency_hz": _number(sample.frequency_hz),
                  "vctrl_v": _number(sample.vctrl_v), "mark": int(self.dut.mark.value),
                  "held": int(self.dut.held.value)}
         if status is None and self.trace:
-            status = {key: self.trace[-1][key] for key in ("state", "lock_lost", "band_fail")}
+            status = {key: self.trace[-1][key] for key in STICKY + ("status_state",)}
         entry.update(status or {})
         self.trace.append(entry)
         self.index += 1
