@@ -4,9 +4,10 @@ Control logic
 The control logic (``rtl/control.sv``, module ``control``) starts the clock multiplier from
 reset, finds its band, closes the tracking loop, turns injection on and watches the lock. It runs
 on the buffered reference ``ref_clk``. The oscillator divided by four, ``div4``, clocks only the
-window counter, which measures the oscillator against the reference. Every output to the analog
-core is a flip-flop in the reference domain and changes only at a window boundary or between
-windows.
+window counter, which measures the oscillator against the reference, and the reference watchdog.
+Every output to the analog core is a flip-flop in the reference domain and changes only at a
+window boundary or between windows. ``lock`` is the one output that the ``div4`` domain can
+change: the watchdog drops it at once when the reference stops.
 
 The asynchronous reset ``rst_n`` clears every flip-flop at once and is released through a
 two-stage synchroniser in each clock domain. The ``div4`` domain leaves reset only once ``div4``
@@ -28,7 +29,7 @@ Ports
    * - ``div4``
      - in
      - oscillator divided by 4, up to about 2.1 GHz (code 31 at the fast corner), clocks the
-       window counter only
+       window counter and the reference watchdog
    * - ``rst_n``
      - in
      - asynchronous reset, active low
@@ -47,7 +48,8 @@ Ports
      - band code to the DAC
    * - ``ratio16``
      - out
-     - 1 selects N = 16, 0 selects N = 12
+     - 1 selects N = 16, 0 selects N = 12; a flip-flop that takes the CTRL bit at the edge where
+       the restart of a ratio write drops ``lock`` and ``inj_en``
    * - ``inj_en``
      - out
      - injection enable, which also raises the charge-pump current
@@ -59,7 +61,8 @@ Ports
      - clamp ``vctrl`` to the bottom, the middle or the top of the tuning window
    * - ``lock``
      - out
-     - lock status, the same as STATUS bit 0
+     - lock status, the same as STATUS bit 0: the sequencer's lock flip-flop, gated by the
+       watchdog's flip-flop in the ``div4`` domain
 
 Registers
 ---------
@@ -123,9 +126,21 @@ The bus has four byte-wide registers. A write takes effect at the ``ref_clk`` ed
      - band fail, sticky; a write with this bit set clears it
    * -
      -
-     - 6:3
+     - 3
      - 0
-     - sequencer state (table below)
+     - tracking timeout, sticky; set when tracking gives up after 300 cycles; a write with this
+       bit set clears it
+   * -
+     -
+     - 4
+     - 0
+     - reference lost, sticky; set when the reference returns after the watchdog found it
+       stopped; a write with this bit set clears it
+   * -
+     -
+     - 7:5
+     - 0
+     - sequencer state (table below); the end-code check reads as search
    * - CODE
      - 3
      - 4:0
@@ -136,7 +151,8 @@ The sequence restarts on a CTRL write that sets restart, changes ratio16 or chan
 override enable, and on a BAND write while the override is enabled. A BAND write with the override
 off only stores the code. Since the reset value of CTRL starts the sequence at N = 16, a part
 run at N = 12 writes CTRL after reset and the sequence restarts within two cycles of the write.
-A sticky bit that is set and cleared in the same cycle stays set.
+A sticky bit that is set and cleared in the same cycle stays set. A write to STATUS clears each
+sticky bit whose position it sets and leaves the others.
 
 Sequence
 --------
@@ -162,14 +178,18 @@ Sequence
      - ``bias_en``, ``hold_mid``
      - after 5 steps of 52 cycles, or on a dead count (to fail)
    * - check
-     - 3
+     - 2 (8 inside)
      - ``bias_en``, ``hold_high`` at code 31 or ``hold_low`` at code 0
      - after 52 cycles, to tracking
+   * - fail
+     - 3
+     - ``bias_en``, ``hold_mid``
+     - only on a restart or on enable cleared
    * - track
      - 4
      - ``bias_en``
-     - on the 16th consecutive ``phase_ok``; restart after 200 cycles without; fail if the
-       end-code count misses
+     - on the 16th consecutive ``phase_ok``; after 300 cycles without, the tracking timeout bit
+       and a new search; fail if the end-code count misses
    * - settle
      - 5
      - ``bias_en``, ``inj_en`` if enabled
@@ -177,15 +197,16 @@ Sequence
    * - qualify
      - 6
      - ``bias_en``, ``inj_en`` if enabled
-     - lock after two windows; restart on a ``phase_ok`` miss or a count off by more than one
+     - lock after two windows; back to tracking at the band in use on a ``phase_ok`` miss or a
+       count off by more than one; a new search on a count outside the band's reach
    * - locked
      - 7
      - ``bias_en``, ``inj_en`` if enabled, ``lock``
-     - restart with loss of lock on 4 misses in 16 cycles or a count off by more than one
-   * - fail
-     - 8
-     - ``bias_en``, ``hold_mid``
-     - only on a restart or on enable cleared
+     - loss of lock on 4 misses in 16 cycles or a count off by more than one, back to tracking at
+       the band in use; loss of lock and a new search on a count outside the band's reach
+
+From any state but idle, a reference that the watchdog found stopped sends the sequencer to the
+bias state when it returns and holds it there until the watchdog has let go.
 
 The bias step enables the bias, clamps ``vctrl`` at mid-window and waits 16 cycles with the
 search's first code, 16, on ``band``.
@@ -215,19 +236,64 @@ Band fail is sticky and the sequencer stays in the fail state with injection off
 bias on and ``vctrl`` held at mid-window, until a restart.
 
 Tracking runs with injection off and no clamp. It ends when ``phase_ok`` has been high for 16
-consecutive cycles. If that has not happened within 200 cycles the sequence restarts from the bias
-step with a new search, and no sticky bit is set. The injection enable bit of CTRL is taken at the
-end of tracking. Injection then settles for 32 cycles, and two back-to-back 32-cycle windows
-follow. Lock asserts when the second window's count has been read, if both counts are within one
-of 8·N and ``phase_ok`` was high in every cycle from the first window's start. Otherwise the
-sequence restarts.
+consecutive cycles. If that has not happened within 300 cycles, tracking gives up: the sticky
+tracking timeout bit is set and the sequence restarts from the bias step with a new search. The
+injection enable bit of CTRL is taken at the end of tracking. Injection then settles for 32
+cycles, and two back-to-back 32-cycle windows follow. Lock asserts when the second window's count
+has been read, if both counts are within one of 8·N and ``phase_ok`` was high in every cycle from
+the first window's start.
+
+A ``phase_ok`` miss in qualification, or a count there more than one away from 8·N, returns to
+tracking at once with injection off and the band in use. The band is still right after a phase
+disturbance, and a new search would sweep the clock over several bands under live lanes.
 
 In lock the 32-cycle windows continue back to back. Loss of lock is 4 ``phase_ok`` misses within
 any 16 consecutive cycles or a window count more than one away from 8·N. It sets the sticky loss
-of lock bit, drops lock and restarts the sequence from the bias step.
+of lock bit, drops lock and ``inj_en`` and returns to tracking at the band in use, from where
+settle and qualification follow as after the search.
+
+Only a tracking timeout, a count outside the band's reach, or a CTRL or BAND write that restarts
+the sequence runs the search again. A count is outside the band's reach when it lies more than 32
+counts from 8·N, in qualification or in lock. No band's fine range spans that much: the widest,
+from the window bottom to its top, is 29.7 counts over 32 cycles (ff model parameters, 250 MHz,
+from ``tests/cases/model_ff.json``), and at the chosen bands it is 4.7 to 28.4. Nearer counts that
+the band still cannot reach end in a tracking timeout.
 
 With the band override enabled the search and the end-code check are skipped. The BAND code is
 applied at the bias step and tracking follows it.
+
+Reference watchdog
+------------------
+
+Every flip-flop of the sequencer runs on ``ref_clk``, so a stopped reference would freeze it with
+lock high while the oscillator runs free. A reference-domain flag ``beat`` changes at every
+reference edge. In the ``div4`` domain it passes two synchroniser stages and a compare stage, and
+a 7-bit counter counts the ``div4`` cycles since its last change, up to 64. On the 64th the
+flip-flop ``starved`` rises, and ``lock``, the sequencer's lock flip-flop gated by ``starved``,
+falls at once: 67 ``div4`` cycles after the last reference edge, or 68 where the first stage
+misses the last change. In the logic bench that took 17.2 reference cycles at N = 16 and 23.1
+at N = 12, where the oscillator slows towards the window bottom during the stop.
+
+``starved`` returns to the reference domain through two stages, which run only once the
+reference does. At the first reference cycle that sees it, the sequencer goes to the bias state
+with ``hold_mid`` and injection off, sets the sticky reference lost bit, and sets loss of lock
+if it was locked. A third stage, ``reference_held``, answers the watchdog through two ``div4``
+stages, and only that clears ``starved``; the counter has restarted by then on the returning
+edges. The sequencer stays in bias while its copy of ``starved`` is high, about 4 cycles, then
+waits the 16 bias cycles. A band that has tracked since the last search is kept: tracking follows
+at that band, or at the override code. Where the reference stopped before a band had tracked,
+the search starts again from code 16.
+
+While the reference is stopped the detector, left in its DN state by a divided edge with no
+reference edge after it, drives ``vctrl`` to the bottom of the window, and no injection pulse
+comes. The bias wait clamps ``vctrl`` back to mid-window before tracking starts.
+
+``beat`` changes once per reference cycle and ``div4`` runs at 3·f_ref at N = 12 and 4·f_ref at
+N = 16, so the compare sees a change every 3 or 4 of its cycles in lock. During the search
+``div4`` runs above 1.5·f_ref wherever the count is not dead. Only a ``div4`` within about one
+part in 128 of f_ref/2, f_ref/4 and so on could sample the same level of ``beat`` 64 times in a
+row while the reference runs; such an oscillator fails the dead count. A false alarm would cost a held bias step and a false
+reference lost bit, nothing more.
 
 Counts and tolerances
 ---------------------
@@ -284,8 +350,8 @@ Cycle budget
      - 52
      - 0.21 us
    * - tracking, injection off, at most
-     - 200
-     - 0.80 us
+     - 300
+     - 1.20 us
    * - injection settle
      - 32
      - 0.13 us
@@ -296,11 +362,43 @@ Cycle budget
      - 4
      - 0.02 us
    * - total, worst
-     - 628
-     - 2.51 us
+     - 728
+     - 2.91 us
 
 The read-back of the end-code count lies inside the tracking step. The reset synchroniser adds two
-cycles from reset release, and a CTRL write for N = 12 about four more.
+cycles from reset release, and a CTRL write for N = 12 about four more, 734 cycles or 2.94 us in
+all. The total takes the tracking step at its limit, which a start only reaches by timing out.
+The worst tracking time that the logic bench measured is 203 cycles (ss model parameters, N = 12,
+281.25 MHz, ``phase_ok`` window edges at 20 ps), 0.68 of the limit, and with it the worst start
+takes 16 + 260 + 52 + 203 + 32 + 64 + 4 = 631 cycles, 2.52 us at 250 MHz, and 2.55 us with the
+reset synchroniser and the CTRL write. A tracking timeout and a new search cost at least
+300 + 16 + 260 cycles more and break the 3 us lock time.
+
+After a loss of lock, or a ``phase_ok`` miss or a count off by one in qualification, the relock
+has no bias step and no search:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - step
+     - reference cycles
+     - at 250 MHz
+   * - tracking at the band in use, at most
+     - 300
+     - 1.20 us
+   * - injection settle
+     - 32
+     - 0.13 us
+   * - lock qualification and the read-back of its second count
+     - 68
+     - 0.27 us
+   * - total, worst
+     - 400
+     - 1.60 us
+
+After a lost reference the watchdog's return (about 4 cycles) and the bias wait (16) come first,
+420 cycles in all.
 
 Counting across the ``div4`` crossing
 -------------------------------------
@@ -329,9 +427,11 @@ detection must therefore accept one count either way per window and leave finer 
 ``phase_ok``. The cocotb bench must include windows whose edges are jittered onto the ``div4``
 edge.
 
-For the flow, ``ref_clk`` and ``div4`` are asynchronous. The paths from ``mark`` to the first
-``div4`` synchroniser stage, from the counter's flag to the first reference stage, and from the
-reset input to the synchroniser stages are synchroniser inputs. The holding register is read
+For the flow, ``ref_clk`` and ``div4`` are asynchronous. The paths from ``mark`` and ``beat`` to
+the first ``div4`` synchroniser stages, from the counter's flag, ``starved`` and
+``reference_held`` to the first stages in the other domain, and from the reset input to the
+synchroniser stages are synchroniser inputs. ``lock`` is an AND of a flip-flop of each domain and
+has no timing path between them. The holding register is read
 at least one reference cycle after it last changed and at least two ``div4`` cycles before it
 can change again.
 
@@ -372,11 +472,16 @@ Icarus with the logic closed around the sampled model (``tyrinjectclock/cosim.py
 reset test ``benches/logic_reset.sv``. The harness drives ``ref_clk``, builds ``div4`` from the
 model's oscillator cycles with the phase carried from cycle to cycle and delayed by 0.3 of a
 reference period, samples the outputs once per cycle just after the reference edge, and drives
-``phase_ok`` from the model one cycle later. Faults of the plant are made in the cases by scaling
-the model's frequencies or by altering its results. Each case checks the rules above on the
-trace and prints its figures. The bench prints ``failures``, the number of cases with a missed
-check, and ``unknown_outputs``, the output bits left X or Z after reset with both clocks
-stopped, with the reference alone and with both running.
+``phase_ok`` from the model one cycle later. It reads the sequencer's state from the design and
+the sticky bits from STATUS. Faults of the plant are made in the cases by scaling the model's
+frequencies or by altering its results. To stop the reference the harness holds ``ref_clk`` low
+and runs the model on with injection off and ``vctrl`` clamped at the window bottom, where the
+detector's DN state drives it. Each case checks the rules above on the trace and prints its
+figures. The bench prints ``failures``, the number of cases with a missed check,
+``unknown_outputs``, the output bits left X or Z after reset with both clocks stopped, with the
+reference alone and with both running, and the worst over the cases of three figures with rows
+of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
+``tracking_share_max``.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +491,11 @@ stopped, with the reference alone and with both running.
      - what it holds
    * - ``start_CORNER_nN_FREF``
      - every rule of the sequence from reset at each corner, N = 16 and 12, 250 and
-       281.25 MHz, and lock within 3 us of reset release; then two windows of held lock
+       281.25 MHz, and lock within 3 us of reset release; then two windows of held lock, no
+       sticky bit set, tracking within 0.75 of its limit
+   * - ``tracking_CORNER_nN_FREF_windowWps``
+     - the same starts with both edges of the ``phase_ok`` window at 20 ps, and at 30 ps, the
+       two ends of its row: tracking within 0.75 of its limit, no timeout, lock within 3 us
    * - ``every_band_too_fast``, ``every_band_too_slow``
      - a search where no code passes: the end-code check, band fail, injection off, lock low,
        and the sticky bit cleared by a write
@@ -406,17 +515,33 @@ stopped, with the reference alone and with both running.
      - ``div4`` aligned onto the reference edges in the settle step and every edge jittered by
        up to 3 ps; lock holds for 12 windows that read 127, 128 and 129
    * - ``isolated_phase_ok_misses``, ``phase_ok_burst``
-     - one miss in 6 cycles keeps lock; 4 misses in 16 drop it, set loss of lock and restart,
-       and the part locks again
-   * - ``count_miss_in_lock``, ``count_miss_in_qualification``
-     - a window two counts high drops lock, or prevents it, at its read-back
-   * - ``phase_ok_miss_in_qualification``
-     - one ``phase_ok`` miss in qualification restarts the sequence without lock
+     - one miss in 6 cycles keeps lock; 4 misses in 16 drop it and set loss of lock, tracking
+       follows at once at the band in use with injection off, and the part locks again at that
+       band within the relock budget, with no search; the bands and the model's output
+       frequency over the outage; the sticky bit cleared by a write
+   * - ``count_miss_in_lock``, ``count_outside_reach_in_lock``
+     - a window two counts high drops lock at its read-back and returns to tracking at the band
+       in use; one 34 counts high drops it and runs the search from code 16
+   * - ``count_miss_in_qualification``, ``phase_ok_miss_in_qualification``
+     - a window two counts high, or one ``phase_ok`` miss, in qualification returns to tracking
+       at the band in use without lock; after the miss the part locks at that band, and the
+       case prints the lock time from reset release
    * - ``tracking_timeout``
-     - no ``phase_ok``: tracking gives up after 200 cycles and the sequence restarts
+     - no ``phase_ok`` in the first tracking: it gives up after 300 cycles, sets the timeout
+       bit and nothing else, runs the search again after the bias wait and locks; the bit
+       stays set until a write clears it
+   * - ``reference_stops_in_lock_n16``, ``reference_stops_in_lock_n12``
+     - ``ref_clk`` held low for 2 us in lock with ``div4`` running: lock falls within 68
+       ``div4`` cycles of the last reference edge and stays low; the returning reference finds
+       the sequencer in bias with injection off, reference lost and loss of lock set; tracking
+       follows at the band in use after the bias wait, and the part locks again at that band
+   * - ``reference_stops_in_search``
+     - ``ref_clk`` held low for 100 cycles in the third probe: after it the search starts again
+       from code 16, and the part locks with reference lost set and loss of lock clear
    * - ``ratio_write_in_lock``, ``band_override_in_lock``
      - a ratio write and override writes in lock restart the sequence, skip the search with
-       the override, and lock again
+       the override, and lock again; ``ratio16`` changes at the edge where ``lock`` and
+       ``inj_en`` drop
    * - ``injection_disabled``, ``restart_and_disable``
      - injection stays off with its bit clear; the restart bit and enable
 
@@ -425,19 +550,25 @@ The starts read the model parameters of each corner from ``tests/cases/model_tt.
 missing. ``cosim.lock_time`` runs one start from reset in the same harness for the
 model's lock-time row.
 
-In the run of the logic bench through ``signoff sim`` at tt, with the corner parameter files of
-the model bench at tt, ss and ff (model, no transistors), every one of the 31 cases passed and no
-output was unknown after reset. Two runs took 46 and 59 s of CPU on a shared machine.
+In the run of the logic bench through ``signoff sim`` at tt on the branch ``logic``, with the
+corner parameter files of the model bench at tt, ss and ff (model, no transistors), every one of
+the 59 cases passed and no output was unknown after reset. The run took 39 s of CPU. The columns
+give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at tt, 23
+and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 18 18
+   :widths: 7 5 11 6 9 10 9 10 9 10
 
    * - corner
      - N
      - reference
      - code
-     - tracking cycles
+     - tracking, files' window
+     - lock time
+     - tracking, 20 ps
+     - lock time
+     - tracking, 30 ps
      - lock time
    * - tt
      - 16
@@ -445,74 +576,153 @@ output was unknown after reset. Two runs took 46 and 59 s of CPU on a shared mac
      - 10
      - 81
      - 1.838 us
+     - 94
+     - 1.890 us
+     - 84
+     - 1.850 us
    * - tt
      - 16
      - 281.25 MHz
      - 12
      - 131
      - 1.812 us
+     - 136
+     - 1.829 us
+     - 124
+     - 1.787 us
    * - tt
      - 12
      - 250 MHz
      - 5
      - 90
      - 1.886 us
+     - 94
+     - 1.902 us
+     - 82
+     - 1.854 us
    * - tt
      - 12
      - 281.25 MHz
      - 7
      - 57
      - 1.559 us
+     - 72
+     - 1.612 us
+     - 60
+     - 1.570 us
    * - ss
      - 16
      - 250 MHz
      - 17
      - 155
      - 2.134 us
+     - 161
+     - 2.158 us
+     - 156
+     - 2.138 us
    * - ss
      - 16
      - 281.25 MHz
      - 22
      - 172
      - 1.957 us
+     - 173
+     - 1.961 us
+     - 169
+     - 1.947 us
    * - ss
      - 12
      - 250 MHz
      - 9
      - 101
      - 1.930 us
+     - 106
+     - 1.950 us
+     - 93
+     - 1.898 us
    * - ss
      - 12
      - 281.25 MHz
      - 12
      - 197
      - 2.057 us
+     - 203
+     - 2.078 us
+     - 186
+     - 2.018 us
    * - ff
      - 16
      - 250 MHz
      - 5
      - 77
      - 1.822 us
+     - 79
+     - 1.830 us
+     - 72
+     - 1.802 us
    * - ff
      - 16
      - 281.25 MHz
      - 6
      - 98
      - 1.694 us
+     - 102
+     - 1.708 us
+     - 92
+     - 1.673 us
    * - ff
      - 12
      - 250 MHz
      - 2
      - 92
      - 1.894 us
+     - 95
+     - 1.906 us
+     - 87
+     - 1.874 us
    * - ff
      - 12
      - 281.25 MHz
      - 3
      - 69
      - 1.602 us
+     - 72
+     - 1.612 us
+     - 63
+     - 1.580 us
 
-The lock time counts from reset release and includes the CTRL write at N = 12. The cases that
-place the bands, stop the oscillator or disturb ``phase_ok`` and the counts run on the model's
-typical parameters (``model.typical()``), except ``end_code_zero_slow_bottom``, which changes
-them as its row above gives. At ss, N = 12 and 281.25 MHz tracking took 197 of its 200 cycles.
+The lock time counts from reset release and includes the CTRL write at N = 12. The worst
+tracking time is 203 of the 300 cycles (0.68), at ss, N = 12, 281.25 MHz with the window at
+20 ps; before the limit was raised from 200 cycles, the same start timed out again and again
+and never locked. The cases that place the bands, stop the oscillator or the reference, or
+disturb ``phase_ok`` and the counts run on the model's typical parameters (``model.typical()``),
+except ``end_code_zero_slow_bottom``, which changes them as its row above gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - figures of the same run
+   * - ``phase_ok_burst``
+     - lock falls 3 cycles after the fourth miss; relock 116 cycles (0.464 us) later at band
+       11, tracking 16 cycles; band 11 throughout, output 3.997 to 4.003 GHz over the outage
+   * - ``phase_ok_miss_in_qualification``
+     - tracking at band 11 from 3 cycles after the miss; lock 116 cycles later, 2.258 us from
+       reset release; output 3.997 to 4.003 GHz
+   * - ``reference_stops_in_lock_n16``
+     - lock falls 67 ``div4`` cycles (17.19 reference cycles) after the last reference edge;
+       tracking 20 cycles after the return, lock 225 cycles after it at band 11; output 3.892
+       to 4.026 GHz from the return to lock
+   * - ``reference_stops_in_lock_n12``
+     - lock falls 67 ``div4`` cycles (23.09 reference cycles) after the last reference edge;
+       tracking 20 cycles after the return, lock 147 cycles after it at band 6; output 2.997
+       to 3.440 GHz from the return to lock, starting from the window bottom
+   * - ``reference_stops_in_search``
+     - search again 20 cycles after the return, from code 16; lock at band 11
+   * - ``tracking_timeout``
+     - tracking gives up after 300 cycles; the search reruns and locks at band 11
+   * - ``count_outside_reach_in_lock``
+     - the window reads 162 against 128; search from code 16 after the bias wait
+   * - ``ratio_write_in_lock``
+     - ``ratio16``, ``lock`` and ``inj_en`` all change at cycle 489; lock at N = 12 at band 6

@@ -10,4 +10,6 @@ period away from the logic's `ref_clk` edges and no window edge met a `div4` edg
 The harness now aligns `div4` onto the reference edges once, in the injection settle step, where no
 count window is open. The case checks that every rising `div4` edge in lock lies within 6 ps of a
 reference edge, and in the next run the lock windows read 127, 128 and 129 and lock held. The same
-case fails with the one-count tolerance removed from the logic (`tests/faults/logic_exact_lock_count.patch`).
+case fails with the one-count tolerance removed from the logic. That was the logic's planted fault
+until a loss of lock returned to tracking at the band in use; the fault that replaced it sends a
+loss of lock back to the search.
