@@ -332,15 +332,21 @@ async def every_band_too_fast(dut):
 
 @cocotb.test()
 async def every_band_too_slow(dut):
+    """Then ref_clk held low for 100 cycles in the fail state."""
     parameters = placed(model.typical(), True, 250e6, 31, 3.0)
-    await failed_search(dut, Record("every_band_too_slow"), parameters)
+    await failed_search(dut, Record("every_band_too_slow"), parameters, stop=100)
 
 
-async def failed_search(dut, record, parameters, disturb=None):
+async def failed_search(dut, record, parameters, disturb=None, stop=0):
     harness = await started(dut, parameters)
     harness.disturb = disturb
     await harness.run(420, until=lambda entry: entry["state"] == "fail")
     await harness.run(40)
+    if stop:
+        harness.stop_reference(stop)
+        await harness.run(stop + 1 + 20)
+        record.check("a stopped reference in fail sets reference lost, and fail holds",
+                     harness.trace[-1]["reference_lost"] and not harness.trace[-1]["lock_lost"])
     trace = harness.trace
     check_sequence(record, trace, True)
     fail = first(trace, lambda e: e["state"] == "fail")
@@ -353,6 +359,8 @@ async def failed_search(dut, record, parameters, disturb=None):
     await harness.run(3)
     record.check("band fail clears on a write of one", not harness.trace[-1]["band_fail"]
                  and harness.trace[-1]["state"] == "fail")
+    if stop:
+        record.check("and the write leaves reference lost set", harness.trace[-1]["reference_lost"])
     record.finish()
 
 

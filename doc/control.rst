@@ -205,8 +205,8 @@ Sequence
      - loss of lock on 4 misses in 16 cycles or a count off by more than one, back to tracking at
        the band in use; loss of lock and a new search on a count outside the band's reach
 
-From any state but idle, a reference that the watchdog found stopped sends the sequencer to the
-bias state when it returns and holds it there until the watchdog has let go.
+From any state but idle and fail, a reference that the watchdog found stopped sends the
+sequencer to the bias state when it returns and holds it there until the watchdog has let go.
 
 The bias step enables the bias, clamps ``vctrl`` at mid-window and waits 16 cycles with the
 search's first code, 16, on ``band``.
@@ -275,9 +275,10 @@ misses the last change. In the logic bench that took 17.2 reference cycles at N 
 at N = 12, where the oscillator slows towards the window bottom during the stop.
 
 ``starved`` returns to the reference domain through two stages, which run only once the
-reference does. At the first reference cycle that sees it, the sequencer goes to the bias state
-with ``hold_mid`` and injection off, sets the sticky reference lost bit, and sets loss of lock
-if it was locked. A third stage, ``reference_held``, answers the watchdog through two ``div4``
+reference does. The first reference cycle that sees it sets the sticky reference lost bit, and
+loss of lock if the sequencer was locked, and sends the sequencer to the bias state with
+``hold_mid`` and injection off; in the fail state it stays there, with band fail, until a
+restart. A third stage, ``reference_held``, answers the watchdog through two ``div4``
 stages, and only that clears ``starved``; the counter has restarted by then on the returning
 edges. The sequencer stays in bias while its copy of ``starved`` is high, about 4 cycles, then
 waits the 16 bias cycles. A band that has tracked since the last search is kept: tracking follows
@@ -498,7 +499,9 @@ of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
        two ends of its row: tracking within 0.75 of its limit, no timeout, lock within 3 us
    * - ``every_band_too_fast``, ``every_band_too_slow``
      - a search where no code passes: the end-code check, band fail, injection off, lock low,
-       and the sticky bit cleared by a write
+       and the sticky bit cleared by a write; in the second, ``ref_clk`` held low for 100
+       cycles in the fail state sets reference lost, the state stays fail, and the write that
+       clears band fail leaves reference lost set
    * - ``dead_oscillator``, ``oscillator_below_half_target``
      - no ``div4`` at all, and a count of 0.45 of the target: band fail on the first probe
    * - ``oscillator_stops_in_search``
@@ -552,7 +555,7 @@ model's lock-time row.
 
 In the run of the logic bench through ``signoff sim`` at tt on the branch ``logic``, with the
 corner parameter files of the model bench at tt, ss and ff (model, no transistors), every one of
-the 59 cases passed and no output was unknown after reset. The run took 39 s of CPU. The columns
+the 59 cases passed and no output was unknown after reset. The run took 40 s of CPU. The columns
 give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at tt, 23
 and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
 

@@ -272,10 +272,12 @@ module control (
     misses_n = misses;
     miss_count_n = miss_count;
     toggle = 1'b0;
-    set_lock_lost = 1'b0;
+    // reference_held is starved_sync one cycle later, so this is the first cycle that sees a
+    // stopped reference; the sticky bits take it whatever the state
+    set_reference_lost = starved_sync && !reference_held;
+    set_lock_lost = set_reference_lost && state == LOCKED;
     set_band_fail = 1'b0;
     set_timeout = 1'b0;
-    set_reference_lost = 1'b0;
 
     if (!enable_q) begin
       state_n = IDLE;
@@ -291,16 +293,13 @@ module control (
       best_error_n = '1;
       check_pending_n = 1'b0;
       band_kept_n = 1'b0;
-    end else if (starved_sync) begin
+    end else if (starved_sync && state != FAIL) begin
       // The reference stopped. Bias holds, with vctrl at mid-window and injection off, until
       // the watchdog has seen the reference again. A band that has tracked is kept; an
-      // interrupted search starts again.
+      // interrupted search starts again. Band fail stays until a restart.
       state_n = BIAS;
       timer_n = 9'd1;
       check_pending_n = 1'b0;
-      // reference_held is starved_sync one cycle later, so this is its first cycle
-      set_reference_lost = !reference_held;
-      set_lock_lost = !reference_held && state == LOCKED;
       if (!band_kept && !override_q) begin
         step_n = '0;
         sar_n = '0;

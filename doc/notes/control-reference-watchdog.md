@@ -13,8 +13,8 @@ the reference domain changes at every edge. On the 64th it sets `starved`, which
 once. When the reference returns, the sequencer sees `starved` through two stages, goes to bias
 with injection off, sets the sticky reference lost bit (and loss of lock if it was locked), and
 holds there until its answer has cleared `starved`. Then it tracks at the band that had tracked
-before the stop, or searches again if none had. Register and sequence: the control logic
-document, section Reference watchdog.
+before the stop, or searches again if none had. Registers and sequence: Control logic, section
+Reference watchdog.
 
 The `logic` bench cases `reference_stops_in_lock_n16` and `_n12` (model around the logic in
 Icarus, `signoff sim` at tt, branch `logic`) now see lock fall 67 `div4` cycles after the last
