@@ -578,22 +578,30 @@ async def count_high_in_lock(dut, counts):
 
 
 @cocotb.test()
-async def count_miss_in_qualification(dut):
-    record = Record("count_miss_in_qualification")
+@cocotb.parametrize(counts=(2, 34))
+async def count_high_in_qualification(dut, counts):
+    """The first qualification window counts high by counts div4 cycles."""
+    name = "count_miss_in_qualification" if counts == 2 else "count_outside_reach_in_qualification"
+    record = Record(name)
     harness = await started(dut, model.typical())
     await harness.run(1000, until=lambda entry: entry["state"] == "qualify")
     extra = harness.index + 5
-    harness.disturb = lambda k, count, ok: (count + 8 if k == extra else count, ok)
+    harness.disturb = lambda k, count, ok: (count + 4 * counts if k == extra else count, ok)
     await harness.run(40)
     harness.disturb = None
     trace = harness.trace
     qualify = first(trace, lambda e: e["state"] == "qualify")
-    record.check("no lock on a count two high", not any(e["lock"] for e in trace),
+    record.check(f"no lock on a count {counts} high", not any(e["lock"] for e in trace),
                  trace[-1]["state"])
     back = first(trace, lambda e: e["state"] != "qualify", qualify)
-    record.check("the count's read-back returns to tracking", back == qualify + 36, back)
-    if back is not None:
+    record.figures["count"] = trace[back]["held"] if back is not None else None
+    record.check("the count's read-back ends qualification", back == qualify + 36, back)
+    if back is not None and counts == 2:
         check_return_to_tracking(record, trace, back, trace[qualify]["band"], "the count")
+    elif back is not None:
+        record.check("and runs the band search from code 16",
+                     trace[back]["state"] == "bias" and trace[back]["band"] == 16
+                     and not trace[back]["lock_lost"], trace[back]["state"])
     record.finish()
 
 

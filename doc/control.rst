@@ -529,6 +529,8 @@ of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
      - a window two counts high, or one ``phase_ok`` miss, in qualification returns to tracking
        at the band in use without lock; after the miss the part locks at that band, and the
        case prints the lock time from reset release
+   * - ``count_outside_reach_in_qualification``
+     - a first qualification window 34 counts high runs the search from code 16 without lock
    * - ``tracking_timeout``
      - no ``phase_ok`` in the first tracking: it gives up after 300 cycles, sets the timeout
        bit and nothing else, runs the search again after the bias wait and locks; the bit
@@ -555,7 +557,7 @@ model's lock-time row.
 
 In the run of the logic bench through ``signoff sim`` at tt on the branch ``logic``, with the
 corner parameter files of the model bench at tt, ss and ff (model, no transistors), every one of
-the 59 cases passed and no output was unknown after reset. The run took 40 s of CPU. The columns
+the 60 cases passed and no output was unknown after reset. The run took 40 s of CPU. The columns
 give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at tt, 23
 and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
 

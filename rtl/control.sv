@@ -382,7 +382,7 @@ module control (
             inject_latched_n = inject_q;
             band_kept_n = 1'b1;
           end else if (timer == TRACK_LIMIT) begin
-            // only a tracking timeout or a count outside the band's reach searches again
+            // a tracking timeout runs the band search again and says so
             set_timeout = 1'b1;
             state_n = BIAS;
             timer_n = 9'd1;
