@@ -256,7 +256,8 @@ Only a tracking timeout, a count outside the band's reach, or a CTRL or BAND wri
 the sequence runs the search again. A count is outside the band's reach when it lies more than 32
 counts from 8·N, in qualification or in lock. No band's fine range spans that much: the widest,
 from the window bottom to its top, is 29.7 counts over 32 cycles (ff model parameters, 250 MHz,
-from ``tests/cases/model_ff.json``), and at the chosen bands it is 4.7 to 28.4. Nearer counts that
+from ``tests/cases/model_ff.json``), and at the bands that the starts choose it is 6.0 to 28.4
+(spans computed from the three parameter files with the model's tuning law). Nearer counts that
 the band still cannot reach end in a tracking timeout.
 
 With the band override enabled the search and the end-code check are skipped. The BAND code is
