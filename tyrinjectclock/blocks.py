@@ -9,9 +9,15 @@ import numpy as np
 from scipy import optimize
 
 from tyrinjectclock import mismatch, model, ngspice, tuning
+from tyrinjectclock.sources import Edges
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R")
+# 10 to 90% times of the linear ramps that the single edges replace: 40 ps and 20 ps ramps
+# from rail to rail, and the 3 ps edges of the detector deck
+SLOW_EDGE = 32e-12
+EDGE = 16e-12
+FAST_EDGE = 2.4e-12
 PARTS = ("tuning", "injection", "detector", "pump", "window", "bias", "filter")
 TARGET = 4.0e9
 CODES = (0, 8, 16, 31)
@@ -123,12 +129,12 @@ def fit_tuning(table, base=None):
 PULSE = """
 .param tref=10n
 
-* one reference edge at tref, through a kit buffer, the reference buffer and pulse_gen
-vref ref_src 0 pwl(0 0 {tref} 0 {tref+40p} {vdd})
-xref_drive 0 vdd ref_src ref_in BUFx2_ASAP7_75t_R
+* one reference edge 20 ps after tref, through a bench buffer, the reference buffer and pulse_gen
+{reference}
+xref_drive ref_src ref_in vdd 0 bench_buffer
 xref_buffer ref_in ref refb vdd 0 ref_buffer
 xpulse ref vdd inj vdd 0 pulse_gen
-cinj inj 0 {1f*cscale}
+cinj inj 0 {{1f*cscale}}
 """
 
 
@@ -143,8 +149,9 @@ def crossings(time, wave, level, rising=True):
 
 
 def pulse_deck(paths, vdd, points, stop):
+    reference = Edges((20e-12,), SLOW_EDGE, after="tref").source("ref", "ref_src", vdd)
     lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
-                                   enable="{vdd}", inj="inj"), PULSE]
+                                   enable="{vdd}", inj="inj"), PULSE.format(reference=reference)]
     lines.append(f".ic v(xico.lat_a)={0.9 * vdd:.4f} v(xico.lat_b)={0.1 * vdd:.4f}")
     # a 2 ps step moves D(t_phi) by less than 0.05 ps near the lock point against 1 ps
     lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
@@ -240,13 +247,14 @@ def foot(tphi, delay, tolerance=0.5e-12):
 # detector zero: the oscillator with its own loads, the divided path's retimer and edge latch, and
 # both reference paths from one reference edge
 ZERO = """
+.include {drivers}
 .include {kit}
 .include {load}
 .param bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bit4={bit4}
 .option gminsteps=0
 vsupply vdd 0 {{vdd}}
 venable enable_in 0 {{vdd}}
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+xenable enable_in bias_en vdd 0 bench_buffer
 vcode0 b0 0 {{bit0*vdd}}
 vcode1 b1 0 {{bit1*vdd}}
 vcode2 b2 0 {{bit2*vdd}}
@@ -262,8 +270,8 @@ xout_buffer outp clk_out vdd 0 out_buffer
 xout_dummy outn outn_load vdd 0 out_buffer
 xserializer clk_out vdd 0 serializer_load_lite
 
-vreference reference 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
-xreference 0 vdd reference ref_in BUFx2_ASAP7_75t_R
+{reference}
+xreference reference ref_in vdd 0 bench_buffer
 xref_buffer ref_in ref refb vdd 0 ref_buffer
 xinj_latch ref refb inj_ref vdd 0 edge_latch
 xpulse_inj inj_ref vdd inj vdd 0 pulse_gen
@@ -273,8 +281,8 @@ xreplica_load replica_pulse replica_outp vdd 0 replica_load
 xreplica_retimer replica_outp vdd refb replica_retimed vdd 0 retimer
 xref_latch replica_retimed refb ref_edge vdd 0 edge_latch
 
-vdivided divided_src 0 pwl(0 0 {data:g} 0 {data_rise:g} {{vdd}})
-xdivided 0 vdd divided_src divout BUFx2_ASAP7_75t_R
+{divided}
+xdivided divided_src divout vdd 0 bench_buffer
 xdivider outp vdd divider_out div4 vdd 0 divider
 xretimer outp divout 0 div_retimed vdd 0 retimer
 xdiv_latch div_retimed refb div_edge vdd 0 edge_latch
@@ -303,6 +311,23 @@ wrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)
 """
 
 
+# the reference and divided sources start their 20 ps ramps here
+ZERO_EDGES = (0.35e-9, 0.40e-9)
+
+
+def zero_deck(corner, paths, code, control, high, low, target=TARGET):
+    """The detector-zero deck with the latch preset high and low as fractions of vdd."""
+    vdd = corner["vdd"]
+    edge, data = ZERO_EDGES
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+    reference = Edges((edge + 10e-12,), EDGE).source("reference", "reference", vdd)
+    divided = Edges((data + 10e-12,), EDGE).source("divided", "divided_src", vdd)
+    return ZERO.format(
+        drivers=tuning.DRIVERS, kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
+        control=f"{control:.5f}", reference=reference, divided=divided, high=high, low=low,
+        stop=run_length(0.8e-9, 3.2, target), **bits)
+
+
 def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
     """t_phi at which the detector sees zero error: inj minus ref_edge, plus the divided path's
     delay from the outp edge that its retimer takes to div_edge.
@@ -312,12 +337,9 @@ def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
     divider still loads outp.
     """
     vdd = corner["vdd"]
-    edge, data = 0.35e-9, 0.40e-9
-    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
-    tuning.run_preset("zero", lambda high, low: ZERO.format(
-        kit=paths["kit"], load=ROOT / "benches/serializer_load.sp", control=f"{control:.5f}",
-        edge=edge, rise=edge + 20e-12, data=data, data_rise=data + 20e-12, high=high, low=low,
-        stop=run_length(0.8e-9, 3.2, target), **bits), temp)
+    edge, data = ZERO_EDGES
+    tuning.run_preset("zero", lambda high, low: zero_deck(corner, paths, code, control, high, low,
+                                                          target), temp)
     time, (outp, inj, ref_edge, div_edge, retimed) = ngspice.read_table(
         ngspice.folder() / "zero.txt", 5)
     pulse = crossings(time, inj, vdd / 2)
@@ -341,26 +363,26 @@ def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
 
 # detector window and reset pulse
 DETECTOR = """
-.include {kit}
+.include {drivers}
 .param skew=0
 vsupply vdd 0 {{vdd}}
 vlow vlow 0 0.2
 vmid vmid 0 0.325
 vhigh vhigh 0 0.45
 iicp icp 0 10u
-vref refsrc 0 pulse(0 {{vdd}} 0 3p 3p 0.497n 4n)
-xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R
+{reference}
+xclr refsrc clr vdd 0 bench_inverter
 * 20 ps set pulses: at 9 ps the reference latch no longer set at ss with doubled wire loads
-vps pulsesrc 0 pulse({{vdd}} 0 0.1985n 3p 3p 20p 4n)
-xps 0 vdd pulsesrc set_ref INVx1_ASAP7_75t_R
-vds divsrc 0 pulse({{vdd}} 0 {{0.1985n+skew}} 3p 3p 20p 4n)
-xds 0 vdd divsrc set_div INVx1_ASAP7_75t_R
+{set_ref}
+xps pulsesrc set_ref vdd 0 bench_inverter
+{set_div}
+xds divsrc set_div vdd 0 bench_inverter
 xlref set_ref clr ref_edge vdd 0 edge_latch
 xldiv set_div clr div_edge vdd 0 edge_latch
 xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
 xcp up upb dn dnb 0 0 0 0 icp vlow vmid vhigh vctrl vdd 0 charge_pump
 xlf vctrl 0 loop_filter
-xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
+xokl phase_ok phase_ok_load vdd 0 bench_inverter
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={{vdd}} v(xldiv.qb)={{vdd}} v(xpfd.u_qb)={{vdd}}
 + v(xpfd.d_qb)={{vdd}}
 .tran 2p 0.7n 0 2p
@@ -369,17 +391,31 @@ option method=trap
 {runs}
 .endc
 """
+# middle crossings of the detector deck's edges, as the 3 ps ramps of its pulse sources had them:
+# the reference high from 0 to 0.5 ns, the set pulses low for 23 ps from 0.2 ns
+DETECTOR_REFERENCE = (1.5e-12, 0.5015e-9)
+DETECTOR_SET = (0.2e-9, 0.223e-9)
 
 
-def detector(corner, paths, skews=SKEWS, temp=None):
-    """phase_ok at divided-edge skews (ps, positive late) and the reset pulse at zero skew."""
+def detector_deck(corner, skews=SKEWS):
+    """The detector deck, one run a divided-edge skew."""
     vdd = corner["vdd"]
     runs = []
     for index, skew in enumerate(skews):
         runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
                  f"wrdata det_{index}.txt v(upb) v(dn) v(phase_ok)", "destroy all"]
-    ngspice.run_settling("detector", DETECTOR.format(kit=paths["kit"], runs="\n".join(runs)),
-                         temp=temp)
+    return DETECTOR.format(
+        drivers=tuning.DRIVERS, runs="\n".join(runs),
+        reference=Edges(DETECTOR_REFERENCE, FAST_EDGE).source("ref", "refsrc", vdd),
+        set_ref=Edges(DETECTOR_SET, FAST_EDGE, high=True).source("ps", "pulsesrc", vdd),
+        set_div=Edges(DETECTOR_SET, FAST_EDGE, high=True, after="skew").source(
+            "ds", "divsrc", vdd))
+
+
+def detector(corner, paths, skews=SKEWS, temp=None):
+    """phase_ok at divided-edge skews (ps, positive late) and the reset pulse at zero skew."""
+    vdd = corner["vdd"]
+    ngspice.run_settling("detector", detector_deck(corner, skews), temp=temp)
     where = ngspice.folder()
     result = {"phase_ok": {}}
     resets = []
@@ -426,10 +462,10 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vinj inj 0 0"""
 PUMP = """
-.include {kit}
+.include {drivers}
 vsupply vdd 0 {{vdd}}
 venable enable_in 0 {{vdd}}
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+xenable enable_in bias_en vdd 0 bench_buffer
 xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
 .option gminsteps=0
 {drives}
@@ -443,6 +479,11 @@ vcontrol vctrl 0 0.325
 {runs}
 .endc
 """
+
+
+def pump_deck(runs):
+    """The dc pump deck with its control lines."""
+    return PUMP.format(drivers=tuning.DRIVERS, drives=DRIVES, runs="\n".join(runs))
 
 
 def pump(corner, paths, temp=None):
@@ -472,9 +513,7 @@ def pump(corner, paths, temp=None):
         runs.append(f"print i(vmeter) > clamp_{hold}.txt")
         runs.append(f"alter v{hold} dc = 0")
         clamps.append(hold)
-    log = ngspice.run_settling("pump", PUMP.format(kit=paths["kit"], drives=DRIVES,
-                                                   runs="\n".join(runs)),
-                               temp=temp)
+    log = ngspice.run_settling("pump", pump_deck(runs), temp=temp)
     window = {}
     for node in ("vlow", "vmid", "vhigh"):
         match = re.search(rf"^v\({node}\)\s*=\s*({ngspice.NUMBER})", log, re.M | re.I)
@@ -518,10 +557,11 @@ def _print_table(path):
 
 # bias start
 START = """
-.include {kit}
+.include {drivers}
 vsupply vdd 0 {{vdd}}
-venable enable_in 0 pwl(0 0 1n 0 1.02n {{vdd}})
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+* bias_en rises 1.01 ns in, through a bench buffer
+{enable}
+xenable enable_in bias_en vdd 0 bench_buffer
 vcode0 b0 0 0
 vcode1 b1 0 0
 vcode2 b2 0 0
@@ -545,9 +585,18 @@ wrdata start.txt i(vmeter)
 """
 
 
+# middle of the enable edge, where the 20 ps ramp that it replaces had it
+ENABLE_AT = 1.01e-9
+
+
+def start_deck(corner):
+    enable = Edges((ENABLE_AT,), EDGE).source("enable", "enable_in", corner["vdd"])
+    return START.format(drivers=tuning.DRIVERS, enable=enable)
+
+
 def bias_start(corner, paths, temp=None):
     """Time from bias_en to the tuning current within 2% of its final value (code 16)."""
-    ngspice.run_settling("bias_start", START.format(kit=paths["kit"]), temp=temp)
+    ngspice.run_settling("bias_start", start_deck(corner), temp=temp)
     time, (current,) = ngspice.read_table(ngspice.folder() / "start.txt", 1)
     final = np.mean(current[time > 90e-9])
     if abs(final) < 1e-6:
@@ -556,7 +605,7 @@ def bias_start(corner, paths, temp=None):
     last = time[outside & (time > 1e-9)]
     if not len(last) or last[-1] > 85e-9:
         raise ngspice.SimulationError("bias start: the tuning current does not settle in 85 ns")
-    return float(last[-1] - 1.01e-9)
+    return float(last[-1] - ENABLE_AT)
 
 
 # loop filter from the netlist
@@ -682,20 +731,16 @@ DETECTOR_ROLES = (("inj", "edge_latch"), ("inj", "pulse_gen"), ("replica", "puls
                   ("replica", "retimer"), ("ref", "edge_latch"), ("divided", "retimer"),
                   ("div", "edge_latch"))
 PATHS_SOURCES = """
-.include {kit}
+.include {drivers}
 .include {cells}
 vsupply vdd 0 {{vdd}}
-vreference reference 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
-vreference_b reference_b 0 pwl(0 {{vdd}} {edge:g} {{vdd}} {rise:g} 0)
-vdivided divided 0 pwl(0 0 {edge:g} 0 {rise:g} {{vdd}})
-vclock clock 0 pwl(0 0 {early:g} 0 {early_rise:g} {{vdd}} {early_end:g} {{vdd}} {early_fall:g} 0
-+ {clock:g} 0 {clock_rise:g} {{vdd}})
+{sources}
 """
 PATHS_COPY = """
-xref_drive_{tag} 0 vdd reference ref_{tag} BUFx2_ASAP7_75t_R
-xrefb_drive_{tag} 0 vdd reference_b refb_{tag} BUFx2_ASAP7_75t_R
-xdivided_drive_{tag} 0 vdd divided divout_{tag} BUFx2_ASAP7_75t_R
-xclock_drive_{tag} 0 vdd clock outp_{tag} BUFx2_ASAP7_75t_R
+xref_drive_{tag} reference ref_{tag} vdd 0 bench_buffer
+xrefb_drive_{tag} reference_b refb_{tag} vdd 0 bench_buffer
+xdivided_drive_{tag} divided divout_{tag} vdd 0 bench_buffer
+xclock_drive_{tag} clock outp_{tag} vdd 0 bench_buffer
 xinj_latch_{tag} ref_{tag} refb_{tag} inj_ref_{tag} vdd 0 {edge_latch_inj}
 xpulse_inj_{tag} inj_ref_{tag} vdd inj_{tag} vdd 0 {pulse_gen_inj}
 xpulse_replica_{tag} inj_ref_{tag} vdd replica_pulse_{tag} vdd 0 {pulse_gen_replica}
@@ -735,10 +780,34 @@ def copy_tags(seeds):
     return ["nominal"] + [f"s{seed}" for seed in seeds]
 
 
+# the divided retimer is clocked once with its data low before the edge that counts, as outp
+# clocks it every cycle in the loop; the run starts from rest (uic) and its nodes have settled by
+# the first clock edge. The sources start their 20 ps ramps at these times.
+PATHS_EDGES = (15e-12, 55e-12, 115e-12)
+
+
+def paths_sources(vdd):
+    """The detector-path deck's four sources, each edge 10 ps after its ramp start."""
+    early, edge, clock = (time + 10e-12 for time in PATHS_EDGES)
+    lines = [Edges((edge,), EDGE).source("reference", "reference", vdd),
+             Edges((edge,), EDGE, high=True).source("reference_b", "reference_b", vdd),
+             Edges((edge,), EDGE).source("divided", "divided", vdd),
+             Edges((early, early + 40e-12, clock), EDGE).source("clock", "clock", vdd)]
+    return "\n".join(lines)
+
+
+def paths_deck(corner, netlist, copies, vectors, step, stop, start):
+    """The detector-path deck: shared sources, the copies, and one transient."""
+    return "\n".join([PATHS_SOURCES.format(drivers=tuning.DRIVERS, cells=netlist,
+                                           sources=paths_sources(corner["vdd"]))] + copies + [
+        KLU, f".tran {step:g} {stop:g} 0 {step:g} {start}", ".control", "option method=trap",
+        "run", f"wrdata paths.txt {vectors}", ".endc"])
+
+
 def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e-9, start="uic"):
     """Detector zero and its replica-path part of a nominal copy and of each seed's copy.
 
-    The oscillator is left out: an outp-like edge from a kit buffer clocks each divided-path
+    The oscillator is left out: an outp-like edge from a bench buffer clocks each divided-path
     retimer, so only the offsets against the nominal copy carry over to the loop. Returns
     {tag: {"zero_s", "replica_s"}} with zero_s as blocks.detector_zero takes it and replica_s
     the injection pulse minus ref_edge. A seed's copy that leaves out an edge gets
@@ -747,10 +816,7 @@ def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e
     vdd = corner["vdd"]
     where = ngspice.folder()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    # the divided retimer is clocked once with its data low before the edge that counts, as
-    # outp clocks it every cycle in the loop; the run starts from rest (uic) and its nodes have
-    # settled by the first clock edge
-    early, edge, clock = 15e-12, 55e-12, 115e-12
+    edge = PATHS_EDGES[1]
     tags = copy_tags(seeds)
     own, copies = [], []
     for tag, seed in zip(tags, (None,) + tuple(seeds)):
@@ -761,13 +827,7 @@ def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e
     netlist = where / "paths_cells.spice"
     netlist.write_text("\n".join(own) + "\n")
     vectors = " ".join(f"v({probe}_{tag})" for tag in tags for probe in PATHS_PROBES)
-    body = "\n".join([PATHS_SOURCES.format(kit=paths["kit"], cells=netlist, edge=edge,
-                                           rise=edge + 20e-12, early=early,
-                                           early_rise=early + 20e-12, early_end=early + 40e-12,
-                                           early_fall=early + 60e-12, clock=clock,
-                                           clock_rise=clock + 20e-12)] + copies + [
-        KLU, f".tran {step:g} {stop:g} 0 {step:g} {start}", ".control", "option method=trap",
-        "run", f"wrdata paths.txt {vectors}", ".endc"])
+    body = paths_deck(corner, netlist, copies, vectors, step, stop, start)
     ngspice.run_settling("paths", body, temp=temp)
     time, waves = ngspice.read_table(where / "paths.txt", len(tags) * len(PATHS_PROBES))
     result = {}
@@ -803,7 +863,6 @@ PUMP_STATES = {"up0": (1, 0, 0), "up1": (1, 0, 1), "dn0": (0, 1, 0), "dn1": (0, 
                "dummy": (0, 0, 1)}
 PUMP_RUNS = ("pump_nominal",) + tuple(f"pump_{state}" for state in PUMP_STATES)
 PUMP_SOURCES = """
-.include {kit}
 .include {cells}
 vsupply vdd 0 {{vdd}}
 vlow vlow 0 0.2

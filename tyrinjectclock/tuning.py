@@ -14,8 +14,11 @@ STOP = 3.5e-9
 STEPS_PER_CYCLE = 50
 LONGEST_STEP = 4e-12
 PRESETS = ((0.9, 0.1), (0.8, 0.2), (0.95, 0.05))
+DRIVERS = ROOT / "benches/drivers.sp"
 
-CIRCUIT = """
+CIRCUIT = f"""
+.include {DRIVERS}
+""" + """
 .include {kit}
 .include {bypass}
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 control=0.325
@@ -25,9 +28,9 @@ CIRCUIT = """
 .option gminsteps=0
 vsupply vdd 0 {{vdd}}
 
-* enable through a kit buffer
+* enable through a bench buffer
 venable enable_in 0 {enable}
-xenable 0 vdd enable_in bias_en BUFx2_ASAP7_75t_R
+xenable enable_in bias_en vdd 0 bench_buffer
 
 vcode0 b0 0 {{bit0*vdd}}
 vcode1 b1 0 {{bit1*vdd}}
@@ -43,7 +46,7 @@ Ncp_load icp icp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n
 
 xico itune {inj} bias_en outp outn vdd 0 {core}
 
-* outp and outn each see an out_buffer input and a tspc clock input
+* outp and outn each see an out_buffer input and a tspc clock input, as merged kit cells
 xbuffer_p 0 vdd outp buffer_p INVx2_ASAP7_75t_R
 xclock_p 0 vdd outp clock_p INVx1_ASAP7_75t_R
 xbuffer_n 0 vdd outn buffer_n INVx2_ASAP7_75t_R
@@ -52,8 +55,9 @@ xclock_n 0 vdd outn clock_n INVx1_ASAP7_75t_R
 
 
 def paths(where, kit=KIT):
-    """Kit cells written into the run folder, and the core with the slope-enhancement block bypassed."""
-    return {"kit": ngspice.kit_cells(where, kit), "bypass": ROOT / "benches/ico_bypass.sp"}
+    """Kit cells in merged form written into the run folder, and the core with the
+    slope-enhancement block bypassed."""
+    return {"kit": ngspice.merged_kit_cells(where, kit), "bypass": ROOT / "benches/ico_bypass.sp"}
 
 
 def deck(corner, paths, points, core="ico", probes=("outp",), enable="{vdd}", initial=None,
