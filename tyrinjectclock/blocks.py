@@ -22,7 +22,10 @@ PARTS = ("tuning", "injection", "detector", "pump", "window", "bias", "filter")
 TARGET = 4.0e9
 CODES = (0, 8, 16, 31)
 FINE = (0.15, 0.2625, 0.3875, 0.50)
-STEP = 2e-12
+# time-step limit of the decks that carry the injection pulse, about 6 ps wide at ff: with no
+# source breakpoint to shorten the step at the reference edge, a 2 ps limit narrowed it there
+# by 0.9 ps against 1 ps (note Model decks: sources without breakpoints)
+STEP = 1e-12
 PERIODS = 4
 FASTEST = 1.6
 
@@ -153,7 +156,6 @@ def pulse_deck(paths, vdd, points, stop):
     lines = [tuning.CIRCUIT.format(kit=paths["kit"], bypass=paths["bypass"], core="ico",
                                    enable="{vdd}", inj="inj"), PULSE.format(reference=reference)]
     lines.append(f".ic v(xico.lat_a)={0.9 * vdd:.4f} v(xico.lat_b)={0.1 * vdd:.4f}")
-    # a 2 ps step moves D(t_phi) by less than 0.05 ps near the lock point against 1 ps
     lines.append(f".tran {STEP:g} {stop:g} 0 {STEP:g}")
     lines.append(".control")
     lines.append("option method=trap")
@@ -804,7 +806,7 @@ def paths_deck(corner, netlist, copies, vectors, step, stop, start):
         "run", f"wrdata paths.txt {vectors}", ".endc"])
 
 
-def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=2e-12, stop=0.25e-9, start="uic"):
+def paths_mismatch(corner, paths, seeds=SEEDS, temp=None, step=STEP, stop=0.25e-9, start="uic"):
     """Detector zero and its replica-path part of a nominal copy and of each seed's copy.
 
     The oscillator is left out: an outp-like edge from a bench buffer clocks each divided-path
