@@ -1,6 +1,5 @@
 import os
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
@@ -61,7 +60,6 @@ def test_garbled_settings_fail(options):
         Clock(250e6, 1e-9, **options)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a CI tool")
 def test_ngspice_expression_matches(tmp_path):
     clock = Clock(281.25e6, 0.7e-9, duty=0.45, steps=((2, 20e-12),))
     deck = "\n".join(["source", clock.source("ref", "ref", VDD), "rload ref 0 1meg",
@@ -106,7 +104,6 @@ def test_garbled_edges_fail(options):
         Edges(**{"edge": 20e-12, **options})
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a CI tool")
 def test_ngspice_edges_match(tmp_path):
     pulse = Edges((0.3e-9, 0.5e-9), edge=16e-12, high=True, after="shift")
     deck = "\n".join(["edges", ".param shift=0.2n", pulse.source("src", "src", VDD),
