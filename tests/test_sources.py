@@ -115,3 +115,19 @@ def test_ngspice_edges_match(tmp_path):
     assert measure.edges(time, wave, VDD / 2, rising=False) == pytest.approx([0.5e-9],
                                                                              abs=0.1e-12)
     assert measure.edges(time, wave, VDD / 2) == pytest.approx([0.7e-9], abs=0.1e-12)
+
+
+def test_alterparam_moves_the_edges_between_runs(tmp_path):
+    # the injection sweep and the detector deck move their edges this way, one run a setting
+    pulse = Edges((0.1e-9,), edge=32e-12, after="shift")
+    runs = []
+    for index, shift in enumerate((0.2e-9, -0.05e-9)):
+        runs += [f"alterparam shift={shift:g}", "reset", "run", f"wrdata out{index}.txt v(src)",
+                 "destroy all"]
+    deck = "\n".join(["edges", ".param shift=0", pulse.source("src", "src", VDD),
+                      "rload src 0 1meg", ".tran 1p 0.6n", ".control", *runs, ".endc", ".end"])
+    (tmp_path / "deck.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    for index, expected in enumerate((0.3e-9, 0.05e-9)):
+        time, (wave,) = ngspice.read_table(tmp_path / f"out{index}.txt", 1)
+        assert measure.edges(time, wave, VDD / 2) == pytest.approx([expected], abs=0.1e-12)
