@@ -843,7 +843,7 @@ EDGE_RISE = 20e-12
 DRIVE_EDGE = 0.8 * EDGE_RISE
 CLOCK_EDGES = (0.21e-9, 0.33e-9, EDGE + EDGE_RISE / 2)
 DATA_EDGES = (0.41e-9,)
-DRIVERS = ROOT / "benches/drivers.sp"
+DRIVERS = tuning.DRIVERS
 
 
 def timing_noise(corner, paths, name):
@@ -945,7 +945,7 @@ def estimate(corner, parameters, parameters_from="given"):
     corner = _corner(corner)
     where = ngspice.folder()
     # kit cells with their extracted resistors merged, so that every node has capacitance
-    paths = {"kit": ngspice.merged_kit_cells(where, KIT), "bypass": ROOT / "benches/ico_bypass.sp"}
+    paths = tuning.paths(where, kit=KIT)
     from tyrinjectclock import model
 
     code = model.search_band(parameters, RATIO16, F_REF)
