@@ -101,9 +101,10 @@ Result
 ------
 
 One run of the ``noise`` bench at ss, ff and tt in that order, as ``make noise`` runs it
-(``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on commit f6efc97 of branch noise,
-schematic. The model parameters come from ``tests/cases/model_ss.json``, ``model_ff.json`` and
-``model_tt.json``. Every figure is an estimate with the BSIM-CMG default noise parameters.
+(``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on commit 8c7c05a of branch noise,
+schematic. The same runs on commit f6efc97, before the tuning chain took the bench buffer on
+``bias_en``, gave the same figures to the last digit shown here. The model parameters come from
+``tests/cases/model_ss.json``, ``model_ff.json`` and ``model_tt.json``. Every figure is an estimate with the BSIM-CMG default noise parameters.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +157,9 @@ schematic. The model parameters come from ``tests/cases/model_ss.json``, ``model
 
 The total meets the 4 ps limit and the 3 ps stretch at every corner, and the plan's 2.6 ps at ss
 only. The ``model`` bench, whose ``rj_rms_ps`` is the sign-off figure and whose parameters it
-measures in the same run, gave 2.80, 2.32 and 2.68 ps at tt, ss and ff, with worst ratios 1.061,
-1.077 and 1.067 (``signoff sim`` of the model bench at each corner, the code of commit f6efc97,
-schematic). The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
+measures in the same run, gave 2.77, 2.34 and 2.65 ps at tt, ss and ff, with worst ratios 0.929,
+1.076 and 1.066 (``signoff sim`` of the model bench at each corner, commit 8c7c05a, schematic).
+The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
 1 MHz at tt, 93% at ff, 74% at ss). The same bench on commit 288dbd0 (the branch's base, before
 the changes above) gave 2.80, 2.35 and 2.71 ps at tt, ss and ff, with the oscillator core at
 0.95, 1.38 and 0.85 ps.
@@ -203,10 +204,12 @@ same bench and commit, tt), the total is 2.88 ps: oscillator with its tuning cha
 oscillator core gives -81.4 dBc/Hz at 1 MHz and -103.6 at 10 MHz, 2.2 and 0.3 dB above the
 default, and the total rises by 0.07 ps.
 
-``noise.estimate`` costs 84.6 s of CPU at tt, 84.0 s at ss and 94.6 s at ff in these runs, of
-which the kicked transient is 62.3, 67.9 and 71.5 s; with 120 kicks and pulse-shaped currents it
-cost 66.1, 66.9 and 73.1 s (the same bench on commit 288dbd0). The tt run with the flicker
-setting, the same work, took 77.6 s. Other jobs shared the machine in every run.
+``noise.estimate`` cost 68.7 s of CPU at tt, 73.2 s at ss and 90.1 s at ff in these runs, of
+which the kicked transient took 53.9, 57.8 and 70.4 s (180 kicks, 1.5 ps step at ff). Run one after
+the other at tt, the bench of commit 288dbd0 (120
+kicks of piecewise-linear current) took 57.5 s twice and this bench 71.2 s, 1.24 times as much.
+Other jobs shared the machine in every run, and the same work took up to 84.6 s at tt in runs
+earlier in the day.
 
 The phase-noise plot by source at tt is written by the bench (``phase_noise.png``):
 
