@@ -204,12 +204,11 @@ same bench and commit, tt), the total is 2.88 ps: oscillator with its tuning cha
 oscillator core gives -81.4 dBc/Hz at 1 MHz and -103.6 at 10 MHz, 2.2 and 0.3 dB above the
 default, and the total rises by 0.07 ps.
 
-``noise.estimate`` cost 68.7 s of CPU at tt, 73.2 s at ss and 90.1 s at ff in these runs, of
-which the kicked transient took 53.9, 57.8 and 70.4 s (180 kicks, 1.5 ps step at ff). Run one after
-the other at tt, the bench of commit 288dbd0 (120
-kicks of piecewise-linear current) took 57.5 s twice and this bench 71.2 s, 1.24 times as much.
-Other jobs shared the machine in every run, and the same work took up to 84.6 s at tt in runs
-earlier in the day.
+``noise.estimate`` cost 68.7 s of CPU at tt, 73.2 s at ss and 90.1 s at ff in these runs, of which
+the kicked transient took 53.9, 57.8 and 70.4 s (180 kicks, 1.5 ps step at ff). Run one after the
+other at tt, the bench of commit 288dbd0 (120 kicks of piecewise-linear current) took 57.5 s twice
+and this bench 71.2 s, 1.24 times as much. Other jobs shared the machine in every run, and the same
+work took up to 84.6 s at tt in runs earlier in the day.
 
 The phase-noise plot by source at tt is written by the bench (``phase_noise.png``):
 
