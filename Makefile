@@ -11,12 +11,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# the whole transistor loop from the preset start until it has settled; a run away from
-# N = 16 at 250 MHz gets its own folder unless OUT names one
-LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)))
+# the whole transistor loop from the filter preset that the model predicts, and its step run;
+# a run away from N = 16 at 250 MHz with the 50% reference gets its own folder unless OUT names
+# one; DUTY (%), EDGE (ps) and CYCLES set the reference and the lock run's length
+LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF)$(DUTY)$(EDGE),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)$(if $(DUTY),_d$(DUTY))$(if $(EDGE),_e$(EDGE))))
 
 loop:
-	LOOP_CYCLES=$(or $(CYCLES),60) LOOP_RATIO=$(or $(RATIO),16) LOOP_FREF=$(or $(FREF),250) \
+	$(if $(CYCLES),LOOP_CYCLES=$(CYCLES)) LOOP_RATIO=$(or $(RATIO),16) LOOP_FREF=$(or $(FREF),250) \
+	$(if $(DUTY),LOOP_DUTY=$(DUTY)) $(if $(EDGE),LOOP_EDGE=$(EDGE)) \
 	$(SIM) loop --corner $(CORNER) $(if $(LOOP_OUT),--out $(LOOP_OUT))
 
 loop-ci:

@@ -14,6 +14,10 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.reference import gated_line  # noqa: E402
+from tyrinjectclock.sources import Clock  # noqa: E402
+
 PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7"
 BLOCKS = ["ico", "band_dac", "vtoi", "bias", "divider", "retimer", "edge_latch", "pulse_gen",
           "pulse_latch", "replica_load", "pfd", "charge_pump", "out_buffer", "ref_buffer"]
@@ -63,23 +67,23 @@ def deck(args):
     stop = args.stop or first + args.cycles * period
     lines = [f"closed loop, {args.corner}, transistor blocks: {','.join(sorted(real)) or 'none'}"]
     if transistors:
-        lines += [f".include {PDK}/models/ngspice/{corner['model']}", ".option rshunt=1e9"]
-        if "pfd" in real:
-            lines.append(f".include {PDK}/netlist/asap7sc7p5t_28_R.sp")
+        lines += [f".include {PDK}/models/ngspice/{corner['model']}", ".option rshunt=1e9",
+                  f".include {ROOT}/benches/drivers.sp"]
     lines += [f".temp {corner['temp']}",
               f".param vdd={corner['vdd']} rscale={corner['scale']} cscale={corner['scale']} "
               f"cwire={corner['cwire']}",
               blocks(real, dict(item.split("=") for item in args.param))]
     for extra in args.include:
         lines.append(f".include {pathlib.Path(extra).resolve()}")
-    # reference through a kit-like edge: an rc-shaped source into the buffer input
-    rise = 20e-12
+    # reference from a source without breakpoints, squared by the bench's own buffer where the
+    # deck has transistor models, else straight into the behavioural ref_buffer
+    reference = Clock(args.fref, first, edge=20e-12)
+    node = "ref_src" if transistors else "ref_in"
     lines += ["Vdd vdd 0 {vdd}",
-              f"Vref ref_src 0 pulse(0 {{vdd}} {first:.6e} {rise:.1e} {rise:.1e} "
-              f"{period / 2 - rise:.6e} {period:.6e})",
-              "Rref ref_src ref_in 500",
-              "Cref ref_in 0 1f",
-              code_sources(args.band),
+              gated_line(reference, "ref", node, corner["vdd"])]
+    if transistors:
+        lines.append("xref_drive ref_src ref_in vdd 0 bench_buffer")
+    lines += [code_sources(args.band),
               f"Vr16 ratio16 0 {{{'vdd' if args.ratio == 16 else 0}}}",
               f"Vinj inj_en 0 {{{'vdd' if args.inj else 0}}}",
               "Vbias bias_en 0 {vdd}",

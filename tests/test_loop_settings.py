@@ -63,19 +63,91 @@ def test_unknown_setting_stops_the_bench(monkeypatch):
 @pytest.mark.parametrize("ratio, pin", [("12", "{vdd*0}"), ("16", "{vdd*1}")])
 def test_ratio_pin_follows_the_ratio(monkeypatch, ratio, pin):
     bench = load(monkeypatch, ratio=ratio)
-    text = bench.deck({}, {"kit": "kit.sp"}, 5, 0.3, "0", "{vdd}", 1e-9, "loop")
+    text = bench.deck({}, "cells.sp", 5, 0.3, 0.29, "breference reference 0 v=0", 1e-9, "loop")
     assert f"vratio ratio16 0 {pin}\n" in text
+
+
+def test_deck_has_no_kit_cell_no_breakpoint_and_no_shunt(bench):
+    clock = bench.reference_clock(1e-9, ((2, 20e-12),))
+    text = bench.deck({}, "cells.sp", 5, 0.3, 0.29, bench.reference_line(clock, 0.7), 1e-9,
+                      "loop")
+    assert "cshunt" not in text
+    assert "ASAP7" not in text
+    assert not re.search(r"\b(pwl|pulse)\s*\(", text, re.I)
+    assert ".param start=0.30000 start_nz=0.29000" in text
+    assert "v(xdut.xloop_filter.nz)={start_nz}" in text
+    assert "v(xdut.xdivider.first)=0" in text
 
 
 def test_reference_follows_the_setting(monkeypatch):
     bench = load(monkeypatch, ratio="16", reference="281.25")
     assert bench.TARGET == pytest.approx(4.5e9)
-    source = bench.reference_source(1e-9, 0.7, 4, steps_at=2, step=20e-12)
-    values = np.array([float(word) for word in source[4:-1].split()]).reshape(-1, 2)
-    rising = values[1::4, 0] + 10e-12
-    gaps = np.diff(rising)
+    clock = bench.reference_clock(1e-9, ((2, 20e-12),))
+    gaps = np.diff(clock.rising_edges(5))
     assert gaps[[0, 2, 3]] == pytest.approx(1 / 281.25e6, abs=1e-14)
     assert gaps[1] == pytest.approx(1 / 281.25e6 + 20e-12, abs=1e-14)
+
+
+def test_reference_is_low_before_its_first_edge(bench):
+    from benches.reference import GATE_WIDTH
+    from tyrinjectclock import measure
+
+    clock = bench.reference_clock(9e-9)
+    gate = float(re.search(r"tanh\(\(time([-+][0-9.e+-]+)\)", bench.reference_line(clock, 0.7))
+                 .group(1))
+    time = np.arange(0, 20e-9, 0.5e-12)
+    wave = 0.5 * (1 + np.tanh((time + gate) / GATE_WIDTH)) * clock.value(time, 0.7)
+    rising = measure.edges(time, wave, 0.35)
+    assert wave[time < 8.8e-9].max() < 0.01
+    assert rising[0] == pytest.approx(9e-9, abs=0.05e-12)
+    assert np.diff(rising) == pytest.approx(bench.PERIOD, abs=0.05e-12)
+
+
+def test_reference_shape_from_the_environment(bench):
+    assert bench.shape({}) == (0.5, pytest.approx(20e-12))
+    assert bench.shape({"LOOP_DUTY": "45", "LOOP_EDGE": "30"}) == (0.45, pytest.approx(30e-12))
+    for environment, named in (({"LOOP_DUTY": "0.45"}, "LOOP_DUTY='0.45'"),
+                               ({"LOOP_DUTY": "70"}, "LOOP_DUTY='70'"),
+                               ({"LOOP_EDGE": "nan"}, "LOOP_EDGE='nan'"),
+                               ({"LOOP_EDGE": "fast"}, "LOOP_EDGE='fast'")):
+        with pytest.raises(ValueError, match=re.escape(named)):
+            bench.shape(environment)
+
+
+def test_first_cycle_correction_reads_the_second_step(bench):
+    errors = np.zeros(bench.SECOND_AFTER + bench.SECOND_CYCLES)
+    errors[:bench.SECOND_AFTER] = 0.5e-12
+    errors[bench.SECOND_AFTER] = 0.5e-12 - 4e-12
+    errors[bench.SECOND_AFTER + 1] = 0.5e-12 - 1.2e-12
+    assert bench.first_cycle_correction(errors) == pytest.approx(0.7)
+
+
+def test_model_preset_is_settled_after_the_pull_in(bench):
+    from tyrinjectclock import model
+
+    parameters = model.typical()
+    code = model.search_band(parameters, True, 250e6)
+    point, state, miss, samples = bench.model_start(parameters, code)
+    assert abs(miss) < 0.02e-3
+    # the same start from the settled state itself leaves the pull-in's charge on C1
+    settled = point["loop"].state
+    assert abs(state[1] - settled[1]) > 0.3e-3
+    last = np.array([sample.error_s for sample in samples[-4:]])
+    assert np.all(np.abs(last - point["error_s"]) < 0.3e-12)
+
+
+def test_model_loop_share_comes_from_the_pump(bench):
+    from tyrinjectclock import model
+
+    parameters = model.typical()
+    code = model.search_band(parameters, True, 250e6)
+    point = model.lock_point(parameters, True, 250e6, band=code)
+    modelled, injected = bench.model_steps(parameters, point, code)
+    assert len(modelled) == bench.SECOND_AFTER + bench.SECOND_CYCLES
+    assert np.allclose(modelled[:bench.SECOND_AFTER], injected[:bench.SECOND_AFTER])
+    both = bench.first_cycle_correction(modelled)
+    alone = bench.first_cycle_correction(injected)
+    assert 0 < alone < both < 1
 
 
 def test_block_runs_lengthen_only_below_the_sign_off_target():
