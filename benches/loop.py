@@ -439,7 +439,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         started = pool.submit(aligned, corner, cells, code, control, gain)
         parameters = model_parameters(corner, code)
-        loop_control, divided, delay, before, after = started.result()
+        loop_control, divided, delay, free_before, free_after = started.result()
     point, state, left, predicted = model_start(parameters, code)
     free = parameters.vctrl_for(code, TARGET)
     if free is None:
@@ -542,9 +542,9 @@ def main():
           f"of the step, first_cycle_correction is 1 - e1/e0 at the second step")
     print(f"preset_code = {code}")
     print(f"preset_vctrl = {control:.4f}")
-    print(f"loop_free_ghz = {before / 1e9:.5f}")
+    print(f"loop_free_ghz = {free_before / 1e9:.5f}")
     print(f"loop_vctrl = {loop_control:.5f}")
-    print(f"loop_free_moved_ghz = {after / 1e9:.5f}")
+    print(f"loop_free_moved_ghz = {free_after / 1e9:.5f}")
     print(f"preset_filter_vctrl = {lock_filter[0]:.5f}")
     print(f"preset_filter_nz = {lock_filter[1]:.5f}")
     print(f"model_settled_shift_mv = {(settled_state[1] - free) * 1e3:.3f}")

@@ -64,3 +64,60 @@ its 82 ns. The whole-loop decks now carry `cshunt=1e-18`, 1 aF from every node t
 of the smallest wire load; it adds capacitance where the failure points, instead of changing the
 integration. The earlier phase detector getting through is read as chance: its edges fell
 elsewhere, and the rebuilt detector only moved where the solver met the weak nodes.
+
+## Time step too small at the reference's breakpoints
+
+The design review (finding Q1) recorded two `loop` runs with a 45% and a 55% duty reference and
+30 ps edges that stopped on a time step too small at 36.8 ns (ss) and 32.3 ns (ff), with `cshunt`
+in the deck. Scratch copies of the ff deck still stopped at 32.328 ns with every kit cell replaced
+by devices with junction areas, the hold pins driven through resistors, 1e-17 F on every node,
+trapezoidal damping `xmu=0.45`, or a 10 ps RC between the reference source and its driver. With
+the reference's piecewise-linear times rounded to 1 ps the stop fell exactly on a rising-edge
+breakpoint of the reference; with the gate-tunnelling model off in a copy of the model card it
+moved one reference cycle on, to the next rising-edge breakpoint; with the reference a sine
+squared by the same driver, so that the deck had no breakpoint, it ran through to 44 ns. The node
+that ngspice names at the stop is the last ideal source of the deck (`vhold_high#branch`) and says
+nothing. The stops of the earlier sections moved with `cshunt`, the damping and the time-step
+limit because each moved where the integration met the next reference breakpoint.
+
+Cause: the reference's breakpoints. ngspice places a time point on every corner of a
+piecewise-linear or pulse source, and its transient loop (read in ngspice's source) drops to
+first-order integration there with the step cut to a tenth of the last one; a point that does not
+converge is retried with an eighth of the step until the step reaches its minimum. On the rising
+reference edges of these decks that restart did not converge down to a step of 5e-24 s.
+
+Fix: no source of a whole-loop deck has a breakpoint inside the run. The `loop` bench's
+reference is a squared sine (`sources.Clock`) whose steps are smooth phase moves, held low
+before its first edge by a smooth tanh gate, and the alignment pre-run's single edge is a tanh
+(`sources.Edges`). The bench's own buffer of `benches/drivers.sp` squares the reference and drives
+`enable` and `inject`; `div4` and `phase_ok` each drive a bench inverter; the serializer load's
+kit INVx4 cells come in merged form (`ngspice.merged_kit_cells`, no node without capacitance).
+No deck carries `cshunt` any more. The closed-loop composer (`benches/loop_compose.py`) drives
+its reference the same way.
+
+### Three faults that the new decks showed
+
+- **Detector latches in the operating point.** The first run of the new deck at tt found the
+  detector's UP latch at 0.35 V and DN set in the operating point (`xpfd.u_q`, `xpfd.d_q`), so DN
+  pumped `vctrl` from 0.307 V to 0.102 V before the first reference edge and the loop did not
+  lock (59.5 ps of deterministic jitter). With the kit buffers the operating point had happened to
+  leave both clear. Both latches are now preset clear by `.ic`, as the edge latches were.
+- **The divider's counter in the operating point.** At ff and N = 12 the operating point left the
+  divide-by-3/4 counter between states (`first` and `next` at 0.348 V), from which it had counted
+  16 periods in its first divided interval (note Loop bench at N = 12 and at 281.25 MHz). Both
+  counter flops now start at 0 with their master and slave nodes to match; a scratch run of the
+  deck at ff, N = 12, code 2, 0.3115 V then counted 12 and 12 periods in its first two divided
+  intervals.
+- **A 4 ps time-step limit is too coarse for the injection pulse at ff.** Without breakpoints the
+  step stayed at its 4 ps limit through every reference edge (36 time points in the 140 ps of the
+  edge). At ff and N = 12 the replica pulse then reached 0.38 V and never set `ref_edge`, so the
+  alignment pre-run stopped the bench. The same pre-run deck run by hand gave an injection pulse of
+  0.46 V at 4 ps (and with `trtol=1`, which left the 36 time points as they were), 0.68 V at 2 ps
+  and 0.70 V at 1 ps, at 36, 52 and 86 s of CPU (scratch runs at ff, schematic). The whole-loop
+  decks run at 2 ps.
+
+The preset's oscillator runs with the tuning bench's loads. In the whole loop it ran at
+3.9996 GHz at tt and 3.9922 GHz at ff at the preset `vctrl` (alignment pre-runs of the `loop`
+bench, schematic), so at ff the loop settled 3.7 mV above its preset. The bench now measures the
+frequency in one pre-run of the whole loop before the first divided edge starts the pump, moves
+`vctrl` by the preset's gain, and aligns the start with a second pre-run.
