@@ -12,9 +12,10 @@ signoff:
 	signoff run $(CONFIG)
 
 # the whole transistor loop from the filter preset that the model predicts, and its step run;
-# a run away from N = 16 at 250 MHz with the 50% reference gets its own folder unless OUT names
-# one; DUTY (%), EDGE (ps) and CYCLES set the reference and the lock run's length
-LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF)$(DUTY)$(EDGE),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)$(if $(DUTY),_d$(DUTY))$(if $(EDGE),_e$(EDGE))))
+# a run away from N = 16 at 250 MHz with the 50% reference gets its own folder for its corner
+# unless OUT names one; DUTY (%), EDGE (ps) and CYCLES set the reference and the lock run's
+# length
+LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF)$(DUTY)$(EDGE),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)$(if $(DUTY),_d$(DUTY))$(if $(EDGE),_e$(EDGE))_$(CORNER)))
 
 loop:
 	$(if $(CYCLES),LOOP_CYCLES=$(CYCLES)) LOOP_RATIO=$(or $(RATIO),16) LOOP_FREF=$(or $(FREF),250) \

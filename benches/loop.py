@@ -71,8 +71,9 @@ PERIOD = 1 / F_REF
 TARGET = RATIO * F_REF
 EARLY = 60e-12
 # the filter starts where the model settles, so the lock run needs the injection's pull-in from
-# the early start (about 10 cycles) and the measured cycles after it
-CYCLES = int(os.environ.get("LOOP_CYCLES", "18"))
+# the early start and the measured cycles after it; at ss the pull-in took 13 cycles, and with
+# 18 cycles its end fell into the measured cycles (5.46 ps of jitter against 4.21 ps with 30)
+CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
 JUDGED = 10
 MEASURED = 8
 PHASE_LIMIT = 30e-12
