@@ -67,7 +67,15 @@ deterministic jitter, a spur of -40.7 dBc and a step error of 4.95%. It read as 
 
 ## Fix
 
-Not done. The solver failure needs the whole-loop decks to get through at every setting, for
-example with a larger `cshunt`, which would change the sign-off decks as well. The N = 12 start
-needs the divider's counter preset by `.ic` like the other latches, or the reference started one
-divided interval later.
+The whole-loop decks have no breakpoint inside the run and no `cshunt` (note Simulation time of
+the whole loop, section Time step too small at the reference's breakpoints), and the divider's
+counter starts with both flops at 0 by `.ic`. Both settings then ran at ff to their end and
+locked (`make loop` through `signoff sim`, schematic, branch `loop`, commit 3fdbe8d, 18 lock
+cycles and the step run):
+
+| setting | locked (settle cycles) | DJ | spur | power | step error | first-cycle correction, difference | CPU | wall |
+|---|---|---|---|---|---|---|---|---|
+| N = 12, 250 MHz | yes (3) | 2.47 ps | -44.4 dBc | 2.009 mW | 4.63% | 0.039 | 935 s | 8.3 min |
+| N = 16, 281.25 MHz | yes (1) | 3.29 ps | -37.4 dBc | 2.136 mW | 8.06% | 0.016 | 877 s | 7.8 min |
+
+At N = 12 the divider counted 13 `outp` edges in the start cycle and 12 in every cycle after it.

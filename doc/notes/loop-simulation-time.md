@@ -121,3 +121,50 @@ The preset's oscillator runs with the tuning bench's loads. In the whole loop it
 bench, schematic), so at ff the loop settled 3.7 mV above its preset. The bench now measures the
 frequency in one pre-run of the whole loop before the first divided edge starts the pump, moves
 `vctrl` by the preset's gain, and aligns the start with a second pre-run.
+
+### Cost and the runs of the new bench
+
+With the preset of the filter from the model's settled state (design review Q2) the lock run
+needs the injection's pull-in from the 60 ps early start and the 8 measured cycles after it. The
+two reference steps run beside it in a second whole run from the model's settled filter and
+detector error (6 cycles, the 20 ps step, 12 cycles, the 4 ps step, 2 cycles), each run on its
+own core, so the bench takes about the wall time of one run.
+
+At the 4 ps limit the first runs of the new deck at tt cost 15 CPU-s a reference cycle, against
+about 35 s for the earlier deck with its breakpoints, kit cells and `cshunt` on the same machine
+(the sign-off figure that the design review recorded). At 2 ps they cost 18 to 21 CPU-s a cycle.
+
+The runs below are `loop` bench runs through `signoff sim` (the slow-edge and `make loop` runs
+with `LOOP_DUTY`, `LOOP_EDGE`, `LOOP_RATIO` and `LOOP_FREF`), schematic, two benches at a time
+on four cores, timed with `/usr/bin/time`. The first set ran the bench of commit 3fdbe8d with 18
+lock cycles; "1 - e1/e0" gives transistors / model.
+
+| run | corner | locked (settle cycles) | DJ | spur | power | step error | 1 - e1/e0 | CPU | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| 50%, 20 ps edges | tt | yes (2) | 3.26 ps | -38.5 dBc | 1.693 mW | 3.43% | 0.757 / 0.712 | 939 s | 8.5 min |
+| 50%, 20 ps edges | ss | yes (3) | 5.46 ps | -34.1 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 943 s | 8.5 min |
+| 50%, 20 ps edges | ff | yes (2) | 1.87 ps | -43.1 dBc | 2.094 mW | 5.14% | 0.763 / 0.694 | 984 s | 8.8 min |
+| 45%, 30 ps edges | ss | yes (3) | 5.46 ps | -34.1 dBc | 1.425 mW | 6.48% | difference 0.046 | 907 s | 8.2 min |
+| 55%, 30 ps edges | ss | yes (3) | 5.46 ps | -34.1 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 950 s | 8.7 min |
+| 45%, 30 ps edges | ff | yes (2) | 1.88 ps | -43.1 dBc | 2.094 mW | 5.19% | 0.756 / 0.694 | 992 s | 8.8 min |
+| 55%, 30 ps edges | ff | yes (2) | 1.88 ps | -43.1 dBc | 2.094 mW | 5.20% | 0.755 / 0.694 | 953 s | 8.4 min |
+| N = 12, 250 MHz | ff | yes (3) | 2.47 ps | -44.4 dBc | 2.009 mW | 4.63% | 1.425 / 1.386 | 935 s | 8.3 min |
+| N = 16, 281.25 MHz | ff | yes (1) | 3.29 ps | -37.4 dBc | 2.136 mW | 8.06% | 0.740 / 0.724 | 877 s | 7.8 min |
+| 50%, 20 ps edges, 30 lock cycles | ss | yes (3) | 4.21 ps | -34.5 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 1117 s | 11.2 min |
+
+Every run went through to its end, the slow-edge runs included, which had stopped at 36.8 ns
+(ss) and 32.3 ns (ff) before; each lock run is 18 or more reference cycles (76 ns or more). At
+N = 12 the divider counted 12 periods in every cycle after the start.
+
+At ss the pull-in from the early start took 13 cycles (detector error -6.1 ps in cycle 9 and
+-2.7 ps from cycle 13 on), so with 18 lock cycles its end fell into the measured cycles 9 to 16,
+and the jitter read 5.46 ps; in the run with 30 lock cycles the same corner read 4.21 ps over
+cycles 21 to 28, where the error still crept by 0.04 ps a cycle. The bench now runs 22 lock
+cycles. With it (commit 386e18b, same machine and way of running):
+
+| run | corner | locked (settle cycles) | DJ | spur | power | step error | 1 - e1/e0 | CPU | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| 50%, 20 ps edges | tt | yes (2) | 2.68 ps | -38.5 dBc | 1.693 mW | 3.43% | 0.757 / 0.712 | 1012 s | 9.2 min |
+| 50%, 20 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 947 s | 8.5 min |
+| 50%, 20 ps edges | ff | yes (2) | 1.74 ps | -42.6 dBc | 2.094 mW | 5.14% | 0.763 / 0.694 | 1016 s | 9.1 min |
+| 45%, 30 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.48% | 0.515 / 0.468 | 990 s | 9.0 min |
