@@ -168,3 +168,4 @@ cycles. With it (commit 386e18b, same machine and way of running):
 | 50%, 20 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 947 s | 8.5 min |
 | 50%, 20 ps edges | ff | yes (2) | 1.74 ps | -42.6 dBc | 2.094 mW | 5.14% | 0.763 / 0.694 | 1016 s | 9.1 min |
 | 45%, 30 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.48% | 0.515 / 0.468 | 990 s | 9.0 min |
+| 55%, 30 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 1009 s | 9.3 min |
