@@ -78,4 +78,7 @@ cycles and the step run):
 | N = 12, 250 MHz | yes (3) | 2.47 ps | -44.4 dBc | 2.009 mW | 4.63% | 0.039 | 935 s | 8.3 min |
 | N = 16, 281.25 MHz | yes (1) | 3.29 ps | -37.4 dBc | 2.136 mW | 8.06% | 0.016 | 877 s | 7.8 min |
 
-At N = 12 the divider counted 13 `outp` edges in the start cycle and 12 in every cycle after it.
+With the bench's 22 lock cycles (commit 386e18b) N = 12 gave 1.86 ps and -44.8 dBc, and
+281.25 MHz 3.27 ps and -37.6 dBc, the other figures as above (1061 s and 994 s of CPU, 9.3 and
+8.8 min). At N = 12 the divider counted 13 `outp` edges in the start cycle and 12 in every
+cycle after it.

@@ -169,3 +169,5 @@ cycles. With it (commit 386e18b, same machine and way of running):
 | 50%, 20 ps edges | ff | yes (2) | 1.74 ps | -42.6 dBc | 2.094 mW | 5.14% | 0.763 / 0.694 | 1016 s | 9.1 min |
 | 45%, 30 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.48% | 0.515 / 0.468 | 990 s | 9.0 min |
 | 55%, 30 ps edges | ss | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.50% | 0.514 / 0.468 | 1009 s | 9.3 min |
+| N = 12, 250 MHz | ff | yes (3) | 1.86 ps | -44.8 dBc | 2.009 mW | 4.63% | 1.425 / 1.386 | 1061 s | 9.3 min |
+| N = 16, 281.25 MHz | ff | yes (1) | 3.27 ps | -37.6 dBc | 2.136 mW | 8.06% | 0.740 / 0.724 | 994 s | 8.8 min |
