@@ -98,7 +98,8 @@ First review
      - serious
      - 30 ps window, loss of lock on 4 misses in 16 cycles or a count miss.
      - ``logic`` bench cases ``isolated_phase_ok_misses`` (lock holds) and ``phase_ok_burst``
-       (4 misses in 16 cycles restart the sequence), sign-off run of commit bfc34da.
+       (4 misses in 16 cycles restarted the sequence), sign-off run of commit bfc34da. Since Q5
+       below a loss of lock returns to tracking at the band in use instead.
    * - R11
      - The counting clock can run faster than stated (``div4`` near 2.1 GHz at ff).
      - minor
@@ -109,7 +110,8 @@ First review
      - minor
      - Up to 200 tracking cycles; worst total 624 cycles (2.50 us). As built the logic reads the
        second qualification count 4 cycles after its window closes, so the worst sequence is 628
-       cycles (2.51 us at 250 MHz).
+       cycles (2.51 us at 250 MHz). Since Q6 below the limit is 300 cycles and the worst sequence
+       728 cycles (2.91 us).
      - ``lock_time`` row: the logic in Icarus closed around the model, worst of N = 12 and 16 at
        250 and 281.25 MHz at every corner, sign-off run of commit bfc34da.
 
@@ -131,7 +133,8 @@ Second review
      - serious
      - Lock qualification and loss detection accept one count either way; ``doc/control.rst``.
      - ``logic`` bench case ``jittered_window_edges`` (lock windows read 127, 128 and 129 and lock
-       holds), sign-off run of commit bfc34da; the planted fault ``tests/faults/logic_exact_lock_count.patch`` fails it.
+       holds), sign-off run of commit bfc34da, where a planted fault that accepted only an exact
+       count failed it; that fault was replaced under Q5 below.
    * - S2
      - ``phase_ok`` as "UP and DN low 30 ps after the reference edge" is blind to any early divided
        edge.

@@ -45,7 +45,10 @@ the project allows (`doc/design_review.rst`, L5).
 | random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.79 ps (tt), 2.35 ps (ss), 2.71 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
 | model against transistors on a 20 ps step | at most 20% | 6.4% (tt), 2.0% (ss), 11.4% (ff) | every corner | model and schematic | `loop` bench, step after cycle 20 (below) |
-| logic bench failures | 0 | 0 of 31 cases | tt | logic and model | `logic` bench |
+| logic bench failures | 0 | 0 of 60 cases | tt | logic and model | `logic` bench |
+| lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench |
+| relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt | logic and model | `logic` bench |
+| worst tracking time as a share of its 300-cycle limit (own row) | at most 0.75 | 0.677 (203 cycles, ss, N = 12, 281.25 MHz, window edge 20 ps) | every corner's parameters, both ratios and reference ends, window 20 and 30 ps | logic and model | `logic` bench |
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
@@ -64,16 +67,23 @@ The random jitter is an estimate: the oscillator's impulse sensitivity from char
 transient, `.noise` at the bias points of the cycle for each device (BSIM-CMG's default noise
 parameters, since the kit's model cards set none; flicker included), and the other blocks' noise
 from `.noise` of each circuit, shaped by the injection and the tracking loop of the model and
-integrated from 10 kHz to 100 MHz at 4.0 GHz without reference noise (`doc/noise.rst`). It led to
+integrated from 10 kHz to 100 MHz at 4.0 GHz without reference noise (`doc/noise.rst`). Every node
+of the oscillator core that carries a device's noise is kicked or mirrored and sensed, and the
+estimate fails, printing no figure, where kicks of twice the charge move the edges by more than
+20% away from twice the small kick's delay. It led to
 two design changes: a low-noise bias cell (`doc/notes/noise-bias-fm.md`) and an oscillator core and
-tuning chain scaled by four at the same current density (`doc/notes/ico-scale.md`). `make noise`
-(run on a clean clone of commit bfc34da) gave the estimate by source:
+tuning chain scaled by four at the same current density (`doc/notes/ico-scale.md`). The noise
+bench at ss, ff and tt (`make noise`, `signoff sim` runs of commit 8c7c05a, schematic and model)
+gave the estimate by source, in ps rms:
 
-| corner | total | oscillator | injection | tracking loop | divider and detector | buffer |
-|---|---|---|---|---|---|---|
-| tt | 2.80 ps | 2.65 | 0.17 | 0.88 | 0.19 | 0.01 |
-| ss | 2.35 ps | 2.28 | 0.31 | 0.47 | 0.13 | 0.02 |
-| ff | 2.74 ps | 2.51 | 0.09 | 1.07 | 0.19 | 0.01 |
+| corner | total | oscillator | injection | tracking loop | divider and detector | buffer | worst kick ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 2.80 | 2.65 | 0.17 | 0.88 | 0.19 | 0.01 | 0.933 |
+| ss | 2.31 | 2.24 | 0.31 | 0.47 | 0.14 | 0.02 | 1.081 |
+| ff | 2.69 | 2.47 | 0.09 | 1.07 | 0.19 | 0.01 | 0.934 |
+
+With every device's flicker coefficients ten times the BSIM-CMG defaults the estimate at tt is
+2.88 ps (noise bench with `NOISE_FLICKER_SCALE=10`, commit 8c7c05a), still under the 3 ps stretch.
 
 ![phase noise by source](doc/plots/phase_noise_tt.png)
 
@@ -230,26 +240,34 @@ with which it measures at ss with doubled wire loads. A rebuilt `phase_ok` windo
 30 ps with doubled wire loads at tt and ff was not landed (note "pfd: phase_ok window"). `make
 wireload` has not been run again, so the loop rows stay pending at twice the wire load.
 
-## Loop at N = 12 and at 281.25 MHz
+## Loop at N = 12, at 281.25 MHz and with a slow reference
 
 `make loop` also runs the whole transistor loop at N = 12 or at the top of the reference range
-(`RATIO=12`, `FREF=281.25`). The ratio pin, the preset, the reference and the model's step response
-then follow the setting, and the run goes to its own folder. One run at ff was made for each of the
-two settings below, with 60 cycles before the step (`loop` bench through `signoff sim`, schematic,
-timed with `/usr/bin/time`, each beside one other run on two cores). Both stopped early on a time
-step too small in the solver, so neither gave a lock verdict, deterministic jitter, spur, step
-error, lock point or distance to the foot, and both stand in `signoff/pending` (note Loop bench at
-N = 12 and at 281.25 MHz).
+(`RATIO=12`, `FREF=281.25`), or with a reference of another duty cycle and edge (`DUTY=` in %,
+`EDGE=` in ps, 10 to 90%, at the input of the bench's own buffer). The ratio pin, the preset, the
+reference and the model's step response then follow the setting, and the run goes to a folder of
+its own. The reference is a squared sine without breakpoints, so every setting runs to its end
+(`doc/notes/loop-simulation-time.md`). `loop` bench through `signoff sim`, schematic, two benches
+at a time on four cores, timed with `/usr/bin/time`; the first-cycle correction is the
+difference of 1 - e1/e0 between transistors and model at the 4 ps step.
 
-| setting | commit | outcome | preset | cycles run | CPU | wall |
-|---|---|---|---|---|---|---|
-| N = 12, 250 MHz (3.0 GHz) | 62e1d4b | stopped at 21.40 ns, not settling: the divider's first count was 16 periods and the loop was slipping | code 2, 0.3115 V | 5 of 68 | 514 s | 6.0 min |
-| N = 16, 281.25 MHz (4.5 GHz) | 908c434 | stopped at 21.53 ns while settling, detector error -17 ps in cycle 4 | code 7, 0.2967 V | 5 of 68 | 389 s | 5.3 min |
+| setting | corner | commit | locked (from cycle) | DJ | spur | power | step error | first-cycle correction | CPU | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N = 12, 250 MHz (3.0 GHz) | ff | 386e18b | yes (3) | 1.86 ps | -44.8 dBc | 2.009 mW | 4.63% | 0.039 | 1061 s | 9.3 min |
+| N = 16, 281.25 MHz (4.5 GHz) | ff | 386e18b | yes (1) | 3.27 ps | -37.6 dBc | 2.136 mW | 8.06% | 0.016 | 994 s | 8.8 min |
+| 45% duty, 30 ps edges | ss | 386e18b | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.48% | 0.046 | 990 s | 9.0 min |
+| 55% duty, 30 ps edges | ss | 386e18b | yes (3) | 4.28 ps | -34.3 dBc | 1.425 mW | 6.50% | 0.046 | 1009 s | 9.3 min |
+| 45% duty, 30 ps edges | ff | 3fdbe8d | yes (2) | 1.88 ps | -43.1 dBc | 2.094 mW | 5.19% | 0.062 | 992 s | 8.8 min |
+| 55% duty, 30 ps edges | ff | 3fdbe8d | yes (2) | 1.88 ps | -43.1 dBc | 2.094 mW | 5.20% | 0.061 | 953 s | 8.4 min |
 
-The same two decks with 10 aF on every node (`cshunt=1e-17`), run by hand at ff, went through all
-68.5 cycles and locked by the bench's rule: at N = 12 from cycle 12 with 2.53 ps of deterministic
-jitter and a spur of -47.2 dBc, at 281.25 MHz from cycle 1 with 2.14 ps and -46.4 dBc. These are
-scratch runs outside the bench, with no step error.
+Commits 386e18b and 3fdbe8d are of the branch on which the bench was rebuilt, before the model's
+injection decks moved to a 1 ps time step; 3fdbe8d judged 18 lock cycles instead of 22. At N = 12
+the divider, its counter preset, counted 13 periods in the start cycle and 12 in every cycle
+after it. The 45% and 55% references with 30 ps edges gave the same jitter and spur within
+0.01 ps and 0.01 dB at each corner, and ss matches the run with the default 50% reference and
+20 ps edges (below). The
+slow-edge runs had stopped on a time step too small at 36.8 ns (ss) and 32.3 ns (ff) with the
+earlier piecewise-linear reference.
 
 ## Set-up on a fresh machine
 
@@ -273,7 +291,7 @@ logic has no layout, and stands in `signoff/pending`.
 
 | patch | slip | row that fails |
 |---|---|---|
-| `logic_exact_lock_count.patch` | lock qualification and loss detection accept only a count of exactly 8N | `logic_bench` |
+| `logic_loss_of_lock_searches.patch` | a loss of lock runs the band search again from code 16 instead of tracking at the band in use | `logic_bench` |
 | `pump_up_halved.patch` | both UP sources of the charge pump drawn with half their fins | `lock_time` |
 | `out_buffer_pull_up_one_fin.patch` | the PMOS of the output buffer's first stage drawn with 1 fin instead of 3 | `duty_high` |
 
@@ -299,7 +317,7 @@ fault's run took 1.8 and 2.4 CPU-minutes in two runs.
 |---|---|
 | `make test` | the measurement tests |
 | `make signoff` | `signoff run` on the whole configuration |
-| `make loop CORNER=tt` | the whole transistor loop from the preset start, 60 reference cycles (`CYCLES=` sets the count, `RATIO=12` and `FREF=281.25` the setting, `OUT=` the folder) |
+| `make loop CORNER=tt` | the whole transistor loop from the model's settled filter and a 60 ps early start, and its step run (`CYCLES=` sets the lock cycles, `RATIO=12` and `FREF=281.25` the setting, `DUTY=` and `EDGE=` the reference, `OUT=` the folder) |
 | `make loop-ci CORNER=tt` | the `loop` bench as CI runs it |
 | `make model MODE=16` | the model from cold start at tt with the logic in the loop, and its step response against the transistors' (`MODE=12` for N = 12) |
 | `make noise` | the random-jitter estimate by source at ss, ff and tt, and the phase-noise plot |

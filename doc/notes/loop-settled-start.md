@@ -53,3 +53,17 @@ setting, and at ff by more than 0.05. The model's correction from a settled lock
 against 0.694 at ff, 0.768 against 0.724 at N = 16 and 281.25 MHz). The cause is not found: the model's D(t_phi) comes from the injection bench at the
 model's own lock point, and the transistors lock 0.7 to 4.9 ps away from it (above). Not fixed;
 the row stands as a miss at ff.
+
+### Two more attempts at ff
+
+With the model's injection and detector-path decks at a 1 ps time step (note Model decks:
+sources without breakpoints) the model's injection slope at ff rose from 0.437 to 0.463, and the
+bench of commit fb292a7 gave at ff 0.755 against 0.702, a difference of 0.0534 (tt 0.751 against
+0.717, 0.034; ss 0.514 against 0.467, 0.047; `loop` bench through `signoff sim`, schematic, the
+three corners side by side with two model benches on eight cores, 1160 to 1208 CPU-s and 10.4
+to 10.7 minutes a corner). A scratch copy of the same commit with the whole loop at a 1.5 ps
+step instead of 2 gave 0.788 against 0.702 at ff (0.086) and 0.032 at tt, at 1339 and 1330 CPU-s
+and 12 minutes, so the transistors' first-cycle correction at ff moves by 0.03 with the time
+step, about as much as its distance to the model. A correction read from a 4 ps step, whose
+first error is a few ps, is that sensitive to a tenth of a picosecond in e1. The row stays a miss
+at ff, with 0.0534 as its best figure.
