@@ -26,6 +26,10 @@ def transistor_step(path):
         rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     if not rows or not {"cycle", "error_ps"} <= set(rows[0]):
         raise ValueError(f"{path}: no cycle and error_ps columns")
+    # the step run's table goes on to a second, smaller step; the plot takes the first step's
+    # cycles, which have the step of the first row
+    if "step_ps" in rows[0]:
+        rows = [row for row in rows if row["step_ps"] == rows[0]["step_ps"]]
     return (np.array([int(row["cycle"]) for row in rows]),
             np.array([float(row["error_ps"]) for row in rows]))
 

@@ -431,7 +431,9 @@ covers it.
        it, and each corner's ``loop`` bench took 23 minutes. On a clean clone of commit 56ca0b3,
        alone on the machine, it took 25 minutes and 136 CPU-minutes, inside the budget, but each
        corner's ``loop`` bench took 16.7 minutes against 15 for a single run. The row
-       ``ci_budget`` stands in ``signoff/pending`` for that.
+       ``ci_budget`` stood in ``signoff/pending`` for that until, with the decks of Q1 and the two
+       whole-loop runs side by side of Q3, ``.ci/run`` on a clean clone of commit 77165bf took
+       21.4 minutes and 116 CPU-minutes and each corner's ``loop`` bench 14.0 to 14.2 minutes.
    * - L6
      - D(t_phi) has a flat foot, slightly non-monotonic, that starts a few ps before the lock
        points.
@@ -492,3 +494,232 @@ ngspice operating points of the kit's devices. The build that followed did not l
        ``pump`` bench at tt gave at most 9.5% UP minus DN over the window with injection on.
      - Not landed; the 20-seed spread stays under ``review_pump_offset``.
 
+Review of the whole-loop decks, the settled loop run, the logic's recovery and the noise estimate
+-------------------------------------------------------------------------------------------------
+
+The landed design (commit 288dbd0) was reviewed from loop runs outside CI and scratch copies of
+the failing deck (Q1), by reading the loop bench and the model against the model's parameter files
+(Q2, Q3), from runs of the project's cocotb harness around the model in Icarus with cases added in
+a scratch copy (Q4 to Q7), and by reading the noise estimate (Q8, Q9). The architecture plan was
+revised for them in its sections Ports of the IP, Start-up and Verification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Q1
+     - Two loop runs outside CI with a reference of 45% and 55% duty and 30 ps edges stopped on a
+       time step too small at 36.8 ns (ss) and 32.3 ns (ff); scratch copies of the ff deck stopped
+       on a rising-edge breakpoint of the piecewise-linear reference whatever else was changed,
+       and ran through with a squared sine as the reference. ``loop_n12_250`` and ``loop_n16_281``
+       had no figure for the same reason.
+     - serious
+     - Cause: the reference's breakpoints, where ngspice restarts first-order integration with a
+       tenth of the last step and the rising edge did not converge. No whole-loop or model deck
+       has a breakpoint inside its run: the loop reference is a squared sine with smooth phase
+       steps (``sources.Clock``), single edges are tanh edges (``sources.Edges``), each squared by
+       the bench's own buffer of ``benches/drivers.sp``; kit cells only as merged loads with no
+       node without capacitance (``ngspice.merged_kit_cells``); no deck carries ``cshunt``. The new
+       decks showed three faults that the breakpoints had hidden, each fixed: the detector's
+       latches and the divider's counter left between states by the operating point (now preset
+       by ``.ic``), and a 4 ps time-step limit that narrowed the ff injection pulse (the whole
+       loop runs at 2 ps, the model's injection and detector-path decks at 1 ps). Notes Simulation
+       time of the whole loop and Model decks: sources without breakpoints.
+     - ``loop`` bench at tt, ss and ff in the sign-off run (clean-clone sign-off of commit 77165bf); the 45% and 55% duty,
+       30 ps edge runs at ss and ff and the ``make loop`` runs at ff, N = 12 at 250 MHz (counter
+       preset, first interval 13 periods, 12 after) and N = 16 at 281.25 MHz, all through to their
+       end and locked (README, section Loop at N = 12, at 281.25 MHz and with a slow reference);
+       ``tests/test_model_decks.py`` checks that no model deck has a pwl or pulse source,
+       ``cshunt`` or an unmerged kit cell.
+   * - Q2
+     - With injection on the tracking loop settles in 20 to 60 reference cycles and the 60 ps
+       start leaves 16 to 24 fC on the filter, so the run was judged 1 to 2 ps from its settled
+       lock point (worked by hand, not simulated).
+     - medium
+     - The filter's capacitors start at the model's settled state for the same code and corner,
+       less the model's own pull-in charge from the same start, as an offset on the transistors'
+       free-running ``vctrl`` in the whole loop; 22 lock cycles, since the ss pull-in reached into
+       the measured cycles at 18. The bench prints the judged mean detector error against the
+       model's settled value (``phase_error_ps``, ``model_phase_error_ps``). Note Loop bench:
+       settled start and the first-cycle correction.
+     - ``loop`` bench at every corner (clean-clone sign-off of commit 77165bf): judged mean detector error -2.06, -2.63 and -2.37 ps at tt, ss and ff against the
+       model's settled 0.09, 0.10 and -1.60 ps; locked from cycle 2, 3 and 2; ``vctrl`` drift 0.04, 0.03 and
+       0.31 ps of detuning a cycle. The transistors settle 0.7 to
+       4.9 ps below the model's lock point (branch runs of commit 386e18b), a model error that
+       stays open under the first-cycle row of Q3.
+   * - Q3
+     - ``step_error_pct`` cannot see a wrong injection gain: with D's slope about the lock point
+       scaled to 0.6 of the model's, the row still passed (17.1%) against the tt transistor step,
+       although that model's random jitter would be 3.08 ps.
+     - serious
+     - Once the 20 ps step has settled, a second step of 4 ps (about t_p/2) in a step run that
+       starts from the settled preset beside the lock run; the first-cycle correction 1 - e1/e0 of
+       transistors and model (same sequence, the bench's filter and pump; the injection's and the
+       tracking loop's shares printed apart) is held within 0.05 by the own row
+       ``first_cycle_correction_diff``. The bench is two whole runs side by side, 8.5 to 9.3
+       minutes at every corner (branch runs) against 16.7 for the one run before.
+     - ``loop`` bench at every corner (clean-clone sign-off of commit 77165bf): 1 - e1/e0 of 0.751, 0.514 and 0.755 on transistors against
+       0.717, 0.467 and 0.702 in the model at tt, ss and ff, differences 0.034 and 0.047 met and
+       0.053 at ff unmet; at ff 0.069 with the model's injection decks at 2 ps and 0.086 with the
+       whole loop at 1.5 ps, so the row stands in ``signoff/pending`` after three attempts
+       with its best figure 0.053, cause not found. ``step_error_pct`` 2.67, 6.16 and 4.36%.
+   * - Q4
+     - With ``ref_clk`` held low for 2 us in lock (tt, N = 16, code 11) and ``div4`` running,
+       ``lock`` and ``inj_en`` stayed 1 and the state LOCKED for the whole 2 us, since every flop
+       of the sequencer runs on ``ref_clk``.
+     - serious
+     - A watchdog in the ``div4`` domain gates ``lock`` low after 64 ``div4`` cycles without a
+       reference toggle, sets loss of lock and the sticky reference-lost bit, and holds the
+       sequencer in bias until the reference returns; it then tracks at the band in use, or
+       searches where no band has tracked yet (``rtl/control.sv``, ``doc/control.rst``).
+     - ``logic`` bench cases ``reference_stops_in_lock_n16`` and ``_n12`` (lock falls 67 ``div4``
+       cycles after the last edge; relock at the same band 225 and 147 reference cycles after the
+       reference returns), ``reference_stops_in_search`` and ``every_band_too_slow``; own row
+       ``reference_lost_drop`` 67 against at most 68 (64 counted, two synchroniser stages, a
+       compare stage and one for a missed first stage). Logic bench, commit c083ec4 and the sign-off run of commit 77165bf.
+   * - Q5
+     - One ``phase_ok`` miss 60 cycles into qualification gave lock 3.766 us after reset release;
+       a 4-miss burst in lock kept ``lock`` low for 1.89 us and swept the band 11, 16, 8, 12, 10, 11
+       with ``clk_out`` between 3.499 and 4.835 GHz under live lanes.
+     - serious
+     - A miss in qualification, a count off by more than one, or a loss of lock returns to
+       tracking with injection off at the band in use; only a tracking timeout, a count more than
+       32 from 8N (beyond any band's fine range in the three parameter files, widest 29.7 counts)
+       or a CTRL or BAND write runs the search.
+     - ``logic`` bench cases ``phase_ok_burst`` (relock 116 cycles, 0.464 us, after the burst at
+       band 11, ``clk_out`` 3.997 to 4.003 GHz), ``phase_ok_miss_in_qualification`` (lock 2.258 us
+       after reset release), counts two and 34 high in lock and in qualification; own row
+       ``relock_after_burst`` 116 against at most 400 cycles (tracking limit 300, injection settle
+       32, qualification 64, read-back 4). The planted fault
+       ``tests/faults/logic_loss_of_lock_searches.patch`` (a loss of lock searches from code 16
+       again) fails the logic bench in two cases. Logic bench, commit c083ec4 and the sign-off run of commit 77165bf.
+   * - Q6
+     - At ss, N = 12, 281.25 MHz tracking took 197 of its 200 cycles; with the ``phase_ok``
+       window's early edge at 20 ps six timeouts followed, each re-running the same search, and the
+       IP never locked in 10.7 us with neither band fail nor loss of lock set.
+     - serious
+     - Tracking limit 300 cycles (the plan's Start-up table says 200: the limit was lengthened, one
+       of the fixes the review named), a sticky tracking-timeout bit, and the lock-time budget
+       recomputed: 728 cycles, 2.91 us at 250 MHz, 734 cycles (2.94 us) with the reset
+       synchroniser and an N = 12 CTRL write; 631 cycles (2.52 us) with the worst measured
+       tracking time.
+     - ``logic`` bench cases ``tracking_*`` over the three parameter files, both ratios, both
+       reference ends and the window at 20 and 30 ps (worst 203 cycles at ss, N = 12,
+       281.25 MHz, 20 ps) and ``tracking_timeout`` (bit set, search rerun, lock); own row
+       ``tracking_share`` 0.677 against at most 0.75. Logic bench, commit c083ec4 and the sign-off run of commit 77165bf.
+   * - Q7
+     - On a ratio write the ``ratio16`` pin changed one reference cycle before ``lock`` and
+       ``inj_en`` dropped, so the divider ran at the new ratio with injection on and lock high.
+     - minor
+     - ``ratio16`` is a flop that changes on the same edge as ``lock`` and ``inj_en``.
+     - ``logic`` bench case ``ratio_write_in_lock`` (all three change at cycle 489). Logic bench,
+       commit c083ec4 and the sign-off run of commit 77165bf.
+   * - Q8
+     - ``linearity()`` counted the ratios of doubled to single kicks and never limited them (a
+       ratio of -1 still gave a figure); only the ramps were checked, though ``sharp_a`` has the
+       largest impulse sensitivity (4.11 ps/fC rms against 3.76 on ``ramp_a`` at tt), and
+       ``seb_a``, ``seb_b`` were held but not sensed, so the noise of the ``Nsecond_*`` devices was
+       zero by construction.
+     - medium
+     - Kicks of twice the charge on ``lat_a`` and ``sharp_a`` at every phase and on the ramps at
+       every other phase, each one period after its small kick; a ratio more than 20% from one, or
+       a checked node without a ratio, fails the estimate (for a delay a q + b q^2 a ratio of 1.2
+       puts the small kick's sensitivity a quarter off). ``seb_a`` is kicked and sensed, ``seb_b``
+       mirrored half a period later. Making the check able to fail showed five faults of the
+       estimate itself, each fixed (edges read by their own time, settled edges only, larger kicks
+       at the same phase, smooth charge steps through 1 aF instead of piecewise-linear currents, a
+       1.5 ps step at ff with a 5 fs edge-scatter check); note Impulse-sensitivity linearity check
+       that could not fail.
+     - ``noise`` bench at ss, ff and tt, commit 8c7c05a: worst ratios 1.081, 0.934 and 0.933 (all
+       on ``lat_a``); the ``model`` bench prints ``rj_linearity_worst_ratio`` (1.076, 1.066 and 0.929
+       at ss, ff and tt, same commit). Tests in ``tests/test_noise.py``: a quadratic or wrong-sign
+       kick response fails the estimate, scattered edges fail it.
+   * - Q9
+     - ``doc/noise.rst`` described the oscillator before it was scaled by four (4.40, 5.95 and
+       4.51 ps) while the sign-off printed 2.79, 2.35 and 2.71 ps.
+     - medium
+     - The document's results rewritten from one run of the noise bench at ss, ff and tt, with
+       the estimate at ten times every device's flicker coefficients as a sensitivity, since the
+       kit's model cards set no noise parameters.
+     - ``noise`` bench, commit 8c7c05a: 2.80, 2.31 and 2.69 ps at tt, ss and ff; free core
+       -83.6, -81.8 and -84.6 dBc/Hz at 1 MHz; flicker ten times: 2.88 ps at tt.
+
+Review of the amended plan: tracking limit and two-run loop bench
+-----------------------------------------------------------------
+
+Two changes of the architecture plan came with Q2, Q3 and Q6: the tracking limit of 300 cycles
+instead of the Start-up table's 200, with the new status bits and watchdog, and the ``loop`` bench
+as a lock run and a step run side by side from the model's settled filter instead of one whole
+run. They were reviewed after they were built, against the specification and the plan only, by
+hand calculation, without the code or a simulator; the outcomes were then read against
+``rtl/control.sv`` and the bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The preset filter start can hide a loop that does not settle: with a tracking time
+       constant of 60 cycles a 22-cycle lock run sees 1.1 time constants. A transistor loop whose
+       static offset were 4 ps instead of 2 would settle at 5.5 ps of deterministic jitter but
+       read 4.93 ps over cycles 13 to 20, and the start state comes from the model alone, while
+       the transistors settle 0.7 to 4.9 ps from the model's lock point (Q2).
+     - serious
+     - Open. The bench's settle rule bounds the drift of ``vctrl`` over the measured cycles to
+       0.5 ps of detuning a cycle (0.04, 0.03 and 0.31 ps at tt, ss and ff), which does not
+       exclude the case. Proposed: the specification's two-run form (a settling run with a
+       behavioural oscillator and dividers, then ten transistor cycles from its end state) or a
+       lock run of about three time constants; neither fits the single-run limit yet.
+     - Pending row ``review_loop_settling``.
+   * - V2
+     - The lock-time budget of 734 cycles against 750 at 250 MHz leaves no room for a
+       ``phase_ok`` miss in qualification: a miss in the last qualification cycle after the worst
+       measured tracking (203 cycles) gives 749 cycles (2.996 us), and one retry at the 300-cycle
+       limit 846 cycles (3.38 us).
+     - medium
+     - Open. The ``lock_time`` row is met (1.93, 2.13 and 1.90 us, model bench, no retry). Proposed:
+       a limit of 272 cycles (203 / 0.75), retries counted in the model bench's lock time, or a
+       shorter tracking time.
+     - Pending row ``review_lock_retry``.
+   * - V3
+     - The watchdog's crossing: the review supposed that the returning reference clears the
+       watchdog's flag at once, so that ``lock`` pulses high for 2 to 5 ns before the frozen lock
+       flop clears, that the open count window reads about 60 counts too many and starts a
+       search, and that tracking restarts from a railed ``vctrl``.
+     - medium
+     - No change: as built the flag stays set until the reference domain answers with
+       ``reference_held``, which rises on the same reference edge on which the lock flop clears,
+       and the flag falls two ``div4`` edges later (``rtl/control.sv``, read); the sequencer
+       restarts from bias, whose wait clamps ``vctrl`` to mid-window before tracking
+       (``doc/control.rst``); loss of lock is set where the IP was locked.
+     - ``logic`` bench cases ``reference_stops_in_lock_n16`` and ``_n12``: tracking at the band in
+       use 20 cycles after the reference returns, no search (sign-off run of commit 77165bf).
+       Whether ``lock`` glitches is not checked by a case.
+   * - V4
+     - The count outside a band's reach (more than 32 counts from 8N) never fires for the drift
+       of 2.7 codes against a fine range of 2.5 codes (about 17 counts beyond the band edge),
+       so such a drift relocks through a loss of lock and a 300-cycle tracking timeout, about
+       1028 cycles (4.1 us), and the timeout bit names the wrong cause.
+     - minor
+     - Open, tied to ``drift_lock`` (unmet). Proposed: after a count miss, a count with
+       ``hold_high`` or ``hold_low`` as in the end-code check, searching where the clamped count
+       cannot reach 8N.
+     - Pending row ``review_band_reach``.
+   * - V5
+     - The status register: band fail not sticky, no clearing rule, a lost reference that leaves
+       loss of lock clear, nine states in three bits, no bit for the planned window-end flag.
+     - minor
+     - No change: as built band fail, loss of lock, tracking timeout and reference lost are
+       sticky and cleared by writing a one (``doc/control.rst``, register table); the end-code
+       check reads as search in the state field; the window-end comparators are not built.
+     - ``logic`` bench cases on the sticky bits (sign-off run of commit 77165bf).

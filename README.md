@@ -24,30 +24,31 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
 estimated wire loads) or from the sampled model whose parameters come from schematic block runs at
 the same corner; nothing is extracted from a layout. Unless named otherwise, the run is the whole
-sign-off, `signoff run signoff/tyrinjectclock.toml`, on a clean clone of commit 0404c39 (verdict
-`SIGNOFF OPEN`, every failing item standing in `signoff/pending`; 33 minutes and 158 CPU-minutes
-on 8 cores, part of it beside three other simulations). The clean-clone run of commit 56ca0b3,
-alone on the machine, gave the same figures in 25 minutes and 136 CPU-minutes, inside the 150 that
-the project allows (`doc/design_review.rst`, L5).
+sign-off, `signoff run signoff/tyrinjectclock.toml`, in `bash .ci/run` on a clean clone of commit
+77165bf with an empty HOME (verdict `SIGNOFF OPEN`, every failing item standing in
+`signoff/pending`; 21.4 minutes and 116 CPU-minutes on 8 cores, inside the 150 CPU-minutes and
+30 minutes that the project allows; each corner's `loop` bench, two whole-loop runs side by
+side, took 14.0 to 14.2 minutes).
 
 | row | limit | figure | where | from | run |
 |---|---|---|---|---|---|
 | oscillator lowest frequency | at most 2.8 GHz | 2.61 GHz | ff, 125 C | schematic | `osc` bench |
 | oscillator highest frequency | at least 4.8 GHz | 5.22 GHz | ss, -40 C | schematic | `osc` bench |
-| band overlap | at least 1/3 step | 1.25 steps | ss, 125 C | schematic | `osc` bench |
+| band overlap | at least 1/3 step | 1.27 steps | ss, 125 C | schematic | `osc` bench |
 | band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 1.01 steps | ss | schematic | `osc` bench |
 | slope-enhancement ratio at 4.0 GHz | at least 3 | 23.1 (tt), 16.1 (ss), 29.7 (ff) | every corner | schematic | `osc` bench |
-| lock from a 60 ps early start | locked | locked in 2 cycles (tt), 4 cycles (ss), 2 cycles (ff) | every corner | schematic | `loop` bench, 20 cycles before the step |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 2.86 ps (tt), 3.07 ps (ss), 1.57 ps (ff) | every corner | schematic | `loop` bench, cycles 11 to 18 |
-| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -39.0 dBc (tt), -40.7 dBc (ss), -51.9 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
-| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, cycles 11 to 18 |
+| lock from a 60 ps early start | locked | locked in 2 cycles (tt), 3 cycles (ss), 2 cycles (ff) | every corner | schematic | `loop` bench, lock run of 22 cycles from the model's settled filter |
+| deterministic jitter at 4.0 GHz | at most 5 ps | 3.01 ps (tt), 4.27 ps (ss), 1.75 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
+| reference spur at 4.0 GHz | at most -30 dBc (stretch -35, missed at ss) | -37.6 dBc (tt), -34.4 dBc (ss), -42.5 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
+| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, cycles 13 to 20 |
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
-| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.79 ps (tt), 2.35 ps (ss), 2.71 ps (ff) | every corner | model, an estimate | `model` bench |
+| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.77 ps (tt), 2.34 ps (ss), 2.65 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
-| model against transistors on a 20 ps step | at most 20% | 6.4% (tt), 2.0% (ss), 11.4% (ff) | every corner | model and schematic | `loop` bench, step after cycle 20 (below) |
+| model against transistors on a 20 ps step | at most 20% | 2.67% (tt), 6.16% (ss), 4.36% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
+| first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.034 (tt), 0.047 (ss), 0.053 (ff, unmet after three attempts) | every corner | model and schematic | `loop` bench, step run (below) |
 | logic bench failures | 0 | 0 of 60 cases | tt | logic and model | `logic` bench |
 | lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench |
-| relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt | logic and model | `logic` bench |
+| relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt parameters | logic and model | `logic` bench |
 | worst tracking time as a share of its 300-cycle limit (own row) | at most 0.75 | 0.677 (203 cycles, ss, N = 12, 281.25 MHz, window edge 20 ps) | every corner's parameters, both ratios and reference ends, window 20 and 30 ps | logic and model | `logic` bench |
 | outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
@@ -57,11 +58,20 @@ the project allows (`doc/design_review.rst`, L5).
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
-taken against its own error before the step, as a share of the step. The step is applied in the
-lock run itself, to the reference edges from cycle 20 on, once the loop has held lock for the
-judged cycles, and the run goes on for 8 more cycles. The model runs at the same code. Its
-parameters (tuning, injection characteristic, detector zero and window, pump, window voltages and
-filter) are measured by the same `loop` bench at the same corner (`doc/notes/loop-step-run.md`).
+taken against its own error before the step, as a share of the step. The `loop` bench makes two
+whole transistor runs side by side, each from the loop filter preset to the settled state that
+the model predicts at the run's code and corner: the lock run, 22 reference cycles from a 60 ps
+early start, which gives the lock verdict, jitter, spur and power, and the step run, which moves
+the reference 20 ps late after 6 cycles and 4 ps more 12 cycles later. At the 4 ps step, about
+half the injection pulse, the first-cycle correction 1 - e1/e0 of transistors and model is
+compared (own row `first_cycle_correction_diff`, at most 0.05), which sees the injection's slope
+at the lock point that the 20 ps step averages away (`doc/design_review.rst`, Q3). The model
+runs at the same code through the same sequence, its parameters (tuning, injection
+characteristic, detector zero and window, pump, window voltages and filter) measured by the same
+`loop` bench at the same corner (`doc/notes/loop-settled-start.md`). Every whole-loop and model
+deck drives its edges from sources without breakpoints through the bench's own buffers, with no
+extracted kit cell and no `cshunt` (`doc/notes/loop-simulation-time.md`,
+`doc/notes/model-deck-sources.md`).
 
 The random jitter is an estimate: the oscillator's impulse sensitivity from charge kicks in one
 transient, `.noise` at the bias points of the cycle for each device (BSIM-CMG's default noise
@@ -89,9 +99,15 @@ With every device's flicker coefficients ten times the BSIM-CMG defaults the est
 
 The control logic starts the IP from reset: bias, band search with `vctrl` held mid-window, tracking
 with injection off, injection on, lock qualification, and loss-of-lock detection
-(`doc/control.rst`). Its bench closes the logic in Icarus around the model under cocotb, with 31
-cases, among them a search where no code passes, a dead oscillator, window edges jittered onto the
-`div4` edge and `phase_ok` bursts; every case passes and no output is unknown after reset.
+(`doc/control.rst`). A `phase_ok` miss in qualification or a loss of lock returns to tracking at
+the band in use; only a tracking timeout (300 cycles), a count beyond the band's reach or a CTRL
+or BAND write runs the search again. A watchdog in the `div4` domain drops `lock` 64 `div4`
+cycles after the reference stops, sets the sticky reference-lost bit and holds the sequencer in
+bias until the reference returns. Its bench closes the logic in Icarus around the model under
+cocotb, with 60 cases, among them a search where no code passes, a dead oscillator, window edges
+jittered onto the `div4` edge, `phase_ok` bursts, a stopped reference, a tracking timeout and
+tracking at every corner's parameters, both ratios, both reference ends and the window's edge at
+20 and 30 ps; every case passes and no output is unknown after reset.
 
 `make model MODE=16` and `make model MODE=12` run the model from cold start at tt with the logic
 in the loop and overlay the transistors' step response from the `loop` bench of the sign-off run
@@ -99,8 +115,8 @@ above (`tests/cases/step_response_tt.csv`, N = 16; no transistor step run exists
 
 ![model start-up and step](doc/plots/model_start_n16.png)
 
-The lock transient at tt of the `loop` bench in the same sign-off run (the 20 reference cycles
-before the step, the reference 60 ps early; the picture is written by `benches/loop.py`):
+The lock transient at tt of the `loop` bench in the same sign-off run (the 22 reference cycles
+of the lock run from the model's settled filter, the reference 60 ps early; the picture is written by `benches/loop.py`):
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -110,8 +126,9 @@ except the top one):
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
-At tt the transistor loop locks with the pulse 5.5 ps before the ramp start (`tphi_ps`), 10.5 ps
-after the foot of D(t_phi) (`foot_distance_ps`).
+At tt the transistor loop locks with the pulse 5.1 ps before the ramp start (`tphi_ps`), 10.9 ps
+after the foot of D(t_phi) (`foot_distance_ps`), with a mean detector error of -2.06 ps against
+the model's settled 0.09 ps (`phase_error_ps`, `model_phase_error_ps`).
 
 The temperature drift after lock does not hold (`drift_lock`, unmet after three attempts,
 `doc/notes/model-drift.md`), and
