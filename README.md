@@ -39,7 +39,7 @@ side, took 14.0 to 14.2 minutes).
 | slope-enhancement ratio at 4.0 GHz | at least 3 | 23.1 (tt), 16.1 (ss), 29.7 (ff) | every corner | schematic | `osc` bench |
 | lock from a 60 ps early start | locked | locked in 2 cycles (tt), 3 cycles (ss), 2 cycles (ff) | every corner | schematic | `loop` bench, lock run of 22 cycles from the model's settled filter |
 | deterministic jitter at 4.0 GHz | at most 5 ps | 3.01 ps (tt), 4.27 ps (ss), 1.75 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
-| reference spur at 4.0 GHz | at most -30 dBc (stretch -35, missed at ss) | -37.6 dBc (tt), -34.4 dBc (ss), -42.5 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
+| reference spur at 4.0 GHz | at most -30 dBc (stretch -35, missed at ss: `signoff/pending`) | -37.6 dBc (tt), -34.4 dBc (ss), -42.5 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
 | power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, cycles 13 to 20 |
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
 | random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.77 ps (tt), 2.34 ps (ss), 2.65 ps (ff) | every corner | model, an estimate | `model` bench |
