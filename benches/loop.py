@@ -17,7 +17,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tyrinjectclock import blocks, measure, model, ngspice, tuning  # noqa: E402
 from tyrinjectclock.sources import Clock, Edges  # noqa: E402
-from benches.reference import gated_line  # noqa: E402
 
 RATIOS = (12, 16)
 REFERENCES_MHZ = (250.0, 281.25)
@@ -314,7 +313,7 @@ def reference_clock(first_rise, steps=()):
 
 
 def reference_line(reference, vdd):
-    return gated_line(reference, "reference", "reference", vdd)
+    return reference.gated_source("reference", "reference", vdd)
 
 
 def plot(rows, corner, path):

@@ -15,7 +15,6 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.reference import gated_line  # noqa: E402
 from tyrinjectclock.sources import Clock  # noqa: E402
 
 PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7"
@@ -80,7 +79,7 @@ def deck(args):
     reference = Clock(args.fref, first, edge=20e-12)
     node = "ref_src" if transistors else "ref_in"
     lines += ["Vdd vdd 0 {vdd}",
-              gated_line(reference, "ref", node, corner["vdd"])]
+              reference.gated_source("ref", node, corner["vdd"])]
     if transistors:
         lines.append("xref_drive ref_src ref_in vdd 0 bench_buffer")
     lines += [code_sources(args.band),

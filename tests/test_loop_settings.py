@@ -89,7 +89,7 @@ def test_reference_follows_the_setting(monkeypatch):
 
 
 def test_reference_is_low_before_its_first_edge(bench):
-    from benches.reference import GATE_WIDTH
+    from tyrinjectclock.sources import GATE_WIDTH
     from tyrinjectclock import measure
 
     clock = bench.reference_clock(9e-9)

@@ -16,6 +16,9 @@ EDGE_SPAN = 2 * math.atanh(0.8)
 # width of a phase step against the period; the step is centred a quarter period before its
 # rising edge, where the squared sine is flat at either rail
 STEP_WIDTH = 1 / 40
+# width of the tanh gate that holds a gated clock low before its first edge, far shorter than
+# half a low phase
+GATE_WIDTH = 20e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -90,6 +93,14 @@ class Clock:
     def source(self, name, node, vdd):
         """A B-source line driving node between 0 and vdd volts."""
         return f"b{name} {node} 0 v={self.expression(vdd)}"
+
+    def gated_source(self, name, node, vdd):
+        """A B-source line like source, held at 0 until half its low phase before the first
+        rising edge by a smooth gate, so that no earlier edge reaches the circuit and the source
+        has no breakpoint."""
+        gate = self.first_rise - (1 - self.duty) * self.period / 2
+        return (f"b{name} {node} 0 v=0.5*(1+tanh((time{-gate:+.12e})/{GATE_WIDTH:.6e}))"
+                f"*({self.expression(vdd)})")
 
 
 @dataclasses.dataclass(frozen=True)
