@@ -10,11 +10,13 @@ vmid vmid 0 0.325
 vhigh vhigh 0 0.45
 iicp icp 0 10u
 
-* one case a run: both edges at edge_at, the divided one skew_ps late, and the clear from clear_at
-.param edge_at=0.5985n clear_at=1.1n locked=1
+* one case a run: both edges at edge_at, the divided one skew_ps late, and the clear from clear_at.
+* The reference latch is set by a pulse of set_ps between the ramps' middles; the model's detector
+* deck uses 20 ps, since at ss with doubled wire loads the reference latch misses 9 ps
+.param edge_at=0.5985n clear_at=1.1n locked=1 set_ps=9
 vref refsrc 0 pulse(0 {vdd} 0 0.003n 0.003n {clear_at-3p} 4.0n)
 xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R
-vps pulsesrc 0 pulse({vdd} 0 {edge_at} 0.003n 0.003n 0.009n 4.0n)
+vps pulsesrc 0 pulse({vdd} 0 {edge_at} 0.003n 0.003n {set_ps*1p} 4.0n)
 xps 0 vdd pulsesrc set_ref INVx1_ASAP7_75t_R
 vds divsrc 0 pulse({vdd} 0 {edge_at+skew_ps*1p} 0.003n 0.003n {clear_at-0.203n-edge_at-skew_ps*1p} 4.0n)
 xds 0 vdd divsrc set_div INVx1_ASAP7_75t_R
@@ -25,13 +27,26 @@ xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
 xcp up upb dn dnb 0 0 0 0 icp vlow vmid vhigh vcp vdd 0 charge_pump
 vmeas vcp vctrl 0
 xlf vctrl 0 loop_filter
-xokl 0 vdd phase_ok phase_ok_load INVx1_ASAP7_75t_R
+
+* the route to the logic's input, and wire loads on the bench's own nets
+Rroute_ok phase_ok ok_route {200*rscale}
+Croute_ok ok_route 0 {0.5f*cscale}
+xokl 0 vdd ok_route phase_ok_load INVx1_ASAP7_75t_R
+Cw_clr clr 0 {cwire}
+Cw_ref_edge ref_edge 0 {cwire}
+Cw_div_edge div_edge 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_phase_ok phase_ok 0 {cwire}
+Cw_vctrl vctrl 0 {cwire}
 .ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={vdd} v(xldiv.qb)={vdd} v(xpfd.u_qb)={vdd} v(xpfd.d_qb)={vdd}
 
-* locked runs start the phase_ok samplers as after a locked cycle, and cold runs start them
+* locked runs start the held phase_ok flop as after a locked cycle, and cold runs start it
 * from the operating point
 .if (locked == 1)
-.ic v(xpfd.late)={vdd} v(xpfd.fl_s1)=0 v(xpfd.early)={vdd} v(xpfd.fe_s1)=0 v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
+.ic v(xpfd.ok_q)=0 v(xpfd.fo_s1)={vdd}
 .endif
 .tran 0.5p 1.6n 0 2p
 .options method=trap
@@ -82,6 +97,26 @@ foreach case z0 p5 m5 p20 m20 p40 m40 p200 m200
     meas tran set_pulse trig v(set_ref) val=half rise=1 targ v(set_ref) val=half fall=1 from=0.3n
     let set_pulse_ps = set_pulse * 1e12
     echo "set_pulse_ps = $&set_pulse_ps"
+
+    * the reset pulse: how long both pump switches' gates are past half the supply with both
+    * edges together, and how far each gate swings towards its rail in that time
+    meas tran reset_up trig v(upb) val=half fall=1 td=0.3n targ v(upb) val=half rise=1 td=0.3n
+    meas tran reset_dn trig v(dn) val=half rise=1 td=0.3n targ v(dn) val=half fall=1 td=0.3n
+    meas tran upb_low min v(upb) from=0.3n to=1.05n
+    meas tran dn_high max v(dn) from=0.3n to=1.05n
+    let reset_pulse_up_ps = reset_up * 1e12
+    let reset_pulse_dn_ps = reset_dn * 1e12
+    let reset_pulse_ps = reset_pulse_up_ps
+    if reset_pulse_dn_ps > reset_pulse_up_ps
+      let reset_pulse_ps = reset_pulse_dn_ps
+    end
+    let reset_swing_up_pct = 100 * (vsup - upb_low) / vsup
+    let reset_swing_dn_pct = 100 * dn_high / vsup
+    echo "reset_pulse_up_ps = $&reset_pulse_up_ps"
+    echo "reset_pulse_dn_ps = $&reset_pulse_dn_ps"
+    echo "reset_pulse_ps = $&reset_pulse_ps"
+    echo "reset_swing_up_pct = $&reset_swing_up_pct"
+    echo "reset_swing_dn_pct = $&reset_swing_dn_pct"
     let zero_width = up_minus_dn_ps
     let zero_skew = input_skew_ps
     foreach copy z0 z1 z2 z3 z4
@@ -139,9 +174,9 @@ foreach side late early
     let skew = sign * size
     alterparam skew_ps = $&skew
     reset
-    tran 0.5p 0.7n 0 2p
+    tran 0.5p 0.8n 0 2p
     meas tran vcold find v(vdd) at=0.1n
-    meas tran ok_cold find v(phase_ok) at=0.68n
+    meas tran ok_cold find v(phase_ok) at=0.78n
     let passed = ok_cold gt vcold / 2
 
     * 20 ps must read 1 and 30 ps must read 0 from a cold start. Otherwise the halvings move
