@@ -28,15 +28,15 @@ Nust_b u_m ref_w vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270
 Nurs u_qb rstb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: beats the keeper
 Nuq_n u_q u_qb vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: drives the 16-fin up driver and the reset nand
 Nuq_p u_q u_qb vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: drives the 16-fin up driver and the reset nand
-Nuk_n u_qb u_q vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper
-Nuk_p u_qb u_q vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: weak, set overrides it
+Nuk_n u_qb u_q vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm keeper: weak, the reset overrides it
+Nuk_p u_qb u_q vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 20 nm: the latch powers up clear, the set stack overrides it
 Ndst_a d_qb div_f d_m vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ sets on the rising edge
 Ndst_b d_m div_w vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ open for the set window only
 Ndrs d_qb rstb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: beats the keeper
 Ndq_n d_q d_qb vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: same as the up side
 Ndq_p d_q d_qb vdd vdd pmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: same as the up side
-Ndk_n d_qb d_q vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper
-Ndk_p d_qb d_q vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: weak, set overrides it
+Ndk_n d_qb d_q vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm keeper: weak, the reset overrides it
+Ndk_p d_qb d_q vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 20 nm: the latch powers up clear, the set stack overrides it
 Nrsn_na rstb u_q rsn_m vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ slvt, 4 fins in series: drives both reset gates, no delay stage
 Nrsn_nb rsn_m d_q vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ slvt, 4 fins in series: drives both reset gates, no delay stage
 Nrsn_pa rstb u_q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: the release, after the pulse has ended
@@ -64,7 +64,7 @@ Nfocd_p fo_cd fo_cb vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=
 Nfomt_n ok_n fo_cb fo_m1 vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
 Nfomt_p ok_n fo_cd fo_m1 vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
 Nfomi_n fo_m2 fo_m1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
-Nfomi_p fo_m2 fo_m1 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ held, master
+Nfomi_p fo_m2 fo_m1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: the held master powers up with fo_m2 high
 Nfomf_pa fo_mp fo_m2 vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nfomf_pb fo_m1 fo_cb fo_mp vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
 Nfomf_na fo_m1 fo_cd fo_mn vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ master hold
@@ -139,10 +139,10 @@ Neqa_n early_x ema vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=10
 Neqa_p early_x ema vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ same load as the other side
 Neqb_n early emb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time when the second input won
 Neqb_p early emb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ in time when the second input won
-Npd0_n pre_d0 ok_ck vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: precharge after the held flop closes
-Npd0_p pre_d0 ok_ck vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: precharge after the held flop closes
-Npd1_n pre_d1 pre_d0 vss vss nmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: precharge after the held flop closes
-Npd1_p pre_d1 pre_d0 vdd vdd pmos_rvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: precharge after the held flop closes
+Npd0_n pre_d0 ok_ck vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ lvt, 40 nm: precharge after the held flop closes, defined at power-up
+Npd0_p pre_d0 ok_ck vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ lvt, 40 nm: precharge after the held flop closes, defined at power-up
+Npd1_n pre_d1 pre_d0 vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ lvt, 40 nm: precharge after the held flop closes, defined at power-up
+Npd1_p pre_d1 pre_d0 vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ lvt, 40 nm: precharge after the held flop closes, defined at power-up
 Npre_na pre_b ref_sb pre_m vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ precharge while the reference is low
 Npre_nb pre_m pre_d1 vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ precharge while the reference is low
 Npre_pa pre_b ref_sb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ released by the reference edge
