@@ -65,6 +65,7 @@ BENCHES = [
         ("window_ps_late", None, None),
         ("window_ps_early", None, None),
         ("set_pulse_ps", None, None),
+        ("reset_pulse_ps", None, None),
     ]),
     ("pump", ("charge_pump", "loop_filter"), (), [
         ("cp_mismatch_inj0_max_pct", None, None),

@@ -11,8 +11,9 @@ vhigh vhigh 0 0.45
 iicp icp 0 10u
 
 * one case a run: both edges at edge_at, the divided one skew_ps late, and the clear from clear_at.
-* The reference latch is set by a pulse of set_ps between the ramps' middles; the model's detector
-* deck uses 20 ps, since at ss with doubled wire loads the reference latch misses 9 ps
+* The reference latch is set by a pulse whose flat part is set_ps between 3 ps ramps; the
+* model's detector deck uses 20 ps, since at ss with doubled wire loads the reference latch
+* misses 9 ps
 .param edge_at=0.5985n clear_at=1.1n locked=1 set_ps=9
 vref refsrc 0 pulse(0 {vdd} 0 0.003n 0.003n {clear_at-3p} 4.0n)
 xclr 0 vdd refsrc clr INVx1_ASAP7_75t_R

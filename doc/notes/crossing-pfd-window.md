@@ -1,34 +1,29 @@
 # pfd: phase_ok window at the crossings
 
-The phase detector's `phase_ok` window, which must lie between 20 and 30 ps, leaves that range at
-every crossing, so `pfd_ok` reads 0 in all four cases (`make crossings`, schematic). The pump charge
-keeps the sign of the error at 5, 20, 40 and 200 ps either way in every case, and the width
-difference follows the skew within 4 ps.
+## With the arbiter window
 
-| case | run | +/-20 ps, cold | +/-30 ps, cold | +/-20 ps, locked | +/-40 ps, locked |
-|---|---|---|---|---|---|
-| ss, 0.665 V, -40 C | `signoff sim` | 1 | **1** | 1 | 0 |
-| ff, 0.665 V, 125 C | `signoff sim` | **0** | 0 | **0** | 0 |
-| ss, 125 C, R and C x0.85 | ngspice on signoff's ss deck | **0** | 0 | **0** | 0 |
-| ff, -40 C, R and C x1.15 | ngspice on signoff's ff deck | 1 | **1** | 1 | **1** |
+`python3 benches/crossings.py --bench pfd`, each case through `signoff sim` of the `pfd` bench,
+schematic, commit ecab4c7 (4.2 CPU-minutes). `pfd_ok` reads 1 and both window edges lie within 20 to
+30 ps in all four cases:
 
-Each entry is `phase_ok` after the case, from a cold start or from the samplers preset to a
-locked cycle, and the bold ones are wrong. The window is beyond 30 ps at ss and cold, beyond
-40 ps with fast devices and slow passives, and under 20 ps in the other two cases. The bench
-halves 20 to 30 ps for each edge, so its printed edges of 29.4 and 20.6 ps only say that the edge
-lies outside that range.
+| case | late edge | early edge | +/-20 ps, cold | +/-30 ps, cold | reset pulse | CPU |
+|---|---|---|---|---|---|---|
+| ss, 0.665 V, -40 C | 28.1 ps | 28.1 ps | 1 | 0 | 22.0 ps | 53 s |
+| ff, 0.665 V, 125 C | 21.9 ps | 21.9 ps | 1 | 0 | 18.2 ps | 76 s |
+| ss, 125 C, R and C x0.85 | 21.9 ps | 20.6 ps | 1 | 0 | 27.1 ps | 60 s |
+| ff, -40 C, R and C x1.15 | 29.4 ps | 29.4 ps | 1 | 0 | 14.4 ps | 61 s |
 
-A window edge is the RC path's delay less the inverter chain's delay and the flop's setup time.
-The ideal RC scales with rscale times cscale and not with the devices, and the chain and the flop
-scale with the devices, temperature and supply. The design balances the two over the three
-corners, where the passives spread with the devices (24.4 to 26.9 ps). Crossed passives move the
-RC delay against the chain by a factor of about 1.8, and the temperature crossings move the chain
-alone, so the window leaves its range on both sides.
+The window is the resistor difference times the off device's capacitance (note pfd: phase_ok
+window), so the crossed passives move it by their 15% and the temperature crossings by what the
+device capacitance and the corner's resistors give. The edges of the passive crossings lie 0.6 ps
+inside the range, at the halvings' resolution of 1.25 ps.
 
-## Fix
+## The earlier window
 
-A redesign took the window from a resistor and the overlap capacitance of an off device, in two
-matched paths read by an arbiter, so that the devices' delays cancel. At commit 03d0095
-`pfd_ok` read 1 and both edges lay within 20 to 30 ps in all four cases, but the change was not
-landed, since the `model` and `loop` benches at ff failed with it in the clean-clone sign-off of
-commit 00dcd09 (pfd: phase_ok window). The crossing stays pending.
+The window was the difference of an RC delay and a chain of five rvt inverters and left 20 to
+30 ps in every case (`make crossings`, schematic, before commit 7c3cdee): beyond 30 ps at ss and
+-40 C, beyond 40 ps at ff with R and C x1.15, under 20 ps at ff, 125 C and 0.665 V and at ss with
+R and C x0.85. The ideal RC scales with `rscale` times `cscale` and not with the devices, and the
+chain and the flop scale with the devices, temperature and supply, so the crossed passives and the
+temperature crossings moved the two delays apart. The pump charge kept the sign of the error in
+every case.

@@ -26,3 +26,6 @@ and `dnb` an inverter on `dn`, so each pump switch closes before its dummy opens
 is +0.04 fC at tt, -0.08 fC at ss and +0.10 fC at ff (about 1, -2 and 2.5 ps of phase), and UP minus DN
 width is 1.2, -1.8 and 3.2 ps. The bench presets the edge latches and the detector latches cleared with
 `.ic`, since the operating point could start them set.
+
+The reset's two delay inverters, the dn driver and its transmission gate, and the three sampler
+flops have since been replaced (notes pfd: short reset pulse and pfd: phase_ok window).

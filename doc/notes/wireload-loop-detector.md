@@ -50,8 +50,10 @@ only inside the cells and `signoff sim` refused it. Its deck now loads its own n
 ## Fix
 
 A rebuilt `phase_ok` window that no longer depends on device delays held 20 to 30 ps in the `pfd`
-bench at tt and ff with doubled wire loads, but was not landed (pfd: phase_ok window). The loop
-rows stay in `signoff/pending` as `wireload_ROW` until `make wireload` is run again.
+bench at tt and ff with doubled wire loads, but was not landed at first (pfd: phase_ok window). It
+landed with commit ecab4c7, where the `pfd` bench with doubled wire loads gave 29.4 ps at ss (with
+20 ps set pulses) and 23.1 ps at ff on both sides. The loop rows stay in `signoff/pending` as
+`wireload_ROW` until `make wireload` is run again.
 
 The detector deck of the model's parameters set both edge latches from 9 ps pulses, narrower
 than any pulse the latches see in the loop, where a retimer's edge sets them. At ss with doubled
