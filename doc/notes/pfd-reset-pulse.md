@@ -71,6 +71,10 @@ decks: sources without breakpoints and the pending list):
 | `phase_ok_early_ps` / `_late_ps` | | 23 / 23 | | 23 / 23 |
 | bench CPU | 225 s | 187 s | 245 s | 207 s |
 
+The same detector measurement run alone at tt (`blocks.detector` on the cells of the ss run with
+a tt header, outside signoff; at ss it gave the bench's 24.34 ps) gave a reset pulse of 17.47 ps
+against 43.40 ps for the long pulse, and the window at 23 ps on both sides.
+
 The pump offset fell with the pulse, by 2.6 times at ss and 2.4 times at ff, and `dj_mismatch`
 still misses its 5 ps at ss; the rest is the pump's mismatch, which its DN trim addresses.
 
