@@ -4,8 +4,8 @@ Nin_p refb ref vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n p
 Nck_n clk refb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: sharp edge into the nand
 Nck_p clk refb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: sharp edge into the nand
 Ndl_n delay refb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slow stage, sets the width
-Ndl_p delay refb vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 40 nm: sets the width
-Nlt_na late delay vss vss nmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: ends the pulse sharply
+Ndl_p delay refb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 20 nm: sets the width against the 6-fin nand
+Nlt_na late delay vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: light load on the slow delay node
 Nlt_nb late holdb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ holds late low when disabled
 Nlt_pa lp holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ enable in the nor
 Nlt_pb late delay lp vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ nor pull-up
@@ -17,10 +17,10 @@ Nkn_a keepn holdb vss vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108
 Nkn_b hold clk keepn vss nmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper on while ref is high
 Nkp_a keepp holdb vdd vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ weak keeper
 Nkp_b hold refb keepp vdd pmos_lvt l=40n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ keeper on while ref is high
-Nna_a pulseb clk sa vss nmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: starts the pulse fast
-Nna_b sa late vss vss nmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: starts the pulse fast
+Nna_a pulseb clk sa vss nmos_slvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: pulseb reaches ground inside the short overlap at ff, also under mismatch
+Nna_b sa late vss vss nmos_slvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: pulseb reaches ground inside the short overlap at ff, also under mismatch
 Npa_a pulseb clk vdd vdd pmos_slvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ nand pull-up
-Npa_b pulseb late vdd vdd pmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ ends the pulse sharply
+Npa_b pulseb late vdd vdd pmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: ends the pulse against the 6-fin nand stack
 Nb1_n pa pulseb vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ taper
 Nb1_p pa pulseb vdd vdd pmos_slvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins: the narrow pulse's start keeps its swing
 Nb2_n pbb pa vss vss nmos_slvt l=20n nfin=5 asej=3.645f adej=3.645f psej=324n pdej=324n $ taper
