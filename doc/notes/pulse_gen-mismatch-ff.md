@@ -69,11 +69,26 @@ deterministic jitter there rose by 0.37 ps and that of the worst seed by 0.56 ps
 still locks on the foot (design review C1). The `loop` bench has not been run on the change, so
 the transistor loop's jitter at ff (1.57 ps before) is not known.
 
-## Not landed
+## Landed after the whole-loop decks were rebuilt
 
-With this change and the other of the pair (the pump's series mirrors and the pulse_gen resize)
-merged, the `model` bench at ff stopped in the pump's 21-copy mismatch run, which found no
-operating point in the UP state with injection on (commit e682609), and the `loop` bench at ff
-stopped on a time step too small at 107 ns at `xdut.xband_dac.gate0` (commit 8493d97), both
-through `signoff sim` on the schematic. The cells went back to their earlier form, and the change
-stays on its own branch as the first design attempt until both ff runs go through.
+With the pump's series mirrors and this change merged, the `model` bench at ff once stopped in the
+pump's mismatch run and the `loop` bench at ff on a time step too small at 107 ns (commits e682609
+and 8493d97), so the change first stayed on its own branch. Both stops came from decks since
+rebuilt without source breakpoints (design notes "Loop simulation time" and "Model decks: sources
+without breakpoints"). On main of commit 93b0e0f with this change alone (branch pulse14, commit
+01c717b, `signoff sim` of each bench, schematic):
+
+| figure | ss | ff |
+|---|---|---|
+| `pulse` bench: injection pulse width, peak | 18.14 ps, 100.6% | 8.77 ps, 100.8% (tt 12.47 ps, 101.2%) |
+| `model` bench: seeds that drop an edge | not run | 0 of 20 |
+| `model` bench: deterministic jitter, nominal / worst seed (`dj_mismatch`) | not run | 2.40 / 6.21 ps, the worst set by the pump offset (16.1 ps) |
+| `model` bench: least foot distance over the seeds | not run | 15.5 ps |
+| `loop` bench: locked, settle cycles | locked, 3 | locked, 2 |
+| `loop` bench: deterministic jitter, spur | 4.01 ps, -34.96 dBc | 2.86 ps, -37.81 dBc |
+| `loop` bench: step agreement, first-cycle correction difference | 6.51%, 0.0485 | 2.32%, 0.070 |
+| `loop` bench: CPU | not read | 1061 s |
+
+Against the sign-off of commit 77165bf the ff loop's jitter rose from 1.75 to 2.86 ps and its spur
+from -42.5 to -37.8 dBc, since the wider pulse raises the detuning at lock, as in the model above.
+The first-cycle correction at ff stays unmet (0.070 against 0.05).
