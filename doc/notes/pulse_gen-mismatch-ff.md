@@ -87,7 +87,7 @@ without breakpoints"). On main of commit 93b0e0f with this change alone (branch 
 | `loop` bench: locked, settle cycles | locked, 3 | locked, 2 |
 | `loop` bench: deterministic jitter, spur | 4.01 ps, -34.96 dBc | 2.86 ps, -37.81 dBc |
 | `loop` bench: step agreement, first-cycle correction difference | 6.51%, 0.0485 | 2.32%, 0.070 |
-| `loop` bench: CPU | not read | 1061 s |
+| `loop` bench: CPU | 1035 s | 1061 s |
 
 Against the sign-off of commit 77165bf the ff loop's jitter rose from 1.75 to 2.86 ps and its spur
 from -42.5 to -37.8 dBc, since the wider pulse raises the detuning at lock, as in the model above.
