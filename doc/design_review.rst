@@ -723,3 +723,129 @@ hand calculation, without the code or a simulator; the outcomes were then read a
        sticky and cleared by writing a one (``doc/control.rst``, register table); the end-code
        check reads as search in the state field; the window-end comparators are not built.
      - ``logic`` bench cases on the sticky bits (sign-off run of commit 77165bf).
+
+
+Review of the corners: pump offset, reset pulse, dummy node, phase_ok window, wire loads
+-----------------------------------------------------------------------------------------
+
+The landed design of commit 93b0e0f was reviewed by reading its netlists and with scratch decks of
+the detector and the pump (K1 to K5); the architecture plan was revised for them in its sections
+Blocks, Injection and the tracking loop, and Budgets. The revised plan was then reviewed against
+the specification alone, by hand calculation, without the netlists or a simulator, while the
+changes were being built (K6 to K11); those outcomes were read against the built cells and their
+runs afterwards. Figures below are from ``signoff sim`` runs of single benches on commit 0c06db6
+(schematic; the model bench's figures are model figures from transistor block runs) unless a
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The pump's static offset is the UP/DN mismatch times the detector's reset pulse. The reset
+       pulse was 44.5 ps at tt, 64.9 ps at ss and 81 ps at ss with doubled wire loads against the
+       plan's 25 ps, and the mismatch 12.5%, 9.2% and 16.3% one sigma plus a slope over the
+       window; together 17.2 and 28.1 ps, which set ``dj_mismatch``.
+     - serious
+     - Detector side, landed: the nand drives the reset devices without the two delay inverters,
+       ``dn`` comes from ``d_q`` through its own inverter and driver (the transmission gate on
+       ``d_qb`` left a 40 ps tail that cut DN short under the short pulse), and the latches, the
+       held flop and the precharge chain have a defined power-up state (note pfd: short reset
+       pulse). Pump side, first attempt not landed: the plan's DN trim from the dummy node
+       (branch trim14, commit 213dc35) gave a worst offset of 1.98 ps at tt, but its mismatch run
+       found no operating point at ss and ff and it absorbs the planted pump fault (note
+       charge_pump: DN trim from the dummy node).
+     - ``pfd`` bench (commit ecab4c7): reset pulse UP/DN 18.4/19.0 ps (tt), 25.5/27.1 ps (ss),
+       13.8/14.4 ps (ff), 31.7/32.4 ps at ss with doubled wire loads, ``pfd_both_signs`` met at
+       every corner. ``model`` bench: ``reset_pulse_ps`` 17.5, 24.3 and 13.1 ps; pump offset 6.9,
+       10.9 and 6.8 ps against 2 (pending ``review_pump_offset``); ``dj_mismatch`` 4.76 (tt),
+       5.13 (ss, unmet) and 4.23 ps (ff); ``foot_distance_mismatch`` 5.08, 16.06 and 20.88 ps,
+       met at every corner.
+   * - K2
+     - The dummy buffer's 20 uA source is smaller than DN minus UP with injection on (about 33 uA
+       at ss and 0.45 V for the nominal copy), so its sink runs dry.
+     - serious
+     - Open on main: it goes with K1's trim, which replaces the buffer; in the attempt the dummy
+       node stayed within 2.4 mV of ``vctrl`` over the window with every seed at tt and the
+       trim's output kept 78 mV of headroom.
+     - ``model`` bench: ``dummy_sink_min_ua`` 0.00 (tt, ff) and 0.01 (ss); pending
+       ``review_dummy_buffer`` and ``review_buffer_headroom``.
+   * - K3
+     - The ``phase_ok`` window is the small difference of an RC delay and a chain of five 1-fin
+       stages, so it leaves 20 to 30 ps with doubled wire loads and at the crossings.
+     - serious
+     - Landed: each sample a precharged symmetric arbiter racing two matched paths, 11.7k and
+       5.85k into the same 240-fin off device, so device delays and setup time drop out (notes
+       pfd: phase_ok window, pfd: phase_ok window at the crossings). The two ff failures that
+       stopped its first landing (no operating point in the model's detector-zero run, the ff
+       loop's drift) came from the cell's undefined power-up state and are gone.
+     - ``pfd`` bench: window edges 24.4/25.6 (tt), 28.1/26.9 (ss), 21.9/21.9 ps (ff); 29.4 ps
+       at ss and 23.1 ps at ff with doubled wire loads; ``make crossings`` (below) in all four
+       cases; ``loop`` bench at every corner locked with ``phase_ok`` high.
+   * - K4
+     - The planted pump fault errors instead of failing: the model bench's mismatch run stops on
+       the patched pump before ``lock_time`` prints.
+     - serious
+     - Open on main. The attempt's model bench printed a failed copy as a figure
+       (``pump_copies_failed``) and went on, but with the trim the halved UP sources are trimmed
+       out and ``lock_time`` stayed met at tt (1.958 us), and at ss the patched model did not
+       settle into injection and the bench stopped.
+     - Pending ``tyrinjectclock:faults:pump_up_halved``.
+   * - K5
+     - Every loop row at twice the wire load was a failed run.
+     - serious
+     - The detector deck's 20 ps set pulses and the arbiter window; ``make wireload`` and
+       ``make crossings`` rerun on a clean clone of commit 0c06db6.
+     - README sections Doubled wire loads and Corner crossings, ``doc/crossings.md``.
+   * - K6
+     - The trim's error at the dummy node carries every one-sided pump interval, not only the
+       mismatch: one acquisition cycle of UP alone moves it as much as 20 cycles of full-scale
+       mismatch; a trim left at its limit after band search needs a time constant under 65
+       reference cycles to reach 2 ps before lock qualification.
+     - serious
+     - Taken into the attempt in part: the trim integrates slowly through 20k and 2 pF and is
+       preset from the NMOS diode while a hold clamp is on; its recovery from one-sided pumping
+       was not run. Open with K1's pump side.
+     - None run; the attempt's ``loop`` bench locked at every corner from the preset start.
+   * - K7
+     - With the measured slope of D at the lock point (0.39 to 0.44) as beta, the plan's
+       deterministic-jitter budget gives 5.6 to 6.2 ps with the 2 ps offset.
+     - medium
+     - No change to the plan's numbers; the measured jitter is the judge. The transistor loop
+       gives 2.39, 3.81 and 1.09 ps without mismatch and the model 4.76, 5.13 and 4.23 ps with the
+       worst seed, so the ss corner is where the budget binds.
+     - ``loop`` and ``model`` benches (``dj_pp``, ``dj_mismatch``).
+   * - K8
+     - Terms the trim cannot remove (amplifier offset, switch timing, path mismatch) add 1.3 to
+       2.1 ps one sigma, 2.9 to 4.5 ps over 20 seeds, and a dead zone is checked only at 5 ps.
+     - medium
+     - The mismatch run draws every device of the detector paths and the pump, so the path and
+       switch terms are in ``dj_mismatch``. A fine dead-zone sweep (0.5 ps steps over +/-5 ps at
+       ss with doubled wire loads) is not built.
+     - Pending ``review_dead_zone``.
+   * - K9
+     - Trimming DN to UP makes the pump current follow UP's headroom, so the tracking time
+       constant spreads further over the window.
+     - minor
+     - Applies to the trim, which is not landed; the untrimmed pump's currents over the window
+       are measured by the ``pump`` and ``model`` benches and enter the model.
+     - ``logic`` bench tracking cases at every corner's parameters.
+   * - K10
+     - A window from ideal R and C at +/-15% spreads from about 19 to 44 ps, and mismatch adds
+       about 1 ps one sigma.
+     - minor
+     - The arbiter's two paths share the capacitor and their resistors scale together, so the
+       edge follows the resistor ratio and the device delays cancel; measured 20.6 to 29.4 ps
+       over the crossings. No mismatch run of the window was made.
+     - ``make crossings``; ``logic`` bench tracking cases with the window at 20 and 30 ps.
+   * - K11
+     - The 2 ps, 20-seed, three-point offset cannot be measured with whole-loop runs.
+     - minor
+     - As built: the model bench measures it on block decks of the detector paths and the pump
+       with the same draws a seed and sums them in the model's lock point.
+     - ``model`` bench.

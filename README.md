@@ -23,12 +23,14 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
 
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
 estimated wire loads) or from the sampled model whose parameters come from schematic block runs at
-the same corner; nothing is extracted from a layout. Unless named otherwise, the run is the whole
-sign-off, `signoff run signoff/tyrinjectclock.toml`, in `bash .ci/run` on a clean clone of commit
-77165bf with an empty HOME (verdict `SIGNOFF OPEN`, every failing item standing in
-`signoff/pending`; 21.4 minutes and 116 CPU-minutes on 8 cores, inside the 150 CPU-minutes and
-30 minutes that the project allows; each corner's `loop` bench, two whole-loop runs side by
-side, took 14.0 to 14.2 minutes).
+the same corner; nothing is extracted from a layout. The loop, model and phase-detector rows are
+from single-bench runs of commit 0c06db6 through `signoff sim` (the design of the short reset
+pulse, the arbiter `phase_ok` window and the resized pulse generator); the other rows, whose
+blocks that commit left alone, are from the whole sign-off, `signoff run
+signoff/tyrinjectclock.toml`, in `bash .ci/run` on a clean clone of commit 77165bf with an empty
+HOME (verdict `SIGNOFF OPEN`, every failing item standing in `signoff/pending`; 21.4 minutes and
+116 CPU-minutes on 8 cores, inside the 150 CPU-minutes and 30 minutes that the project allows).
+The `loop` bench, two whole-loop runs side by side, takes 10 to 14 minutes a corner.
 
 | row | limit | figure | where | from | run |
 |---|---|---|---|---|---|
@@ -37,15 +39,15 @@ side, took 14.0 to 14.2 minutes).
 | band overlap | at least 1/3 step | 1.27 steps | ss, 125 C | schematic | `osc` bench |
 | band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 1.01 steps | ss | schematic | `osc` bench |
 | slope-enhancement ratio at 4.0 GHz | at least 3 | 23.1 (tt), 16.1 (ss), 29.7 (ff) | every corner | schematic | `osc` bench |
-| lock from a 60 ps early start | locked | locked in 2 cycles (tt), 3 cycles (ss), 2 cycles (ff) | every corner | schematic | `loop` bench, lock run of 22 cycles from the model's settled filter |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 3.01 ps (tt), 4.27 ps (ss), 1.75 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
-| reference spur at 4.0 GHz | at most -30 dBc (stretch -35, missed at ss: `signoff/pending`) | -37.6 dBc (tt), -34.4 dBc (ss), -42.5 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
-| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.69 mW | tt | schematic | `loop` bench, cycles 13 to 20 |
+| lock from a 60 ps early start | locked | locked | every corner | schematic | `loop` bench, lock run of 22 cycles from the model's settled filter |
+| deterministic jitter at 4.0 GHz | at most 5 ps | 2.39 ps (tt), 3.81 ps (ss), 1.09 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
+| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -40.1 dBc (tt), -35.4 dBc (ss), -47.4 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
+| power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.70 mW | tt | schematic | `loop` bench, cycles 13 to 20 |
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
-| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.77 ps (tt), 2.34 ps (ss), 2.65 ps (ff) | every corner | model, an estimate | `model` bench |
+| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.72 ps (tt), 2.35 ps (ss), 2.52 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
-| model against transistors on a 20 ps step | at most 20% | 2.67% (tt), 6.16% (ss), 4.36% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
-| first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.034 (tt), 0.047 (ss), 0.053 (ff, unmet after three attempts) | every corner | model and schematic | `loop` bench, step run (below) |
+| model against transistors on a 20 ps step | at most 20% | 2.35% (tt), 6.70% (ss), 6.56% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
+| first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.0514 (tt), 0.0507 (ss), 0.0004 (ff); unmet at tt and ss | every corner | model and schematic | `loop` bench, step run (below) |
 | logic bench failures | 0 | 0 of 60 cases | tt | logic and model | `logic` bench |
 | lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench |
 | relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt parameters | logic and model | `logic` bench |
@@ -54,7 +56,11 @@ side, took 14.0 to 14.2 minutes).
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
 | phase detector, both signs at 5 to 200 ps | all cases | all | every corner | schematic | `pfd` bench |
-| phase_ok window edges, late and early | 20 to 30 ps | 24.4 to 26.9 ps | every corner | schematic | `pfd` bench, from a cold start |
+| phase_ok window edges, late and early | 20 to 30 ps | 21.9 to 28.1 ps; 29.4 ps (ss) and 23.1 ps (ff) with doubled wire loads; 20.6 to 29.4 ps at the four crossings | every corner | schematic | `pfd` bench of commit ecab4c7 (the detector of 0c06db6), from a cold start |
+| phase detector reset pulse (plan 25 ps) | none | 19.0 ps (tt), 27.1 ps (ss), 14.4 ps (ff), the longer of UP and DN | every corner | schematic | `pfd` bench of commit ecab4c7 |
+| deterministic jitter, worst of 20 threshold-mismatch seeds | at most 5 ps | 4.76 ps (tt), 5.13 ps (ss, unmet), 4.23 ps (ff) | every corner | model from transistor block runs | `model` bench |
+| lock point's distance to the foot of D(t_phi), least of 20 seeds | above 0 | 5.08 ps (tt), 16.06 ps (ss), 20.88 ps (ff) | every corner | model from transistor block runs | `model` bench |
+| charge pump's static offset, worst of 20 seeds at three `vctrl` points (plan 2 ps) | none | 6.93 ps (tt), 10.92 ps (ss), 6.80 ps (ff) | every corner | model from transistor block runs | `model` bench |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
 reference step, between the detector error of the transistor loop and that of the model, each
