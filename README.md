@@ -30,7 +30,9 @@ blocks that commit left alone, are from the whole sign-off, `signoff run
 signoff/tyrinjectclock.toml`, in `bash .ci/run` on a clean clone of commit 77165bf with an empty
 HOME (verdict `SIGNOFF OPEN`, every failing item standing in `signoff/pending`; 21.4 minutes and
 116 CPU-minutes on 8 cores, inside the 150 CPU-minutes and 30 minutes that the project allows).
-The `loop` bench, two whole-loop runs side by side, takes 10 to 14 minutes a corner.
+The `loop` bench, two whole-loop runs side by side, took 10 to 14 minutes a corner in the
+clean-clone sign-off of commit bb2b96e (20.9 minutes and 111.8 CPU-minutes in all, the same
+loop and model figures as the single-bench runs).
 
 | row | limit | figure | where | from | run |
 |---|---|---|---|---|---|
@@ -132,7 +134,7 @@ except the top one):
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
-At tt the transistor loop locks with the pulse 5.1 ps before the ramp start (`tphi_ps`), 10.9 ps
+In the sign-off of commit 77165bf, at tt the transistor loop locked with the pulse 5.1 ps before the ramp start (`tphi_ps`), 10.9 ps
 after the foot of D(t_phi) (`foot_distance_ps`), with a mean detector error of -2.06 ps against
 the model's settled 0.09 ps (`phase_error_ps`, `model_phase_error_ps`).
 
