@@ -229,9 +229,21 @@ def mismatch_runs(corner, parameters, point, foot):
     run_line(corner, f"charge pump at dc, a nominal copy and 20 threshold-mismatch copies in one "
                      f"run a drive state, each with a {blocks.PUMP_BIAS * 1e6:g} uA bench bias "
                      f"({sigma}), started from the nominal copy's operating point, schematic")
+    # a copy that found no operating point in a drive state is reported and left out, and the
+    # worst figures over the seeds are then not given over the rest (design review K4)
+    failed = pump["failed"]
+    for tag, states in failed.items():
+        first = next(iter(states.values()))
+        print(f"pump copy {tag}: no operating point in {' '.join(sorted(states))} ({first})")
+    print(f"pump_copies_failed = {len(failed)}")
+    pumping = ("up0", "dn0", "up1", "dn1")
+    pumped = [tag for tag in tags if all(label in pump[tag] for label in pumping)]
     reset = parameters.reset_pulse_s
     offsets = {0: [], 1: []}
     for seed, tag in zip(seeds, tags[1:]):
+        if tag not in pumped:
+            print(f"seed {seed} pump offset: not measured, no operating point")
+            continue
         words = []
         for inj in (0, 1):
             values = [model.static_offset(up, dn, reset) for up, dn in
@@ -241,18 +253,23 @@ def mismatch_runs(corner, parameters, point, foot):
                          + " ".join(f"{v * 1e12:+.2f}" for v in values))
         print(f"seed {seed} pump offset ps at vctrl "
               f"{' '.join(f'{v:g}' for v in pump['volts'])}: {', '.join(words)}")
-    worst = max(abs(v) for v in offsets[0] + offsets[1])
-    print(f"pump_offset_off_max_ps = {max(abs(v) for v in offsets[0]) * 1e12:.3f}")
-    print(f"pump_offset_on_max_ps = {max(abs(v) for v in offsets[1]) * 1e12:.3f}")
-    print(f"pump offset: worst {worst * 1e12:.2f} ps against the plan's "
-          f"{OFFSET_BUDGET * 1e12:g} ps static-offset budget "
-          f"({'inside' if worst <= OFFSET_BUDGET else 'outside'})")
+    if offsets[0] and not failed:
+        worst = max(abs(v) for v in offsets[0] + offsets[1])
+        print(f"pump_offset_off_max_ps = {max(abs(v) for v in offsets[0]) * 1e12:.3f}")
+        print(f"pump_offset_on_max_ps = {max(abs(v) for v in offsets[1]) * 1e12:.3f}")
+        print(f"pump offset: worst {worst * 1e12:.2f} ps against the plan's "
+              f"{OFFSET_BUDGET * 1e12:g} ps static-offset budget "
+              f"({'inside' if worst <= OFFSET_BUDGET else 'outside'})")
+    else:
+        print(f"pump offset: no worst figure, {len(failed)} copies found no operating point")
 
     sweep = np.array(pump["sweep"])
     ends = [int(np.argmin(np.abs(sweep - v))) for v in (pump["volts"][0], pump["volts"][-1])]
     top = np.abs(sweep - parameters.window_high_v) <= NEAR_TOP + 1e-9
     ends_error, sink, top_error, top_cold = [], [], [], []
     for tag in tags[1:]:
+        if "dummy" not in pump[tag]:
+            continue
         dummy, cold = np.array(pump[tag]["dummy"]), np.array(pump[tag]["dummy_cold"])
         ends_error.append(np.max(np.abs(dummy[ends])))
         sink.append(min(pump[tag]["sink"][index] for index in ends))
@@ -261,11 +278,16 @@ def mismatch_runs(corner, parameters, point, foot):
     run_line(corner, "the dummy state's run, injection on, both sources steered to the dummy node, "
                      f"vctrl {sweep[0]:g} to {sweep[-1]:g} V at {corner['temp']:g} C and at "
                      f"{blocks.COLD:g} C")
-    print(f"dummy_error_ends_max_mv = {max(ends_error) * 1e3:.2f}")
-    print(f"dummy_sink_min_ua = {min(sink) * 1e6:.2f}")
-    print(f"dummy_error_top_max_mv = {max(top_error) * 1e3:.2f}")
-    print(f"dummy_error_top_cold_max_mv = {max(top_cold) * 1e3:.2f}")
-    pump_cpu = sum(ngspice.CPU_SECONDS.get(name, 0.0) for name in blocks.PUMP_RUNS)
+    if len(sink) == len(seeds):
+        print(f"dummy_error_ends_max_mv = {max(ends_error) * 1e3:.2f}")
+        print(f"dummy_sink_min_ua = {min(sink) * 1e6:.2f}")
+        print(f"dummy_error_top_max_mv = {max(top_error) * 1e3:.2f}")
+        print(f"dummy_error_top_cold_max_mv = {max(top_cold) * 1e3:.2f}")
+    else:
+        print(f"dummy node: no worst figure, {len(seeds) - len(sink)} seeds found no operating "
+              f"point in the dummy state")
+    pump_cpu = sum(seconds for name, seconds in ngspice.CPU_SECONDS.items()
+                   if name.startswith("pump_"))
     spice = ngspice.CPU_SECONDS.get("paths", 0.0) + pump_cpu
 
     before = cpu_seconds()
@@ -277,9 +299,12 @@ def mismatch_runs(corner, parameters, point, foot):
     if loop_dj is not None:
         print(f"deterministic jitter: model {dj * 1e12:.2f} ps, transistor loop {loop_dj:.2f} ps "
               f"(loop bench, clean-clone sign-off of 8ba82df)")
-    results = []
+    results, unpumped = [], []
     for seed, tag in zip(seeds, tags[1:]):
         if seed in missing:
+            continue
+        if tag not in pumped or "nominal" not in pumped:
+            unpumped.append(seed)
             continue
         changed = seeded(parameters, nominal["zero_s"], detector[tag], pump["nominal"], pump[tag])
         found = model.lock_point(changed, True, F_REF, band=point["band"], cycles=SEED_CYCLES,
@@ -299,28 +324,35 @@ def mismatch_runs(corner, parameters, point, foot):
     run_line(corner, f"sampled model with each seed's detector-zero offset and pump currents, "
                      f"from the nominal lock until settled ({SEED_CYCLES} to {MOST_CYCLES} "
                      f"cycles)")
-    locked = [seed for seed in seeds if seed not in missing]
-    worst = max(range(len(results)), key=lambda index: results[index]["dj_s"])
-    check = model.lock_point(results[worst]["parameters"], True, F_REF, band=point["band"])
-    check_dj = model.deterministic_jitter(check["loop"], check["band"], DJ_CYCLES)
-    moved = check["tphi_s"] - results[worst]["tphi_s"]
-    print(f"seed {locked[worst]} from the analytic start over {SETTLE_CYCLES} cycles: t_phi "
-          f"{check['tphi_s'] * 1e12:.2f} ps ({moved * 1e12:+.3f}), dj {check_dj * 1e12:.2f} ps "
-          f"({(check_dj - results[worst]['dj_s']) * 1e12:+.3f})")
-    print(f"mismatch_settled = {int(all(found['settled'] for found in results))}")
-    # a seed whose detector paths drop an edge has no lock point, so the worst figures over
-    # the seeds are left out rather than given over the rest
-    worst_dj = max(found["dj_s"] for found in results)
-    nearest = min(found["tphi_s"] - foot for found in results)
-    flattest = min(found["slope"] for found in results)
-    if missing:
-        print(f"over the {len(results)} seeds that lock: deterministic jitter "
-              f"{worst_dj * 1e12:.3f} ps, foot distance {nearest * 1e12:.2f} ps, slope "
-              f"{flattest:.4f}; seeds {' '.join(map(str, missing))} have no lock point")
+    locked = [seed for seed in seeds if seed not in missing and seed not in unpumped]
+    if results:
+        worst = max(range(len(results)), key=lambda index: results[index]["dj_s"])
+        check = model.lock_point(results[worst]["parameters"], True, F_REF, band=point["band"])
+        check_dj = model.deterministic_jitter(check["loop"], check["band"], DJ_CYCLES)
+        moved = check["tphi_s"] - results[worst]["tphi_s"]
+        print(f"seed {locked[worst]} from the analytic start over {SETTLE_CYCLES} cycles: t_phi "
+              f"{check['tphi_s'] * 1e12:.2f} ps ({moved * 1e12:+.3f}), dj {check_dj * 1e12:.2f} "
+              f"ps ({(check_dj - results[worst]['dj_s']) * 1e12:+.3f})")
+        print(f"mismatch_settled = {int(all(found['settled'] for found in results))}")
+    # a seed whose detector paths drop an edge, or whose pump found no operating point, has no
+    # lock point, so the worst figures over the seeds are left out rather than given over the rest
+    if not results:
+        print(f"no seed has a lock point: detector paths without an edge "
+              f"{' '.join(map(str, missing)) or 'none'}, pump without an operating point "
+              f"{' '.join(map(str, unpumped)) or 'none'}")
     else:
-        print(f"dj_mismatch_pp_ps = {worst_dj * 1e12:.3f}")
-        print(f"foot_distance_min_ps = {nearest * 1e12:.2f}")
-        print(f"slope_mismatch_min = {flattest:.4f}")
+        worst_dj = max(found["dj_s"] for found in results)
+        nearest = min(found["tphi_s"] - foot for found in results)
+        flattest = min(found["slope"] for found in results)
+        if missing or unpumped:
+            print(f"over the {len(results)} seeds that lock: deterministic jitter "
+                  f"{worst_dj * 1e12:.3f} ps, foot distance {nearest * 1e12:.2f} ps, slope "
+                  f"{flattest:.4f}; seeds {' '.join(map(str, missing + unpumped))} have no "
+                  f"lock point")
+        else:
+            print(f"dj_mismatch_pp_ps = {worst_dj * 1e12:.3f}")
+            print(f"foot_distance_min_ps = {nearest * 1e12:.2f}")
+            print(f"slope_mismatch_min = {flattest:.4f}")
     print(f"mismatch cpu: detector paths {ngspice.CPU_SECONDS.get('paths', 0):.1f} s, pump "
           f"{pump_cpu:.1f} s, model "
           f"{cpu_seconds() - before:.1f} s")

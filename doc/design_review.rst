@@ -791,11 +791,19 @@ run is named.
      - The planted pump fault errors instead of failing: the model bench's mismatch run stops on
        the patched pump before ``lock_time`` prints.
      - serious
-     - Open on main. The attempt's model bench printed a failed copy as a figure
-       (``pump_copies_failed``) and went on, but with the trim the halved UP sources are trimmed
-       out and ``lock_time`` stayed met at tt (1.958 us), and at ss the patched model did not
-       settle into injection and the bench stopped.
-     - Pending ``tyrinjectclock:faults:pump_up_halved``.
+     - Landed: each drive state of the pump's mismatch run runs every copy at once, and where
+       that run finds no operating point, each copy again in a run of its own; a copy that fails
+       there too is printed with its reason and counted (``pump_copies_failed``), and the worst
+       figures over the seeds are then left out rather than given over the rest. The first form,
+       on the DN trim attempt (branch trim14, not landed), was absorbed by the trim and did not
+       move ``lock_time`` (1.958 us at tt).
+     - ``model`` bench at ss through ``signoff sim`` on a patched copy of the working tree
+       after commit b9bb373: the run of all copies in the dummy state found no operating point,
+       each copy alone did (``pump_copies_failed = 0``), and the bench went on to
+       ``lock_time`` 6 us (both N = 16 cases unlocked within 1500 cycles) against 3 us, so the
+       fault moves the row from pass to fail. Unit test: a copy that fails alone is named with
+       its reason and the others keep their tables. The sign-off's planted-fault check runs it
+       in CI.
    * - K5
      - Every loop row at twice the wire load was a failed run.
      - serious

@@ -65,3 +65,28 @@ def test_pump_nodesets_start_every_copy_from_the_nominal_one():
     lines = blocks.pump_nodesets(nominal, ["up0"], ["nominal", "s101"]).splitlines()
     assert lines == [".nodeset v(xcp_up0_nominal.dummy)=0.3", ".nodeset v(icp_up0_nominal)=0.35",
                      ".nodeset v(xcp_up0_s101.dummy)=0.3", ".nodeset v(icp_up0_s101)=0.35"]
+
+
+def test_a_pump_copy_without_an_operating_point_is_reported_not_the_end(monkeypatch, tmp_path):
+    """Design review K4: where the run of every copy fails, each copy runs alone, and a copy
+    that fails there too is named with its reason while the others keep their tables."""
+    from tyrinjectclock import blocks, ngspice
+
+    decks = []
+
+    def settle(name, body, temp=None):
+        decks.append(name)
+        if name in ("pump_up0", "pump_up0_s102"):
+            raise ngspice.SimulationError(f"{name}: ngspice failed: timestep too small")
+
+    monkeypatch.setattr(ngspice, "run_settling", settle)
+    tags = ["nominal", "s101", "s102"]
+    solved, failed = blocks.pump_run("pump_up0", "up0", tags, None, 0.2, tmp_path / "cells",
+                                     {"kit": ""}, lambda chosen, suffix: [".control"])
+    assert decks == ["pump_up0", "pump_up0_nominal", "pump_up0_s101", "pump_up0_s102"]
+    assert solved == {"nominal": "_nominal", "s101": "_s101"}
+    assert list(failed) == ["s102"] and "timestep too small" in failed["s102"]
+    decks.clear()
+    solved, failed = blocks.pump_run("pump_dn0", "dn0", tags, None, 0.2, tmp_path / "cells",
+                                     {"kit": ""}, lambda chosen, suffix: [".control"])
+    assert decks == ["pump_dn0"] and failed == {} and set(solved.values()) == {""}

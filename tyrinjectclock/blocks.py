@@ -944,18 +944,48 @@ def pump_nodesets(nominal, states, tags):
     return "\n".join(lines)
 
 
+def pump_run(name, state, tags, nominal, control, netlist, paths, runs, temp=None):
+    """One drive state's run of every copy, and each copy in a run of its own where the run of
+    all of them fails, so that a copy without an operating point is a figure of the run and not
+    its end (design review K4). runs(tags, suffix) gives the control lines, which write their
+    tables with the suffix. Returns ({tag: suffix of the table that holds it}, {tag: reason})."""
+    def deck(chosen, suffix):
+        lines = [PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=control), KLU,
+                 pump_drive(state)] + pump_copies([state], chosen)
+        if nominal is not None:
+            lines.append(pump_nodesets(nominal, [state], chosen))
+        ngspice.run_settling(name + suffix, "\n".join(lines + runs(chosen, suffix) + [".endc"]),
+                             temp=temp)
+
+    try:
+        deck(tags, "")
+        return {tag: "" for tag in tags}, {}
+    except ngspice.SimulationError:
+        pass
+    solved, failed = {}, {}
+    for tag in tags:
+        try:
+            deck([tag], f"_{tag}")
+            solved[tag] = f"_{tag}"
+        except ngspice.SimulationError as failure:
+            failed[tag] = str(failure)
+    return solved, failed
+
+
 def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
     """Pump currents and the dummy node of a nominal copy and of each seed's.
 
     UP and DN currents into vctrl, injection off and on, at PUMP_POINTS; with injection on and
     both sources steered to the dummy node, the dummy node minus vctrl and the current in the
     dummy buffer's output sink over the SWEEP of vctrl, and the dummy node again at -40 C.
-    Returns {"volts", "sweep", tag: {"up0", "dn0", "up1", "dn1": A at volts, "dummy",
-    "dummy_cold": V, "sink": A over the sweep}}.
+    Returns {"volts", "sweep", "failed": {tag: {state: reason}}, tag: {"up0", "dn0", "up1",
+    "dn1": A at volts, "dummy", "dummy_cold": V, "sink": A over the sweep}}; a copy that found
+    no operating point in a state has no entry for it and stands in "failed".
 
     Every copy starts its operating point from the nominal copy's node voltages in its own
     drive state, solved first in a run of that copy alone. From there Newton converges in a
-    few steps, where a start from zero needs gmin or source stepping on the whole run.
+    few steps, where a start from zero needs gmin or source stepping on the whole run. Where
+    the nominal copy's run finds no point, the copies start without it.
     """
     where = ngspice.folder()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -965,54 +995,77 @@ def pump_mismatch(corner, paths, seeds=SEEDS, temp=None):
            for tag, seed in zip(tags, (None,) + tuple(seeds))]
     netlist = where / "pump_cells.spice"
     netlist.write_text("\n".join(own) + "\n")
-    nominal = pump_nominal(corner, paths, netlist, temp)
+    result = {"volts": list(PUMP_POINTS), "sweep": [float(v) for v in volts], "failed": {}}
+    for tag in tags:
+        result[tag] = {}
+    try:
+        nominal = pump_nominal(corner, paths, netlist, temp)
+    except ngspice.SimulationError as failure:
+        nominal = None
+        result["failed"].setdefault("nominal", {})["start"] = str(failure)
+
+    def table(name, suffix, chosen, axis_values):
+        axis, columns = ngspice.read_table(where / f"pump_mismatch_{name}{suffix}.txt",
+                                           len(chosen))
+        if len(axis) != len(axis_values) or np.max(np.abs(axis - axis_values)) > 1e-6:
+            raise ngspice.SimulationError(f"pump mismatch: {name} has {len(axis)} points, "
+                                          f"not {len(axis_values)}")
+        return dict(zip(chosen, columns))
+
+    def columns(name, solved, axis_values):
+        found = {}
+        for suffix in sorted(set(solved.values())):
+            chosen = [tag for tag in tags if solved.get(tag) == suffix]
+            found.update(table(name, suffix, chosen, axis_values))
+        return found
+
+    def mark(failed, state):
+        for tag, reason in failed.items():
+            result["failed"].setdefault(tag, {})[state] = reason
 
     # one run a pumping state
     pumping = [state for state in PUMP_STATES if state != "dummy"]
     low, high = PUMP_POINTS[0], PUMP_POINTS[-1]
+    points = np.array(PUMP_POINTS)
     for state in pumping:
-        meters = " ".join(f"i(vmeter_{state}_{tag})" for tag in tags)
-        runs = [".control", f"save {meters}", f"dc vcontrol {low} {high} {PUMP_POINTS[1] - low:g}",
-                f"wrdata pump_mismatch_{state}.txt {meters}"]
-        body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=low),
-                          KLU, pump_drive(state)] + pump_copies([state], tags)
-                         + [pump_nodesets(nominal, [state], tags)] + runs + [".endc"])
-        ngspice.run_settling(f"pump_{state}", body, temp=temp)
+        def runs(chosen, suffix, state=state):
+            meters = " ".join(f"i(vmeter_{state}_{tag})" for tag in chosen)
+            return [".control", f"save {meters}",
+                    f"dc vcontrol {low} {high} {PUMP_POINTS[1] - low:g}",
+                    f"wrdata pump_mismatch_{state}{suffix}.txt {meters}"]
+        solved, failed = pump_run(f"pump_{state}", state, tags, nominal, low, netlist, paths,
+                                  runs, temp)
+        mark(failed, state)
+        # current from vctrl into the pump output is positive for DN
+        sign = -1 if state.startswith("up") else 1
+        for tag, column in columns(state, solved, points).items():
+            result[tag][state] = [float(sign * value) for value in column]
 
     # the dummy state over the sweep, at the corner's temperature and at -40 C
-    dummies = " ".join(f"v(xcp_dummy_{tag}.dummy)" for tag in tags)
-    sinks = " ".join(f"@n.xcp_dummy_{tag}.nbuf_out[ids]" for tag in tags)
-    sweep = "dc vcontrol {} {} {}".format(*SWEEP)
-    runs = [".control", f"save {dummies} {sinks}", sweep,
-            f"wrdata pump_mismatch_dummy.txt {dummies}", f"wrdata pump_mismatch_sink.txt {sinks}"]
     cold = corner_temperature(corner, temp) != COLD
-    if cold:
-        runs += [f"option temp={COLD:g}", sweep, f"wrdata pump_mismatch_cold.txt {dummies}"]
-    body = "\n".join([PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=SWEEP[0]),
-                      KLU, pump_drive("dummy")] + pump_copies(["dummy"], tags)
-                     + [pump_nodesets(nominal, ["dummy"], tags)] + runs + [".endc"])
-    ngspice.run_settling("pump_dummy", body, temp=temp)
 
-    def table(name, axis_values):
-        axis, columns = ngspice.read_table(where / f"pump_mismatch_{name}.txt", len(tags))
-        if len(axis) != len(axis_values) or np.max(np.abs(axis - axis_values)) > 1e-6:
-            raise ngspice.SimulationError(f"pump mismatch: {name} has {len(axis)} points, "
-                                          f"not {len(axis_values)}")
-        return columns
+    def dummy_runs(chosen, suffix):
+        dummies = " ".join(f"v(xcp_dummy_{tag}.dummy)" for tag in chosen)
+        sinks = " ".join(f"@n.xcp_dummy_{tag}.nbuf_out[ids]" for tag in chosen)
+        sweep = "dc vcontrol {} {} {}".format(*SWEEP)
+        lines = [".control", f"save {dummies} {sinks}", sweep,
+                 f"wrdata pump_mismatch_dummy{suffix}.txt {dummies}",
+                 f"wrdata pump_mismatch_sink{suffix}.txt {sinks}"]
+        if cold:
+            lines += [f"option temp={COLD:g}", sweep,
+                      f"wrdata pump_mismatch_cold{suffix}.txt {dummies}"]
+        return lines
 
-    result = {"volts": list(PUMP_POINTS), "sweep": [float(v) for v in volts]}
-    for tag in tags:
-        result[tag] = {}
-    for label in pumping:
-        # current from vctrl into the pump output is positive for DN
-        sign = -1 if label.startswith("up") else 1
-        for tag, column in zip(tags, table(label, np.array(PUMP_POINTS))):
-            result[tag][label] = [float(sign * value) for value in column]
-    for tag, column in zip(tags, table("dummy", volts)):
+    solved, failed = pump_run("pump_dummy", "dummy", tags, nominal, SWEEP[0], netlist, paths,
+                              dummy_runs, temp)
+    mark(failed, "dummy")
+    for tag, column in columns("dummy", solved, volts).items():
         result[tag]["dummy"] = [float(v) for v in column - volts]
-    for tag, column in zip(tags, table("sink", volts)):
+    for tag, column in columns("sink", solved, volts).items():
         result[tag]["sink"] = [float(abs(i)) for i in column]
-    for tag, column in zip(tags, table("cold", volts) if cold else [None] * len(tags)):
-        result[tag]["dummy_cold"] = ([float(v) for v in column - volts] if cold
-                                     else result[tag]["dummy"])
+    for tag, column in (columns("cold", solved, volts) if cold else {}).items():
+        result[tag]["dummy_cold"] = [float(v) for v in column - volts]
+    if not cold:
+        for tag in solved:
+            result[tag]["dummy_cold"] = result[tag]["dummy"]
     return result

@@ -346,6 +346,12 @@ With the buffer fault the `duty` bench at ss reads 57.4 to 59.4% over the mismat
 49.97 to 50.90% without it (signoff sim of a patched copy and of the design, schematic), and the
 fault's run took 1.8 and 2.4 CPU-minutes in two runs.
 
+With the pump fault the model bench at ss prints `lock_time` 6 us against 3 us: both N = 16
+cases do not lock within 1500 cycles (`signoff sim` of a patched copy of the working tree after
+commit b9bb373, model from transistor benches). The pump's mismatch run found no operating point
+for all copies at once in the dummy state, so each copy ran alone and every one solved; a copy
+that fails alone too is printed as a figure (`pump_copies_failed`) instead of ending the bench.
+
 ## Layout of the repository
 
 | path | contents |
