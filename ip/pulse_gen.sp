@@ -3,12 +3,13 @@ Nin_n refb ref vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n p
 Nin_p refb ref vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ input inverter
 Nck_n clk refb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: sharp edge into the nand
 Nck_p clk refb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: sharp edge into the nand
-Ndl_n delay refb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ slow stage, sets the width
-Ndl_p delay refb vdd vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ 20 nm: sets the width against the 6-fin nand
-Nlt_na late delay vss vss nmos_slvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ 2 fins: light load on the slow delay node
-Nlt_nb late holdb vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ holds late low when disabled
-Nlt_pa lp holdb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ enable in the nor
-Nlt_pb late delay lp vdd pmos_lvt l=20n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ nor pull-up
+Ndl_n delay refb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ slow stage, sets the width: 3 fins into a device load, so the wire is a small share
+Ndl_p delay refb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins, as the nmos
+Ncap_delay vss delay vss vss nmos_lvt l=20n nfin=32 asej=23.328f adej=23.328f psej=1782n pdej=1782n $ gate load: 32 fins keep the widths of the 1-fin stage at tt and ff, and twice the wire adds 9% at ss where the 1-fin stage added 36%
+Nlt_na late delay vss vss nmos_slvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: drives late into the nand gates, so its wire is a small share
+Nlt_nb late holdb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ holds late low when disabled, scaled with the nor
+Nlt_pa lp holdb vdd vdd pmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ enable in the nor, scaled with the nor
+Nlt_pb late delay lp vdd pmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ nor pull-up, 6 fins
 Ntg_n en refb hold vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ open while ref is low
 Ntg_p en clk hold vdd pmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ open while ref is low
 Nhi_n holdb hold vss vss nmos_lvt l=20n nfin=1 asej=0.729f adej=0.729f psej=108n pdej=108n $ latch inverter
