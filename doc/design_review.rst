@@ -735,7 +735,7 @@ the specification alone, by hand calculation, without the netlists or a simulato
 changes were being built (K6 to K11); those outcomes were read against the built cells and their
 runs afterwards. Figures below are from ``signoff sim`` runs of single benches on commit 0c06db6
 (schematic; the model bench's figures are model figures from transistor block runs) unless a
-run is named.
+run or a later commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -765,16 +765,21 @@ run is named.
        every corner. ``model`` bench: ``reset_pulse_ps`` 17.5, 24.3 and 13.1 ps; pump offset 6.9,
        10.9 and 6.8 ps against 2 (pending ``review_pump_offset``); ``dj_mismatch`` 4.76 (tt),
        5.13 (ss, unmet) and 4.23 ps (ff); ``foot_distance_mismatch`` 5.08, 16.06 and 20.88 ps,
-       met at every corner.
+       met at every corner. With the pulse generator's width stage on device loads (K5, commit
+       9f7b0d8): ``dj_mismatch`` 4.89, 4.86 and 4.61 ps, met at every corner, and
+       ``foot_distance_mismatch`` 5.52, 16.94 and 20.97 ps; the pump offset is unchanged.
    * - K2
      - The dummy buffer's 20 uA source is smaller than DN minus UP with injection on (about 33 uA
        at ss and 0.45 V for the nominal copy), so its sink runs dry.
      - serious
      - Open on main: it goes with K1's trim, which replaces the buffer; in the attempt the dummy
        node stayed within 2.4 mV of ``vctrl`` over the window with every seed at tt and the
-       trim's output kept 78 mV of headroom.
+       trim's output kept 78 mV of headroom. A 50 uA buffer source on the landed pump, not
+       landed, took the error near the window top at ss from 144 to 28 mV but left the sink dry
+       with three seeds at the ss window top (note charge_pump: a 50 uA dummy buffer source on
+       the landed pump).
      - ``model`` bench: ``dummy_sink_min_ua`` 0.00 (tt, ff) and 0.01 (ss); pending
-       ``review_dummy_buffer`` and ``review_buffer_headroom``.
+       ``review_dummy_buffer`` and ``review_buffer_headroom`` after three attempts.
    * - K3
      - The ``phase_ok`` window is the small difference of an RC delay and a chain of five 1-fin
        stages, so it leaves 20 to 30 ps with doubled wire loads and at the crossings.
@@ -808,8 +813,19 @@ run is named.
      - Every loop row at twice the wire load was a failed run.
      - serious
      - The detector deck's 20 ps set pulses and the arbiter window; ``make wireload`` and
-       ``make crossings`` rerun on a clean clone of commit 0c06db6.
-     - README sections Doubled wire loads and Corner crossings, ``doc/crossings.md``.
+       ``make crossings`` rerun on a clean clone of commit 0c06db6, where the loop locked at
+       every corner at 2x but the jitter (7.10 ps) and spur (-29.62 dBc) failed at ss. Their cause
+       was the injection pulse, 18.1 ps at 1x and 24.7 ps at 2x at ss, whose width stage drove a
+       load that was mostly wire; landed: that stage on device loads (commit 9f7b0d8, note
+       Doubled wire loads: deterministic jitter follows the injection pulse's width). A weaker
+       injection device was tried first (5.27 ps at ss 2x) and left.
+     - ``make wireload`` on a clean clone of commit 9f7b0d8 (157 CPU-minutes, 34 minutes): every
+       loop row met at 2x, jitter 2.84, 4.74 and 1.66 ps and spur -37.93, -33.43 and -42.83 dBc
+       at tt, ss and ff; the own first-cycle correction row keeps 0.2% at tt (pending
+       ``wireload_first_cycle_correction_diff``), and the spur's stretch goal at ss 2x is
+       missed (pending ``wireload_ref_spur_stretch``). ``make crossings`` on a clean clone of the
+       same commit: every block works in all four cases. README sections Doubled wire loads and
+       Corner crossings, ``doc/crossings.md``.
    * - K6
      - The trim's error at the dummy node carries every one-sided pump interval, not only the
        mismatch: one acquisition cycle of UP alone moves it as much as 20 cycles of full-scale

@@ -23,10 +23,11 @@ injection does almost no work. A 5-bit band code sets the coarse frequency.
 
 Every figure below is from the schematic (hand-written transistor netlists with junction areas and
 estimated wire loads) or from the sampled model whose parameters come from schematic block runs at
-the same corner; nothing is extracted from a layout. The loop, model and phase-detector rows are
-from single-bench runs of commit 0c06db6 through `signoff sim` (the design of the short reset
-pulse, the arbiter `phase_ok` window and the resized pulse generator); the other rows, whose
-blocks that commit left alone, are from the whole sign-off, `signoff run
+the same corner; nothing is extracted from a layout. The loop and model rows are from
+single-bench runs of commit 9f7b0d8 through `signoff sim` (the short reset pulse, the arbiter
+`phase_ok` window, the resized pulse generator and its width stage on device loads), the
+phase-detector rows from the runs that the table names; the other rows, whose blocks those
+commits left alone, are from the whole sign-off, `signoff run
 signoff/tyrinjectclock.toml`, in `bash .ci/run` on a clean clone of commit 77165bf with an empty
 HOME (verdict `SIGNOFF OPEN`, every failing item standing in `signoff/pending`; 21.4 minutes and
 116 CPU-minutes on 8 cores, inside the 150 CPU-minutes and 30 minutes that the project allows).
@@ -42,14 +43,14 @@ loop and model figures as the single-bench runs).
 | band overlap, 20 DAC mismatch seeds at the carries | at least 1/3 step | 1.01 steps | ss | schematic | `osc` bench |
 | slope-enhancement ratio at 4.0 GHz | at least 3 | 23.1 (tt), 16.1 (ss), 29.7 (ff) | every corner | schematic | `osc` bench |
 | lock from a 60 ps early start | locked | locked | every corner | schematic | `loop` bench, lock run of 22 cycles from the model's settled filter |
-| deterministic jitter at 4.0 GHz | at most 5 ps | 2.39 ps (tt), 3.81 ps (ss), 1.09 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
-| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -40.1 dBc (tt), -35.4 dBc (ss), -47.4 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
+| deterministic jitter at 4.0 GHz | at most 5 ps | 2.34 ps (tt), 3.46 ps (ss), 1.17 ps (ff) | every corner | schematic | `loop` bench, cycles 13 to 20 |
+| reference spur at 4.0 GHz | at most -30 dBc (stretch -35) | -40.3 dBc (tt), -36.4 dBc (ss), -46.8 dBc (ff) | every corner | schematic | `loop` bench, from the period sequence |
 | power, analog blocks and loaded buffer, 4.0 GHz | at most 7 mW | 1.70 mW | tt | schematic | `loop` bench, cycles 13 to 20 |
 | output duty cycle, 20 mismatch seeds | 46 to 54% | 49.97 to 50.90% | ss | schematic | `duty` bench |
-| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.72 ps (tt), 2.35 ps (ss), 2.52 ps (ff) | every corner | model, an estimate | `model` bench |
+| random jitter, 10 kHz to 100 MHz, 4.0 GHz | at most 4 ps (stretch 3) | 2.73 ps (tt), 2.39 ps (ss), 2.52 ps (ff) | every corner | model, an estimate | `model` bench |
 | lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
-| model against transistors on a 20 ps step | at most 20% | 2.35% (tt), 6.70% (ss), 6.56% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
-| first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.0514 (tt), 0.0507 (ss), 0.0004 (ff); unmet at tt and ss | every corner | model and schematic | `loop` bench, step run (below) |
+| model against transistors on a 20 ps step | at most 20% | 2.58% (tt), 7.18% (ss), 6.50% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
+| first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.0514 (tt), 0.0461 (ss), 0.1018 (ff); unmet at tt and ff | every corner | model and schematic | `loop` bench, step run (below) |
 | logic bench failures | 0 | 0 of 60 cases | tt | logic and model | `logic` bench |
 | lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench |
 | relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt parameters | logic and model | `logic` bench |
@@ -60,8 +61,8 @@ loop and model figures as the single-bench runs).
 | phase detector, both signs at 5 to 200 ps | all cases | all | every corner | schematic | `pfd` bench |
 | phase_ok window edges, late and early | 20 to 30 ps | 21.9 to 28.1 ps; 29.4 ps (ss) and 23.1 ps (ff) with doubled wire loads; 20.6 to 29.4 ps at the four crossings | every corner | schematic | `pfd` bench of commit ecab4c7 (the detector of 0c06db6), from a cold start |
 | phase detector reset pulse (plan 25 ps) | none | 19.0 ps (tt), 27.1 ps (ss), 14.4 ps (ff), the longer of UP and DN | every corner | schematic | `pfd` bench of commit ecab4c7 |
-| deterministic jitter, worst of 20 threshold-mismatch seeds | at most 5 ps | 4.76 ps (tt), 5.13 ps (ss, unmet), 4.23 ps (ff) | every corner | model from transistor block runs | `model` bench |
-| lock point's distance to the foot of D(t_phi), least of 20 seeds | above 0 | 5.08 ps (tt), 16.06 ps (ss), 20.88 ps (ff) | every corner | model from transistor block runs | `model` bench |
+| deterministic jitter, worst of 20 threshold-mismatch seeds | at most 5 ps | 4.89 ps (tt), 4.86 ps (ss), 4.61 ps (ff) | every corner | model from transistor block runs | `model` bench |
+| lock point's distance to the foot of D(t_phi), least of 20 seeds | above 0 | 5.52 ps (tt), 16.94 ps (ss), 20.97 ps (ff) | every corner | model from transistor block runs | `model` bench |
 | charge pump's static offset, worst of 20 seeds at three `vctrl` points (plan 2 ps) | none | 6.93 ps (tt), 10.92 ps (ss), 6.80 ps (ff) | every corner | model from transistor block runs | `model` bench |
 
 `step_error_pct` is the largest difference, over the 8 reference cycles after a 20 ps late
@@ -155,7 +156,7 @@ A row is marked where it fails or keeps less than 3% of its limit at twice the w
 
 <!-- make wireload: begin -->
 
-Generated by `make wireload` (`benches/wireload.py`) on commit 0c06db6 with local changes, run on 2026-12-23 from 15:36 UTC with JOBS=6: 24 runs of `signoff sim`, 193 CPU-minutes and 39 minutes. Schematic, every figure from a transistor bench. A margin is the distance to the limit as a share of the limit, negative where the row fails, and a 0/1 row shows pass or fail.
+Generated by `make wireload` (`benches/wireload.py`) on commit 9f7b0d8, run on 2026-12-23 from 22:21 UTC with JOBS=3: 24 runs of `signoff sim`, 157 CPU-minutes and 34 minutes. Schematic, every figure from a transistor bench. A margin is the distance to the limit as a share of the limit, negative where the row fails, and a 0/1 row shows pass or fail.
 
 | row | limit | corner | temperature | 1x | margin | 2x | margin | at 2x |
 |---|---|---|---|---|---|---|---|---|
@@ -181,33 +182,33 @@ Generated by `make wireload` (`benches/wireload.py`) on commit 0c06db6 with loca
 | seb_slope_ratio | at least 3 | tt | 25 C | 23.09 | +669.7% | 22.42 | +647.3% |  |
 | seb_slope_ratio | at least 3 | ss | 125 C | 16.15 | +438.3% | 15.5 | +416.6% |  |
 | seb_slope_ratio | at least 3 | ff | -40 C | 29.73 | +891.1% | 29.2 | +873.4% |  |
-| dj_pp | at most 5 ps | tt | 25 C | 2.387 | +52.3% | 4.255 | +14.9% |  |
-| dj_pp | at most 5 ps | ss | 125 C | 3.814 | +23.7% | 7.096 | -41.9% | fails |
-| dj_pp | at most 5 ps | ff | -40 C | 1.092 | +78.2% | 2.523 | +49.5% |  |
-| ref_spur | at most -30 dBc | tt | 25 C | -40.08 | +33.6% | -34.1 | +13.7% |  |
-| ref_spur | at most -30 dBc | ss | 125 C | -35.43 | +18.1% | -29.62 | -1.3% | fails |
-| ref_spur | at most -30 dBc | ff | -40 C | -47.44 | +58.1% | -38.73 | +29.1% |  |
-| ref_spur_stretch (stretch) | at most -35 dBc | tt | 25 C | -40.08 | +14.5% | -34.1 | -2.6% | fails (stretch) |
-| ref_spur_stretch (stretch) | at most -35 dBc | ss | 125 C | -35.43 | +1.2% | -29.62 | -15.4% | fails (stretch) |
-| ref_spur_stretch (stretch) | at most -35 dBc | ff | -40 C | -47.44 | +35.5% | -38.73 | +10.7% |  |
+| dj_pp | at most 5 ps | tt | 25 C | 2.342 | +53.2% | 2.841 | +43.2% |  |
+| dj_pp | at most 5 ps | ss | 125 C | 3.463 | +30.7% | 4.739 | +5.2% |  |
+| dj_pp | at most 5 ps | ff | -40 C | 1.165 | +76.7% | 1.657 | +66.9% |  |
+| ref_spur | at most -30 dBc | tt | 25 C | -40.25 | +34.2% | -37.93 | +26.4% |  |
+| ref_spur | at most -30 dBc | ss | 125 C | -36.35 | +21.2% | -33.43 | +11.4% |  |
+| ref_spur | at most -30 dBc | ff | -40 C | -46.76 | +55.9% | -42.83 | +42.8% |  |
+| ref_spur_stretch (stretch) | at most -35 dBc | tt | 25 C | -40.25 | +15.0% | -37.93 | +8.4% |  |
+| ref_spur_stretch (stretch) | at most -35 dBc | ss | 125 C | -36.35 | +3.9% | -33.43 | -4.5% | fails (stretch) |
+| ref_spur_stretch (stretch) | at most -35 dBc | ff | -40 C | -46.76 | +33.6% | -42.83 | +22.4% |  |
 | lock_typical | at least 1 | tt | 25 C | 1 | pass | 1 | pass |  |
 | lock_corners | at least 1 | tt | 25 C | 1 | pass | 1 | pass |  |
 | lock_corners | at least 1 | ss | 125 C | 1 | pass | 1 | pass |  |
 | lock_corners | at least 1 | ff | -40 C | 1 | pass | 1 | pass |  |
-| step_agreement | at most 20 % | tt | 25 C | 2.35 | +88.2% | 0.94 | +95.3% |  |
-| step_agreement | at most 20 % | ss | 125 C | 6.7 | +66.5% | 3.83 | +80.9% |  |
-| step_agreement | at most 20 % | ff | -40 C | 6.56 | +67.2% | 4.56 | +77.2% |  |
+| step_agreement | at most 20 % | tt | 25 C | 2.58 | +87.1% | 1.18 | +94.1% |  |
+| step_agreement | at most 20 % | ss | 125 C | 7.18 | +64.1% | 4.68 | +76.6% |  |
+| step_agreement | at most 20 % | ff | -40 C | 6.5 | +67.5% | 6.26 | +68.7% |  |
 | duty_low | at least 46 % | ss | 125 C | 49.97 | +8.6% | 49.85 | +8.4% |  |
 | duty_high | at most 54 % | ss | 125 C | 50.9 | +5.7% | 50.81 | +5.9% |  |
 | power | at most 7 mW | tt | 25 C | 1.698 | +75.7% | 1.712 | +75.5% |  |
 | osc_dead_state_start | at least 1 | tt | 25 C | 1 | pass | 1 | pass |  |
 | osc_dead_state_start | at least 1 | ss | 125 C | 1 | pass | 1 | pass |  |
 | osc_dead_state_start | at least 1 | ff | -40 C | 1 | pass | 1 | pass |  |
-| first_cycle_correction_diff | at most 0.05 | tt | 25 C | 0.0514 | -2.8% | 0.0339 | +32.2% |  |
-| first_cycle_correction_diff | at most 0.05 | ss | 125 C | 0.0507 | -1.4% | 0.0167 | +66.6% |  |
-| first_cycle_correction_diff | at most 0.05 | ff | -40 C | 0.0004 | +99.2% | 0.0569 | -13.8% | fails |
+| first_cycle_correction_diff | at most 0.05 | tt | 25 C | 0.0514 | -2.8% | 0.0499 | +0.2% | under 3% |
+| first_cycle_correction_diff | at most 0.05 | ss | 125 C | 0.0461 | +7.8% | 0.0224 | +55.2% |  |
+| first_cycle_correction_diff | at most 0.05 | ff | -40 C | 0.1018 | -103.6% | 0.0444 | +11.2% |  |
 
-Rows that fail or keep under 3% at twice the wire load: dj_pp at ss, ref_spur at ss, first_cycle_correction_diff at ff.
+Rows that fail or keep under 3% at twice the wire load: first_cycle_correction_diff at tt.
 
 Injection bench figures (no rows):
 
@@ -216,58 +217,58 @@ Injection bench figures (no rows):
 | code | 10 | 10 | 16 | 17 | 5 | 5 |
 | vctrl | 0.3015 | 0.3217 | 0.389 | 0.3431 | 0.3106 | 0.3191 |
 | freq_ghz | 3.987 | 3.992 | 4.008 | 4.006 | 3.945 | 3.95 |
-| t_p_ps | 12.38 | 16.45 | 18.04 | 24.64 | 8.657 | 11.18 |
-| beta | 0.3157 | 0.4041 | 0.2646 | 0.3504 | 0.3604 | 0.445 |
-| d0_ps | 6.365 | 9.281 | 7.616 | 11.57 | 5.211 | 7.289 |
-| d_min_ps | 0.381 | 0.584 | 0.502 | 0.907 | 0.207 | 0.324 |
-| d_max_ps | 21.18 | 28.9 | 19.82 | 28.23 | 22.89 | 29.92 |
+| t_p_ps | 12.19 | 13.14 | 17 | 18.48 | 8.817 | 9.399 |
+| beta | 0.3111 | 0.33 | 0.2486 | 0.2653 | 0.3667 | 0.3851 |
+| d0_ps | 6.24 | 6.952 | 7.011 | 7.832 | 5.351 | 5.903 |
+| d_min_ps | 0.387 | 0.361 | 0.456 | 0.484 | 0.213 | 0.232 |
+| d_max_ps | 20.81 | 22.49 | 18.39 | 19.96 | 23.35 | 24.92 |
 | inj_monotonic | 0 | 0 | 1 | 1 | 0 | 0 |
-| d_early_ps | 0.607 | 0.669 | 1.252 | 1.847 | 0.717 | 0.964 |
+| d_early_ps | 0.59 | 0.844 | 1.011 | 1.372 | 0.735 | 0.802 |
 
 | run | cwire | CPU-minutes | status |
 |---|---|---|---|
-| duty ff 1x | 1.275e-16 F | 1.3 | ran |
-| duty ff 2x | 2.55e-16 F | 1.4 | ran |
+| duty ff 1x | 1.275e-16 F | 1.2 | ran |
+| duty ff 2x | 2.55e-16 F | 1.2 | ran |
 | duty ss 1x | 1.725e-16 F | 1.3 | ran |
-| duty ss 2x | 3.45e-16 F | 1.3 | ran |
-| duty tt 1x | 1.5e-16 F | 1.3 | ran |
-| duty tt 2x | 3e-16 F | 1.3 | ran |
-| inj ff 1x | 1.275e-16 F | 1.2 | ran |
-| inj ff 2x | 2.55e-16 F | 1.2 | ran |
-| inj ss 1x | 1.725e-16 F | 1.3 | ran |
-| inj ss 2x | 3.45e-16 F | 1.3 | ran |
-| inj tt 1x | 1.5e-16 F | 1.3 | ran |
-| inj tt 2x | 3e-16 F | 1.2 | ran |
-| loop ff 1x | 1.275e-16 F | 25.4 | ran |
-| loop ff 2x | 2.55e-16 F | 25.7 | ran |
-| loop ss 1x | 1.725e-16 F | 24.2 | ran |
-| loop ss 2x | 3.45e-16 F | 24.1 | ran |
-| loop tt 1x | 1.5e-16 F | 25.2 | ran |
-| loop tt 2x | 3e-16 F | 24.7 | ran |
+| duty ss 2x | 3.45e-16 F | 1.4 | ran |
+| duty tt 1x | 1.5e-16 F | 1.2 | ran |
+| duty tt 2x | 3e-16 F | 1.2 | ran |
+| inj ff 1x | 1.275e-16 F | 1.1 | ran |
+| inj ff 2x | 2.55e-16 F | 1.0 | ran |
+| inj ss 1x | 1.725e-16 F | 1.0 | ran |
+| inj ss 2x | 3.45e-16 F | 1.1 | ran |
+| inj tt 1x | 1.5e-16 F | 1.0 | ran |
+| inj tt 2x | 3e-16 F | 1.0 | ran |
+| loop ff 1x | 1.275e-16 F | 19.5 | ran |
+| loop ff 2x | 2.55e-16 F | 19.6 | ran |
+| loop ss 1x | 1.725e-16 F | 19.5 | ran |
+| loop ss 2x | 3.45e-16 F | 19.6 | ran |
+| loop tt 1x | 1.5e-16 F | 20.3 | ran |
+| loop tt 2x | 3e-16 F | 19.1 | ran |
 | osc ff 1x | 1.275e-16 F | 2.2 | ran |
-| osc ff 2x | 2.55e-16 F | 2.3 | ran |
-| osc ss 1x | 1.725e-16 F | 9.0 | ran |
-| osc ss 2x | 3.45e-16 F | 9.2 | ran |
-| osc tt 1x | 1.5e-16 F | 2.8 | ran |
-| osc tt 2x | 3e-16 F | 3.0 | ran |
+| osc ff 2x | 2.55e-16 F | 2.2 | ran |
+| osc ss 1x | 1.725e-16 F | 7.8 | ran |
+| osc ss 2x | 3.45e-16 F | 8.0 | ran |
+| osc tt 1x | 1.5e-16 F | 2.4 | ran |
+| osc tt 2x | 3e-16 F | 2.6 | ran |
 
 <!-- make wireload: end -->
 
-The run above is of a clean clone of commit 0c06db6; its "local changes" are `doc/crossings.md`,
-which `make crossings` was writing in the same clone at the same time. The loop locks at every
-corner with doubled wire loads, and its step agreement and power keep their margins. At ss the
-deterministic jitter (7.10 ps against 5) and the reference spur (-29.62 dBc against -30) fail at
-twice the wire load, and at ff the own first-cycle correction row (0.0569 against 0.05); all three
-stand in `signoff/pending` with these figures. Their cause has not been analysed; the phase
-detector's reset pulse at ss grows from 27.1 to 32.4 ps at twice the wire load (`pfd` bench,
-commit ecab4c7), which lengthens the pump's static offset.
+The run above is of a clean clone of commit 9f7b0d8. The loop locks at every corner with doubled
+wire loads, and every loop row holds at twice the wire load; the own first-cycle correction row
+at tt keeps only 0.2% there and stands in `signoff/pending` with its 2x figure. On the earlier
+design (clean clone of commit 0c06db6) the deterministic jitter at ss was 7.10 ps and the spur
+-29.62 dBc at twice the wire load: the 1-fin width stage of the pulse generator drove a load that
+was mostly wire, so the injection pulse grew from 18.1 to 24.7 ps at ss and the injection's
+correction at the lock point with it. With that stage on device loads the pulse grows by 9%
+(note Doubled wire loads: deterministic jitter follows the injection pulse's width).
 
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at the three crossings that the corner
 table leaves out and with the passives against the devices (`doc/crossings.md`, which also lists
-every figure). Clean clone of commit 0c06db6, schematic, 2 jobs, 45.3 CPU-minutes and
-38.8 minutes:
+every figure). Clean clone of commit 9f7b0d8, schematic, 2 jobs, 36.3 CPU-minutes and
+17.8 minutes:
 
 | block | bench | ss, -40 C | ff, 125 C, 0.665 V | ss, R and C x0.85 | ff, R and C x1.15 |
 |---|---|---|---|---|---|

@@ -67,3 +67,16 @@ and 12 minutes, so the transistors' first-cycle correction at ff moves by 0.03 w
 step, about as much as its distance to the model. A correction read from a 4 ps step, whose
 first error is a few ps, is that sensitive to a tenth of a picosecond in e1. The row stays a miss
 at ff, with 0.0534 as its best figure.
+
+### The pulse generator on device loads, and a finer D(t_phi)
+
+With the pulse generator's width stage on device loads (commit 9f7b0d8, note Doubled wire loads:
+deterministic jitter follows the injection pulse's width) the difference is 0.0514 (tt), 0.0461
+(ss) and 0.1018 (ff) at the own wire load and 0.0499, 0.0224 and 0.0444 at twice it (`make
+wireload` on a clean clone); at ff the transistors now correct less than the model, 0.747
+against 0.849. The model's D(t_phi) is sampled at -16, -12, -9, -6, -3 and 0 ps over the lock
+region, and at ff it bends between -12 and -6 ps around the lock point at -7.6 ps, so a copy of
+that tree with points added at -10.5, -7.5, -4.5 and -1.5 ps was run (`loop` bench through
+`signoff sim`, schematic, not landed): 0.0881 at ff (0.755 against 0.843) and 0.0525 at tt.
+The sampling of D moves the row by about 0.01, so it is not the cause either; the row stays a
+miss at tt and ff.
