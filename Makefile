@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings
+.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot
 
 test:
 	python3 -m pytest -q tests
@@ -41,6 +41,13 @@ noise:
 
 logic:
 	$(SIM) logic --corner tt
+
+# the control logic through the kit's stock OpenROAD flow into build/flow, and its layout plot
+flow:
+	bash flow/run.sh build/flow
+
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/layout_control.png
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
 crossings:

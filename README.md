@@ -140,9 +140,9 @@ after the foot of D(t_phi) (`foot_distance_ps`), with a mean detector error of -
 the model's settled 0.09 ps (`phase_error_ps`, `model_phase_error_ps`).
 
 The temperature drift after lock does not hold (`drift_lock`, unmet after three attempts,
-`doc/notes/model-drift.md`), and
-the logic's flow, its layout plot and the datasheet are not built; each stands in
-`signoff/pending` with its reason. The loop rows at doubled wire loads stand there too (below).
+`doc/notes/model-drift.md`), the slow corner's setup slack of the logic's layout fails (section
+Logic layout), and the datasheet is not built; each stands in `signoff/pending` with its reason,
+as do the margins at doubled wire loads (below).
 
 ## Doubled wire loads
 
@@ -317,6 +317,36 @@ after it. The 45% and 55% references with 30 ps edges gave the same jitter and s
 slow-edge runs had stopped on a time step too small at 36.8 ns (ss) and 32.3 ns (ff) with the
 earlier piecewise-linear reference.
 
+## Logic layout
+
+`flow/run.sh` takes `rtl/control.sv` through the kit's stock OpenROAD-flow-scripts ASAP7
+platform (`$FLOW_HOME`), read by slang, synthesised at the slow corner, and placed, repaired
+and routed with timing at the slow and fast corners (`CORNERS = slow fast`). Its constraints
+clock `ref_clk` at 281.25 MHz and `div4` at 335.8 ps, the fast corner's highest oscillator
+frequency (10.83 GHz, `osc` bench) over four plus 10% (design review R11), with a 5% derate on
+every delay. `flow/corners.tcl` then reads the flow's final database and its extracted
+parasitics and writes the worst slacks of each corner, and the `flow` bench prints them with the
+last violation count of detailed routing. The flow's `make lvs` fails as installed and is not
+run, and the flow has no DRC deck for ASAP7 beyond its router's checks.
+
+| row | limit | figure | from | run |
+|---|---|---|---|---|
+| setup slack, slow corner | at least 0 | -0.207 ns, unmet | routed layout, extracted | `flow` bench |
+| setup slack, fast corner | at least 0 | 0.082 ns | routed layout, extracted | `flow` bench |
+| hold slack, slow corner | at least 0 | 0.059 ns | routed layout, extracted | `flow` bench |
+| hold slack, fast corner | at least 0 | 0.026 ns | routed layout, extracted | `flow` bench |
+| routing violations | 0 | 0 | routed layout | `flow` bench |
+
+From `signoff sim` of the `flow` bench on the working tree after commit 85b8102: 150 um^2 of cells
+at 45% utilisation, 3.2 minutes and 4.9 CPU-minutes over the flow's steps with 2 threads. The
+slow corner's setup fails in the `div4` domain, where the window counter's saturating 10-bit
+increment ripples through all its bits in one cycle (`signoff/pending`).
+
+![Routed control logic, metal layers M1 to M5](doc/plots/layout_control.png)
+
+`doc/plots/layout_control.png` is drawn by `flow/plot_layout.py` (`make layout-plot`) from
+the flow's GDS of that run.
+
 ## Set-up on a fresh machine
 
 ```
@@ -334,14 +364,14 @@ each part not yet built.
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
-project, and the row named beside it must then fail. The layout fault is not built yet, since the
-logic has no layout, and stands in `signoff/pending`.
+project, and the row named beside it must then fail.
 
 | patch | slip | row that fails |
 |---|---|---|
 | `logic_loss_of_lock_searches.patch` | a loss of lock runs the band search again from code 16 instead of tracking at the band in use | `logic_bench` |
 | `pump_up_halved.patch` | both UP sources of the charge pump drawn with half their fins | `lock_time` |
 | `out_buffer_pull_up_one_fin.patch` | the PMOS of the output buffer's first stage drawn with 1 fin instead of 3 | `duty_high` |
+| `flow_clock_groups_left_out.patch` | the logic's constraints leave out that `ref_clk` and `div4` are asynchronous | `flow_setup_fast` |
 
 With the buffer fault the `duty` bench at ss reads 57.4 to 59.4% over the mismatch seeds, against
 49.97 to 50.90% without it (signoff sim of a patched copy and of the design, schematic), and the
@@ -360,6 +390,7 @@ that fails alone too is printed as a figure (`pump_copies_failed`) instead of en
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `tyrinjectclock` that only wires them |
 | `benches/` | ngspice decks and command benches (Python) that signoff runs, and bench-only cells |
 | `rtl/` | the control logic in SystemVerilog |
+| `flow/` | the logic's layout step: `run.sh` through the kit's stock OpenROAD flow with `config.mk` and `constraint.sdc`, `corners.tcl` for the slacks at each corner, and `plot_layout.py` for the layout plot |
 | `tyrinjectclock/` | measurement code (edges, periods, TIE, deterministic jitter, reference spur), the ngspice runner of the command benches, the tuning chain and block measurements that the benches share, the sampled model, the random-jitter estimate and the cocotb harness of the logic |
 | `tests/` | pytest tests of the measurement code, the bench runner, the model, the noise estimate and the harness; test inputs in `tests/cases/` (the model's parameters at each corner and the transistor step response, each generated by the bench that its first line names) and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
@@ -378,6 +409,8 @@ that fails alone too is printed as a figure (`pump_copies_failed`) instead of en
 | `make logic` | the logic bench and its reset test |
 | `make osc`, `inj`, `pfd`, `pump`, `divider`, `pulse`, `buffer`, `duty`, `junction` | one bench at `CORNER` through `signoff sim` |
 | `make wireload JOBS=4` | the doubled wire loads (above), `JOBS` runs side by side |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow` (`FLOW_CORES=` sets its threads) |
+| `make layout-plot` | `doc/plots/layout_control.png` from the last `make flow` |
 
 The specification's target `make datasheet` does not exist yet; it stands in `signoff/pending`.
 
