@@ -105,8 +105,8 @@ First review
      - minor
      - The flow constrains ``div4`` at the fast corner's fmax / 4 plus 10%: 10.83 GHz at ff and
        125 C, so 335.8 ps (``flow/constraint.sdc``).
-     - ``flow`` bench: setup slack at the fast corner 0.082 ns, hold 0.059 and 0.026 ns; at the
-       slow corner the setup slack is -0.207 ns in the ``div4`` counter (pending
+     - ``flow`` bench: setup slack at the fast corner 0.126 ns, hold 0.062 and 0.027 ns; at the
+       slow corner the setup slack is -0.133 ns in the ``div4`` counter (pending
        ``flow_setup_slow``).
    * - R12
      - The tracking step was too short at the slow corner.

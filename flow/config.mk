@@ -22,3 +22,8 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+
+# no adder cells: ABC maps the window counter's increment for speed, where the platform's
+# half-adder map made a ripple through all ten bits (setup slack at the slow corner -0.207 ns
+# with it, -0.133 ns without, note logic layout: the div4 counter at the slow corner)
+export ADDER_MAP_FILE =

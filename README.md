@@ -320,7 +320,7 @@ earlier piecewise-linear reference.
 ## Logic layout
 
 `flow/run.sh` takes `rtl/control.sv` through the kit's stock OpenROAD-flow-scripts ASAP7
-platform (`$FLOW_HOME`), read by slang, synthesised at the slow corner, and placed, repaired
+platform (`$FLOW_HOME`), read by slang, synthesised at the slow corner without the platform's adder map, and placed, repaired
 and routed with timing at the slow and fast corners (`CORNERS = slow fast`). Its constraints
 clock `ref_clk` at 281.25 MHz and `div4` at 335.8 ps, the fast corner's highest oscillator
 frequency (10.83 GHz, `osc` bench) over four plus 10% (design review R11), with a 5% derate on
@@ -331,16 +331,18 @@ run, and the flow has no DRC deck for ASAP7 beyond its router's checks.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| setup slack, slow corner | at least 0 | -0.207 ns, unmet | routed layout, extracted | `flow` bench |
-| setup slack, fast corner | at least 0 | 0.082 ns | routed layout, extracted | `flow` bench |
-| hold slack, slow corner | at least 0 | 0.059 ns | routed layout, extracted | `flow` bench |
-| hold slack, fast corner | at least 0 | 0.026 ns | routed layout, extracted | `flow` bench |
+| setup slack, slow corner | at least 0 | -0.133 ns, unmet | routed layout, extracted | `flow` bench |
+| setup slack, fast corner | at least 0 | 0.126 ns | routed layout, extracted | `flow` bench |
+| hold slack, slow corner | at least 0 | 0.062 ns | routed layout, extracted | `flow` bench |
+| hold slack, fast corner | at least 0 | 0.027 ns | routed layout, extracted | `flow` bench |
 | routing violations | 0 | 0 | routed layout | `flow` bench |
 
-From `signoff sim` of the `flow` bench on the working tree after commit 85b8102: 150 um^2 of cells
-at 45% utilisation, 3.2 minutes and 4.9 CPU-minutes over the flow's steps with 2 threads. The
-slow corner's setup fails in the `div4` domain, where the window counter's saturating 10-bit
-increment ripples through all its bits in one cycle (`signoff/pending`).
+From `signoff sim` of the `flow` bench on the working tree after commit d1c8f71 (the platform's
+adder map left out, so that ABC maps the increments for speed): 155 um^2 of cells at 45%
+utilisation, 3.4 minutes and 5.1 CPU-minutes over the flow's steps with 2 threads. The slow
+corner's setup fails in the `div4` domain, where the window counter's saturating 10-bit
+increment has to settle in one 336 ps cycle (`signoff/pending`, note logic layout: the div4
+counter at the slow corner).
 
 ![Routed control logic, metal layers M1 to M5](doc/plots/layout_control.png)
 
