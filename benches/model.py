@@ -286,8 +286,9 @@ def mismatch_runs(corner, parameters, point, foot):
     else:
         print(f"dummy node: no worst figure, {len(seeds) - len(sink)} seeds found no operating "
               f"point in the dummy state")
+    # a copy run alone is named after its state's run, with the copy's tag after it
     pump_cpu = sum(seconds for name, seconds in ngspice.CPU_SECONDS.items()
-                   if name.startswith("pump_"))
+                   if name.startswith(blocks.PUMP_RUNS))
     spice = ngspice.CPU_SECONDS.get("paths", 0.0) + pump_cpu
 
     before = cpu_seconds()
