@@ -259,9 +259,10 @@ wire loads, and every loop row holds at twice the wire load; the own first-cycle
 at tt keeps only 0.2% there and stands in `signoff/pending` with its 2x figure. On the earlier
 design (clean clone of commit 0c06db6) the deterministic jitter at ss was 7.10 ps and the spur
 -29.62 dBc at twice the wire load: the 1-fin width stage of the pulse generator drove a load that
-was mostly wire, so the injection pulse grew from 18.1 to 24.7 ps at ss and the injection's
-correction at the lock point with it. With that stage on device loads the pulse grows by 9%
-(note Doubled wire loads: deterministic jitter follows the injection pulse's width).
+was mostly wire, so the injection pulse grew from 18.1 to 24.7 ps at ss (`pulse` bench, tree of
+commit b9bb373) and the injection's correction at the lock point with it. With that stage on
+device loads the pulse grows by 9%, from 17.1 to 18.6 ps (`pulse` bench, tree of commit 9f7b0d8;
+note Doubled wire loads: deterministic jitter follows the injection pulse's width).
 
 ## Corner crossings
 
