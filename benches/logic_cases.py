@@ -1,8 +1,10 @@
 import copy
 import dataclasses
 import json
+import math
 import os
 import pathlib
+import types
 
 import cocotb
 from cocotb.simtime import get_sim_time
@@ -144,8 +146,8 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
         read = closing + 4
         if read >= len(trace):
             break
-        probes.append((trace[opening]["band"], trace[read]["held"], opening, closing))
-        if trace[read]["held"] < floor:
+        probes.append((trace[opening]["band"], trace[read]["count"], opening, closing))
+        if trace[read]["count"] < floor:
             break
     record.figures["probes"] = [(code, count) for code, count, _, _ in probes]
     spacing = [(b[2] - a[2], a[3] - a[2]) for a, b in zip(probes, probes[1:])]
@@ -193,7 +195,7 @@ def check_sequence(record, trace, ratio16, start=0, inject=True, release_s=None,
                      check_marks)
         if len(check_marks) < 2 or check_marks[1] + 4 >= len(trace):
             return None
-        count = trace[check_marks[1] + 4]["held"]
+        count = trace[check_marks[1] + 4]["count"]
         record.figures["end_check"] = (end, count)
         reaches = count >= target if end == 31 else 0 < count <= target
         verdict = trace[check_marks[1] + 4]
@@ -246,7 +248,7 @@ def check_tracking_to_lock(record, trace, track, ratio16, inject=True, release_s
     locked = first(trace, lambda e: e["lock"], settle)
     if not record.check("lock asserts", locked is not None):
         return None
-    counts = [trace[t + 4]["held"] for t in qualify[1:3] if t + 4 < len(trace)]
+    counts = [trace[t + 4]["count"] for t in qualify[1:3] if t + 4 < len(trace)]
     record.figures[prefix + "qualification_counts"] = counts
     record.check("lock after two 32-cycle windows within one count of 8N",
                  len(qualify) == 3 and qualify[1] - qualify[0] == 32
@@ -449,7 +451,7 @@ async def jittered_window_edges(dut):
         await harness.run(32 * 12)
         trace = harness.trace
         check_locked_through(record, trace, locked, harness.index)
-        reads = [trace[t + 4]["held"] for t in toggles(trace, locked)
+        reads = [trace[t + 4]["count"] for t in toggles(trace, locked)
                  if t + 4 < len(trace) and trace[t + 4]["lock"]]
         record.figures["lock_counts"] = sorted(set(reads))
         offsets = harness.near_reference[begin:]
@@ -458,6 +460,55 @@ async def jittered_window_edges(dut):
                      and max(map(abs, offsets)) < 6e-12,
                      f"{len(offsets)} edges, {max(map(abs, offsets or [0])) * 1e12:.2f} ps")
         record.check("windows read one count off", any(c != 128 for c in reads), reads)
+    record.finish()
+
+
+class SteadyPlant:
+    """An oscillator at a fixed frequency once the bias is on, always in phase."""
+
+    def __init__(self, oscillator_cycles):
+        self.oscillator_cycles = oscillator_cycles
+
+    def cycle(self, outputs):
+        running = outputs["bias_en"]
+        return types.SimpleNamespace(oscillator_cycles=self.oscillator_cycles if running else 0.0,
+                                     phase_ok=True, tphi_s=math.nan, error_s=math.nan,
+                                     frequency_hz=math.nan, vctrl_v=math.nan)
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio16=(True, False))
+async def window_phase_sweep(dut, ratio16):
+    """Lock windows of 8N + 1 counts at the band override, so that the free-running counter's
+    phase at the window's start advances by 8N + 1 a window and takes each of its 1024 values
+    once over 1024 windows. Every window must read 8N + 1."""
+    n = 16 if ratio16 else 12
+    record = Record(f"window_phase_sweep_n{n}")
+    expected = 8 * n + 1
+    control = (CTRL_16 if ratio16 else CTRL_12) | cosim.OVERRIDE
+    harness = cosim.Harness(dut, SteadyPlant(4 * expected / 32), 250e6)
+    await harness.start()
+    await harness.run(3)
+    harness.write(cosim.CTRL, control)
+    await until_lock(harness, 400)
+    trace = harness.trace
+    locked = first(trace, lambda e: e["lock"])
+    if not record.check("locks at the override band", locked is not None):
+        record.finish()
+        return
+    await harness.run(32 * 1024 + 8)
+    trace = harness.trace
+    reads = [trace[t + 4] for t in toggles(trace, locked) if t + 4 < len(trace)][:1024]
+    wrong = [(entry["cycle"], entry["count"]) for entry in reads if entry["count"] != expected]
+    phases = {(entry["snapshot"] - expected) % 1024 for entry in reads}
+    record.figures["windows"] = len(reads)
+    record.figures["start_phases"] = len(phases)
+    record.figures["wrong_counts"] = wrong[:8]
+    record.check("1024 windows whose starts take every counter phase",
+                 len(reads) == 1024 and len(phases) == 1024, (len(reads), len(phases)))
+    record.check(f"every window reads {expected}", not wrong,
+                 f"{len(wrong)} wrong, first {wrong[:4]}")
+    check_locked_through(record, trace, locked, len(trace))
     record.finish()
 
 
@@ -562,7 +613,7 @@ async def count_high_in_lock(dut, counts):
         trace = harness.trace
         dropped = first(trace, lambda e: not e["lock"], locked)
         window = [t for t in toggles(trace, locked) if t > extra][:1]
-        record.figures["count"] = trace[window[0] + 4]["held"] if window else None
+        record.figures["count"] = trace[window[0] + 4]["count"] if window else None
         record.check(f"a count {counts} high drops lock at its read-back with loss of lock",
                      dropped is not None and window and dropped == window[0] + 4
                      and trace[-1]["lock_lost"], f"dropped {dropped}, window closed {window}")
@@ -594,7 +645,7 @@ async def count_high_in_qualification(dut, counts):
     record.check(f"no lock on a count {counts} high", not any(e["lock"] for e in trace),
                  trace[-1]["state"])
     back = first(trace, lambda e: e["state"] != "qualify", qualify)
-    record.figures["count"] = trace[back]["held"] if back is not None else None
+    record.figures["count"] = trace[back]["count"] if back is not None else None
     record.check("the count's read-back ends qualification", back == qualify + 36, back)
     if back is not None and counts == 2:
         check_return_to_tracking(record, trace, back, trace[qualify]["band"], "the count")
@@ -752,7 +803,7 @@ async def in_search(dut, name):
 
 @cocotb.test()
 async def oscillator_stops_in_search(dut):
-    """div4 stops between the second and third probes, after the second count was held."""
+    """div4 stops between the second and third probes, after the second window closed."""
     record, harness, opening = await in_search(dut, "oscillator_stops_in_search")
     stop = opening + 52 + 48 + 2
     harness.disturb = lambda k, count, ok: (0.0 if k >= stop else count, ok)
@@ -761,8 +812,11 @@ async def oscillator_stops_in_search(dut):
     fail = first(trace, lambda e: e["state"] == "fail")
     record.check("stopped div4 reads as a dead count at the third read-back",
                  fail == opening + 3 * 52 and trace[fail]["band_fail"], f"fail at {fail}")
-    record.check("held register kept the second count", trace[-1]["held"] == trace[stop]["held"]
-                 and trace[-1]["held"] >= 96, trace[-1]["held"])
+    record.check("the second count was live and the snapshot stays at its window's close",
+                 trace[opening + 2 * 52]["count"] >= 96
+                 and trace[-1]["snapshot"] == trace[stop]["snapshot"],
+                 (trace[opening + 2 * 52]["count"], trace[stop]["snapshot"],
+                  trace[-1]["snapshot"]))
     record.finish()
 
 
@@ -794,23 +848,27 @@ async def phase_ok_miss_in_qualification(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(ratio16=(True, False))
-async def reference_stops_in_lock(dut, ratio16):
-    """ref_clk held low for 2 us in lock with div4 running, then the reference returns."""
+@cocotb.parametrize(ratio16=(True, False), change=((250e6, 250e6), (281.25e6, 250e6),
+                                                   (250e6, 281.25e6)))
+async def reference_stops_in_lock(dut, ratio16, change):
+    """ref_clk held low for 2 us in lock with div4 running, then the reference returns at the
+    same frequency or at the other end of its range."""
     n = 16 if ratio16 else 12
-    record = Record(f"reference_stops_in_lock_n{n}")
-    harness = await started(dut, model.typical(), ratio16)
+    before, after = change
+    record = Record(f"reference_stops_in_lock_n{n}_{before / 1e6:g}_to_{after / 1e6:g}mhz")
+    harness = await started(dut, model.typical(), ratio16, before)
     await until_lock(harness, 1000)
     locked = check_sequence(record, harness.trace, ratio16, release_s=harness.release_s,
                             restart=harness.applied[-1] if harness.applied else None)
+    record.figures = {f"start_{key}": value for key, value in record.figures.items()}
     if locked is None:
         record.finish()
         return
-    band = harness.trace[locked]["band"]
     await harness.run(20)
-    stop = round(2e-6 * 250e6)
+    stop = round(2e-6 * after)
     # the edge of the next cycle to run is the last one before the stop
-    last_edge = harness.origin_fs + harness.index * harness.period_fs
+    last_edge = harness.edge_fs
+    period = harness.period_fs
     seen = {"div4": []}
 
     async def watch():
@@ -824,7 +882,7 @@ async def reference_stops_in_lock(dut, ratio16):
 
     watcher = cocotb.start_soon(watch())
     counter = cocotb.start_soon(div4_edges())
-    harness.stop_reference(stop)
+    harness.stop_reference(stop, after)
     await harness.run(stop + 1)
     counter.cancel()
     trace = harness.trace
@@ -836,7 +894,7 @@ async def reference_stops_in_lock(dut, ratio16):
         return
     drop = sum(last_edge < t <= fell for t in seen["div4"])
     record.figures["drop_div4_cycles"] = drop
-    record.figures["drop_reference_cycles"] = round((fell - last_edge) / harness.period_fs, 2)
+    record.figures["drop_reference_cycles"] = round((fell - last_edge) / period, 2)
     record.rows["reference_lost_drop_div4"] = drop
     record.check(f"lock drops within {WATCHDOG_DROP_LIMIT} div4 cycles of the last reference edge",
                  drop is not None and 64 <= drop <= WATCHDOG_DROP_LIMIT, drop)
@@ -845,26 +903,28 @@ async def reference_stops_in_lock(dut, ratio16):
     await harness.run(40)
     trace = harness.trace
     held = first(trace, lambda e: e["state"] == "bias", returned)
-    record.check("the returning reference finds the sequencer held in bias, injection off",
-                 held is not None and held <= returned + 4 and not trace[held]["inj_en"]
-                 and trace[held]["hold_mid"] and trace[held]["band"] == band, held)
+    record.check("the returning reference finds the sequencer held in bias, injection off, "
+                 "with the search's first code", held is not None and held <= returned + 4
+                 and not trace[held]["inj_en"] and trace[held]["hold_mid"]
+                 and trace[held]["band"] == 16, held)
     record.check("reference lost and loss of lock set", trace[-1]["reference_lost"]
                  and trace[-1]["lock_lost"] and not trace[-1]["band_fail"]
                  and not trace[-1]["track_timeout"])
     await until_lock(harness, 1000)
     trace = harness.trace
-    track = first(trace, lambda e: e["state"] == "track", returned)
-    if held is not None and track is not None:
-        record.figures["bias_cycles_after_return"] = track - returned
-        record.check("then tracking at the band in use after the bias wait",
-                     all(trace[k]["state"] == "bias" for k in range(held, track))
-                     and 16 <= track - held <= 24 and trace[track]["band"] == band,
-                     f"bias {held} to {track}")
-        relocked = check_tracking_to_lock(record, trace, track, ratio16, prefix="relock_")
-        if record.check("lock again at the same band", relocked is not None
-                        and trace[relocked]["band"] == band):
-            record.figures["relock_cycles_after_return"] = relocked - returned
-            outage(record, trace, returned, relocked)
+    search = first(trace, lambda e: e["state"] == "search", held) if held else None
+    record.check("the search starts again from code 16 after the bias wait",
+                 search is not None and 16 <= search - held <= 24
+                 and trace[search]["band"] == 16, f"bias {held}, search {search}")
+    record.figures["bias_cycles_after_return"] = None if search is None else search - returned
+    # the bias wait counts from the cycle where the watchdog has let go, checked above
+    relocked = (check_sequence(record, trace, ratio16, start=held, restart=search - 17,
+                               release_s=trace[returned]["time_s"]) if search else None)
+    record.rows["reference_return_relock_us"] = record.figures.get("lock_time_us")
+    if relocked is not None:
+        record.figures["relock_cycles_after_return"] = relocked - returned
+        record.figures["relock_band"] = trace[relocked]["band"]
+        record.check("no tracking timeout on the way", not trace[relocked]["track_timeout"])
     harness.write(cosim.STATUS, 16 | 2)
     await harness.run(3)
     record.check("reference lost clears on a write of one", not harness.trace[-1]["reference_lost"]

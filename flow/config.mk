@@ -14,7 +14,10 @@ export CORNER  = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-# hold repaired with some margin, so that the fast corner keeps positive slack after routing
+# setup and hold repaired with margin, so that both corners keep positive slack after routing;
+# at the slow corner the div4 domain's capture of the snapshot banks would otherwise keep
+# about 50 ps of its 336 ps
+export SETUP_SLACK_MARGIN = 100
 export HOLD_SLACK_MARGIN = 10
 
 # a small block: a square core at moderate density

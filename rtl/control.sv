@@ -50,7 +50,6 @@ module control (
   // A window count this far from 8N lies outside the fine range of every band at every
   // corner of the model parameter files (widest 29.7 counts over 32 cycles, ff, 250 MHz).
   localparam logic [COUNT_BITS-1:0] REACH = 10'd32;
-  localparam logic [6:0] WATCHDOG_CYCLES = 7'd64;
 
   // reset synchronisers
   logic ref_reset_meta, ref_reset_n;
@@ -64,43 +63,72 @@ module control (
     else {div4_reset_n, div4_reset_meta} <= {div4_reset_meta, 1'b1};
 
   // window counter, div4 domain
-  // Each toggle of mark closes one window and opens the next. The count of the closed
-  // window is held until the following toggle, so the reference domain reads it as a
-  // stable word once mark_last has come back through ack_meta and ack_sync.
+  // Free-running 2-bit segments, each counting on a registered carry from the one below, so
+  // that no carry crosses more than two bits in a cycle. A carry waits in its flop before the
+  // segment above takes it, so a count is the segments plus the pending carries. Bank one
+  // follows the counter until one_frozen, behind mark_sync, stops it, and bank zero likewise;
+  // a freeze from a flop of its own keeps any compare out of the capture path.
+  localparam int SEGMENTS = COUNT_BITS / 2;
   logic mark;
-  logic mark_meta, mark_sync, mark_last;
-  logic [COUNT_BITS-1:0] running, held;
-  logic [COUNT_BITS-1:0] running_next;
-
-  assign running_next = &running ? running : running + 1'b1;
+  logic mark_meta, mark_sync, one_frozen, zero_frozen;
+  logic [COUNT_BITS-1:0] segments, one_segments, zero_segments;
+  logic [SEGMENTS-2:0] carries, one_carries, zero_carries;
 
   always_ff @(posedge div4 or negedge div4_reset_n)
     if (!div4_reset_n) begin
       mark_meta <= 1'b0;
       mark_sync <= 1'b0;
-      mark_last <= 1'b0;
-      running <= '0;
-      held <= '0;
+      one_frozen <= 1'b0;
+      zero_frozen <= 1'b1;
+      segments <= '0;
+      carries <= '0;
+      one_segments <= '0;
+      one_carries <= '0;
+      zero_segments <= '0;
+      zero_carries <= '0;
     end else begin
       mark_meta <= mark;
       mark_sync <= mark_meta;
-      mark_last <= mark_sync;
-      if (mark_sync != mark_last) begin
-        held <= running_next;
-        running <= '0;
-      end else begin
-        running <= running_next;
+      one_frozen <= mark_sync;
+      zero_frozen <= !mark_sync;
+      segments[1:0] <= segments[1:0] + 2'd1;
+      carries[0] <= &segments[1:0];
+      for (int k = 1; k < SEGMENTS; k++)
+        segments[2*k +: 2] <= segments[2*k +: 2] + {1'b0, carries[k-1]};
+      for (int k = 1; k < SEGMENTS - 1; k++)
+        carries[k] <= carries[k-1] && &segments[2*k +: 2];
+      if (!one_frozen) begin
+        one_segments <= segments;
+        one_carries <= carries;
+      end
+      if (!zero_frozen) begin
+        zero_segments <= segments;
+        zero_carries <= carries;
       end
     end
 
   // count read-back, reference domain
+  // A bank froze at the edge where one_frozen took the toggle and holds until the next toggle
+  // has crossed, so it is read without a synchroniser once one_frozen's copy agrees with mark.
+  // A window's count is the difference of its closing and opening snapshots.
   logic ack_meta, ack_sync;
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) {ack_sync, ack_meta} <= 2'b00;
-    else {ack_sync, ack_meta} <= {ack_meta, mark_last};
+    else {ack_sync, ack_meta} <= {ack_meta, one_frozen};
 
-  // A window counts only if div4 acknowledged both its opening and its closing toggle.
-  // A stopped div4 then reads as zero rather than as the stale count of an earlier window.
+  logic [COUNT_BITS-1:0] snapshot_segments, pending, snapshot, opened, held;
+  logic [SEGMENTS-2:0] snapshot_carries;
+  assign snapshot_segments = mark ? one_segments : zero_segments;
+  assign snapshot_carries = mark ? one_carries : zero_carries;
+  always_comb begin
+    pending = '0;
+    for (int k = 0; k < SEGMENTS - 1; k++) pending[2*k + 2] = snapshot_carries[k];
+  end
+  assign snapshot = snapshot_segments + pending;
+  assign held = snapshot - opened;
+
+  // A window counts only if div4 acknowledged both its opening and its closing toggle. A
+  // stopped div4 then reads as zero rather than as a count of stale snapshots.
   logic acked, acked_before, toggle;
   logic [COUNT_BITS-1:0] window_count;
 
@@ -111,39 +139,54 @@ module control (
     if (!ref_reset_n) begin
       mark <= 1'b0;
       acked_before <= 1'b0;
+      opened <= '0;
     end else if (toggle) begin
       mark <= ~mark;
       acked_before <= acked;
+      opened <= snapshot;
     end
 
   // reference watchdog, div4 domain
-  // beat changes at every reference edge. After WATCHDOG_CYCLES div4 cycles in which its
-  // synchronised copy has not changed, starved rises and drops lock at once. starved stays
-  // high until the reference domain, running again, has answered with reference_held.
+  // quiet counts div4 cycles since beat last changed, in segments as the window counter does.
+  // Its top carry comes two cycles after the count of 64 and starved one cycle later, so it
+  // starts from 3 and starved rises on the 64th cycle. starved holds until the reference domain,
+  // running again, has answered with reference_held.
+  localparam logic [5:0] QUIET_START = 6'd3;
   logic beat, reference_held;
   logic beat_meta, beat_sync, beat_last;
   logic held_meta, held_sync;
-  logic [6:0] silent, silent_next;
-  logic starved;
+  logic [5:0] quiet;
+  logic [1:0] quiet_carries;
+  logic quiet_top, starved;
 
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) beat <= 1'b0;
     else beat <= ~beat;
 
-  assign silent_next = beat_sync != beat_last ? '0
-                     : silent == WATCHDOG_CYCLES ? silent : silent + 1'b1;
-
   always_ff @(posedge div4 or negedge div4_reset_n)
     if (!div4_reset_n) begin
       {beat_last, beat_sync, beat_meta} <= 3'b000;
       {held_sync, held_meta} <= 2'b00;
-      silent <= '0;
+      quiet <= QUIET_START;
+      quiet_carries <= '0;
+      quiet_top <= 1'b0;
       starved <= 1'b0;
     end else begin
       {beat_last, beat_sync, beat_meta} <= {beat_sync, beat_meta, beat};
       {held_sync, held_meta} <= {held_meta, reference_held};
-      silent <= silent_next;
-      if (silent_next == WATCHDOG_CYCLES) starved <= 1'b1;
+      if (beat_sync != beat_last) begin
+        quiet <= QUIET_START;
+        quiet_carries <= '0;
+        quiet_top <= 1'b0;
+      end else begin
+        quiet[1:0] <= quiet[1:0] + 2'd1;
+        quiet_carries[0] <= &quiet[1:0];
+        quiet[3:2] <= quiet[3:2] + {1'b0, quiet_carries[0]};
+        quiet_carries[1] <= quiet_carries[0] && &quiet[3:2];
+        quiet[5:4] <= quiet[5:4] + {1'b0, quiet_carries[1]};
+        quiet_top <= quiet_top || (quiet_carries[1] && &quiet[5:4]);
+      end
+      if (quiet_top) starved <= 1'b1;
       else if (held_sync) starved <= 1'b0;
     end
 
@@ -238,7 +281,6 @@ module control (
   logic [4:0] good, good_n;
   logic [1:0] windows, windows_n;
   logic inject_latched, inject_latched_n;
-  logic band_kept, band_kept_n;
   logic [15:0] misses, misses_n;
   logic [4:0] miss_count, miss_count_n;
   logic better, check_fail;
@@ -268,7 +310,6 @@ module control (
     good_n = good;
     windows_n = windows;
     inject_latched_n = inject_latched;
-    band_kept_n = band_kept;
     misses_n = misses;
     miss_count_n = miss_count;
     toggle = 1'b0;
@@ -292,28 +333,25 @@ module control (
       best_code_n = code_n;
       best_error_n = '1;
       check_pending_n = 1'b0;
-      band_kept_n = 1'b0;
     end else if (starved_sync && state != FAIL) begin
       // The reference stopped. Bias holds, with vctrl at mid-window and injection off, until
-      // the watchdog has seen the reference again. A band that has tracked is kept; an
-      // interrupted search starts again. Band fail stays until a restart.
+      // the watchdog has seen the reference again, and the search starts again, since the
+      // reference may return at the other end of its range. Band fail stays until a restart.
       state_n = BIAS;
       timer_n = 9'd1;
+      step_n = '0;
+      sar_n = '0;
+      code_n = override_q ? band_override_q : 5'd16;
+      best_code_n = code_n;
+      best_error_n = '1;
       check_pending_n = 1'b0;
-      if (!band_kept && !override_q) begin
-        step_n = '0;
-        sar_n = '0;
-        code_n = 5'd16;
-        best_code_n = code_n;
-        best_error_n = '1;
-      end
     end else begin
       case (state)
         BIAS:
           if (timer == BIAS_CYCLES) begin
             timer_n = 9'd1;
             good_n = '0;
-            if (override_q || band_kept) begin
+            if (override_q) begin
               state_n = TRACK;
             end else begin
               state_n = SEARCH;
@@ -380,7 +418,6 @@ module control (
             state_n = SETTLE;
             timer_n = 9'd1;
             inject_latched_n = inject_q;
-            band_kept_n = 1'b1;
           end else if (timer == TRACK_LIMIT) begin
             // a tracking timeout runs the band search again and says so
             set_timeout = 1'b1;
@@ -390,7 +427,6 @@ module control (
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
-            band_kept_n = 1'b0;
           end
         end
 
@@ -417,7 +453,6 @@ module control (
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
-            band_kept_n = 1'b0;
           end else if (!phase_ok_q || (timer == READ_DELAY && windows != 2'd0
                                        && !lock_count_ok)) begin
             state_n = TRACK;
@@ -447,7 +482,6 @@ module control (
             sar_n = '0;
             code_n = override_q ? band_override_q : 5'd16;
             best_error_n = '1;
-            band_kept_n = 1'b0;
           end else if (miss_count_n >= MISS_LIMIT || (timer == READ_DELAY && !lock_count_ok)) begin
             set_lock_lost = 1'b1;
             state_n = TRACK;
@@ -477,7 +511,6 @@ module control (
       good <= '0;
       windows <= '0;
       inject_latched <= 1'b0;
-      band_kept <= 1'b0;
       misses <= '0;
       miss_count <= '0;
     end else begin
@@ -493,7 +526,6 @@ module control (
       good <= good_n;
       windows <= windows_n;
       inject_latched <= inject_latched_n;
-      band_kept <= band_kept_n;
       misses <= misses_n;
       miss_count <= miss_count_n;
     end

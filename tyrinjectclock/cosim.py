@@ -79,6 +79,9 @@ class ModelPlant:
     def __init__(self, loop):
         self.loop = loop
 
+    def retune(self, f_ref):
+        self.loop.period = 1.0 / f_ref
+
     def cycle(self, outputs):
         self.loop.ratio = 16 if outputs["ratio16"] else 12
         return self.loop.cycle(band=outputs["band"], inj_en=bool(outputs["inj_en"]),
@@ -106,6 +109,7 @@ class Harness:
         self.sequence = 0
         self.now_fs = None
         self.origin_fs = None
+        self.edge_fs = None
         self.index = 0
         self.trace = []
         self.writes = []
@@ -115,6 +119,7 @@ class Harness:
         self.near_reference = []
         self.applied = []
         self.stopped = range(0)
+        self.returning_f_ref = None
 
     def _push(self, when, name, value):
         heapq.heappush(self.events, (int(round(when)), self.sequence, name, value))
@@ -149,24 +154,28 @@ class Harness:
         await Timer(self.period_fs // 2, unit="step")
         self.now_fs = get_sim_time("step")
         self.origin_fs = self.now_fs + self.period_fs
+        self.edge_fs = self.origin_fs
         self._push(self.origin_fs, "ref_clk", 1)
         for _ in range(reset_cycles):
             await self.cycle()
-        release = self.origin_fs + (self.index - 1) * self.period_fs + self.period_fs // 2
+        release = self.edge_fs - self.period_fs + self.period_fs // 2
         self._push(release, "rst_n", 1)
         self.release_s = release * FS
 
     def write(self, address, data):
         self.writes.append((address, data))
 
-    def stop_reference(self, cycles):
+    def stop_reference(self, cycles, f_ref=None):
         """Holds ref_clk low for the next cycles reference periods while div4 runs on.
 
         The model runs on meanwhile with injection off and vctrl clamped at the bottom of the
         window, where the detector, left in its DN state by a divided edge with no reference
         edge after it, drives the filter. No bus write is made while the reference is stopped.
+        With f_ref the reference returns at that frequency, and the stopped periods take its
+        period too.
         """
         self.stopped = range(self.index + 1, self.index + 1 + cycles)
+        self.returning_f_ref = f_ref
 
     def align_div4(self):
         """From the next cycle on, delay div4 so that its rising edges fall on reference edges.
@@ -196,8 +205,18 @@ class Harness:
                 "hold_low": int(dut.hold_low.value), "hold_mid": int(dut.hold_mid.value),
                 "hold_high": int(dut.hold_high.value), "lock": int(dut.lock.value)}
 
+    def _retune(self, f_ref):
+        self.period_fs = round(1 / (f_ref * FS))
+        self.plant.retune(f_ref)
+
     async def cycle(self):
-        edge = self.origin_fs + self.index * self.period_fs
+        if self.index == self.stopped.start and self.returning_f_ref is not None:
+            self._retune(self.returning_f_ref)
+        edge = self.edge_fs
+        # the count and snapshot that the sequencer reads at this edge
+        await self._advance(edge - SAMPLE_FS)
+        window_count = int(self.dut.window_count.value)
+        snapshot = int(self.dut.snapshot.value)
         await self._advance(edge + SAMPLE_FS)
         outputs = self.outputs()
         writing = int(self.dut.bus_write.value)
@@ -220,8 +239,7 @@ class Harness:
         for fraction, level in edges:
             shake = self.random.uniform(-1, 1) * self.jitter_fs if self.jitter_fs else 0.0
             when = edge + fraction * self.period_fs + self.delay_fs + shake
-            offset = ((when - self.origin_fs + self.period_fs / 2) % self.period_fs
-                      - self.period_fs / 2)
+            offset = (when - edge + self.period_fs / 2) % self.period_fs - self.period_fs / 2
             if level == 1 and abs(offset) < 10 * SAMPLE_FS:
                 self.near_reference.append(offset * FS)
             self._push(when, "div4", level)
@@ -248,12 +266,13 @@ class Harness:
                  "tphi_s": _number(sample.tphi_s), "error_s": _number(sample.error_s),
                  "frequency_hz": _number(sample.frequency_hz),
                  "vctrl_v": _number(sample.vctrl_v), "mark": int(self.dut.mark.value),
-                 "held": int(self.dut.held.value)}
+                 "count": window_count, "snapshot": snapshot}
         if status is None and self.trace:
             status = {key: self.trace[-1][key] for key in STICKY + ("status_state",)}
         entry.update(status or {})
         self.trace.append(entry)
         self.index += 1
+        self.edge_fs += self.period_fs
         return entry
 
     async def run(self, cycles, until=None):
