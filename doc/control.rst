@@ -28,8 +28,9 @@ Ports
      - buffered reference, 250 to 281.25 MHz, clocks the sequencer and the registers
    * - ``div4``
      - in
-     - oscillator divided by 4, up to about 2.1 GHz (code 31 at the fast corner), clocks the
-       window counter and the reference watchdog
+     - oscillator divided by 4, up to 2.71 GHz (10.83 GHz at code 31, the window top, ff and
+       125 C), clocks the window counter and the reference watchdog; the layout is timed at
+       2.98 GHz (section Layout)
    * - ``rst_n``
      - in
      - asynchronous reset, active low
@@ -206,7 +207,8 @@ Sequence
        the band in use; loss of lock and a new search on a count outside the band's reach
 
 From any state but idle and fail, a reference that the watchdog found stopped sends the
-sequencer to the bias state when it returns and holds it there until the watchdog has let go.
+sequencer to the bias state when it returns, holds it there until the watchdog has let go, and
+then runs the search again.
 
 The bias step enables the bias, clamps ``vctrl`` at mid-window and waits 16 cycles with the
 search's first code, 16, on ``band``.
@@ -252,13 +254,13 @@ any 16 consecutive cycles or a window count more than one away from 8·N. It set
 of lock bit, drops lock and ``inj_en`` and returns to tracking at the band in use, from where
 settle and qualification follow as after the search.
 
-Only a tracking timeout, a count outside the band's reach, or a CTRL or BAND write that restarts
-the sequence runs the search again. A count is outside the band's reach when it lies more than 32
-counts from 8·N, in qualification or in lock. No band's fine range spans that much: the widest,
-from the window bottom to its top, is 29.7 counts over 32 cycles (ff model parameters, 250 MHz,
-from ``tests/cases/model_ff.json``), and at the bands that the starts choose it is 6.0 to 28.4
-(spans computed from the three parameter files with the model's tuning law). Nearer counts that
-the band still cannot reach end in a tracking timeout.
+Only a tracking timeout, a count outside the band's reach, a lost reference, or a CTRL or BAND
+write that restarts the sequence runs the search again. A count is outside the band's reach when
+it lies more than 32 counts from 8·N, in qualification or in lock. No band's fine range spans
+that much: the widest, from the window bottom to its top, is 29.7 counts over 32 cycles (ff model
+parameters, 250 MHz, from ``tests/cases/model_ff.json``), and at the bands that the starts choose
+it is 6.0 to 28.4 (spans computed from the three parameter files with the model's tuning law).
+Nearer counts that the band still cannot reach end in a tracking timeout.
 
 With the band override enabled the search and the end-code check are skipped. The BAND code is
 applied at the bias step and tracking follows it.
@@ -269,11 +271,15 @@ Reference watchdog
 Every flip-flop of the sequencer runs on ``ref_clk``, so a stopped reference would freeze it with
 lock high while the oscillator runs free. A reference-domain flag ``beat`` changes at every
 reference edge. In the ``div4`` domain it passes two synchroniser stages and a compare stage, and
-a 7-bit counter counts the ``div4`` cycles since its last change, up to 64. On the 64th the
-flip-flop ``starved`` rises, and ``lock``, the sequencer's lock flip-flop gated by ``starved``,
+the counter ``quiet`` counts the ``div4`` cycles since its last change. Like the window counter it
+is made of 2-bit segments with registered carries, so each segment takes its carry one cycle
+after the segment below wraps and the carry out of the third segment comes two cycles after the
+count of 64. The counter therefore starts from 3 on each change of ``beat``, its top carry
+``quiet_top`` rises on the 63rd cycle and holds until ``beat`` changes, and the flip-flop
+``starved`` rises on the 64th. ``lock``, the sequencer's lock flip-flop gated by ``starved``,
 falls at once: 67 ``div4`` cycles after the last reference edge, or 68 where the first stage
-misses the last change. In the logic bench that took 17.2 reference cycles at N = 16 and 23.1
-at N = 12, where the oscillator slows towards the window bottom during the stop.
+misses the last change. In the logic bench that took 16.9 to 17.2 reference cycles at N = 16 and
+23.1 to 23.7 at N = 12, where the oscillator slows towards the window bottom during the stop.
 
 ``starved`` returns to the reference domain through two stages, which run only once the
 reference does. The first reference cycle that sees it sets the sticky reference lost bit, and
@@ -282,20 +288,21 @@ loss of lock if the sequencer was locked, and sends the sequencer to the bias st
 restart. A third stage, ``reference_held``, answers the watchdog through two ``div4``
 stages, and only that clears ``starved``; the counter has restarted by then on the returning
 edges. The sequencer stays in bias while its copy of ``starved`` is high, about 4 cycles, then
-waits the 16 bias cycles. A band that has tracked since the last search is kept: tracking follows
-at that band, or at the override code. Where the reference stopped before a band had tracked,
-the search starts again from code 16.
+waits the 16 bias cycles and runs the search from code 16, or tracks at the override code. The
+band in use is not kept, because the reference may return at the other end of its range, where
+that band would track into the 300-cycle timeout (note control: a lost reference kept the band).
+The relock after a returning reference is therefore a start, within its 3 us.
 
 While the reference is stopped the detector, left in its DN state by a divided edge with no
 reference edge after it, drives ``vctrl`` to the bottom of the window, and no injection pulse
-comes. The bias wait clamps ``vctrl`` back to mid-window before tracking starts.
+comes. The bias wait clamps ``vctrl`` back to mid-window before the search starts.
 
 ``beat`` changes once per reference cycle and ``div4`` runs at 3·f_ref at N = 12 and 4·f_ref at
 N = 16, so the compare sees a change every 3 or 4 of its cycles in lock. During the search
 ``div4`` runs above 1.5·f_ref wherever the count is not dead. Only a ``div4`` within about one
 part in 128 of f_ref/2, f_ref/4 and so on could sample the same level of ``beat`` 64 times in a
-row while the reference runs; such an oscillator fails the dead count. A false alarm would cost a held bias step and a false
-reference lost bit, nothing more.
+row while the reference runs; such an oscillator fails the dead count. A false alarm would cost a
+search and a false reference lost bit, nothing more.
 
 Counts and tolerances
 ---------------------
@@ -330,7 +337,8 @@ Counts and tolerances
      - 95 to 97
 
 The count resolution of a search window is 4/(48·N), 0.52% at N = 16 and 0.69% at N = 12. The
-counter has 10 bits and stops at 1023.
+counter has 10 bits and wraps, and a count is the difference of two snapshots modulo 1024. The
+longest window that is read, 48 cycles, counts at most 520 (10.83 GHz at 250 MHz).
 
 Cycle budget
 ------------
@@ -399,28 +407,45 @@ has no bias step and no search:
      - 400
      - 1.60 us
 
-After a lost reference the watchdog's return (about 4 cycles) and the bias wait (16) come first,
-420 cycles in all.
+After a lost reference the watchdog's return (about 4 cycles) comes before a whole start, 732
+cycles or 2.93 us at 250 MHz with tracking at its limit. The logic bench measured 1.70 to 1.90 us
+from the first returning reference edge to lock (section Verification).
 
 Counting across the ``div4`` crossing
 -------------------------------------
 
-A window is the time between two toggles of the reference-domain flag ``mark``. ``mark`` reaches
-the ``div4`` domain through a two-stage synchroniser. At each toggle that arrives there the
-counter's total, including the edge that sees the toggle, is moved into a holding register and
-the counter starts again from zero. A copy of the synchronised flag returns to the reference
-domain through two more flip-flops, and the sequencer reads the holding register only after that
-copy agrees with ``mark``, 4 reference cycles after the toggle. The held word is then stable
-until the next toggle has crossed, so it is read without a synchroniser. The copy returns within
-the 4 cycles when ``div4`` runs above about 1.5 times the reference, and a slower oscillator reads
-as dead. That is half the target at N = 12 and 0.38 of it at N = 16, so at N = 12 a count just
-above half the target can also read as dead. The end-code count at code 0 is read 4 cycles after
-``hold_low`` is released. A ``div4`` that still runs below about 1.5 times the reference at that
-read gives a count of zero and sets band fail.
+A window is the time between two toggles of the reference-domain flag ``mark``. The ``div4``
+domain never stops or clears its counter. It counts in five 2-bit segments, and each segment
+counts on a registered carry from the one below, so no carry crosses more than two bits in one
+``div4`` cycle, which the slow corner's 336 ps leave room for (section Layout). Segment k takes
+the carry of a count k cycles late, and until then the carry is pending in its flip-flop. The
+segments alone read 4 low at one phase in 4, 16 low at one in 16, 64 low at one in 64 and 256
+low at one in 256, so the count is the segments plus each pending carry at the weight of the
+segment above it.
+
+``mark`` reaches the ``div4`` domain through a two-stage synchroniser, ``mark_meta`` and
+``mark_sync``. Two snapshot banks take the segments and the pending carries at every ``div4``
+edge while they are not frozen. Bank ``one`` is frozen while the flip-flop ``one_frozen`` is
+high and bank ``zero`` while ``zero_frozen`` is high, and both flip-flops follow ``mark_sync``,
+the second inverted, so each toggle freezes one bank on the third ``div4`` edge after it and lets
+the other follow again. Each bank's freeze comes straight from a flip-flop of its own, with no
+compare in front of the capture. ``one_frozen`` returns to
+the reference domain through ``ack_meta`` and ``ack_sync``, and the sequencer reads the bank that
+``mark`` names only after that copy agrees with ``mark``, 4 reference cycles after the toggle.
+The frozen bank stays as it is until the next toggle has crossed, so it is read without a
+synchroniser. The reference domain adds the pending carries in and forms the window's count as
+the difference of this snapshot and the previous one, which it stores in ``opened`` at each
+toggle.
+
+The copy returns within the 4 cycles when ``div4`` runs above about 1.5 times the reference,
+and a slower oscillator reads as dead. That is half the target at N = 12 and 0.38 of it at
+N = 16, so at N = 12 a count just above half the target can also read as dead. The end-code
+count at code 0 is read 4 cycles after ``hold_low`` is released. A ``div4`` that still runs
+below about 1.5 times the reference at that read gives a count of zero and sets band fail.
 
 A window counts only if the returning flag had agreed with ``mark`` both when the window closed
-and when it is read. A stopped ``div4`` therefore reads as zero, not as the stale count of an
-earlier window.
+and when it is read. A stopped ``div4`` therefore reads as zero. A bank that ``div4`` did not
+refresh also reads as zero, since the difference of two equal snapshots is zero.
 
 In lock, ``div4`` keeps a fixed phase to the reference that moves with temperature, so a start or
 stop flag can change right at a ``div4`` edge and a few picoseconds of jitter decide which edge
@@ -430,12 +455,11 @@ detection must therefore accept one count either way per window and leave finer 
 edge.
 
 For the flow, ``ref_clk`` and ``div4`` are asynchronous. The paths from ``mark`` and ``beat`` to
-the first ``div4`` synchroniser stages, from the counter's flag, ``starved`` and
-``reference_held`` to the first stages in the other domain, and from the reset input to the
-synchroniser stages are synchroniser inputs. ``lock`` is an AND of a flip-flop of each domain and
-has no timing path between them. The holding register is read
-at least one reference cycle after it last changed and at least two ``div4`` cycles before it
-can change again.
+the first ``div4`` synchroniser stages, from ``one_frozen``, ``starved`` and ``reference_held`` to
+the first stages in the other domain, and from the reset input to the synchroniser stages are
+synchroniser inputs. ``lock`` is an AND of a flip-flop of each domain and has no timing path
+between them. A snapshot bank is read at least one reference cycle after it froze and at least
+two ``div4`` cycles before it can change again.
 
 Band search and drift after lock
 --------------------------------
@@ -466,6 +490,50 @@ from a settling run with a fitted behavioural oscillator, because the injection 
 (1 - beta)^n is set by the oscillator and its real pulse load. The step is a 20 ps late
 reference step applied in a run on transistors alone.
 
+Layout
+------
+
+``flow/run.sh`` takes ``rtl/control.sv`` through the kit's stock OpenROAD-flow-scripts ASAP7
+platform, read by slang and synthesised at the slow corner without the platform's adder map, then
+placed, repaired and routed with timing at the slow and fast corners. Setup is repaired to a
+100 ps margin and hold to 10 ps. ``flow/constraint.sdc`` clocks ``ref_clk`` at 281.25 MHz and
+``div4`` at 335.8 ps (2.98 GHz): the oscillator's highest frequency, 10.83 GHz at code 31, the
+window top, ff and 125 C (``osc`` bench in ``make wireload`` on commit 9f7b0d8, schematic at the
+own wire load), over four, plus 10%, because a band override can reach code 31. The two clocks
+are asynchronous, and every delay carries a 5% derate. ``flow/corners.tcl`` reads the routed
+design with the flow's extracted parasitics and writes each corner's worst slacks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - row
+     - limit
+     - figure
+   * - setup slack, slow corner
+     - at least 0
+     - 0.072 ns
+   * - setup slack, fast corner
+     - at least 0
+     - 0.219 ns
+   * - hold slack, slow corner
+     - at least 0
+     - 0.063 ns
+   * - hold slack, fast corner
+     - at least 0
+     - 0.027 ns
+   * - routing violations
+     - 0
+     - 0
+
+The figures are from the ``flow`` bench through ``signoff sim`` on a clean clone of commit
+6cc93f9 (routed layout, the flow's extracted parasitics): 207 um^2 of cells at 45% utilisation,
+5.9 minutes and 8.4 CPU-minutes with two flow threads. The worst setup path at the slow corner
+is the capture of a snapshot bank, from its freeze flip-flop through one buffer into the bank's
+mux. The ``div4`` domain keeps every carry within two bits a cycle, and the reference domain,
+with ten times the period, adds and subtracts the snapshots. The flow's ``make lvs`` fails as
+installed and is not run, and the flow has no DRC deck for ASAP7 beyond its router's checks.
+
 Verification
 ------------
 
@@ -473,17 +541,20 @@ The logic bench (``benches/logic.py``) runs the cocotb cases of ``benches/logic_
 Icarus with the logic closed around the sampled model (``tyrinjectclock/cosim.py``), and the
 reset test ``benches/logic_reset.sv``. The harness drives ``ref_clk``, builds ``div4`` from the
 model's oscillator cycles with the phase carried from cycle to cycle and delayed by 0.3 of a
-reference period, samples the outputs once per cycle just after the reference edge, and drives
-``phase_ok`` from the model one cycle later. It reads the sequencer's state from the design and
+reference period, samples the outputs once per cycle just after the reference edge and the
+window count and snapshot that the sequencer reads just before it, and drives ``phase_ok`` from
+the model one cycle later. It reads the sequencer's state from the design and
 the sticky bits from STATUS. Faults of the plant are made in the cases by scaling the model's
 frequencies or by altering its results. To stop the reference the harness holds ``ref_clk`` low
 and runs the model on with injection off and ``vctrl`` clamped at the window bottom, where the
-detector's DN state drives it. Each case checks the rules above on the trace and prints its
+detector's DN state drives it; the reference can return at another frequency, whose period the
+stopped cycles take too. The window-phase cases replace the model with an oscillator at a fixed
+frequency that is always in phase. Each case checks the rules above on the trace and prints its
 figures. The bench prints ``failures``, the number of cases with a missed check,
 ``unknown_outputs``, the output bits left X or Z after reset with both clocks stopped, with the
-reference alone and with both running, and the worst over the cases of three figures with rows
-of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
-``tracking_share_max``.
+reference alone and with both running, and the worst over the cases of four figures with rows
+of their own: ``reference_lost_drop_div4``, ``reference_return_relock_us``,
+``relock_burst_cycles`` and ``tracking_share_max``.
 
 .. list-table::
    :header-rows: 1
@@ -518,6 +589,11 @@ of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
    * - ``jittered_window_edges``
      - ``div4`` aligned onto the reference edges in the settle step and every edge jittered by
        up to 3 ps; lock holds for 12 windows that read 127, 128 and 129
+   * - ``window_phase_sweep_n16``, ``window_phase_sweep_n12``
+     - an oscillator at a fixed 8·N + 1 counts a window, in phase, locked at the band override:
+       the counter's phase at the window start advances by 8·N + 1 a window, which is odd, so
+       1024 lock windows start at each of its 1024 phases once; every window reads 8·N + 1 and
+       lock holds
    * - ``isolated_phase_ok_misses``, ``phase_ok_burst``
      - one miss in 6 cycles keeps lock; 4 misses in 16 drop it and set loss of lock, tracking
        follows at once at the band in use with injection off, and the part locks again at that
@@ -536,11 +612,13 @@ of their own: ``reference_lost_drop_div4``, ``relock_burst_cycles`` and
      - no ``phase_ok`` in the first tracking: it gives up after 300 cycles, sets the timeout
        bit and nothing else, runs the search again after the bias wait and locks; the bit
        stays set until a write clears it
-   * - ``reference_stops_in_lock_n16``, ``reference_stops_in_lock_n12``
-     - ``ref_clk`` held low for 2 us in lock with ``div4`` running: lock falls within 68
-       ``div4`` cycles of the last reference edge and stays low; the returning reference finds
-       the sequencer in bias with injection off, reference lost and loss of lock set; tracking
-       follows at the band in use after the bias wait, and the part locks again at that band
+   * - ``reference_stops_in_lock_nN_F1_to_F2mhz``
+     - ``ref_clk`` held low for 2 us in lock with ``div4`` running, at N = 16 and 12, returning
+       at the same 250 MHz, from 281.25 to 250 MHz and from 250 to 281.25 MHz: lock falls within
+       68 ``div4`` cycles of the last reference edge and stays low; the returning reference
+       finds the sequencer in bias with injection off and code 16, reference lost and loss of
+       lock set; the search follows the bias wait, and the part locks within 3 us of the first
+       returning edge with no tracking timeout
    * - ``reference_stops_in_search``
      - ``ref_clk`` held low for 100 cycles in the third probe: after it the search starts again
        from code 16, and the part locks with reference lost set and loss of lock clear
@@ -556,11 +634,11 @@ The starts read the model parameters of each corner from ``tests/cases/model_tt.
 missing. ``cosim.lock_time`` runs one start from reset in the same harness for the
 model's lock-time row.
 
-In the run of the logic bench through ``signoff sim`` at tt on the branch ``logic``, with the
-corner parameter files of the model bench at tt, ss and ff (model, no transistors), every one of
-the 60 cases passed and no output was unknown after reset. The run took 40 s of CPU. The columns
-give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at tt, 23
-and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
+In the run of the logic bench through ``signoff sim`` at tt on a clean clone of commit 6cc93f9,
+with the corner parameter files of the model bench at tt, ss and ff (model, no transistors), every
+one of the 66 cases passed and no output was unknown after reset. The run took 73 s of CPU. The
+columns give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at
+tt, 23 and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
 
 .. list-table::
    :header-rows: 1
@@ -716,14 +794,9 @@ except ``end_code_zero_slow_bottom``, which changes them as its row above gives.
    * - ``phase_ok_miss_in_qualification``
      - tracking at band 11 from 3 cycles after the miss; lock 116 cycles later, 2.258 us from
        reset release; output 3.997 to 4.003 GHz
-   * - ``reference_stops_in_lock_n16``
-     - lock falls 67 ``div4`` cycles (17.19 reference cycles) after the last reference edge;
-       tracking 20 cycles after the return, lock 225 cycles after it at band 11; output 3.892
-       to 4.026 GHz from the return to lock
-   * - ``reference_stops_in_lock_n12``
-     - lock falls 67 ``div4`` cycles (23.09 reference cycles) after the last reference edge;
-       tracking 20 cycles after the return, lock 147 cycles after it at band 6; output 2.997
-       to 3.440 GHz from the return to lock, starting from the window bottom
+   * - ``window_phase_sweep_n16``, ``window_phase_sweep_n12``
+     - 1024 windows each, starting at 1024 different counter phases, every one reading 129
+       (N = 16) or 97 (N = 12); lock held throughout
    * - ``reference_stops_in_search``
      - search again 20 cycles after the return, from code 16; lock at band 11
    * - ``tracking_timeout``
@@ -732,3 +805,70 @@ except ``end_code_zero_slow_bottom``, which changes them as its row above gives.
      - the window reads 162 against 128; search from code 16 after the bias wait
    * - ``ratio_write_in_lock``
      - ``ratio16``, ``lock`` and ``inj_en`` all change at cycle 489; lock at N = 12 at band 6
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 12 14 12 14 12 14
+
+   * - N
+     - reference, stop to return
+     - code before the stop
+     - lock falls after the last edge
+     - search after the return
+     - code after the return
+     - tracking
+     - lock after the return
+   * - 16
+     - 250 to 250 MHz
+     - 11
+     - 67 ``div4`` cycles, 17.19 reference cycles
+     - 20 cycles
+     - 11
+     - 90 cycles
+     - 1.880 us
+   * - 16
+     - 281.25 to 250 MHz
+     - 14
+     - 67, 16.89
+     - 20 cycles
+     - 11
+     - 67 cycles
+     - 1.788 us
+   * - 16
+     - 250 to 281.25 MHz
+     - 11
+     - 67, 17.19
+     - 20 cycles
+     - 14
+     - 105 cycles
+     - 1.724 us
+   * - 12
+     - 250 to 250 MHz
+     - 6
+     - 67, 23.09
+     - 20 cycles
+     - 5
+     - 94 cycles
+     - 1.896 us
+   * - 12
+     - 281.25 to 250 MHz
+     - 7
+     - 67, 23.66
+     - 20 cycles
+     - 5
+     - 95 cycles
+     - 1.900 us
+   * - 12
+     - 250 to 281.25 MHz
+     - 6
+     - 67, 23.09
+     - 20 cycles
+     - 7
+     - 98 cycles
+     - 1.700 us
+
+The table gives the six ``reference_stops_in_lock`` cases of the same run. Lock after the return
+counts from the first returning reference edge and is the figure of the row
+``relock_after_reference_return`` (at most 3 us). No case set the tracking timeout bit. At
+N = 12 and 250 MHz codes 5 and 6 lie about equally near the target (139 or 140, and 149, against
+144), so the start and the relock choose different ones.

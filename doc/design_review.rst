@@ -105,9 +105,9 @@ First review
      - minor
      - The flow constrains ``div4`` at the fast corner's fmax / 4 plus 10%: 10.83 GHz at ff and
        125 C, so 335.8 ps (``flow/constraint.sdc``).
-     - ``flow`` bench: setup slack at the fast corner 0.126 ns, hold 0.062 and 0.027 ns; at the
-       slow corner the setup slack is -0.133 ns in the ``div4`` counter (pending
-       ``flow_setup_slow``).
+     - ``flow`` bench: at the landing of the layout step the slow corner's setup slack was
+       -0.133 ns in the ``div4`` counter; since F1 below every flow row is met (+0.072 ns setup
+       at the slow corner, commit 6cc93f9).
    * - R12
      - The tracking step was too short at the slow corner.
      - minor
@@ -876,3 +876,124 @@ run or a later commit is named.
      - As built: the model bench measures it on block decks of the detector paths and the pump
        with the same draws a seed and sums them in the model's lock point.
      - ``model`` bench.
+
+Review of the routed logic
+--------------------------
+
+The landed logic of commit cb67d12 was reviewed with the flow's own timer on its routed design and
+with the project's cocotb harness run on cases that the logic bench did not have; the
+architecture plan was revised for it in its sections Ports of the IP and Start-up. Figures in the
+last column are from ``signoff sim`` runs of the ``flow`` and ``logic`` benches on commit
+6cc93f9 (routed layout with the flow's extracted parasitics; logic in Icarus around the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Two ``div4``-domain counters miss setup at the slow corner, not one. The window counter's
+       worst path was its all-ones test (``running[1]`` through four OR3 and a NOR2 of fanout 8
+       into every bit's mux, 520 ps against 386 ps), with -2.68 ns of total negative slack over
+       20 flip-flops, and the watchdog's 7-bit saturating increment and compare to 64 failed too
+       (``starved`` -79 ps, ``silent[6]`` -48 ps).
+     - serious
+     - Landed: both counters free-running in 2-bit segments with registered carries; the window
+       counter's segments and pending carries are taken by two snapshot banks, each frozen by a
+       flip-flop of its own behind ``mark_sync``, and the reference domain adds the carries in and
+       forms the count as the difference of two snapshots (W1); the watchdog counter starts from
+       3, so its top carry rises on the 63rd cycle and ``starved`` on the 64th, as before. The
+       ``div4`` constraint is unchanged, and the flow repairs setup to a 100 ps margin. A single
+       snapshot register loaded on the compare of ``mark_sync`` and ``mark_last`` met the slow
+       corner by 15.7 ps only, through the compare's XOR of fanout 11, one select for both banks
+       by 47.6 ps, and a freeze flip-flop for each bank by 56.2 ps before the repair margin (note
+       logic layout: the div4 counter at the slow corner).
+     - ``flow`` bench: setup slack +0.072 ns (slow) and +0.219 ns (fast), hold +0.063 and
+       +0.027 ns, no routing violation. ``logic`` bench: ``window_phase_sweep_n16`` and ``_n12``
+       read 1024 windows each, one at each counter phase, all at 8·N + 1;
+       ``reference_lost_drop`` 67 ``div4`` cycles.
+   * - F2
+     - A lost reference keeps the band, and a reference that returns at the other end of its
+       range misses the lock budget: held low for 500 cycles in lock at 281.25 MHz and returned
+       at 250 MHz, the IP tracked at the kept band 14 for its 300-cycle limit, timed out,
+       searched and locked at band 11 3.196 us after the reference came back, with the timeout
+       bit set (250 to 281.25 MHz: 2.916 us).
+     - serious
+     - Landed: a lost reference clears the band, and after the bias wait the search runs from
+       code 16, or tracking at the override code (note control: a lost reference kept the
+       band).
+     - ``logic`` bench: ``reference_stops_in_lock`` at N = 16 and 12, returning at the same
+       250 MHz and at the other end both ways, six cases; the row
+       ``relock_after_reference_return`` (at most 3 us), worst 1.90 us, no tracking
+       timeout.
+   * - F3
+     - ``doc/control.rst`` gave ``div4`` as about 2.1 GHz, while the constraint is 2.98 GHz
+       (10.83 GHz at ff and 125 C, code 31, window top, over four plus 10%).
+     - medium
+     - The port table gives up to 2.71 GHz and the section Layout the constraint's 2.98 GHz, both
+       from the ``osc`` bench's 10.83 GHz (``make wireload`` on commit 9f7b0d8, own wire load).
+     - ``doc/control.rst``, sections Ports and Layout; ``flow/constraint.sdc``.
+
+Review of the revision after the routed logic
+---------------------------------------------
+
+The plan as revised after F1 to F3 and the reviews of the model, the pump and the drift was
+reviewed against the specification alone, by working concrete cases through it by hand, without
+the code or a simulator. W2 to W5 concern parts that are not built yet and stand in
+``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - A snapshot of a counter with registered carries is not a count: segment k receives its
+       carry late, so the segments alone read 4, 16 or 64 low at some counter phases. A 96-cycle qualification window at N = 12 reads 160 or 32 for 6 of
+       the 64 start phases, and about one search probe in five is 16 counts (two codes) off.
+     - serious
+     - Landed: each snapshot takes the segments and their pending carries, and the reference
+       domain adds the carries in at the weight of the segment above; a window whose snapshot
+       ``div4`` did not refresh reads as zero.
+     - ``logic`` bench: ``window_phase_sweep_n16`` and ``_n12``, every counter phase at the
+       window's start, every window read right. On a copy whose snapshot leaves the pending
+       carries out, the N = 12 sweep read 512 of 864 windows wrong (93 and 161 or 162 against
+       97) and lost lock, and the N = 16 start never locked (cases run on a scratch copy, not a
+       planted fault). ``flow`` bench rows under F1.
+   * - W2
+     - A drift step at 1/4096 LSB a cycle lags the tracking loop by 0.9 to 2.6 ps of lock
+       point, 2.0 to 2.2 ps of deterministic jitter on top of its budget, while lock is high.
+     - serious
+     - Open: the drift units, their slew of at most 1/16384 LSB a cycle and the budget line of
+       0.3 ps are not built.
+     - Pending ``review_drift_step``.
+   * - W3
+     - A search after a ratio write or a lost reference counts with drift units still slewing,
+       so the band carries up to 0.93 code that later vanishes.
+     - serious
+     - Open: the drift units are not built; the plan sets them to two at full speed during the
+       bias step.
+     - Pending ``review_search_units``.
+   * - W4
+     - Two drift units on during the search lift the bottom band at ff from 2.72 to about
+       3.18 GHz, above the 3.0 GHz that N = 12 at 250 MHz needs.
+     - medium
+     - Open: the band DAC's offset lowered by two LSB and fmin and fmax measured with two units
+       on are not built.
+     - Pending ``review_bottom_band_units``.
+   * - W5
+     - The loop bench's lock-point checks lean on the model they check: a run preset at the
+       model's settled point and 0.4 time constants long ends 2.0 ps from it even if the
+       transistors settle 6 ps away.
+     - medium
+     - Open: the lock and step runs preset either side of the model's settled ``vctrl`` and the
+       interpolated lock point are not built.
+     - Pending ``review_loop_lock_point``, with ``review_loop_settling``.

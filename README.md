@@ -51,11 +51,12 @@ loop and model figures as the single-bench runs).
 | lock time, reset release to lock detect | at most 3 us | 1.93 us (tt), 2.13 us (ss), 1.90 us (ff) | every corner, worst of N = 12 and 16 at 250 and 281.25 MHz | model with the logic in Icarus | `model` bench |
 | model against transistors on a 20 ps step | at most 20% | 2.58% (tt), 7.18% (ss), 6.50% (ff) | every corner | model and schematic | `loop` bench, step run (below) |
 | first-cycle correction at a 4 ps step, transistors against model (own row) | at most 0.05 | 0.0514 (tt), 0.0461 (ss), 0.1018 (ff); unmet at tt and ff | every corner | model and schematic | `loop` bench, step run (below) |
-| logic bench failures | 0 | 0 of 60 cases | tt | logic and model | `logic` bench |
-| lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench |
-| relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt parameters | logic and model | `logic` bench |
-| worst tracking time as a share of its 300-cycle limit (own row) | at most 0.75 | 0.677 (203 cycles, ss, N = 12, 281.25 MHz, window edge 20 ps) | every corner's parameters, both ratios and reference ends, window 20 and 30 ps | logic and model | `logic` bench |
-| outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench, Icarus reset test |
+| logic bench failures | 0 | 0 of 66 cases | tt | logic and model | `logic` bench of commit 6cc93f9 |
+| lock drop after a lost reference (own row) | at most 68 `div4` cycles | 67 | tt, N = 16 and 12 | logic and model | `logic` bench of commit 6cc93f9 |
+| relock after a lost reference returns, from its first edge (own row) | at most 3 us | 1.90 us, search included, no tracking timeout | N = 16 and 12, back at 250 MHz, from 281.25 to 250 and from 250 to 281.25 MHz | logic and model | `logic` bench of commit 6cc93f9 |
+| relock after a 4-miss burst in lock (own row) | at most 400 reference cycles | 116 (0.464 us), band kept, `clk_out` 3.997 to 4.003 GHz | tt parameters | logic and model | `logic` bench of commit 6cc93f9 |
+| worst tracking time as a share of its 300-cycle limit (own row) | at most 0.75 | 0.677 (203 cycles, ss, N = 12, 281.25 MHz, window edge 20 ps) | every corner's parameters, both ratios and reference ends, window 20 and 30 ps | logic and model | `logic` bench of commit 6cc93f9 |
+| outputs unknown after reset | 0 | 0 | tt | logic | `logic` bench of commit 6cc93f9, Icarus reset test |
 | divider at the oscillator's top, both ratios | counts exactly | exact | every corner, -40 C and 125 C | schematic | `divider_top` bench |
 | temperature drift after lock | keeps lock | no lock either way (unmet after three attempts) | tt | model | `model` bench |
 | phase detector, both signs at 5 to 200 ps | all cases | all | every corner | schematic | `pfd` bench |
@@ -112,11 +113,15 @@ with injection off, injection on, lock qualification, and loss-of-lock detection
 the band in use; only a tracking timeout (300 cycles), a count beyond the band's reach or a CTRL
 or BAND write runs the search again. A watchdog in the `div4` domain drops `lock` 64 `div4`
 cycles after the reference stops, sets the sticky reference-lost bit and holds the sequencer in
-bias until the reference returns. Its bench closes the logic in Icarus around the model under
-cocotb, with 60 cases, among them a search where no code passes, a dead oscillator, window edges
-jittered onto the `div4` edge, `phase_ok` bursts, a stopped reference, a tracking timeout and
-tracking at every corner's parameters, both ratios, both reference ends and the window's edge at
-20 and 30 ps; every case passes and no output is unknown after reset.
+bias until the reference returns, then searches again, since the reference may return at the
+other end of its range. The `div4` counters run free in 2-bit segments with registered carries,
+and the reference domain forms each window's count from two snapshots. Its bench closes the logic
+in Icarus around the model under cocotb, with 66 cases, among them a search where no code passes,
+a dead oscillator, window edges jittered onto the `div4` edge, the window's start at every
+counter phase, `phase_ok` bursts, a reference that stops and returns at either end of its range,
+a tracking timeout and tracking at every corner's parameters, both ratios, both reference ends
+and the window's edge at 20 and 30 ps; every case passes and no output is unknown after reset
+(`logic` bench through `signoff sim` on a clean clone of commit 6cc93f9).
 
 `make model MODE=16` and `make model MODE=12` run the model from cold start at tt with the logic
 in the loop and overlay the transistors' step response from the `loop` bench of the sign-off run
@@ -140,9 +145,8 @@ after the foot of D(t_phi) (`foot_distance_ps`), with a mean detector error of -
 the model's settled 0.09 ps (`phase_error_ps`, `model_phase_error_ps`).
 
 The temperature drift after lock does not hold (`drift_lock`, unmet after three attempts,
-`doc/notes/model-drift.md`), the slow corner's setup slack of the logic's layout fails (section
-Logic layout), and the datasheet is not built; each stands in `signoff/pending` with its reason,
-as do the margins at doubled wire loads (below).
+`doc/notes/model-drift.md`), and the datasheet is not built; each stands in `signoff/pending`
+with its reason, as do the margins at doubled wire loads (below).
 
 ## Doubled wire loads
 
@@ -321,29 +325,28 @@ earlier piecewise-linear reference.
 ## Logic layout
 
 `flow/run.sh` takes `rtl/control.sv` through the kit's stock OpenROAD-flow-scripts ASAP7
-platform (`$FLOW_HOME`), read by slang, synthesised at the slow corner without the platform's adder map, and placed, repaired
-and routed with timing at the slow and fast corners (`CORNERS = slow fast`). Its constraints
-clock `ref_clk` at 281.25 MHz and `div4` at 335.8 ps, the fast corner's highest oscillator
-frequency (10.83 GHz, `osc` bench) over four plus 10% (design review R11), with a 5% derate on
-every delay. `flow/corners.tcl` then reads the flow's final database and its extracted
-parasitics and writes the worst slacks of each corner, and the `flow` bench prints them with the
-last violation count of detailed routing. The flow's `make lvs` fails as installed and is not
-run, and the flow has no DRC deck for ASAP7 beyond its router's checks.
+platform (`$FLOW_HOME`), read by slang, synthesised at the slow corner without the platform's
+adder map, and placed, repaired (setup to a 100 ps margin) and routed with timing at the slow and
+fast corners (`CORNERS = slow fast`). Its constraints clock `ref_clk` at 281.25 MHz and `div4` at
+335.8 ps, the fast corner's highest oscillator frequency (10.83 GHz, `osc` bench) over four plus
+10% (design review R11), with a 5% derate on every delay. `flow/corners.tcl` then reads the flow's
+final database and its extracted parasitics and writes the worst slacks of each corner, and the
+`flow` bench prints them with the last violation count of detailed routing. The flow's `make lvs`
+fails as installed and is not run, and the flow has no DRC deck for ASAP7 beyond its router's
+checks.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| setup slack, slow corner | at least 0 | -0.133 ns, unmet | routed layout, extracted | `flow` bench |
-| setup slack, fast corner | at least 0 | 0.126 ns | routed layout, extracted | `flow` bench |
-| hold slack, slow corner | at least 0 | 0.062 ns | routed layout, extracted | `flow` bench |
+| setup slack, slow corner | at least 0 | 0.072 ns | routed layout, extracted | `flow` bench |
+| setup slack, fast corner | at least 0 | 0.219 ns | routed layout, extracted | `flow` bench |
+| hold slack, slow corner | at least 0 | 0.063 ns | routed layout, extracted | `flow` bench |
 | hold slack, fast corner | at least 0 | 0.027 ns | routed layout, extracted | `flow` bench |
 | routing violations | 0 | 0 | routed layout | `flow` bench |
 
-From `signoff sim` of the `flow` bench on the working tree after commit d1c8f71 (the platform's
-adder map left out, so that ABC maps the increments for speed): 155 um^2 of cells at 45%
-utilisation, 3.4 minutes and 5.1 CPU-minutes over the flow's steps with 2 threads. The slow
-corner's setup fails in the `div4` domain, where the window counter's saturating 10-bit
-increment has to settle in one 336 ps cycle (`signoff/pending`, note logic layout: the div4
-counter at the slow corner).
+From `signoff sim` of the `flow` bench on a clean clone of commit 6cc93f9: 207 um^2 of cells at
+45% utilisation, 5.9 minutes and 8.4 CPU-minutes with 2 threads. The slow corner's worst setup
+path is the capture of a snapshot bank of the window counter (Control logic, section Layout; note
+logic layout: the div4 counter at the slow corner).
 
 ![Routed control logic, metal layers M1 to M5](doc/plots/layout_control.png)
 
@@ -385,6 +388,13 @@ cases do not lock within 1500 cycles (`signoff sim` of a patched copy of the wor
 commit b9bb373, model from transistor benches). The pump's mismatch run found no operating point
 for all copies at once in the dummy state, so each copy ran alone and every one solved; a copy
 that fails alone too is printed as a figure (`pump_copies_failed`) instead of ending the bench.
+
+With the clock-group fault the routed logic times the synchroniser crossings as related paths,
+and the setup slack is -0.864 ns at the fast corner and -1.041 ns at the slow one (`flow/run.sh`
+with two flow threads on a patched copy of the logic and constraints of commit 6cc93f9, taken
+before its RTL comments were reworded; 8.0 minutes and 12.1 CPU-minutes). With the logic fault
+the cases `phase_ok_burst` and `count_miss_in_lock` fail (cases run on a patched clone of commit
+6cc93f9).
 
 ## Layout of the repository
 

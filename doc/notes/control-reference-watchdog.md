@@ -21,3 +21,7 @@ Icarus, `signoff sim` at tt, branch `logic`) now see lock fall 67 `div4` cycles 
 reference edge (17.2 and 23.1 reference cycles), and relock at the same band 225 and 147 cycles
 after the reference returns. `reference_stops_in_search` stops it in the third probe; the search
 starts again from code 16 and the part locks.
+
+The band kept across a lost reference was later dropped, because the reference may return at the
+other end of its range (note control: a lost reference kept the band), and the watchdog's counter
+became a counter of 2-bit segments (note logic layout: the div4 counter at the slow corner).

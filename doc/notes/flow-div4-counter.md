@@ -14,19 +14,35 @@ ff and 125 C) over four, plus 10% (design review R11). The slow corner's worst p
 `running[0]` through the window counter's saturating 10-bit increment into `held[3]`: the
 platform's adder map made the increment a ripple of six half adders (about 40 ps each), then the
 saturation's OR4 and the capture's AND3 and AOI21, 569 ps of arrival against 377 ps required. At
-the slow corner a flip-flop's clock-to-output and setup alone take about 130 ps of the 336.
+the slow corner a flip-flop's clock-to-output and setup alone take about 130 ps of the 336. The
+review of the routed logic (design review F1) found the window counter's all-ones test and the
+watchdog's 7-bit saturating count failing as well.
 
 ## Attempts
 
-1. The RTL as it stands with the platform's adder map: -0.207 ns (above).
-2. No adder map (`ADDER_MAP_FILE` empty in `flow/config.mk`), so that ABC maps the increment
-   for speed: -0.133 ns at the slow corner, +0.126 ns setup at the fast corner, hold +0.062 and
-   +0.027 ns, no routing violation (`flow/run.sh` on a copy of commit d1c8f71 with one flow
-   thread). Landed, as the better of the two; the row stays unmet.
+Each run is `flow/run.sh` with two flow threads on a copy of the working tree named, and the
+slacks are those of `flow/corners.tcl` on the flow's extracted parasitics.
 
-## What is left
+| attempt | slow setup | fast setup | worst path at the slow corner |
+|---|---|---|---|
+| 1. RTL as it stood, the platform's adder map (commit d1c8f71) | -0.207 ns | +0.082 ns | the increment's ripple of half adders |
+| 2. no adder map, ABC maps the increment for speed (landed at d22ff3d) | -0.133 ns | +0.126 ns | the all-ones test into every bit's mux |
+| 3. both counters in 2-bit segments with registered carries, one snapshot register loaded on the compare of `mark_sync` and `mark_last` | +0.016 ns | +0.190 ns | the compare's XOR of fanout 11, then a buffer, into the capture mux |
+| 4. two snapshot banks, one frozen while `mark_sync` is high and one while it is low | +0.048 ns | +0.205 ns | `mark_sync` into one buffer of fanout 28 |
+| 5. each bank frozen by a flip-flop of its own behind `mark_sync` | +0.056 ns | +0.209 ns | that flip-flop into one buffer of fanout 28 (both mux inputs of 14 bits) |
+| 6. attempt 5 with setup repaired to a 100 ps margin (`SETUP_SLACK_MARGIN`) | +0.072 ns | +0.219 ns | the same capture, with the select buffered |
 
-The counter needs a form whose carry does not cross all ten bits in one `div4` cycle: for
-example a low part that counts every cycle and a high part that counts on a registered carry,
-with the reference domain, which has ten times the time, adding the parts of the held count.
-The logic bench then has to pass again with it.
+Attempts 3 to 6 ran on copies of the working tree after commit cb67d12. Setup repair with the
+100 ps margin on attempt 4 gave +0.055 ns. Hold stayed met in every run (+0.049 to +0.063 ns
+slow, +0.022 to +0.027 ns fast), with no routing violation.
+
+## Fix
+
+Attempt 6 is landed (commit 6cc93f9). Both `div4` counters are free-running counters of 2-bit
+segments with registered carries, so no carry crosses more than two bits in one cycle; the
+window count is formed in the reference domain as the difference of two snapshots that take the
+pending carries too (design review W1); the watchdog's counter starts from 3 so that its top
+carry marks the 64th cycle. The `div4` constraint is unchanged. Attempt 3 reads a snapshot
+through a compare in front of its capture, which left 16 ps; the banks move the freeze onto
+flip-flops of their own. The `flow` bench figures of the landed design are in Control logic,
+section Layout.
