@@ -41,3 +41,31 @@ machine for most of its first 28 minutes, so both figures read high. Each corner
 23 minutes, over the 15 minutes that a single run may take on this machine.
 The clean-clone `.ci/run` of commit 56ca0b3, alone on the machine, took 25 minutes and 136
 CPU-minutes with the same figures; its loop bench took 16.7 minutes a corner.
+
+The clean-clone `.ci/run` of commit 05c1cb5, with an empty HOME, took 28.2 minutes and
+162.5 CPU-minutes, over the 150 that the whole of CI may take here; its loop bench took 1583, 1488
+and 1580 CPU-seconds at tt, ss and ff and about 17.2 minutes a corner, over the 15 minutes of a
+single run. The same sign-off on a clean clone of that commit, run again with each bench's
+command timed (user and system time of the bench and its ngspice runs), took 26.0 minutes and
+146 CPU-minutes of user time, so the same work reads 10% apart from run to run on this machine.
+Its parts, in CPU-minutes:
+
+| part | CPU-minutes |
+|---|---|
+| loop bench, three corners (two whole-loop runs of 623 and 580 CPU-seconds at tt) | 69.5 |
+| oscillator bench, three corners and the temperature ends | 14.8 |
+| pump fault (the model bench again at three corners) | 14.4 |
+| model bench, three corners | 14.0 |
+| clock-group fault (the flow again, 455 CPU-seconds in detailed routing) | 13.2 |
+| flow bench | 8.3 |
+| divider-at-top bench, three corners and the temperature ends | 5.4 |
+| duty, logic and the two other faults | 5.1 |
+| the decks and signoff's own work | about 3.5 |
+
+The routed logic of commit 6cc93f9 (split div4 counters) costs more in the flow than that of commit
+cb67d12: `python3 benches/flow.py` alone took 496 CPU-seconds against 412, so the change added
+about 3 CPU-minutes over the flow's two runs. The flow on one thread (`FLOW_CORES=1`) took 485
+CPU-seconds and 512 seconds of wall time instead of 355, and a place density of 0.45 instead of
+0.60 took 467 (slacks within 3 ps of the committed flow), so the flow keeps its settings. The loop
+bench, nearly half of CI, is unchanged since commit 56ca0b3, and its two whole-loop runs are what
+keeps a corner near or over the 15 minutes of a single run.
