@@ -1,9 +1,10 @@
 CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
 JOBS ?= 2
+RUN ?= build/signoff/tyrinjectclock
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot
+.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot datasheet
 
 test:
 	python3 -m pytest -q tests
@@ -56,3 +57,7 @@ crossings:
 # osc, duty, inj and loop at every corner, at the own wire load and at twice it, into README.md
 wireload:
 	python3 benches/wireload.py --jobs $(JOBS)
+
+# doc/datasheet.md, its plots and the README's results from the sign-off run in RUN and records/
+datasheet:
+	python3 -m tyrinjectclock.datasheet --run $(RUN)
