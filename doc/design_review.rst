@@ -275,16 +275,20 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
      - The ``phase_ok`` window moves by about 30% over corners, since one side is an RC that
        scales with both rscale and cscale; at ff it is near the 24 ps floor.
      - minor
-     - Done: the two samples are one circuit with the reference and divided edges swapped, an RC
-       delay on the clock and a chain of five rvt inverters on the data. It holds the three
-       corners but leaves 20 to 30 ps at the four corner crossings and with doubled wire loads
-       (pending ``crossing_pfd``). A second form, each sample an arbiter between two copies of
-       one path that differ only in their resistor, was not landed (pfd: phase_ok window).
-     - ``pfd`` bench in sign-off at tt, ss and ff, schematic: rows ``phase_ok_window_late`` and
-       ``phase_ok_window_early``, 20 to 30 ps at every corner. The arbiter form held every corner,
-       crossing and doubled-load case at tt and ff through ``signoff sim`` at commit 03d0095, but
-       in the clean-clone sign-off of commit 00dcd09 the ``model`` bench at ff found no operating
-       point in its detector-zero run and the ``loop`` bench at ff missed its drift limit.
+     - Done in a second form (commit 7c3cdee, power-up states in commit ecab4c7): each sample is
+       a precharged arbiter between two copies of one path that differ only in their resistor,
+       11.7k and 5.85k into the same off device, so the device delays drop out and the window
+       is the resistor difference times that capacitance (notes pfd: phase_ok window, pfd:
+       phase_ok window at the crossings). The first form, an RC delay on the clock and a chain of
+       five rvt inverters on the data, held the three corners but left 20 to 30 ps at the four
+       corner crossings and with doubled wire loads.
+     - ``pfd`` bench in the sign-off run of commit 05c1cb5 at tt, ss and ff, schematic: rows
+       ``phase_ok_window_late`` 21.9 to 28.1 ps and ``phase_ok_window_early`` 21.9 to 26.9 ps,
+       met at every corner (datasheet, section Results). The arbiter form first landed at commit
+       03d0095 and was withdrawn after the clean-clone sign-off of commit 00dcd09, where the
+       ``model`` bench at ff found no operating point in its detector-zero run and the ``loop``
+       bench at ff missed its drift limit; both came from the cell's undefined power-up state
+       (review K3).
 
 Review of the replica path change
 ---------------------------------
