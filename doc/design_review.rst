@@ -287,7 +287,7 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        met at every corner (datasheet, section Results). The arbiter form first landed at commit
        03d0095 and was withdrawn after the clean-clone sign-off of commit 00dcd09, where the
        ``model`` bench at ff found no operating point in its detector-zero run and the ``loop``
-       bench at ff missed its drift limit; both came from the cell's undefined power-up state
+       bench at ff missed its drift limit. Both came from the cell's undefined power-up state
        (review K3).
 
 Review of the replica path change
