@@ -278,8 +278,8 @@ count of 64. The counter therefore starts from 3 on each change of ``beat``, its
 ``quiet_top`` rises on the 63rd cycle and holds until ``beat`` changes, and the flip-flop
 ``starved`` rises on the 64th. ``lock``, the sequencer's lock flip-flop gated by ``starved``,
 falls at once: 67 ``div4`` cycles after the last reference edge, or 68 where the first stage
-misses the last change. In the logic bench that took 16.9 to 17.2 reference cycles at N = 16 and
-23.1 to 23.7 at N = 12, where the oscillator slows towards the window bottom during the stop.
+misses the last change. In the logic bench (sign-off run of commit 05c1cb5) that took 16.9 to 17.2
+reference cycles at N = 16 and 23.1 to 23.7 at N = 12, where the oscillator slows towards the window bottom during the stop.
 
 ``starved`` returns to the reference domain through two stages, which run only once the
 reference does. The first reference cycle that sees it sets the sticky reference lost bit, and
@@ -474,13 +474,26 @@ at one end of the temperature range and lock at the other.
 Tracking end and ``phase_ok``
 -----------------------------
 
-``phase_ok`` is built in the phase detector from two samples that are the same circuit with the
-reference and divided edges swapped. The late sample is high when the divided edge comes no more
-than the window after the reference edge, and the early sample is high when the reference edge
-comes no more than the window after the divided edge. Both must be high, so both signs of a phase
-error beyond the window clear it. The window's edges lie between 24 and 27 ps at tt, ss and ff
-(``pfd`` bench). The logic ends tracking on 16 cycles of ``phase_ok`` and declares loss of lock on
-4 misses in 16 cycles or a count outside the one-count tolerance.
+``phase_ok`` is formed in the phase detector from two samples, late and early. Each sample is a
+precharged arbiter that races two copies of one path, an inverter into a resistor and a fixed
+capacitance (the overlap and fringe of a 240-fin device held off), and the two copies differ only
+in their resistor, 11.7k and 5.85k. The late sample takes the reference edge through the larger
+resistor and the divided edge through the smaller one, so it is high when the divided edge comes
+no more than the window after the reference edge. The early sample is the same circuit with the
+edges swapped. The window is the resistor difference times the capacitance, and the device delays,
+which both copies share, drop out. The arbiters are precharged while the reference is low and
+released by its edge, and at the reference's fall a flop takes the NAND of the two samples and
+holds it as ``phase_ok`` for the cycle. Both samples must be high, so both signs of a phase error
+beyond the window clear it.
+
+The ``pfd`` bench finds the window's late edge at 21.9 to 28.1 ps and its early edge at 21.9 to
+26.9 ps over tt, ss and ff (rows ``phase_ok_window_late`` and ``phase_ok_window_early``,
+schematic, sign-off run of commit 05c1cb5; datasheet, section Results). The ``model`` bench reads
+the window from its own detector deck at errors of 18, 28 and 38 ps either way, so it can place an
+edge only at 23 or 33 ps. In the same sign-off run it reads 23 ps on both sides at every corner,
+which agrees with the ``pfd`` bench at that resolution. The logic ends tracking on 16 cycles of
+``phase_ok`` and declares loss of lock on 4 misses in 16 cycles or a count outside the one-count
+tolerance.
 
 Step response of the transistors
 --------------------------------
@@ -532,7 +545,9 @@ The figures are from the ``flow`` bench through ``signoff sim`` on a clean clone
 is the capture of a snapshot bank, from its freeze flip-flop through one buffer into the bank's
 mux. The ``div4`` domain keeps every carry within two bits a cycle, and the reference domain,
 with ten times the period, adds and subtracts the snapshots. The flow's ``make lvs`` fails as
-installed and is not run, and the flow has no DRC deck for ASAP7 beyond its router's checks.
+installed and is not run, and the flow has no DRC deck for ASAP7 beyond its router's checks. The
+``flow`` bench of the sign-off run of commit 05c1cb5 gives the same slacks and no routing
+violations (datasheet, section Results).
 
 Verification
 ------------
@@ -631,14 +646,20 @@ of their own: ``reference_lost_drop_div4``, ``reference_return_relock_us``,
 
 The starts read the model parameters of each corner from ``tests/cases/model_tt.json``,
 ``model_ss.json`` and ``model_ff.json``, and fall back on ``model.typical()`` where a file is
-missing. ``cosim.lock_time`` runs one start from reset in the same harness for the
-model's lock-time row.
+missing. The model bench wrote these files at commit 324fd27, before the arbiter window and the
+short reset pulse of the phase detector, so they hold that detector's window as the model bench's
+10 ps steps read it (early and late edges 33 and 23 ps at tt, 23 and 33 at ss, 23 and 23 at ff)
+and its reset pulse (43, 62 and 31 ps at tt, ss and ff). The landed detector gives the window of
+section Tracking end and ``phase_ok`` and a reset pulse of 17.5, 24.3 and 13.1 ps (``model``
+bench, sign-off run of commit 05c1cb5). The cases with both window edges at 20 and at 30 ps cover
+the ends of the window's row whatever the files hold. ``cosim.lock_time`` runs one start from
+reset in the same harness for the model's lock-time row, on the parameters that the ``model``
+bench measures in its own run.
 
-In the run of the logic bench through ``signoff sim`` at tt on a clean clone of commit 6cc93f9,
-with the corner parameter files of the model bench at tt, ss and ff (model, no transistors), every
-one of the 66 cases passed and no output was unknown after reset. The run took 73 s of CPU. The
-columns give the ``phase_ok`` window of the parameter files (early and late edges 33 and 23 ps at
-tt, 23 and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
+In the logic bench of the sign-off run of commit 05c1cb5 (``signoff sim`` at tt, model, no
+transistors), every one of the 66 cases passed and no output was unknown after reset. The run on
+a clean clone of commit 6cc93f9 gave the same figures and took 73 s of CPU. The columns give the
+``phase_ok`` window of the parameter files and both edges at 20 and at 30 ps.
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +796,9 @@ tt, 23 and 33 at ss, 23 and 23 at ff) and both edges at 20 and at 30 ps.
      - 63
      - 1.580 us
 
-The lock time counts from reset release and includes the CTRL write at N = 12. The worst
+The lock time counts from reset release and includes the CTRL write at N = 12. These are the
+logic bench's lock times on the parameter files above. The specification's lock-time row is the
+``model`` bench's, on the parameters it measures in the same run (datasheet, section Results). The worst
 tracking time is 203 of the 300 cycles (0.68), at ss, N = 12, 281.25 MHz with the window at
 20 ps; before the limit was raised from 200 cycles, the same start timed out again and again
 and never locked. The cases that place the bands, stop the oscillator or the reference, or
