@@ -4,8 +4,10 @@ Sampled model
 The sampled model (``tyrinjectclock/model.py``) steps the clock multiplier once per reference
 cycle. Its parameters come from short transistor runs of the blocks at the same corner
 (``tyrinjectclock/blocks.py``), which the ``model`` bench makes, prints and, when asked, writes to
-``tests/cases/model_<corner>.json``. Every figure that the model gives is a model figure, however
-closely its parameters follow the schematic.
+``tests/cases/model_<corner>.json``. The committed files were written at commit 324fd27, before
+the phase detector's arbiter window and short reset pulse, and the logic and noise benches read
+them (Control logic, section Verification). Every figure that the model gives is a model figure,
+however closely its parameters follow the schematic.
 
 Time base
 ---------
@@ -55,6 +57,14 @@ three measured points, with injection off or on. A mismatch gives the static off
 
    e_s = t_{rst}\,\frac{I_{dn} - I_{up}}{I_{up}} \quad (I_{dn} > I_{up}), \qquad
    e_s = -t_{rst}\,\frac{I_{up} - I_{dn}}{I_{dn}} \quad (I_{up} > I_{dn}).
+
+The pump as built (``charge_pump``) mirrors the 10 uA bias current at ``icp`` into an UP and a DN
+source of 40 uA, and with ``inj_en`` into a second pair of 120 uA, so injection raises the current
+by four. Every source flows at all times and is steered either into ``vctrl`` or into a dummy node
+that a unity buffer holds at ``vctrl``, so a source sees no step of its drain voltage when it is
+switched. A hold turns the sources off and clamps ``vctrl``. The pump has no replica servo that
+trims DN to UP, so its UP/DN mismatch is that of its single-device mirrors and of the sources'
+output resistance over the window, and the model takes it from the measured currents.
 
 The filter (R in series with C1, C2 in parallel) is solved exactly over each interval of constant
 pump current, by the matrix exponential of
@@ -179,10 +189,11 @@ Parameters
 Results
 -------
 
-The figures below are from the model, with its parameters from schematic block runs at the same
-corner. Each is from one run of the ``model`` bench through ``signoff sim`` at its corner, on the
-working tree after commit 74dff25 with the bias cell's low-noise rework. The lock point and the
-runs after it are at N = 16 and 250 MHz.
+The figures of this section are model figures, with the parameters from schematic block runs at
+the same corner, from the ``model`` bench in the sign-off run of commit 05c1cb5. The lock point and
+the runs after it are at N = 16 and 250 MHz. The lock time, the slope of D at the lock point and
+the mismatch rows of the specification are in the datasheet, section Results, and are not repeated
+here.
 
 .. list-table::
    :header-rows: 1
@@ -192,89 +203,64 @@ runs after it are at N = 16 and 250 MHz.
      - tt
      - ss
      - ff
-   * - lock time, worst of N = 12 and 16 at 250 and 281.25 MHz (logic in Icarus)
-     - 1.96 us
-     - 2.18 us
-     - 1.89 us
    * - detuning at the lock point (``delta_ps``)
-     - 3.34 ps
-     - 2.83 ps
-     - 1.18 ps
+     - 3.48 ps
+     - 3.90 ps
+     - 2.70 ps
    * - injection point in lock (``tphi_lock_ps``)
-     - -6.90 ps
-     - -14.73 ps
-     - -5.87 ps
+     - -7.01 ps
+     - -10.09 ps
+     - -5.28 ps
    * - detector's zero (``detector_zero_tphi_ps``)
-     - -6.97 ps
+     - -6.98 ps
      - -9.86 ps
-     - -5.18 ps
-   * - slope of D at the lock point (``slope_lock``)
-     - 0.458
-     - 0.314
-     - 0.429
+     - -5.22 ps
    * - distance to the foot of D (``foot_distance_ps``)
-     - 9.13 ps
-     - 15.22 ps
-     - 14.06 ps
+     - 8.98 ps
+     - 19.89 ps
+     - 24.71 ps
    * - injection enable: lowest t_phi, cycles to settle within 1 ps
-     - -11.14 ps, 55
-     - -19.90 ps, 84
-     - -7.04 ps, 3
+     - -11.33 ps, 51
+     - -17.82 ps, 124
+     - -7.97 ps, 14
    * - lowest t_phi from a start 60 ps late, 60 ps early (both lock)
-     - -47.07 ps, -19.29 ps
-     - -59.69 ps, -25.00 ps
-     - -27.34 ps, -26.58 ps
+     - -45.09 ps, -19.99 ps
+     - -49.70 ps, -15.06 ps
+     - -23.41 ps, -26.21 ps
    * - largest pole, injection on and off
-     - 0.981, 0.960
-     - 0.986, 0.967
-     - 0.967, 0.949
-
-At tt the drift case fails. A code picked from the tuning at -40 C leaves -50.2% of the fine range
-at 125 C (the target lies beyond the window), and one picked at 125 C leaves -40.3% at -40 C, and
-the model locks in neither case (``doc/notes/model-drift.md``).
-
-The deterministic jitter and the mismatch figures below are from one run of the ``model`` bench
-through ``signoff sim`` at each corner on commit 44b62bf, schematic, a pump attempt that was
-not landed (the landed pump's figures are in the design note "Mismatch runs of the detector
-paths and the charge pump"). The transistor loop's figure
-is from the ``loop`` bench in the clean-clone sign-off of 8ba82df. At ff seed 108 drops the
-replica path, so the worst figures there are over the other 19 seeds and the bench prints none
-(design notes "Mismatch runs of the detector paths and the charge pump" and "charge_pump: mirror
-mismatch and the dummy buffer's source"). After the ``pulse_gen`` resize of commit 1d16ac2 no
-seed drops an edge, and the ``model`` bench on that commit, with the pump as it was before the
-series mirrors, gives 3.32 and 2.59 ps nominal and 6.43 and 6.58 ps worst deterministic jitter at
-tt and ff, a least foot distance of -0.03 and 15.45 ps and a least slope of 0.029 and -0.162 over
-all 20 seeds (design note "pulse_gen: runt pulses under mismatch at ff"). The table keeps the
-figures of one commit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - figure
-     - tt
-     - ss
-     - ff
+     - 0.980, 0.961
+     - 0.990, 0.965
+     - 0.970, 0.950
    * - deterministic jitter, nominal (``dj_model_pp_ps``)
-     - 2.88 ps
-     - 4.32 ps
-     - 1.05 ps
-   * - deterministic jitter of the transistor loop (``loop.dj_pp_ps``)
-     - 2.86 ps
-     - 3.07 ps
-     - 1.57 ps
-   * - deterministic jitter, worst of 20 seeds (``dj_mismatch_pp_ps``)
-     - 4.10 ps
-     - 5.47 ps
-     - 2.27 ps (19 seeds)
-   * - distance to the foot of D, least seed (``foot_distance_min_ps``)
-     - 6.37 ps
-     - 17.03 ps
-     - 12.53 ps (19 seeds)
+     - 3.26 ps
+     - 3.65 ps
+     - 2.53 ps
    * - slope of D at the lock point, least seed (``slope_mismatch_min``)
-     - 0.386
-     - 0.365
-     - 0.365 (19 seeds)
+     - 0.378
+     - 0.318
+     - 0.304
+   * - pump offset, worst of 20 seeds at three ``vctrl`` points, injection off or on
+     - 6.93 ps
+     - 10.92 ps
+     - 6.80 ps
+   * - current left in the dummy buffer's sink at the window ends, least seed
+     - 0.00 uA
+     - 0.01 uA
+     - 0.00 uA
+
+The pump offset misses the plan's 2 ps budget at every corner, by 4.8 to 8.9 ps. It stands pending
+as ``review_pump_offset``, whose entry gives the attempts that were not landed. The dummy buffer's
+sink runs dry at a window end with some seeds at every corner, so the dummy node does not follow
+``vctrl`` there (pending ``review_dummy_buffer`` and ``review_buffer_headroom``). Every seed's
+detector paths and pump copy ran at every corner. The deterministic jitter of the transistor loop,
+which the specification judges, is in the datasheet, section Results (``loop`` bench of the same
+sign-off run). The bench's own line that sets it beside the model's nominal figure still prints the
+transistor loop's jitter of the clean-clone sign-off of commit 8ba82df.
+
+The drift row is a miss at tt: a code picked from the tuning at -40 C leaves -91.3% of the fine
+range at 125 C (the target lies beyond the window), and one picked at 125 C leaves -44.6% at
+-40 C, and the model locks in neither case (datasheet, section Results, pending ``drift_lock``,
+and the design note "Model: the fine range does not cover the temperature drift").
 
 ``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
 logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or
