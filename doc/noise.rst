@@ -9,7 +9,8 @@ never used as random jitter. The model cards set no noise parameters, so every f
 the BSIM-CMG defaults (flicker ``noia`` 6.25e39).
 
 The code is ``tyrinjectclock/noise.py``, run by the ``noise`` bench (``benches/noise.py``) and
-by the model bench, which prints ``rj_rms_ps`` as the sign-off figure.
+by the model bench, which prints ``rj_rms_ps`` as the sign-off figure. That figure, at every
+corner, is in the datasheet, section Results.
 
 Method
 ------
@@ -100,11 +101,16 @@ switching in the tuning chain and the charge pump (only their low-frequency part
 Result
 ------
 
-One run of the ``noise`` bench at ss, ff and tt in that order, as ``make noise`` runs it
-(``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on commit 8c7c05a of branch noise,
-schematic. The same runs on commit f6efc97, before the tuning chain took the bench buffer on
-``bias_en``, gave the same figures to the last digit shown here. The model parameters come from
-``tests/cases/model_ss.json``, ``model_ff.json`` and ``model_tt.json``. Every figure is an estimate with the BSIM-CMG default noise parameters.
+The breakdown by source is from one run of the ``noise`` bench at ss, ff and tt in that order,
+as ``make noise`` runs it (``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on
+commit 8c7c05a, schematic. Every figure is an estimate with the BSIM-CMG default noise parameters.
+The model parameters come from ``tests/cases/model_ss.json``, ``model_ff.json`` and
+``model_tt.json``, which the model bench wrote at commit 324fd27. The oscillator core and its
+tuning chain are unchanged since commit 8c7c05a. The phase detector (arbiter window, short reset
+pulse) and the pulse generator's width stage have changed since, so the lines of the pulse
+generator, of the divider and detector and of the pump, whose noise is weighted by the reset
+pulse, are those of the earlier circuits. The sign-off figure is not this bench's total but the
+``model`` bench's, on the parameters it measures in its own run (datasheet, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +134,12 @@ schematic. The same runs on commit f6efc97, before the tuning chain took the ben
      - 2.65 ps
      - 2.24 ps
      - 2.47 ps
-     - 2.0 ps
+     - 2.0 ps, missed at every corner
    * - tracking loop (charge pump, filter, V-to-I)
      - 0.88 ps
      - 0.47 ps
      - 1.07 ps
-     - 1.0 ps
+     - 1.0 ps, missed at ff
    * - pulse generator and injection
      - 0.17 ps
      - 0.31 ps
@@ -153,16 +159,14 @@ schematic. The same runs on commit f6efc97, before the tuning chain took the ben
      - 2.80 ps
      - 2.31 ps
      - 2.69 ps
-     - 2.6 ps (limit 4 ps, 3 ps stretch)
+     - 2.6 ps, missed at tt and ff (limit 4 ps and 3 ps stretch, met)
 
-The total meets the 4 ps limit and the 3 ps stretch at every corner, and the plan's 2.6 ps at ss
-only. The ``model`` bench, whose ``rj_rms_ps`` is the sign-off figure and whose parameters it
-measures in the same run, gave 2.77, 2.34 and 2.65 ps at tt, ss and ff, with worst ratios 0.929,
-1.076 and 1.066 (``signoff sim`` of the model bench at each corner, commit 8c7c05a, schematic).
-The tuning chain gives most of it at tt and ff (92% of the oscillator's phase-noise PSD at
-1 MHz at tt, 93% at ff, 74% at ss). The same bench on commit 288dbd0 (the branch's base, before
-the changes above) gave 2.80, 2.35 and 2.71 ps at tt, ss and ff, with the oscillator core at
-0.95, 1.38 and 0.85 ps.
+The total meets the specification's 4 ps limit and its 3 ps stretch goal at every corner. Three
+lines of the plan's budget are exceeded. The oscillator with its tuning chain misses its 2.0 ps at
+every corner (2.65, 2.24 and 2.47 ps), the tracking loop misses its 1.0 ps at ff (1.07 ps), and
+the total misses the plan's 2.6 ps at tt and ff (2.80 and 2.69 ps) and meets it at ss only. The
+tuning chain gives most of the oscillator line at tt and ff (92% of the oscillator's phase-noise
+PSD at 1 MHz at tt, 93% at ff, 74% at ss), and the oscillator core alone stays within 2.0 ps.
 
 The free-running oscillator core gives -83.6 dBc/Hz at 1 MHz and -103.9 dBc/Hz at 10 MHz at tt,
 -81.8 and -102.2 at ss, and -84.6 and -104.9 at ff. The ISF rms in ps/fC:
@@ -199,8 +203,9 @@ ss, and 1.064, 1.052, 0.934 and 0.973 at ff. The free-running edges of the kicke
 1.05, 1.42 and 1.11 fs rms about their fit at tt, ss and ff.
 
 With every device's flicker coefficients ten times the defaults (``NOISE_FLICKER_SCALE=10``, the
-same bench and commit, tt), the total is 2.88 ps: oscillator with its tuning chain 2.72 ps (core
-0.97 ps, tuning chain 2.55 ps), tracking loop 0.89 ps, and the other lines unchanged. The free
+same bench and commit, tt), the total is 2.88 ps, a miss of the plan's 2.6 ps within the 3 ps
+stretch goal. The oscillator with its tuning chain gives 2.72 ps, a miss of its 2.0 ps (core
+0.97 ps, tuning chain 2.55 ps), the tracking loop 0.89 ps, and the other lines are unchanged. The free
 oscillator core gives -81.4 dBc/Hz at 1 MHz and -103.6 at 10 MHz, 2.2 and 0.3 dB above the
 default, and the total rises by 0.07 ps.
 
