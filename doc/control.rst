@@ -36,8 +36,9 @@ Ports
      - asynchronous reset, active low
    * - ``phase_ok``
      - in
-     - one sample per reference cycle from the phase detector, high when it saw no error beyond
-       30 ps; registered once on ``ref_clk``
+     - one sample per reference cycle from the phase detector, high when the phase error lay
+       inside its window, whose edges lie within 20 to 30 ps (section Tracking end and
+       ``phase_ok``); registered once on ``ref_clk``
    * - ``bus_addr[1:0]``, ``bus_write``, ``bus_wdata[7:0]``
      - in
      - register bus, sampled on ``ref_clk``; ``bus_write`` is a one-cycle strobe
