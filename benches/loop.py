@@ -69,16 +69,14 @@ except ValueError as failure:
 PERIOD = 1 / F_REF
 TARGET = RATIO * F_REF
 EARLY = 60e-12
-# the filter starts where the model settles, so the lock run needs the injection's pull-in from
-# the early start and the measured cycles after it; at ss the pull-in took 13 cycles, and with
-# 18 cycles its end fell into the measured cycles (5.46 ps of jitter against 4.21 ps with 30)
+# the lock run holds the injection's pull-in from the early start and the measured cycles after
+# it; with 18 cycles the end of the pull-in at ss fell into the measured cycles
 CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
 JUDGED = 10
 MEASURED = 8
 PHASE_LIMIT = 30e-12
 DJ_LIMIT = 5e-12
-# at 4 ps the injection pulse at ff reached 0.46 V against 0.68 V at 2 ps and 0.70 V at 1 ps,
-# and at N = 12 the replica path missed its pulse
+# a 4 ps step clips the injection pulse at ff and loses the replica pulse at N = 12
 TIME_STEP = 2e-12
 STEP = 20e-12
 STEP_CYCLES = 8

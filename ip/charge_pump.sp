@@ -58,7 +58,7 @@ Nbuf_fb buffer_out vctrl buffer_tail vdd pmos_slvt l=40n nfin=4 asej=2.916f adej
 Nbuf_ld buffer_in buffer_in vss vss nmos_lvt l=40n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ mirror load
 Nbuf_lo buffer_out buffer_in vss vss nmos_lvt l=40n nfin=2 asej=1.458f adej=1.458f psej=162n pdej=162n $ mirror load
 Nbuf_out dummy buffer_out vss vss nmos_lvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ output sink
-Nbuf_src dummy icp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ output source, two units: covers the up and dn mismatch
+Nbuf_src dummy icp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832f adej=5.832f psej=486n pdej=486n $ output source, two units: short of dn minus up near the window top
 Cdummy dummy vss {1p*cscale}
 
 * clamps to the window ends and middle

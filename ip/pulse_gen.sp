@@ -5,7 +5,7 @@ Nck_n clk refb vss vss nmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n 
 Nck_p clk refb vdd vdd pmos_slvt l=20n nfin=4 asej=2.916f adej=2.916f psej=270n pdej=270n $ 4 fins: sharp edge into the nand
 Ndl_n delay refb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ slow stage, sets the width: 3 fins into a device load, so the wire is a small share
 Ndl_p delay refb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ 3 fins, as the nmos
-Ncap_delay vss delay vss vss nmos_lvt l=20n nfin=32 asej=23.328f adej=23.328f psej=1782n pdej=1782n $ gate load: 32 fins keep the widths of the 1-fin stage at tt and ff, and twice the wire adds 9% at ss where the 1-fin stage added 36%
+Ncap_delay vss delay vss vss nmos_lvt l=20n nfin=32 asej=23.328f adej=23.328f psej=1782n pdej=1782n $ gate load: 32 fins, so the wire load is a small share of the width
 Nlt_na late delay vss vss nmos_slvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ 6 fins: drives late into the nand gates, so its wire is a small share
 Nlt_nb late holdb vss vss nmos_lvt l=20n nfin=3 asej=2.187f adej=2.187f psej=216n pdej=216n $ holds late low when disabled, scaled with the nor
 Nlt_pa lp holdb vdd vdd pmos_lvt l=20n nfin=6 asej=4.374f adej=4.374f psej=378n pdej=378n $ enable in the nor, scaled with the nor

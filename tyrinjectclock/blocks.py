@@ -22,9 +22,9 @@ PARTS = ("tuning", "injection", "detector", "pump", "window", "bias", "filter")
 TARGET = 4.0e9
 CODES = (0, 8, 16, 31)
 FINE = (0.15, 0.2625, 0.3875, 0.50)
-# time-step limit of the decks that carry the injection pulse, about 6 ps wide at ff: with no
-# source breakpoint to shorten the step at the reference edge, a 2 ps limit narrowed it there
-# by 0.9 ps against 1 ps (note Model decks: sources without breakpoints)
+# time-step limit of the decks that carry the injection pulse, about 9 ps wide at ff: with no
+# source breakpoint to shorten the step at the reference edge, a 2 ps limit narrows the pulse
+# (note Model decks: sources without breakpoints)
 STEP = 1e-12
 PERIODS = 4
 FASTEST = 1.6

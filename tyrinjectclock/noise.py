@@ -51,9 +51,8 @@ LINEAR_LIMIT = 0.2
 KICK_WIDTH = 2e-12
 # smooth kicks: 10 to 90% of the charge within 1.1 ps, as in the triangle of KICK_WIDTH, through
 # a coupling capacitor of 1 aF, under 1% of the wire load alone on a kicked node; it sets the
-# charge, so it is not scaled with the corner's capacitance. Triangles of current put three
-# breakpoints in each kick and moved the small ISF of seb_a, sharp_a and the latch nodes by up to
-# 1.1 ps/fC where it is near zero (noise bench at tt, branch noise)
+# charge, so it is not scaled with the corner's capacitance. Kicks of current would put
+# breakpoints into the run, which move the small ISFs where they are near zero.
 KICK_SMOOTH = True
 KICK_SPAN = 1.1e-12
 KICK_COUPLING = 1e-18
@@ -69,13 +68,11 @@ PAUSE = 4
 PAUSED = ("ramp_b", "lat_b")
 SETTLED = 1.5
 STEP = 2e-12
-# at ff the latch's faster edges at the 2 ps step left the free-running edges of the kicked run
-# scattering by 19 fs rms about their fit (noise bench at ff, commit 510f1b4), 1.1 fs at 1.5 ps
-# (commit f6efc97)
+# the latch's faster edges at ff scatter the kicked run's free-running edges beyond EDGE_SCATTER
+# at a 2 ps step
 CORNER_STEP = {"ff": 1.5e-12}
 # the kicked run's free-running edges may scatter by this much rms about their fit: a tenth of
 # the 50 fs or so that the small kick on a latch node moves the edges at the latch's largest ISF
-# (0.66 ps/fC at tt)
 EDGE_SCATTER = 5e-15
 TUNING = ("nmirror_in", "nmirror_out")
 
