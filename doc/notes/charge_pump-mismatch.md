@@ -1,8 +1,8 @@
 # charge_pump: mirror mismatch and the dummy buffer's source
 
-First design attempt. The pump's mirrors are now series pairs of 40 nm devices, the DN copy leg
-carries 40 uA, the steering switches have twice their fins and the dummy buffer's output source
-gives 50 uA. The nominal currents stay at 40 uA and 160 uA with injection on, and the loop
+First design attempt, not landed (section Not landed). In it the pump's mirrors are series pairs
+of 40 nm devices, the DN copy leg carries 40 uA, the steering switches have twice their fins and
+the dummy buffer's output source gives 50 uA. The nominal currents stay at 40 uA and 160 uA with injection on, and the loop
 architecture is unchanged (no servo).
 
 ## Cause
@@ -41,8 +41,9 @@ nominal copy at ss, so the sink ran out and the dummy node left `vctrl`.
 Every mirror device runs at 0.63 uA a fin in an 80 nm stack, half the density per unit W/L of
 the old 40 nm devices, which keeps the pairs' saturation voltage low enough for the window
 ends (currents below). The copy
-leg and the buffer source add 60 uA of supply current. The fault patch
-`tests/faults/pump_up_halved.patch` now halves the fins of the four UP source devices.
+leg and the buffer source add 60 uA of supply current. On the attempt's
+branch the fault patch `tests/faults/pump_up_halved.patch` halved the fins of its four UP source
+devices.
 
 The sizing was chosen from scratch runs of `blocks.pump_mismatch` alone (the `model` bench's pump
 deck, 20 seeds, 10 uA bench bias) at tt and ss. Series pairs of 4 fins halved the sigma but kept

@@ -37,7 +37,8 @@ divided edge reached the early flop 0.6 ps after its clock (run of the -20 ps ca
 sampler's nodes measured, schematic). The flop then resolved by its previous state, so from the
 operating point it reported `phase_ok` = 0 and from the state of a locked cycle it reported 1. The
 window was rebuilt with both sides alike (see the note on the phase_ok window), and its edges now
-sit 4 to 7 ps from the 20 ps cases at every corner.
+lie at 21.9 to 28.1 ps at tt, ss and ff (`pfd` bench, sign-off run of commit 05c1cb5, schematic),
+1.9 ps or more from the 20 ps cases.
 
 ## Shorter cases and the cold runs
 

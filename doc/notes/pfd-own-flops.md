@@ -12,7 +12,8 @@ A window made only of inverter delays scales by 1.5x at ss and 0.7x at ff, so no
 and fails +/-40 ps at all three corners. Each sample puts an RC delay (ideal R and C, which scale
 by 1.32x at ss and 0.72x at ff) on one input and an inverter chain on the other, and the two samples
 are the same circuit with the reference and divided edges swapped. A form with arbiters between
-two resistor paths was tried and not landed (pfd: phase_ok window).
+two resistor paths was tried and not landed at first. It is the landed form since commit 7c3cdee
+(pfd: phase_ok window).
 
 The edge latch driven by a kit INVx1 misses 6 ps and 9 ps set pulses at ss and catches 12 ps, so the
 pfd bench uses 12 ps pulses.

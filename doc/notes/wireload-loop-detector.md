@@ -52,8 +52,9 @@ only inside the cells and `signoff sim` refused it. Its deck now loads its own n
 A rebuilt `phase_ok` window that no longer depends on device delays held 20 to 30 ps in the `pfd`
 bench at tt and ff with doubled wire loads, but was not landed at first (pfd: phase_ok window). It
 landed with commit ecab4c7, where the `pfd` bench with doubled wire loads gave 29.4 ps at ss (with
-20 ps set pulses) and 23.1 ps at ff on both sides. The loop rows stay in `signoff/pending` as
-`wireload_ROW` until `make wireload` is run again.
+20 ps set pulses) and 23.1 ps at ff on both sides. `make wireload` ran again on a clean
+clone of commit 9f7b0d8, after which two of its rows stay pending (`wireload_ref_spur_stretch`
+and `wireload_first_cycle_correction_diff`).
 
 The detector deck of the model's parameters set both edge latches from 9 ps pulses, narrower
 than any pulse the latches see in the loop, where a retimer's edge sets them. At ss with doubled
