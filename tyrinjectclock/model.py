@@ -195,7 +195,10 @@ class Parameters:
 
 
 def typical():
-    """Typical-corner parameters, rounded from the model bench's block measurements at tt."""
+    """Typical-corner parameters, rounded from the model bench's block measurements at tt.
+
+    They were set at commit 324fd27, before the present phase detector and pulse generator, so
+    the phase_ok window and the reset pulse are those of the earlier detector."""
     return Parameters(
         generated_by="tyrinjectclock.model.typical (model bench block measurements at tt, "
                      "schematic, rounded)",
