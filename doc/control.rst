@@ -799,10 +799,10 @@ a clean clone of commit 6cc93f9 gave the same figures and took 73 s of CPU. The 
 
 The lock time counts from reset release and includes the CTRL write at N = 12. These are the
 logic bench's lock times on the parameter files above. The specification's lock-time row is the
-``model`` bench's, on the parameters it measures in the same run (datasheet, section Results). The worst
-tracking time is 203 of the 300 cycles (0.68), at ss, N = 12, 281.25 MHz with the window at
-20 ps; before the limit was raised from 200 cycles, the same start timed out again and again
-and never locked. The cases that place the bands, stop the oscillator or the reference, or
+``model`` bench's, on the parameters it measures in the same run (datasheet, section Results).
+The worst tracking time is 203 of the 300 cycles (0.68), at ss, N = 12, 281.25 MHz with the
+window at 20 ps. Before the limit was raised from 200 cycles, the same start timed out again and
+again and never locked. The cases that place the bands, stop the oscillator or the reference, or
 disturb ``phase_ok`` and the counts run on the model's typical parameters (``model.typical()``),
 except ``end_code_zero_slow_bottom``, which changes them as its row above gives.
 
