@@ -28,8 +28,6 @@ MOST_CYCLES = 1200
 DJ_CYCLES = 8
 NEAR_TOP = 0.025
 OFFSET_BUDGET = 2e-12
-# deterministic jitter of the transistor loop, clean-clone sign-off of 8ba82df
-LOOP_DJ_PS = {"tt": 2.86, "ss": 3.07, "ff": 1.57}
 
 
 def run_line(corner, what):
@@ -296,10 +294,6 @@ def mismatch_runs(corner, parameters, point, foot):
     run_line(corner, f"sampled model, TIE of the oscillator edges over {DJ_CYCLES} reference "
                      f"cycles in lock, nominal parameters")
     print(f"dj_model_pp_ps = {dj * 1e12:.3f}")
-    loop_dj = LOOP_DJ_PS.get(corner["name"])
-    if loop_dj is not None:
-        print(f"deterministic jitter: model {dj * 1e12:.2f} ps, transistor loop {loop_dj:.2f} ps "
-              f"(loop bench, clean-clone sign-off of 8ba82df)")
     results, unpumped = [], []
     for seed, tag in zip(seeds, tags[1:]):
         if seed in missing:
