@@ -32,12 +32,9 @@ osc inj pfd pump divider pulse buffer duty junction:
 model:
 	python3 benches/model_plot.py --mode $(or $(MODE),16)
 
-# random-jitter estimate at every corner; the tt plot goes to the docs
+# random-jitter estimate by source at every corner, and its record in build/noise
 noise:
-	$(SIM) noise --corner ss
-	$(SIM) noise --corner ff
-	$(SIM) noise --corner tt
-	cp build/signoff/tyrinjectclock.sim.noise/spec/noise/tt/phase_noise.png doc/plots/phase_noise_tt.png
+	python3 benches/noise_corners.py --jobs $(JOBS)
 
 logic:
 	$(SIM) logic --corner tt
