@@ -2,25 +2,36 @@ CONFIG := signoff/tyrinjectclock.toml
 CORNER ?= tt
 JOBS ?= 2
 SIM := signoff sim $(CONFIG)
+PYTHON_EXE ?= python3
+TOOLS := ngspice signoff iverilog vvp
+PACKAGES := numpy scipy control cocotb pytest matplotlib
 
-.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot
+.PHONY: test setup signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse \
+	buffer duty junction crossings flow layout-plot record
 
 test:
 	python3 -m pytest -q tests
 
+# the packages that CI installs, and the tools it needs on PATH
+setup:
+	@missing=0; for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; missing=1; }; \
+	done; exit $$missing
+	@python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PACKAGES)
+
 signoff:
 	signoff run $(CONFIG)
 
-# the whole transistor loop from the filter preset that the model predicts, and its step run;
-# a run away from N = 16 at 250 MHz with the 50% reference gets its own folder for its corner
-# unless OUT names one; DUTY (%), EDGE (ps) and CYCLES set the reference and the lock run's
-# length
-LOOP_OUT = $(or $(OUT),$(if $(RATIO)$(FREF)$(DUTY)$(EDGE),build/signoff/loop_n$(or $(RATIO),16)_$(or $(FREF),250)$(if $(DUTY),_d$(DUTY))$(if $(EDGE),_e$(EDGE))_$(CORNER)))
+# the whole transistor loop from the filter preset that the model predicts, and its step run,
+# into build/loop/ unless OUT names a folder; RATIO, FREF (MHz), DUTY (%), EDGE (ps) and CYCLES
+# set the reference and the lock run, and the settings are checked before setup
+LOOP_SETTINGS = --corner '$(CORNER)' --ratio '$(RATIO)' --fref '$(FREF)' --duty '$(DUTY)' \
+	--edge '$(EDGE)' --cycles '$(CYCLES)' --out '$(OUT)'
 
 loop:
-	$(if $(CYCLES),LOOP_CYCLES=$(CYCLES)) LOOP_RATIO=$(or $(RATIO),16) LOOP_FREF=$(or $(FREF),250) \
-	$(if $(DUTY),LOOP_DUTY=$(DUTY)) $(if $(EDGE),LOOP_EDGE=$(EDGE)) \
-	$(SIM) loop --corner $(CORNER) $(if $(LOOP_OUT),--out $(LOOP_OUT))
+	@python3 benches/loop_job.py --check $(LOOP_SETTINGS)
+	@$(MAKE) --no-print-directory setup
+	@python3 benches/loop_job.py $(LOOP_SETTINGS)
 
 loop-ci:
 	$(SIM) loop --corner $(CORNER)
@@ -28,11 +39,12 @@ loop-ci:
 osc inj pfd pump divider pulse buffer duty junction:
 	$(SIM) $@ --corner $(CORNER)
 
-# the sampled model from cold start at tt with the control logic, and its 20 ps step response
+# the sampled model from cold start at tt with the control logic and its 20 ps step response,
+# at N = 16 and 12 unless MODE names one, into build/model
 model:
-	python3 benches/model_plot.py --mode $(or $(MODE),16)
+	python3 benches/model_plot.py $(if $(MODE),--mode $(MODE))
 
-# random-jitter estimate by source at every corner, and its record in build/noise
+# random-jitter estimate by source at every corner, into build/noise
 noise:
 	python3 benches/noise_corners.py --jobs $(JOBS)
 
@@ -44,12 +56,23 @@ flow:
 	bash flow/run.sh build/flow
 
 layout-plot:
-	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/layout_control.png
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "layout-plot: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a python3 that has it" >&2; exit 1; }
+	@mkdir -p build/layout-plot
+	$(PYTHON_EXE) flow/plot_layout.py build/flow build/layout-plot/layout_control.png
 
-# each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
+# each block's shortest bench once at the corner crossings, outside CI, into build/crossings
 crossings:
 	python3 benches/crossings.py --jobs $(JOBS)
 
-# osc, duty, inj and loop at every corner, at the own wire load and at twice it, into README.md
+# osc, duty, inj and loop at every corner, at the own wire load and at twice it, into
+# build/wireload
 wireload:
 	python3 benches/wireload.py --jobs $(JOBS)
+
+# a long target's record into records/, where the datasheet reads it
+record:
+	@test -n "$(TARGET)" || { echo "record: name the target, as in make record TARGET=noise" >&2; exit 1; }
+	@test -f build/$(TARGET)/record.md || { echo "record: build/$(TARGET)/record.md is missing; run make $(TARGET) first" >&2; exit 1; }
+	rm -rf records/$(TARGET)
+	mkdir -p records/$(TARGET)
+	cp build/$(TARGET)/record.md $(wildcard build/$(TARGET)/*.csv) records/$(TARGET)/

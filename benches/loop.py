@@ -4,7 +4,6 @@ and beside it a second whole run from the settled lock through two reference ste
 import concurrent.futures
 import copy
 import dataclasses
-import math
 import os
 import pathlib
 import resource
@@ -16,63 +15,22 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tyrinjectclock import blocks, measure, model, ngspice, tuning  # noqa: E402
+from tyrinjectclock.loop_settings import cycles, settings, shape  # noqa: E402
 from tyrinjectclock.sources import Clock, Edges  # noqa: E402
-
-RATIOS = (12, 16)
-REFERENCES_MHZ = (250.0, 281.25)
-
-
-def choice(environment, name, default, read, allowed, meaning):
-    text = environment.get(name, "").strip() or default
-    try:
-        value = read(text)
-    except ValueError:
-        value = None
-    if value not in allowed:
-        raise ValueError(f"{name}={text!r}: {meaning}")
-    return value
-
-
-def number(environment, name, default, low, high, meaning):
-    text = environment.get(name, "").strip() or default
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not low <= value <= high:
-        raise ValueError(f"{name}={text!r}: {meaning}")
-    return value
-
-
-def settings(environment):
-    """Divide ratio and reference frequency (Hz) from LOOP_RATIO and LOOP_FREF (MHz), by default
-    N = 16 at 250 MHz as the sign-off runs."""
-    ratio = choice(environment, "LOOP_RATIO", "16", int, RATIOS, "the ratio must be 12 or 16")
-    reference = choice(environment, "LOOP_FREF", "250", float, REFERENCES_MHZ,
-                       "the reference must be 250 or 281.25 (MHz)")
-    return ratio, reference * 1e6
-
-
-def shape(environment):
-    """Duty and 10-90% edge (s) of the reference from LOOP_DUTY (%) and LOOP_EDGE (ps), by default
-    50% and 20 ps, the ramp of the reference that the sign-off runs had before."""
-    duty = number(environment, "LOOP_DUTY", "50", 40, 60, "the duty must lie from 40 to 60 (%)")
-    edge = number(environment, "LOOP_EDGE", "20", 5, 50, "the edge must lie from 5 to 50 (ps)")
-    return duty / 100, edge * 1e-12
-
 
 try:
     RATIO, F_REF = settings(os.environ)
     DUTY, EDGE = shape(os.environ)
+    # the filter starts where the model settles, so the lock run needs the injection's pull-in
+    # from the early start and the measured cycles after it; at ss the pull-in took 13 cycles,
+    # and with 18 cycles its end fell into the measured cycles (5.46 ps of jitter against
+    # 4.21 ps with 30)
+    CYCLES = cycles(os.environ)
 except ValueError as failure:
     sys.exit(f"loop: {failure}")
 PERIOD = 1 / F_REF
 TARGET = RATIO * F_REF
 EARLY = 60e-12
-# the filter starts where the model settles, so the lock run needs the injection's pull-in from
-# the early start and the measured cycles after it; at ss the pull-in took 13 cycles, and with
-# 18 cycles its end fell into the measured cycles (5.46 ps of jitter against 4.21 ps with 30)
-CYCLES = int(os.environ.get("LOOP_CYCLES", "22"))
 JUDGED = 10
 MEASURED = 8
 PHASE_LIMIT = 30e-12

@@ -47,7 +47,7 @@ First review
        (``doc/notes/loop-lock-point.md``).
      - ``loop`` bench prints ``tphi_ps`` and ``tphi_min_ps`` and the replica delay; ``make
        crossings`` runs the ``pulse`` bench's replica and edge-latch delays at the crossings
-       (``doc/crossings.md``).
+       (the Corner crossings record, ``records/crossings``).
    * - R4
      - Kit flip-flops would be clocked by a 6 to 14 ps pulse and could miss or randomly capture.
      - serious
@@ -252,7 +252,7 @@ finding below stands open in ``signoff/pending`` under its key until its test ex
        the 50 uA source of commit 44b62bf the seeds reach 33.2, 33.7 and 32.3 mV there when cold
        and about the same at the corner's own temperature, which points at the buffer's input
        offset under mismatch rather than its headroom. No limit for this error is derived yet
-       (pending ``review_buffer_headroom``). The crossings of the landed pump are in ``doc/crossings.md``.
+       (pending ``review_buffer_headroom``). The crossings of the landed pump are in the Corner crossings record (``records/crossings``).
    * - C5
      - The injection path (edge_latch, then pulse_gen) and the replica path (pulse_gen, then an
        edge_latch set by a pulse) are not copies of each other; the pulse-set latch slows near its
@@ -828,7 +828,7 @@ run or a later commit is named.
        ``wireload_first_cycle_correction_diff``), and the spur's stretch goal at ss 2x is
        missed (pending ``wireload_ref_spur_stretch``). ``make crossings`` on a clean clone of the
        same commit: every block works in all four cases. README sections Doubled wire loads and
-       Corner crossings, ``doc/crossings.md``.
+       Corner crossings, and the Corner crossings record (``records/crossings``).
    * - K6
      - The trim's error at the dummy node carries every one-sided pump interval, not only the
        mismatch: one acquisition cycle of UP alone moves it as much as 20 cycles of full-scale

@@ -276,9 +276,10 @@ figures of one commit.
      - 0.365
      - 0.365 (19 seeds)
 
-``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
-logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or
-``n12``) with the start-up and the model's response to a 20 ps reference step. The transistors'
+``make model`` runs the model from cold start at tt with the control logic at N = 16 and 12
+(``MODE=16`` or ``MODE=12`` for one), from ``tests/cases/model_tt.json``, and writes
+``build/model/model_start_n16.png`` (and ``n12``) with the start-up and the model's response to
+a 20 ps reference step, the tables behind them and their record. The transistors'
 step response is overlaid from ``tests/cases/step_response_tt.csv`` where that table exists.
 
 .. image:: plots/model_start_n16.png

@@ -1,7 +1,7 @@
 """A small PNG of the routed control logic from the flow's GDS, drawn by KLayout with the ASAP7
 platform's layer colours, metal layers M1 to M5. Run with $PYTHON_EXE, which has the klayout module:
     $PYTHON_EXE flow/plot_layout.py [WORK_FOLDER] [PNG]
-(defaults build/flow and doc/plots/layout_control.png)."""
+(defaults build/flow and build/layout-plot/layout_control.png)."""
 
 import os
 import pathlib
@@ -15,7 +15,7 @@ PIXELS = 640
 
 def main():
     work = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/flow"
-    png = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/plots/layout_control.png"
+    png = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/layout-plot/layout_control.png"
     gds = work / "results/asap7/control/base/6_final.gds"
     if not gds.exists():
         sys.exit(f"plot_layout: no {gds}; run flow/run.sh first")

@@ -271,7 +271,7 @@ note Doubled wire loads: deterministic jitter follows the injection pulse's widt
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at the three crossings that the corner
-table leaves out and with the passives against the devices (`doc/crossings.md`, which also lists
+table leaves out and with the passives against the devices (`records/crossings/record.md`, which also lists
 every figure). Clean clone of commit 9f7b0d8, schematic, 2 jobs, 36.3 CPU-minutes and
 17.8 minutes:
 

@@ -1,4 +1,4 @@
-# Corner crossings
+Moved from `doc/crossings.md`, which `make crossings` (`benches/crossings.py`) wrote from its run of a clean clone of commit 9f7b0d8 on 2026-12-23 from 22:22 UTC with 2 jobs (36.3 CPU-minutes and 17.8 minutes), and not run again. The figures are from the schematic.
 
 The specification's ranges allow three crossings that the corner table leaves out: slow
 devices at -40 C, fast devices at 125 C and 0.665 V, and the ideal resistors and capacitors
