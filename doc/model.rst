@@ -262,9 +262,10 @@ range at 125 C (the target lies beyond the window), and one picked at 125 C leav
 -40 C, and the model locks in neither case (datasheet, section Results, pending ``drift_lock``,
 and the design note "Model: the fine range does not cover the temperature drift").
 
-``make model MODE=16`` (or ``MODE=12``) runs the model from cold start at tt with the control
-logic, from ``tests/cases/model_tt.json``, and writes ``doc/plots/model_start_n16.png`` (or
-``n12``) with the start-up and the model's response to a 20 ps reference step. The transistors'
+``make model`` runs the model from cold start at tt with the control logic at N = 16 and 12
+(``MODE=16`` or ``MODE=12`` for one), from ``tests/cases/model_tt.json``, and writes
+``build/model/model_start_n16.png`` (and ``n12``) with the start-up and the model's response to
+a 20 ps reference step, the tables behind them and their record. The transistors'
 step response is overlaid from ``tests/cases/step_response_tt.csv`` where that table exists.
 
 .. image:: plots/model_start_n16.png
