@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot
+.PHONY: test signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse buffer duty junction crossings flow layout-plot tuning
 
 test:
 	python3 -m pytest -q tests
@@ -38,6 +38,12 @@ noise:
 	$(SIM) noise --corner ff
 	$(SIM) noise --corner tt
 	cp build/signoff/tyrinjectclock.sim.noise/spec/noise/tt/phase_noise.png doc/plots/phase_noise_tt.png
+
+# free-running frequency at every code and both window ends, every corner at 27 C, into
+# build/tuning with its record
+tuning:
+	$(SIM) tuning --corner tt,ss,ff --at temp=27 -j 3 --out build/signoff/tuning
+	python3 benches/tuning_sweep.py record build/signoff/tuning build/tuning
 
 logic:
 	$(SIM) logic --corner tt
