@@ -124,3 +124,38 @@ def frequency(time, wave, vdd):
     half = len(periods) // 2
     drift = abs(periods[:half].mean() - periods[half:].mean()) / periods.mean()
     return (len(edges) - 1) / (edges[-1] - edges[0]), drift
+
+
+TABLE_HEADER = "code,vctrl_v,frequency_ghz"
+
+
+def read_table(path):
+    """The comment lines and {(code, vctrl): GHz} of a tuning sweep's CSV table.
+
+    The table starts with one or more comment lines, then the header code,vctrl_v,frequency_ghz
+    and a row for each code and window end.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no tuning table")
+    notes, table, header = [], {}, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#"):
+            notes.append(line.lstrip("# ").strip())
+            continue
+        if not header:
+            if line.strip() != TABLE_HEADER:
+                raise ValueError(f"{path}:{number}: header is not {TABLE_HEADER}")
+            header = True
+            continue
+        words = line.split(",")
+        try:
+            code, control, value = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: garbled row {line!r}") from None
+        if len(words) != 3 or not 0 <= code <= 31 or not value > 0 or (code, control) in table:
+            raise ValueError(f"{path}:{number}: garbled row {line!r}")
+        table[code, control] = value
+    if not table:
+        raise ValueError(f"{path}: no rows")
+    return notes, table
