@@ -48,12 +48,13 @@ tuning:
 logic:
 	$(SIM) logic --corner tt
 
-# the control logic through the kit's stock OpenROAD flow into build/flow, and its layout plot
+# the control logic through the kit's stock OpenROAD flow into build/flow, and the layout plot of
+# the flow bench in a run folder
 flow:
 	bash flow/run.sh build/flow
 
 layout-plot:
-	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/layout_control.png
+	$(PYTHON_EXE) flow/plot_layout.py $(or $(RUN),build/signoff/tyrinjectclock) build/plots/layout_control.png
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
 crossings:

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tyrinjectclock import blocks, measure, model, ngspice, tuning  # noqa: E402
+from tyrinjectclock import blocks, measure, model, ngspice, plots, tuning  # noqa: E402
 from tyrinjectclock.sources import Clock, Edges  # noqa: E402
 
 RATIOS = (12, 16)
@@ -316,26 +316,15 @@ def reference_line(reference, vdd):
     return reference.gated_source("reference", "reference", vdd)
 
 
-def plot(rows, corner, path):
-    """Per-cycle phase error and vctrl of the run, for the datasheet."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    index = np.arange(len(rows))
-    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    upper.plot(index, [row["error"] * 1e12 for row in rows], marker=".", color="tab:blue")
-    upper.axhspan(-PHASE_LIMIT * 1e12, PHASE_LIMIT * 1e12, color="0.9")
-    upper.set_ylabel("div_edge - ref_edge (ps)")
-    lower.plot(index, [row["vctrl"] for row in rows], marker=".", color="tab:red")
-    lower.set_ylabel("vctrl (V)")
-    lower.set_xlabel("reference cycle")
-    upper.set_title(f"whole transistor loop, {corner}, N = {RATIO} at {F_REF / 1e6:g} MHz, "
-                    f"reference 60 ps early")
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+def plot(rows, predicted, corner, path):
+    """Per-cycle phase error and vctrl of the run with the model's error, as the datasheet
+    draws it from the run folder."""
+    heading = (f"Lock transient, loop bench at {corner}, whole transistor loop (schematic)\n"
+               f"N = {RATIO} at {F_REF / 1e6:g} MHz, reference {EARLY * 1e12:g} ps early, model "
+               f"from the bench's own block measurements")
+    plots._lock_figure(list(range(len(rows))), [row["error"] * 1e12 for row in rows],
+                       [sample.error_s * 1e12 for sample in predicted[:len(rows)]],
+                       [row["vctrl"] for row in rows], heading, PHASE_LIMIT * 1e12, path)
 
 
 def model_parameters(corner, code):
@@ -479,7 +468,7 @@ def main():
         print(f"cycle {index:3d} count {row['count']:2d} error_ps {row['error'] * 1e12:8.2f} "
               f"vctrl {row['vctrl']:.4f} tphi_ps {row['tphi'] * 1e12:7.2f} "
               f"model_error_ps {predicted[index].error_s * 1e12:8.2f}")
-    plot(rows, corner["name"], where / "lock_transient.png")
+    plot(rows, predicted, corner["name"], where / "lock_transient.png")
     begin = settled(rows, gain)
     locked = int(begin is not None)
 
