@@ -8,7 +8,7 @@ TOOLS := ngspice signoff iverilog vvp
 PACKAGES := numpy scipy control cocotb pytest matplotlib
 
 .PHONY: test setup signoff loop loop-ci model noise logic wireload osc inj pfd pump divider pulse \
-	buffer duty junction crossings flow layout-plot record datasheet
+	buffer duty junction crossings flow layout-plot record datasheet tuning
 
 test:
 	python3 -m pytest -q tests
@@ -49,17 +49,25 @@ model:
 noise:
 	python3 benches/noise_corners.py --jobs $(JOBS)
 
+# free-running frequency at every code and both window ends, every corner at 27 C, into
+# build/tuning with its record
+tuning:
+	$(SIM) tuning --corner tt,ss,ff --at temp=27 -j 3 --out build/signoff/tuning
+	python3 benches/tuning_sweep.py record build/signoff/tuning build/tuning
+
 logic:
 	$(SIM) logic --corner tt
 
-# the control logic through the kit's stock OpenROAD flow into build/flow, and its layout plot
+# the control logic through the kit's stock OpenROAD flow into build/flow, and the layout plot of
+# the flow bench in a run folder
 flow:
 	bash flow/run.sh build/flow
 
+# the routed logic's layout plot from the flow of the sign-off run in RUN
 layout-plot:
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "layout-plot: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a python3 that has it" >&2; exit 1; }
 	@mkdir -p build/layout-plot
-	$(PYTHON_EXE) flow/plot_layout.py build/flow build/layout-plot/layout_control.png
+	$(PYTHON_EXE) flow/plot_layout.py $(RUN) build/layout-plot/layout_control.png
 
 # each block's shortest bench once at the corner crossings, outside CI, into build/crossings
 crossings:
