@@ -379,9 +379,9 @@ Cycle budget
 The read-back of the end-code count lies inside the tracking step. The reset synchroniser adds two
 cycles from reset release, and a CTRL write for N = 12 about four more, 734 cycles or 2.94 us in
 all. The total takes the tracking step at its limit, which a start only reaches by timing out.
-The worst tracking time that the logic bench measured is 203 cycles (ss model parameters, N = 12,
-281.25 MHz, ``phase_ok`` window edges at 20 ps), 0.68 of the limit, and with it the worst start
-takes 16 + 260 + 52 + 203 + 32 + 64 + 4 = 631 cycles, 2.52 us at 250 MHz, and 2.55 us with the
+The worst tracking time that the logic bench measured is 182 cycles (ss model parameters, N = 12,
+281.25 MHz, ``phase_ok`` window edges at 20 ps), 0.61 of the limit, and with it the worst start
+takes 16 + 260 + 52 + 182 + 32 + 64 + 4 = 610 cycles, 2.44 us at 250 MHz, and 2.46 us with the
 reset synchroniser and the CTRL write. A tracking timeout and a new search cost at least
 300 + 16 + 260 cycles more and break the 3 us lock time.
 
@@ -647,20 +647,17 @@ of their own: ``reference_lost_drop_div4``, ``reference_return_relock_us``,
 
 The starts read the model parameters of each corner from ``tests/cases/model_tt.json``,
 ``model_ss.json`` and ``model_ff.json``, and fall back on ``model.typical()`` where a file is
-missing. The model bench wrote these files at commit 324fd27, before the arbiter window and the
-short reset pulse of the phase detector, so they hold that detector's window as the model bench's
-10 ps steps read it (early and late edges 33 and 23 ps at tt, 23 and 33 at ss, 23 and 23 at ff)
-and its reset pulse (43, 62 and 31 ps at tt, ss and ff). The landed detector gives the window of
-section Tracking end and ``phase_ok`` and a reset pulse of 17.5, 24.3 and 13.1 ps (``model``
-bench, sign-off run of commit 05c1cb5). The cases with both window edges at 20 and at 30 ps cover
-the ends of the window's row whatever the files hold. ``cosim.lock_time`` runs one start from
-reset in the same harness for the model's lock-time row, on the parameters that the ``model``
-bench measures in its own run.
+missing. These files hold the ``model`` bench's parameters of the sign-off run of commit 05c1cb5,
+so their ``phase_ok`` window is the model bench's reading of the landed detector: 23 ps at both
+edges at every corner, since its detector deck tries errors of 18, 28 and 38 ps only. The
+``pfd`` bench finds the edges more finely (section Tracking end and ``phase_ok``), and the cases
+with both window edges at 20 and at 30 ps cover the ends of the window's row whatever the files
+hold. ``cosim.lock_time`` runs one start from reset in the same harness for the model's
+lock-time row, on the parameters that the ``model`` bench measures in its own run.
 
-In the logic bench of the sign-off run of commit 05c1cb5 (``signoff sim`` at tt, model, no
-transistors), every one of the 66 cases passed and no output was unknown after reset. The run on
-a clean clone of commit 6cc93f9 gave the same figures and took 73 s of CPU. The columns give the
-``phase_ok`` window of the parameter files and both edges at 20 and at 30 ps.
+In the ``logic`` bench through ``signoff sim`` at tt on the tree of commit 3b9c729 (model, no
+transistors), every one of the 66 cases passed and no output was unknown after reset, in 96 s of
+CPU. The columns give the ``phase_ok`` window of the parameter files and both edges at 20 and at 30 ps.
 
 .. list-table::
    :header-rows: 1
@@ -680,127 +677,127 @@ a clean clone of commit 6cc93f9 gave the same figures and took 73 s of CPU. The 
      - 16
      - 250 MHz
      - 10
-     - 81
-     - 1.838 us
-     - 94
-     - 1.890 us
-     - 84
-     - 1.850 us
+     - 104
+     - 1.930 us
+     - 107
+     - 1.942 us
+     - 97
+     - 1.902 us
    * - tt
      - 16
      - 281.25 MHz
      - 12
-     - 131
-     - 1.812 us
-     - 136
-     - 1.829 us
-     - 124
-     - 1.787 us
+     - 123
+     - 1.783 us
+     - 127
+     - 1.797 us
+     - 115
+     - 1.755 us
    * - tt
      - 12
      - 250 MHz
      - 5
-     - 90
-     - 1.886 us
-     - 94
-     - 1.902 us
-     - 82
-     - 1.854 us
+     - 57
+     - 1.754 us
+     - 61
+     - 1.770 us
+     - 49
+     - 1.722 us
    * - tt
      - 12
      - 281.25 MHz
      - 7
-     - 57
-     - 1.559 us
-     - 72
-     - 1.612 us
-     - 60
-     - 1.570 us
+     - 99
+     - 1.708 us
+     - 104
+     - 1.726 us
+     - 91
+     - 1.680 us
    * - ss
      - 16
      - 250 MHz
      - 17
-     - 155
-     - 2.134 us
-     - 161
-     - 2.158 us
+     - 154
+     - 2.130 us
      - 156
      - 2.138 us
+     - 151
+     - 2.118 us
    * - ss
      - 16
      - 281.25 MHz
      - 22
-     - 172
-     - 1.957 us
-     - 173
-     - 1.961 us
-     - 169
-     - 1.947 us
+     - 130
+     - 1.808 us
+     - 133
+     - 1.819 us
+     - 125
+     - 1.790 us
    * - ss
      - 12
      - 250 MHz
      - 9
-     - 101
-     - 1.930 us
-     - 106
-     - 1.950 us
-     - 93
-     - 1.898 us
+     - 113
+     - 1.978 us
+     - 117
+     - 1.994 us
+     - 105
+     - 1.946 us
    * - ss
      - 12
      - 281.25 MHz
      - 12
-     - 197
-     - 2.057 us
-     - 203
-     - 2.078 us
-     - 186
-     - 2.018 us
+     - 176
+     - 1.982 us
+     - 182
+     - 2.004 us
+     - 166
+     - 1.947 us
    * - ff
      - 16
      - 250 MHz
      - 5
-     - 77
-     - 1.822 us
-     - 79
-     - 1.830 us
-     - 72
-     - 1.802 us
+     - 67
+     - 1.782 us
+     - 70
+     - 1.794 us
+     - 62
+     - 1.762 us
    * - ff
      - 16
      - 281.25 MHz
      - 6
-     - 98
-     - 1.694 us
-     - 102
-     - 1.708 us
-     - 92
-     - 1.673 us
+     - 96
+     - 1.687 us
+     - 99
+     - 1.698 us
+     - 90
+     - 1.666 us
    * - ff
      - 12
      - 250 MHz
      - 2
-     - 92
-     - 1.894 us
-     - 95
-     - 1.906 us
-     - 87
-     - 1.874 us
+     - 94
+     - 1.902 us
+     - 97
+     - 1.914 us
+     - 89
+     - 1.882 us
    * - ff
      - 12
      - 281.25 MHz
      - 3
-     - 69
-     - 1.602 us
-     - 72
-     - 1.612 us
-     - 63
-     - 1.580 us
+     - 53
+     - 1.545 us
+     - 57
+     - 1.559 us
+     - 48
+     - 1.527 us
 
 The lock time counts from reset release and includes the CTRL write at N = 12. These are the
 logic bench's lock times on the parameter files above. The specification's lock-time row is the
 ``model`` bench's, on the parameters it measures in the same run (datasheet, section Results).
-The worst tracking time is 203 of the 300 cycles (0.68), at ss, N = 12, 281.25 MHz with the
+The worst tracking time is 182 of the 300 cycles (0.61), at ss, N = 12, 281.25 MHz with the
 window at 20 ps. Before the limit was raised from 200 cycles, the same start timed out again and
 again and never locked. The cases that place the bands, stop the oscillator or the reference, or
 disturb ``phase_ok`` and the counts run on the model's typical parameters (``model.typical()``),

@@ -4,9 +4,9 @@ Sampled model
 The sampled model (``tyrinjectclock/model.py``) steps the clock multiplier once per reference
 cycle. Its parameters come from short transistor runs of the blocks at the same corner
 (``tyrinjectclock/blocks.py``), which the ``model`` bench makes, prints and, when asked, writes to
-``tests/cases/model_<corner>.json``. The committed files were written at commit 324fd27, before
-the phase detector's arbiter window and short reset pulse, and the logic and noise benches read
-them (Control logic, section Verification). Every figure that the model gives is a model figure,
+``tests/cases/model_<corner>.json``. The committed files hold the parameters of the ``model``
+bench in the sign-off run of commit 05c1cb5, and the logic, noise and model-plot benches read them
+(Control logic, section Verification). Every figure that the model gives is a model figure,
 however closely its parameters follow the schematic.
 
 Time base
@@ -254,8 +254,7 @@ sink runs dry at a window end with some seeds at every corner, so the dummy node
 ``vctrl`` there (pending ``review_dummy_buffer`` and ``review_buffer_headroom``). Every seed's
 detector paths and pump copy ran at every corner. The deterministic jitter of the transistor loop,
 which the specification judges, is in the datasheet, section Results (``loop`` bench of the same
-sign-off run). The bench's own line that sets it beside the model's nominal figure still prints the
-transistor loop's jitter of the clean-clone sign-off of commit 8ba82df.
+sign-off run).
 
 The drift row is a miss at tt: a code picked from the tuning at -40 C leaves -91.3% of the fine
 range at 125 C (the target lies beyond the window), and one picked at 125 C leaves -44.6% at
@@ -267,5 +266,3 @@ and the design note "Model: the fine range does not cover the temperature drift"
 ``build/model/model_start_n16.png`` (and ``n12``) with the start-up and the model's response to
 a 20 ps reference step, the tables behind them and their record. The transistors'
 step response is overlaid from ``tests/cases/step_response_tt.csv`` where that table exists.
-
-.. image:: plots/model_start_n16.png

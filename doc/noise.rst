@@ -101,54 +101,52 @@ switching in the tuning chain and the charge pump (only their low-frequency part
 Result
 ------
 
-The breakdown by source is from one run of the ``noise`` bench at ss, ff and tt in that order,
-as ``make noise`` runs it (``signoff sim signoff/tyrinjectclock.toml noise --corner C``), on
-commit 8c7c05a, schematic. Every figure is an estimate with the BSIM-CMG default noise parameters.
-The model parameters come from ``tests/cases/model_ss.json``, ``model_ff.json`` and
-``model_tt.json``, which the model bench wrote at commit 324fd27. The oscillator core and its
-tuning chain are unchanged since commit 8c7c05a. The phase detector (arbiter window, short reset
-pulse) and the pulse generator's width stage have changed since, so the lines of the pulse
-generator, of the divider and detector and of the pump, whose noise is weighted by the reset
-pulse, are those of the earlier circuits. The sign-off figure is not this bench's total but the
-``model`` bench's, on the parameters it measures in its own run (datasheet, section Results).
+The breakdown by source is from one run of ``make noise`` (the ``noise`` bench at ss, ff and tt
+through ``signoff sim``) on commit b25ae17, schematic, recorded in ``records/noise`` and shown in
+the datasheet, section Recorded make-target runs. Every figure is an estimate with the BSIM-CMG
+default noise parameters. The model parameters come from ``tests/cases/model_ss.json``,
+``model_ff.json`` and ``model_tt.json``, which hold the model bench's parameters of the sign-off
+run of commit 05c1cb5, whose circuits are those of b25ae17. The sign-off figure is the ``model``
+bench's, on the parameters it measures in its own run (datasheet, section Results); in that run
+it equals this total at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - source
-     - tt, code 10, 3.999 GHz
+     - tt, code 10, 3.997 GHz
      - ss, code 17, 4.006 GHz
-     - ff, code 5, 3.992 GHz
+     - ff, code 5, 3.991 GHz
      - budget line
    * - oscillator core (ramps, latch, both slope-enhancement stages)
-     - 0.96 ps
-     - 1.33 ps
-     - 0.81 ps
+     - 0.95 ps
+     - 1.37 ps
+     - 0.77 ps
      - 2.0 ps
    * - tuning chain (bias, band DAC, mirror)
-     - 2.47 ps
-     - 1.81 ps
-     - 2.33 ps
+     - 2.42 ps
+     - 1.89 ps
+     - 2.20 ps
      - in the oscillator line
    * - oscillator with its tuning chain
-     - 2.65 ps
-     - 2.24 ps
-     - 2.47 ps
+     - 2.60 ps
+     - 2.33 ps
+     - 2.33 ps
      - 2.0 ps, missed at every corner
    * - tracking loop (charge pump, filter, V-to-I)
-     - 0.88 ps
-     - 0.47 ps
-     - 1.07 ps
-     - 1.0 ps, missed at ff
+     - 0.79 ps
+     - 0.44 ps
+     - 0.93 ps
+     - 1.0 ps
    * - pulse generator and injection
-     - 0.17 ps
-     - 0.31 ps
-     - 0.09 ps
+     - 0.16 ps
+     - 0.25 ps
+     - 0.11 ps
      - 1.0 ps
    * - divider and detector
-     - 0.19 ps
-     - 0.14 ps
-     - 0.19 ps
+     - 0.17 ps
+     - 0.13 ps
+     - 0.16 ps
      - 0.5 ps
    * - buffer
      - 0.01 ps
@@ -156,20 +154,19 @@ pulse, are those of the earlier circuits. The sign-off figure is not this bench'
      - 0.01 ps
      - 0.5 ps
    * - total
-     - 2.80 ps
-     - 2.31 ps
-     - 2.69 ps
-     - 2.6 ps, missed at tt and ff (limit 4 ps and 3 ps stretch, met)
+     - 2.73 ps
+     - 2.39 ps
+     - 2.52 ps
+     - 2.6 ps, missed at tt (limit 4 ps and 3 ps stretch, met)
 
-The total meets the specification's 4 ps limit and its 3 ps stretch goal at every corner. Three
+The total meets the specification's 4 ps limit and its 3 ps stretch goal at every corner. Two
 lines of the plan's budget are exceeded. The oscillator with its tuning chain misses its 2.0 ps at
-every corner (2.65, 2.24 and 2.47 ps), the tracking loop misses its 1.0 ps at ff (1.07 ps), and
-the total misses the plan's 2.6 ps at tt and ff (2.80 and 2.69 ps) and meets it at ss only. The
-tuning chain gives most of the oscillator line at tt and ff (92% of the oscillator's phase-noise
-PSD at 1 MHz at tt, 93% at ff, 74% at ss), and the oscillator core alone stays within 2.0 ps.
+every corner (2.60, 2.33 and 2.33 ps), and the total misses the plan's 2.6 ps at tt (2.73 ps) and
+meets it at ss and ff. The tuning chain gives most of the oscillator line at tt and ff, and the
+oscillator core alone stays within 2.0 ps.
 
 The free-running oscillator core gives -83.6 dBc/Hz at 1 MHz and -103.9 dBc/Hz at 10 MHz at tt,
--81.8 and -102.2 at ss, and -84.6 and -104.9 at ff. The ISF rms in ps/fC:
+-81.8 and -102.2 at ss, and -84.7 and -105.0 at ff. The ISF rms in ps/fC:
 
 .. list-table::
    :header-rows: 1
@@ -181,35 +178,33 @@ The free-running oscillator core gives -83.6 dBc/Hz at 1 MHz and -103.9 dBc/Hz a
    * - ``ramp_a``, ``ramp_b``
      - 3.79, 3.79
      - 3.43, 3.44
-     - 4.41, 4.41
+     - 4.41, 4.40
    * - ``lat_a``, ``lat_b``
-     - 0.20, 0.21
-     - 0.55, 0.58
-     - 0.32, 0.28
+     - 0.19, 0.21
+     - 0.56, 0.58
+     - 0.35, 0.34
    * - ``sharp_a`` (``sharp_b``)
-     - 3.79
-     - 5.25
-     - 2.83
+     - 3.84
+     - 5.23
+     - 2.80
    * - ``seb_a`` (``seb_b``)
-     - 0.25
+     - 0.20
      - 0.75
-     - 0.23
+     - 0.17
 
-The kicks of twice the charge agree with the small kicks within 6.7% at tt (12 ratios, worst 0.933
-on ``lat_a``), 8.2% at ss (14 ratios, worst 1.081 on ``lat_a``) and 6.6% at ff (14 ratios, worst
-0.934 on ``lat_a``), against the 20% limit. By node the worst ratios are 1.048, 1.033, 0.933 and
-1.045 on ``ramp_a``, ``ramp_b``, ``lat_a`` and ``sharp_a`` at tt, 1.044, 1.035, 1.081 and 1.071 at
-ss, and 1.064, 1.052, 0.934 and 0.973 at ff. The free-running edges of the kicked run scatter by
-1.05, 1.42 and 1.11 fs rms about their fit at tt, ss and ff.
+The kicks of twice the charge agree with the small kicks within 7.1% at tt (worst ratio 0.929),
+7.6% at ss (1.076) and 6.6% at ff (1.066), against the 20% limit. The free-running edges of the
+kicked run scatter by 1.34, 1.01 and 1.97 fs rms about their fit at tt, ss and ff.
 
 With every device's flicker coefficients ten times the defaults (``NOISE_FLICKER_SCALE=10``, the
-same bench and commit, tt), the total is 2.88 ps, a miss of the plan's 2.6 ps within the 3 ps
+``noise`` bench of commit 8c7c05a on the earlier parameter files, tt), the total is 2.88 ps, a miss of the plan's 2.6 ps within the 3 ps
 stretch goal. The oscillator with its tuning chain gives 2.72 ps, a miss of its 2.0 ps (core
 0.97 ps, tuning chain 2.55 ps), the tracking loop 0.89 ps, and the other lines are unchanged. The free
 oscillator core gives -81.4 dBc/Hz at 1 MHz and -103.6 at 10 MHz, 2.2 and 0.3 dB above the
 default, and the total rises by 0.07 ps.
 
-``noise.estimate`` cost 68.7 s of CPU at tt, 73.2 s at ss and 90.1 s at ff in these runs, of which
+``noise.estimate`` cost 68.7 s of CPU at tt, 73.2 s at ss and 90.1 s at ff in the runs of commit
+8c7c05a, of which
 the kicked transient took 53.9, 57.8 and 70.4 s (180 kicks, 1.5 ps step at ff). Run one after the
 other at tt, the bench of commit 288dbd0 (120 kicks of piecewise-linear current) took 57.5 s twice
 and this bench 71.2 s, 1.24 times as much. Other jobs shared the machine in every run, and the same

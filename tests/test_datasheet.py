@@ -84,7 +84,7 @@ def test_good_run(case):
     power = next(row for row in results if row[0] == "`power`")
     assert power[3] == "5.301 mW" and power[4] == "75.7%"
 
-    assert "### make noise, commit 8c7c05a, schematic and model" in sheet
+    assert "### noise\n\nmake noise, commit 8c7c05a, schematic and model" in sheet
     assert "| tt | 2.80 | 2.65 |" in sheet
     assert sheet.count("Not recorded.") == 3
     assert "`review_case` | a review item of the case, not built" in sheet

@@ -478,7 +478,7 @@ def record_sections(root):
     for name in names:
         path = folder / name / "record.md"
         if not (folder / name).is_dir():
-            sections.append((f"records/{name}", "Not recorded."))
+            sections.append((name, "Not recorded."))
             continue
         lines = read_text(path).splitlines()
         if not lines or not lines[0].strip():
@@ -498,7 +498,7 @@ def record_sections(root):
                 block = []
         if not tables:
             fail(f"{path} holds no table")
-        sections.append((title, "\n\n".join(tables)))
+        sections.append((name, "\n\n".join([title] + tables)))
     return sections
 
 
@@ -660,8 +660,8 @@ def build(root, run, plots=None, layout=None):
     if reasons:
         parts.append(" ".join(reasons))
     parts.append("## Recorded make-target runs")
-    parts.append("Each record below is named by its first line, which gives its command, commit "
-                 "and netlist kind.")
+    parts.append("Each record below is a folder of `records/`, whose first line gives its command, "
+                 "commit and netlist kind.")
     for title, body in record_sections(root):
         parts += [f"### {title}", body]
     parts.append("## Plots")

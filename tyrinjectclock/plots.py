@@ -330,7 +330,7 @@ def phase_noise(records, output):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     note = textwrap.fill(notes[0] if notes else "no comment line", 110)
-    axes.set_title(f"Phase noise in lock by source at tt, records/noise (schematic estimate)\n"
+    axes.set_title(f"Phase noise in lock by source at tt, records/noise (model estimate)\n"
                    f"{note}", fontsize=8)
     figure.tight_layout()
     _save(figure, output)
