@@ -46,8 +46,9 @@ imports (numpy, scipy, control, cocotb, pytest, matplotlib), and runs the `loop`
 `signoff sim` into `build/loop/n16_250_tt/`, with signoff's own output in `build/loop/n16_250_tt.log`.
 It prints the verdict, each row with its figure, unit, limit and status, the reason of every missed
 row that stands in `signoff/pending`, and the path of the lock-transient plot. It exits non-zero
-only where the run failed or a missed row is not pending. A run takes about 15 minutes and
-23 CPU-minutes at tt on two cores.
+only where the run failed or a missed row is not pending. On a clean clone with an empty HOME it
+took 15.1 minutes and 28.1 CPU-minutes at tt, set-up included, and exited 0 with every row met
+but the pending `first_cycle_correction_diff`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command (`signoff help`);
 ngspice with the ASAP7 kit under `$PDK_ROOT`; Icarus Verilog for the logic's cocotb bench; the
@@ -65,7 +66,7 @@ the datasheet names.
 
 | target | what it runs | writes | CPU time |
 |---|---|---|---|
-| `make loop` | the whole transistor loop from the model's settled filter and a 60 ps early start, and its step run (`CORNER=`, `RATIO=12`, `FREF=281.25`, `DUTY=` in %, `EDGE=` in ps, `CYCLES=`, `OUT=`) | `build/loop/` | about 23 minutes a corner |
+| `make loop` | the whole transistor loop from the model's settled filter and a 60 ps early start, and its step run (`CORNER=`, `RATIO=12`, `FREF=281.25`, `DUTY=` in %, `EDGE=` in ps, `CYCLES=`, `OUT=`) | `build/loop/` | about 28 minutes a corner |
 | `make test` | the pytest tests | nothing | about 1 minute |
 | `make signoff` | `signoff run` on the whole configuration | `build/signoff/tyrinjectclock/` | about 150 minutes |
 | `make datasheet` | `doc/datasheet.md`, its plots and the README's results from the sign-off run in `RUN` (default `build/signoff/tyrinjectclock`) and `records/` | `doc/`, README.md | seconds |
