@@ -69,3 +69,10 @@ CPU-seconds and 512 seconds of wall time instead of 355, and a place density of 
 0.60 took 467 (slacks within 3 ps of the committed flow), so the flow keeps its settings. The loop
 bench, nearly half of CI, is unchanged since commit 56ca0b3, and its two whole-loop runs are what
 keeps a corner near or over the 15 minutes of a single run.
+
+The clean-clone `.ci/run` of commit 3d262eb (the datasheet, the main job and the model parameter
+files of the sign-off of commit 05c1cb5), with an empty HOME, took 27.2 minutes and 151.7
+CPU-minutes of user time, again just over the 150 that CI may take here. Nothing that this
+commit added runs in CI beyond short tests; the overrun is the loop bench's two whole-loop runs,
+whose rework (lock and step runs preset either side of the model's settled point) is where the
+cut must come from. The budget stays unmet until then.
