@@ -76,3 +76,9 @@ CPU-minutes of user time, again just over the 150 that CI may take here. Nothing
 commit added runs in CI beyond short tests; the overrun is the loop bench's two whole-loop runs,
 whose rework (lock and step runs preset either side of the model's settled point) is where the
 cut must come from. The budget stays unmet until then.
+
+`signoff run signoff/tyrinjectclock.toml --release` on a clean clone of commit 1a0b6f2, the same
+work, took 22.7 minutes and 133.7 CPU-minutes of user time. Its verdict was SIGNOFF FAIL: spec 34
+of 36, with `drift_lock` (0 at tt) and `first_cycle_correction_diff` (0.1018 at ff) open, which a
+release does not allow since neither carries the records of a row out of reach; faults 4 of 4.
+Three runs of the same sign-off thus took 133.7, 146 and 151.7 CPU-minutes on this machine.
