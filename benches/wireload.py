@@ -16,6 +16,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tyrinjectclock import record  # noqa: E402
+from tyrinjectclock.summary import limit_text  # noqa: E402
 
 CONFIG = "signoff/tyrinjectclock.toml"
 BENCHES = ("loop", "osc", "duty", "inj")
@@ -67,16 +68,6 @@ def verdict(value, row):
     if not pass_fail(row) and share < FLOOR:
         return "under 3%"
     return ""
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if "unit" in row else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}{unit}")
-    return ", ".join(parts)
 
 
 def figures(text):
