@@ -57,12 +57,12 @@ bash .ci/run     # installs what CI uses, runs the tests and the whole sign-off
 
 `make loop` checks its settings and the tools first, installs the Python packages that the project
 imports (numpy, scipy, control, cocotb, pytest, matplotlib), and runs the `loop` bench through
-`signoff sim` into `build/loop/n16_250_tt/`, with signoff's own output in `build/loop/n16_250_tt.log`.
-It prints the verdict, each row with its figure, unit, limit and status, the reason of every missed
-row that stands in `signoff/pending`, and the path of the lock-transient plot. It exits non-zero
-only where the run failed or a missed row is not pending. On a clean clone with an empty HOME it
-took 15.1 minutes and 28.1 CPU-minutes at tt, set-up included, and exited 0 with every row met
-but the pending `first_cycle_correction_diff`.
+`signoff sim` into `build/loop/n16_250_tt/`, with signoff's own output in
+`build/loop/n16_250_tt.log`. It prints the verdict, each row with its figure, unit, limit and
+status, the reason of every missed row that stands in `signoff/pending`, and the path of the
+lock-transient plot. It exits non-zero only where the run failed or a missed row is not pending. On
+a clean clone of commit 835ae4c with an empty HOME it took 15.1 minutes and 28.1 CPU-minutes at tt,
+set-up included, and exited 0 with every row met but the pending `first_cycle_correction_diff`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command (`signoff help`);
 ngspice with the ASAP7 kit under `$PDK_ROOT`; Icarus Verilog for the logic's cocotb bench; the
@@ -75,23 +75,26 @@ and each part not yet built.
 
 ## Make targets
 
-CPU times are from this machine; the loop, model, noise and flow figures are from the runs that
-the datasheet names.
+CPU times are from this machine. `make loop` is the clean-clone run above; `noise`, `tuning`,
+`wireload` and `crossings` are from the records in `records/`, each naming its commit; `signoff`
+spans the runs of doc/notes/signoff-time.md (133.7 to 151.7 CPU-minutes); `flow` is the `flow`
+bench of the sign-off of commit 05c1cb5 (8.3 CPU-minutes), `logic` its run on commit 3b9c729
+(96 s), and `model` a run of `make model` on the tree of commit f2eec35 (17 s).
 
 | target | what it runs | writes | CPU time |
 |---|---|---|---|
 | `make loop` | the whole transistor loop from the model's settled filter and a 60 ps early start, and its step run (`CORNER=`, `RATIO=12`, `FREF=281.25`, `DUTY=` in %, `EDGE=` in ps, `CYCLES=`, `OUT=`) | `build/loop/` | about 28 minutes a corner |
 | `make test` | the pytest tests | nothing | about 1 minute |
-| `make signoff` | `signoff run` on the whole configuration | `build/signoff/tyrinjectclock/` | about 150 minutes |
+| `make signoff` | `signoff run` on the whole configuration | `build/signoff/tyrinjectclock/` | 134 to 152 minutes |
 | `make datasheet` | `doc/datasheet.md`, its plots and the README's results from the sign-off run in `RUN` (default `build/signoff/tyrinjectclock`) and `records/` | `doc/`, README.md | seconds |
 | `make model MODE=16` | the model from cold start at tt with the logic in the loop, and its step response against the transistors' (both ratios without `MODE`) | `build/model/` | 17 seconds |
-| `make noise` | the random-jitter estimate by source at ss, ff and tt | `build/noise/` | about 7 minutes |
+| `make noise` | the random-jitter estimate by source at ss, ff and tt | `build/noise/` | about 6 minutes |
 | `make tuning` | the free-running frequency at every band code and both window ends at tt, ss and ff | `build/tuning/` | about 6.5 minutes |
 | `make wireload JOBS=3` | `osc`, `duty`, `inj` and `loop` at every corner at the own wire load and at twice it | `build/wireload/` | 157 minutes |
 | `make crossings JOBS=2` | each block's shortest bench at the corner crossings that the corner table leaves out | `build/crossings/` | 36 minutes |
 | `make record TARGET=noise` | copies a long target's record into `records/`, where the datasheet reads it | `records/` | none |
 | `make flow` | the control logic through the stock OpenROAD flow (`FLOW_CORES=` sets its threads) | `build/flow/` | about 8 minutes |
-| `make layout-plot` | the layout plot of the last `make flow` | `build/layout-plot/` | seconds |
+| `make layout-plot` | the layout plot of the flow in the sign-off run `RUN` | `build/layout-plot/` | seconds |
 | `make logic` | the logic bench and its reset test | `build/signoff/` | about 1.5 minutes |
 | `make osc`, `inj`, `pfd`, `pump`, `divider`, `pulse`, `buffer`, `duty`, `junction`, `loop-ci` | one bench at `CORNER` through `signoff sim` | `build/signoff/` | 1 to 25 minutes |
 
