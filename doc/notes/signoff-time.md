@@ -82,3 +82,7 @@ work, took 22.7 minutes and 133.7 CPU-minutes of user time. Its verdict was SIGN
 of 36, with `drift_lock` (0 at tt) and `first_cycle_correction_diff` (0.1018 at ff) open, which a
 release does not allow since neither carries the records of a row out of reach; faults 4 of 4.
 Three runs of the same sign-off thus took 133.7, 146 and 151.7 CPU-minutes on this machine.
+The clean-clone `.ci/run` of commit 4f2c67f, with an empty HOME, took 23.0 minutes and
+127.2 CPU-minutes of user time (SIGNOFF OPEN, spec 34 of 36, faults 4 of 4), under the budget,
+so four runs of the same work spread from 127 to 152 CPU-minutes; the loop bench's cut is still
+wanted for a margin that holds on every run.
