@@ -162,7 +162,9 @@ Parameters
      - ``D(t_phi)`` and the period and pulse width it was taken at
      - one pulse a run into the free-running oscillator near 4.0 GHz, from 60 ps before the ramp
        start to past the end of ``ramp_a``, with the injection bench's definitions of ``t_phi``
-       and ``D``
+       and ``D``, on the circuit of ``t_phi0``: the oscillator with the whole loop's loads and
+       wire loads, and the pulse through ``ref_buffer``, ``edge_latch`` and ``pulse_gen``, whose
+       nodes also carry the replica path
    * - ``detector_zero_tphi_s``
      - ``t_phi0``
      - one reference edge through the injection path and the replica path, and an outp edge

@@ -17,7 +17,8 @@ def fake_paths(tmp_path):
 
 
 def model_decks(tmp_path):
-    """Every deck text that the model's block measurements run, by name."""
+    """Every deck text that the model's block measurements run, by name, and the injection
+    bench's deck."""
     paths = fake_paths(tmp_path)
     vdd = CORNER["vdd"]
     netlist = tmp_path / "paths_cells.spice"
@@ -26,7 +27,9 @@ def model_decks(tmp_path):
     pump_sources = blocks.PUMP_SOURCES.format(kit=paths["kit"], cells=netlist, control=0.2)
     return {
         "tune": tuning.deck(CORNER, paths, [(16, 0.2, "tune_0")]),
-        "injection": blocks.pulse_deck(paths, vdd, [(16, 0.3, 1e-9, "inj_0")], 1.5e-9),
+        "injection": blocks.injection_deck(CORNER, paths, 16, 0.3, 0.9, 0.1,
+                                           [(1e-9, "inj_0"), (1.0, "inj_1")], 1.5e-9),
+        "inj_bench": blocks.pulse_deck(paths, vdd, [(16, 0.3, 1e-9, "inj_0")], 1.5e-9),
         "zero": blocks.zero_deck(CORNER, paths, 16, 0.3, 0.9, 0.1),
         "detector": blocks.detector_deck(CORNER),
         "pump": blocks.pump_deck(["op"]),
@@ -39,12 +42,12 @@ def model_decks(tmp_path):
 
 
 # decks whose kit cells are outp and outn loads in merged form (the tuning chain's) or sit in an
-# included load file (the detector zero's serializer load)
-KIT_LOADS = ("tune", "injection", "zero")
+# included load file (the serializer load of the detector zero and the injection sweep)
+KIT_LOADS = ("tune", "injection", "inj_bench", "zero")
 
 
-@pytest.mark.parametrize("name", ["tune", "injection", "zero", "detector", "pump", "bias_start",
-                                  "paths", "pump_mismatch"])
+@pytest.mark.parametrize("name", ["tune", "injection", "inj_bench", "zero", "detector", "pump",
+                                  "bias_start", "paths", "pump_mismatch"])
 def test_model_decks_have_no_breakpoint_source_and_no_cshunt(tmp_path, name):
     deck = model_decks(tmp_path)[name]
     assert not BREAKPOINT_SOURCE.search(deck), name
@@ -67,8 +70,8 @@ def test_kit_cells_come_from_the_merged_file(tmp_path, name):
         cell.lower() for cell in blocks.KIT}
 
 
-@pytest.mark.parametrize("name", ["tune", "injection", "zero", "detector", "pump", "bias_start",
-                                  "paths"])
+@pytest.mark.parametrize("name", ["tune", "injection", "inj_bench", "zero", "detector", "pump",
+                                  "bias_start", "paths"])
 def test_bench_drivers_are_included_where_used(tmp_path, name):
     deck = model_decks(tmp_path)[name]
     assert DRIVER.search(deck), name
@@ -80,6 +83,28 @@ def test_every_edge_is_a_b_source(tmp_path):
         for line in deck.splitlines():
             if re.match(r"[bB]\w*\s", line):
                 assert "tanh((time" in line, (name, line)
+
+
+def circuit_lines(deck):
+    """The element and option lines of a deck ahead of its transient, sources left out."""
+    lines = deck.split(".tran")[0].splitlines()
+    return [line for line in lines
+            if line.strip() and not re.match(r"[bv]\w*\s|\.param tref", line)]
+
+
+def test_injection_sweep_runs_on_the_detector_zero_circuit(tmp_path):
+    decks = model_decks(tmp_path)
+    assert circuit_lines(decks["injection"]) == circuit_lines(decks["zero"])
+    for name in ("xinj_latch", "xpulse_replica", "xout_buffer", "xdivider", "Cw_inj "):
+        assert name in decks["injection"], name
+    assert ".tran 1p " in decks["injection"]
+    assert decks["injection"].count("alterparam tref=") == 2
+
+
+def test_injection_sweep_holds_the_divided_data_low(tmp_path):
+    deck = model_decks(tmp_path)["injection"]
+    assert re.search(r"^vdivided divided_src 0 0$", deck, re.M)
+    assert "bdivided" not in deck
 
 
 def test_detector_set_pulses_keep_their_width():

@@ -128,7 +128,7 @@ def fit_tuning(table, base=None):
         tuning_residual_pct=float(100 * np.max(np.abs(residual(fit.x)))))
 
 
-# injection characteristic
+# the injection bench's deck: kit inverters on outp and outn, pulse_gen straight from ref_buffer
 PULSE = """
 .param tref=10n
 
@@ -178,77 +178,9 @@ def pulse_runs(name, paths, vdd, points, stop, temp):
     return {label: ngspice.read_table(where / f"{label}.txt", 2) for *_, label in points}
 
 
-def injection(corner, paths, code, control, temp=None, target=TARGET):
-    """D(t_phi) from well before the ramp start to the end of ramp_a, with the inj bench's
-    definitions: t_phi is the inj 50% rise minus the outp 50% rise that starts ramp_a, D the delay
-    of the next outp 50% fall against the run without a pulse."""
-    vdd = corner["vdd"]
-    # the pulsed runs repeat the free run up to their pulse, so its start-up cancels in D and
-    # the pulse can come early
-    settle, probe, never = 0.2e-9, 0.05e-9, 1.0
-    stop = settle + run_length(0.6e-9, 4, target)
-    tables = pulse_runs("inj_free", paths, vdd, [(code, control, probe, "inj_probe"),
-                                                 (code, control, never, "inj_free")], stop, temp)
-    ptime, (_, pinj) = tables["inj_probe"]
-    first = crossings(ptime, pinj, vdd / 2)
-    if not len(first):
-        raise ngspice.SimulationError("injection: no probe pulse")
-    latency = first[0] - probe
-    time, (outp, _) = tables["inj_free"]
-    starts = crossings(time, outp, vdd / 2, True)
-    starts = starts[starts > settle]
-    ends = crossings(time, outp, vdd / 2, False)
-    if len(starts) < 3:
-        raise ngspice.SimulationError("injection: the oscillator does not run")
-    start = starts[0]
-    end_free = ends[ends > start][0]
-    period = starts[2] - starts[1]
-    ramp = end_free - start
-    phases = [p * 1e-12 for p in FOOT + LOCK + RAMP] + [ramp - 12e-12, ramp + 4e-12]
-    phases = sorted(p for p in phases if p < ramp + 5e-12)
-    points = [(code, control, start + phase - latency, f"inj_{index}")
-              for index, phase in enumerate(phases)]
-    tables = pulse_runs("inj_sweep", paths, vdd, points, end_free + 0.06e-9, temp)
-    rows, widths = [], []
-    for *_, label in points:
-        time, (outp, inj) = tables[label]
-        rise = crossings(time, inj, vdd / 2, True)
-        fall = crossings(time, inj, vdd / 2, False)
-        if not len(rise) or not len(fall[fall > rise[0]]):
-            raise ngspice.SimulationError(f"injection: no whole pulse in {label}")
-        widths.append(fall[fall > rise[0]][0] - rise[0])
-        edges = crossings(time, outp, vdd / 2, True)
-        edge = edges[np.argmin(abs(edges - start))]
-        after = crossings(time, outp, vdd / 2, False)
-        after = after[after > edge]
-        if not len(after):
-            raise ngspice.SimulationError(f"injection: ramp_a does not end in {label}")
-        rows.append((rise[0] - edge, after[0] - end_free))
-    rows.sort()
-    tphi = np.array([row[0] for row in rows])
-    delay = np.array([row[1] for row in rows])
-    keep = np.concatenate(([True], np.diff(tphi) > 0.05e-12))
-    return {"tphi_s": tphi[keep], "delay_s": delay[keep], "period_s": float(period),
-            "ramp_s": float(ramp), "pulse_width_s": float(np.median(widths)),
-            "frequency_hz": float(1 / period)}
-
-
-def foot(tphi, delay, tolerance=0.5e-12):
-    """The last t_phi, before the delay first leaves it, at which D is within tolerance of its
-    early value."""
-    tphi, delay = np.asarray(tphi), np.asarray(delay)
-    if len(tphi) < 2:
-        raise ValueError("foot: too few points")
-    away = np.abs(delay - delay[0]) > tolerance
-    if not away.any():
-        raise ValueError("foot: D never leaves its early value")
-    first = int(np.argmax(away))
-    return float(tphi[first - 1]) if first > 0 else float(tphi[0])
-
-
-# detector zero: the oscillator with its own loads, the divided path's retimer and edge latch, and
-# both reference paths from one reference edge
-ZERO = """
+# the oscillator with the whole loop's loads, the divided path's retimer and edge latch, and both
+# reference paths from one reference edge
+LOOP = """
 .include {drivers}
 .include {kit}
 .include {load}
@@ -307,8 +239,7 @@ Cw_div_edge div_edge 0 {{cwire}}
 .tran 1p {stop:g} 0 1p
 .control
 option method=trap
-run
-wrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)
+{runs}
 .endc
 """
 
@@ -317,17 +248,121 @@ wrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)
 ZERO_EDGES = (0.35e-9, 0.40e-9)
 
 
+def loop_deck(corner, paths, code, control, high, low, reference, divided, stop, runs):
+    """The loop-load deck with the latch preset high and low as fractions of vdd, the reference
+    and divided-data source lines, and the control lines of its runs."""
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+    return LOOP.format(
+        drivers=tuning.DRIVERS, kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
+        control=f"{control:.5f}", reference=reference, divided=divided, high=high, low=low,
+        stop=stop, runs=runs, **bits)
+
+
 def zero_deck(corner, paths, code, control, high, low, target=TARGET):
     """The detector-zero deck with the latch preset high and low as fractions of vdd."""
     vdd = corner["vdd"]
     edge, data = ZERO_EDGES
-    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
     reference = Edges((edge + 10e-12,), EDGE).source("reference", "reference", vdd)
     divided = Edges((data + 10e-12,), EDGE).source("divided", "divided_src", vdd)
-    return ZERO.format(
-        drivers=tuning.DRIVERS, kit=paths["kit"], load=ROOT / "benches/serializer_load.sp",
-        control=f"{control:.5f}", reference=reference, divided=divided, high=high, low=low,
-        stop=run_length(0.8e-9, 3.2, target), **bits)
+    runs = "run\nwrdata zero.txt v(outp) v(inj) v(ref_edge) v(div_edge) v(div_retimed)"
+    return loop_deck(corner, paths, code, control, high, low, reference, divided,
+                     run_length(0.8e-9, 3.2, target), runs)
+
+
+def injection_deck(corner, paths, code, control, high, low, points, stop):
+    """The loop-load deck with its reference edge 20 ps after tref and the divided path's data held
+    low, one run a (tref, table name) point."""
+    reference = "\n".join([".param tref=10n", Edges((20e-12,), EDGE, after="tref").source(
+        "reference", "reference", corner["vdd"])])
+    runs = []
+    for tref, name in points:
+        runs += [f"alterparam tref={tref:.6g}", "reset", "run",
+                 f"wrdata {name}.txt v(outp) v(inj)", "destroy all"]
+    return loop_deck(corner, paths, code, control, high, low, reference,
+                     "vdivided divided_src 0 0", stop, "\n".join(runs))
+
+
+def injection_runs(name, corner, paths, code, control, points, stop, temp):
+    tuning.run_preset(name, lambda high, low: injection_deck(
+        corner, paths, code, control, high, low, points, stop), temp)
+    where = ngspice.folder()
+    return {label: ngspice.read_table(where / f"{label}.txt", 2) for _, label in points}
+
+
+def injection(corner, paths, code, control, temp=None, target=TARGET):
+    """D(t_phi) from well before the ramp start to the end of ramp_a, with the inj bench's
+    definitions: t_phi is the inj 50% rise minus the outp 50% rise that starts ramp_a, D the delay
+    of the next outp 50% fall against the run without a pulse.
+
+    The runs take the detector zero's deck, so the oscillator carries the whole loop's loads and
+    the pulse comes through the loop's own pulse path, edge latch and replica included.
+    """
+    vdd = corner["vdd"]
+    # the pulsed runs repeat the free run up to their pulse, so its start-up cancels in D and
+    # the pulse can come early
+    settle, probe, never = 0.2e-9, 0.05e-9, 1.0
+    stop = settle + run_length(0.6e-9, 4, target)
+    tables = injection_runs("inj_free", corner, paths, code, control,
+                            [(probe, "inj_probe"), (never, "inj_free")], stop, temp)
+    ptime, (_, pinj) = tables["inj_probe"]
+    first = crossings(ptime, pinj, vdd / 2)
+    if not len(first):
+        raise ngspice.SimulationError("injection: no probe pulse")
+    latency = first[0] - probe
+    time, (outp, _) = tables["inj_free"]
+    starts = crossings(time, outp, vdd / 2, True)
+    starts = starts[starts > settle]
+    ends = crossings(time, outp, vdd / 2, False)
+    if len(starts) < 3:
+        raise ngspice.SimulationError("injection: the oscillator does not run")
+    start = starts[0]
+    end_free = ends[ends > start][0]
+    period = starts[2] - starts[1]
+    ramp = end_free - start
+    phases = [p * 1e-12 for p in FOOT + LOCK + RAMP] + [ramp - 12e-12, ramp + 4e-12]
+    phases = sorted(p for p in phases if p < ramp + 5e-12)
+    points = [(start + phase - latency, f"inj_{index}") for index, phase in enumerate(phases)]
+    tables = injection_runs("inj_sweep", corner, paths, code, control, points,
+                            end_free + 0.06e-9, temp)
+    rows, widths = [], []
+    for *_, label in points:
+        time, (outp, inj) = tables[label]
+        rise = crossings(time, inj, vdd / 2, True)
+        fall = crossings(time, inj, vdd / 2, False)
+        if not len(rise) or not len(fall[fall > rise[0]]):
+            raise ngspice.SimulationError(f"injection: no whole pulse in {label}")
+        widths.append(fall[fall > rise[0]][0] - rise[0])
+        edges = crossings(time, outp, vdd / 2, True)
+        edge = edges[np.argmin(abs(edges - start))]
+        # a deck that needed another latch preset than the free run starts at another phase
+        if abs(edge - start) > 1e-12:
+            raise ngspice.SimulationError(f"injection: ramp_a starts {(edge - start) * 1e12:.2f} "
+                                          f"ps away from the free run in {label}")
+        after = crossings(time, outp, vdd / 2, False)
+        after = after[after > edge]
+        if not len(after):
+            raise ngspice.SimulationError(f"injection: ramp_a does not end in {label}")
+        rows.append((rise[0] - edge, after[0] - end_free))
+    rows.sort()
+    tphi = np.array([row[0] for row in rows])
+    delay = np.array([row[1] for row in rows])
+    keep = np.concatenate(([True], np.diff(tphi) > 0.05e-12))
+    return {"tphi_s": tphi[keep], "delay_s": delay[keep], "period_s": float(period),
+            "ramp_s": float(ramp), "pulse_width_s": float(np.median(widths)),
+            "frequency_hz": float(1 / period)}
+
+
+def foot(tphi, delay, tolerance=0.5e-12):
+    """The last t_phi, before the delay first leaves it, at which D is within tolerance of its
+    early value."""
+    tphi, delay = np.asarray(tphi), np.asarray(delay)
+    if len(tphi) < 2:
+        raise ValueError("foot: too few points")
+    away = np.abs(delay - delay[0]) > tolerance
+    if not away.any():
+        raise ValueError("foot: D never leaves its early value")
+    first = int(np.argmax(away))
+    return float(tphi[first - 1]) if first > 0 else float(tphi[0])
 
 
 def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
