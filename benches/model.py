@@ -374,7 +374,8 @@ def main():
     point = model.lock_point(parameters, True, F_REF)
     if not point["settled"]:
         raise ngspice.SimulationError("the model does not settle into injection lock")
-    foot = blocks.foot(parameters.injection_tphi_s, parameters.injection_delay_s)
+    foot = blocks.foot(parameters.injection_tphi_s, parameters.injection_delay_s,
+                       lock=point["tphi_s"])
     run_line(corner, f"sampled model from these blocks, N = 16, {F_REF / 1e6:g} MHz, code "
                      f"{point['band']}, {SETTLE_CYCLES} cycles into injection lock")
     print(f"lock_code = {point['band']}")

@@ -101,7 +101,21 @@ band search's) and moves the reference late by the step. Each cycle's detector e
 against the settled error before the step. The fine gain at a code falls to about half towards the
 bottom of the window, so the tracking loop's share of the correction depends on where the code
 puts ``vctrl``. The ``loop`` bench therefore runs the model at the preset code of its transistor
-run (design note "Model: the step response must run at the transistor run's code").
+run, which it picks by the band search's rule on the oscillator alone (design note "Model: the
+step response must run at the transistor run's code").
+
+The ``loop`` bench compares the model with the whole transistor loop in three ways. Its lock run
+and step run are preset about 2 ps of ``t_phi`` either side of the model's settled lock point (the
+filter offset that does this is scaled from the model's answer to a 1 mV offset, since the
+filter's proportional path takes up most of an offset). The drift of C1's node in each run,
+interpolated to zero, gives the transistors' own settled ``vctrl`` and the pole of the tracking
+loop, and ``t_phi``, deterministic jitter and spur are taken on the line between the two runs at
+that point. The transistors' ``D`` is read in each run as the injected half period against the
+median of the free ones, and its slope across the two runs is compared with the model's ``D``
+across the same span. For the step responses the model is moved to the transistors' settled
+``vctrl`` by its band offset, so that its fine gain and pump currents are those there, and it
+starts from the step run's side of its lock as the transistors do. Each response is taken
+against the straight line of its own run's errors over the cycles before its step.
 
 Deterministic jitter
 --------------------

@@ -115,11 +115,15 @@ def test_reference_shape_from_the_environment(bench):
 
 
 def test_first_cycle_correction_reads_the_second_step(bench):
-    errors = np.zeros(bench.SECOND_AFTER + bench.SECOND_CYCLES)
-    errors[:bench.SECOND_AFTER] = 0.5e-12
-    errors[bench.SECOND_AFTER] = 0.5e-12 - 4e-12
-    errors[bench.SECOND_AFTER + 1] = 0.5e-12 - 1.2e-12
-    assert bench.first_cycle_correction(errors) == pytest.approx(0.7)
+    second = bench.STEP_SETTLE + bench.SECOND_AFTER
+    errors = np.full(second + bench.SECOND_CYCLES, 0.5e-12)
+    errors[bench.STEP_SETTLE:] -= 20e-12 * 0.5 ** np.arange(errors.size - bench.STEP_SETTLE)
+    errors[second] -= 4e-12
+    errors[second + 1] -= 1.2e-12
+    drift = 0.3e-12 * np.arange(errors.size)
+    for errors in (errors, errors + drift):
+        _, correction = bench.corrections(errors, second)
+        assert correction == pytest.approx(0.7, abs=0.02)
 
 
 def test_model_preset_is_settled_after_the_pull_in(bench):
@@ -127,11 +131,12 @@ def test_model_preset_is_settled_after_the_pull_in(bench):
 
     parameters = model.typical()
     code = model.search_band(parameters, True, 250e6)
-    point, state, miss, samples = bench.model_start(parameters, code)
+    point, state, miss = bench.model_start(parameters, code)
     assert abs(miss) < 0.02e-3
     # the same start from the settled state itself leaves the pull-in's charge on C1
     settled = point["loop"].state
     assert abs(state[1] - settled[1]) > 0.3e-3
+    samples = bench.model_cycles(bench.early_loop(parameters, state), code, bench.CYCLES)
     last = np.array([sample.error_s for sample in samples[-4:]])
     assert np.all(np.abs(last - point["error_s"]) < 0.3e-12)
 
@@ -142,12 +147,51 @@ def test_model_loop_share_comes_from_the_pump(bench):
     parameters = model.typical()
     code = model.search_band(parameters, True, 250e6)
     point = model.lock_point(parameters, True, 250e6, band=code)
-    modelled, injected = bench.model_steps(parameters, point, code)
-    assert len(modelled) == bench.SECOND_AFTER + bench.SECOND_CYCLES
-    assert np.allclose(modelled[:bench.SECOND_AFTER], injected[:bench.SECOND_AFTER])
-    both = bench.first_cycle_correction(modelled)
-    alone = bench.first_cycle_correction(injected)
+    modelled, injected = bench.model_steps(parameters, point["loop"], code)
+    second = bench.STEP_SETTLE + bench.SECOND_AFTER
+    assert len(modelled) == second + bench.SECOND_CYCLES
+    assert np.allclose(modelled[:second], injected[:second])
+    _, both = bench.corrections(modelled, second)
+    _, alone = bench.corrections(injected, second)
     assert 0 < alone < both < 1
+
+
+def test_sides_of_the_model_give_back_its_settled_point(bench):
+    from tyrinjectclock import lock_point, model
+
+    parameters = model.typical()
+    code = model.search_band(parameters, True, 250e6)
+    point, state, _ = bench.model_start(parameters, code)
+    moved = bench.side_loop(parameters, point, code, bench.PROBE)[1].tphi_s - point["tphi_s"]
+    side = bench.PROBE * bench.SIDE / abs(moved)
+    runs = []
+    for loop, cycles, first in ((bench.early_loop(parameters, [v - side for v in state]),
+                                 bench.CYCLES, bench.CYCLES - bench.MEASURED - 1),
+                                (bench.side_loop(parameters, point, code, side)[0],
+                                 bench.STEP_SETTLE, bench.SETTLE_FROM)):
+        levels, tphi = [], []
+        for _ in range(cycles):
+            levels.append(loop.state[1])
+            tphi.append(bench.model_cycles(loop, code, 1)[0].tphi_s)
+        rate, level = lock_point.drift(levels[first:])
+        runs.append((level, rate, np.mean(tphi[first:-1])))
+    assert runs[0][2] < point["tphi_s"] - 1e-12 < point["tphi_s"] + 1e-12 < runs[1][2]
+    settled, pole = lock_point.settled_point(runs[0][:2], runs[1][:2])
+    assert settled == pytest.approx(point["loop"].state[1], abs=0.1e-3)
+    assert pole == pytest.approx(bench.slowest_pole(parameters, point, code), abs=0.003)
+    tphi = lock_point.at_point((runs[0][0], runs[0][2]), (runs[1][0], runs[1][2]), settled)
+    assert tphi == pytest.approx(point["tphi_s"], abs=0.3e-12)
+
+
+def test_model_moved_to_a_vctrl_settles_there(bench):
+    from tyrinjectclock import model
+
+    parameters = model.typical()
+    code = model.search_band(parameters, True, 250e6)
+    point = model.lock_point(parameters, True, 250e6, band=code)
+    moved, moved_point = bench.at_vctrl(parameters, point, code, point["vctrl_v"] - 4e-3)
+    assert moved_point["vctrl_v"] == pytest.approx(point["vctrl_v"] - 4e-3, abs=0.2e-3)
+    assert moved_point["tphi_s"] == pytest.approx(point["tphi_s"], abs=0.2e-12)
 
 
 def test_block_runs_lengthen_only_below_the_sign_off_target():

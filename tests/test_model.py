@@ -227,6 +227,20 @@ def test_foot_of_the_injection_characteristic():
         blocks.foot(tphi, np.full(len(tphi), 0.1e-12))
 
 
+def test_foot_at_the_trough_ahead_of_the_rise():
+    # the sweep of the model bench at ff on the loop's own loads, to -6 ps
+    tphi = np.array([-59.96, -29.97, -19.96, -15.96, -11.96, -8.97, -5.97, -2.96]) * 1e-12
+    delay = np.array([0.006, 0.168, 0.579, 0.860, 0.476, 0.295, 1.145, 2.791]) * 1e-12
+    assert blocks.foot(tphi, delay) == pytest.approx(-29.97e-12)
+    assert blocks.foot(tphi, delay, lock=-5.27e-12) == pytest.approx(-8.97e-12)
+    assert blocks.foot(tphi, delay, lock=-17e-12) == pytest.approx(-29.97e-12)
+    # a rise with no trough keeps the early rule
+    rising = np.array([0.006, 0.168, 0.3, 0.35, 0.5, 0.9, 1.5, 2.8]) * 1e-12
+    assert blocks.foot(tphi, rising, lock=-5.27e-12) == pytest.approx(-11.96e-12)
+    with pytest.raises(ValueError):
+        blocks.foot(tphi, delay, lock=-70e-12)
+
+
 @pytest.mark.parametrize("passed, blocked, edge", [
     ([24, 30], [36], 33.0), ([24], [30, 36], 27.0), ([30, 24], [36], 33.0),
 ])

@@ -86,10 +86,11 @@ def test_every_edge_is_a_b_source(tmp_path):
 
 
 def circuit_lines(deck):
-    """The element and option lines of a deck ahead of its transient, sources left out."""
+    """The element and option lines of a deck ahead of its transient, sources and the solver
+    option left out."""
     lines = deck.split(".tran")[0].splitlines()
     return [line for line in lines
-            if line.strip() and not re.match(r"[bv]\w*\s|\.param tref", line)]
+            if line.strip() and not re.match(r"[bv]\w*\s|\.param tref|\.option klu", line)]
 
 
 def test_injection_sweep_runs_on_the_detector_zero_circuit(tmp_path):

@@ -278,8 +278,9 @@ def injection_deck(corner, paths, code, control, high, low, points, stop):
     for tref, name in points:
         runs += [f"alterparam tref={tref:.6g}", "reset", "run",
                  f"wrdata {name}.txt v(outp) v(inj)", "destroy all"]
+    # KLU takes a fifth off the sweep's time, with D within 0.006 ps at tt
     return loop_deck(corner, paths, code, control, high, low, reference,
-                     "vdivided divided_src 0 0", stop, "\n".join(runs))
+                     "vdivided divided_src 0 0\n" + KLU, stop, "\n".join(runs))
 
 
 def injection_runs(name, corner, paths, code, control, points, stop, temp):
@@ -352,9 +353,14 @@ def injection(corner, paths, code, control, temp=None, target=TARGET):
             "frequency_hz": float(1 / period)}
 
 
-def foot(tphi, delay, tolerance=0.5e-12):
+def foot(tphi, delay, tolerance=0.5e-12, lock=None):
     """The last t_phi, before the delay first leaves it, at which D is within tolerance of its
-    early value."""
+    early value; with a lock point, no earlier than the bottom of the rise of D that holds it.
+
+    On the loop's own loads D has a bump and a trough ahead of its rise, and a lock point in the
+    trough gets no correction from the injection, so the foot is the lowest sample reached by
+    walking down from the lock point while D falls.
+    """
     tphi, delay = np.asarray(tphi), np.asarray(delay)
     if len(tphi) < 2:
         raise ValueError("foot: too few points")
@@ -362,7 +368,16 @@ def foot(tphi, delay, tolerance=0.5e-12):
     if not away.any():
         raise ValueError("foot: D never leaves its early value")
     first = int(np.argmax(away))
-    return float(tphi[first - 1]) if first > 0 else float(tphi[0])
+    early = float(tphi[first - 1]) if first > 0 else float(tphi[0])
+    if lock is None:
+        return early
+    below = np.flatnonzero(tphi <= lock)
+    if not len(below):
+        raise ValueError(f"foot: no sample at or below the lock point {lock:.3e} s")
+    index = int(below[-1])
+    while index > 0 and delay[index - 1] < delay[index]:
+        index -= 1
+    return max(early, float(tphi[index]))
 
 
 def detector_zero(corner, paths, code, control, temp=None, target=TARGET):
@@ -692,11 +707,12 @@ def measure(corner, parts=PARTS, codes=CODES, temp=None):
 def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=None,
                          target=TARGET):
     """measure, and the figures behind each part; fine_code is the code tuned at more vctrl
-    points (by default the one nearest target). The injection and detector zero are measured
-    at target."""
+    points and the code of the injection and detector-zero runs (by default the band search's
+    code). The injection and detector zero are measured at target."""
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise ValueError(f"unknown parts {sorted(unknown)}")
+    chosen = fine_code
     where = ngspice.folder()
     paths = tuning.paths(where, KIT)
     temp_value = corner_temperature(corner, temp)
@@ -725,7 +741,7 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
                 parameters, pump_v=pumped["volts"], pump_up_a=pumped["up0"],
                 pump_dn_a=pumped["dn0"], pump_up_inj_a=pumped["up1"], pump_dn_inj_a=pumped["dn1"])
             parameters.measured.append("pump")
-    code = model.search_band(parameters, True, target / 16)
+    code = model.search_band(parameters, True, target / 16) if chosen is None else chosen
     control = parameters.vctrl_for(code, target) or parameters.window_mid_v
     if "injection" in parts:
         injected = injection(corner, paths, code, control, temp=temp, target=target)
