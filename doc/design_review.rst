@@ -682,12 +682,10 @@ hand calculation, without the code or a simulator; the outcomes were then read a
        read 4.93 ps over cycles 13 to 20, and the start state comes from the model alone, while
        the transistors settle 0.7 to 4.9 ps from the model's lock point (Q2).
      - serious
-     - Open. The bench's settle rule bounds the drift of ``vctrl`` over the measured cycles to
-       0.5 ps of detuning a cycle (0.04, 0.03 and 0.31 ps at tt, ss and ff), which does not
-       exclude the case. Proposed: the specification's two-run form (a settling run with a
-       behavioural oscillator and dividers, then ten transistor cycles from its end state) or a
-       lock run of about three time constants; neither fits the single-run limit yet.
-     - Pending row ``review_loop_settling``.
+     - Landed with M4: the lock run and the step run are preset either side of the model's
+       settled filter, and their drifts give the transistors' own settled point and pole, at
+       which deterministic jitter and spur are judged when worse than the lock run's.
+     - ``loop`` bench, rows ``dj_pp``, ``ref_spur`` and ``lock_point_difference`` (M2, M4).
    * - V2
      - The lock-time budget of 734 cycles against 750 at 250 MHz leaves no room for a
        ``phase_ok`` miss in qualification: a miss in the last qualification cycle after the worst
@@ -998,9 +996,120 @@ the code or a simulator. W2 to W5 concern parts that are not built yet and stand
        model's settled point and 0.4 time constants long ends 2.0 ps from it even if the
        transistors settle 6 ps away.
      - medium
-     - Open: the lock and step runs preset either side of the model's settled ``vctrl`` and the
-       interpolated lock point are not built.
-     - Pending ``review_loop_lock_point``, with ``review_loop_settling``.
+     - Landed with M4: the lock and step runs preset either side of the model's settled
+       ``vctrl``, the interpolated lock point and pole, and the lock-point row.
+     - ``loop`` bench, row ``lock_point_difference`` and the printed poles (M2, M4).
+
+Review of the model's injection characteristic and the loop bench's lock point
+-------------------------------------------------------------------------------
+
+The landed design of commit cb67d12 was reviewed from a trimmed copy of the loop bench at ff, which
+reproduced its first-cycle correction of 0.7471 against the model's 0.8489, from a sweep of
+D(t_phi) on three decks, and by reading the loop bench against the logic. The architecture plan
+was revised for it in its sections Injection and the tracking loop and Verification. M5 and M6,
+on the charge pump, come with the pump's rework. Figures in the last column are from ``signoff
+sim`` runs of the ``model`` and ``loop`` benches on commit 9d678a4 (schematic; the model's figures
+are model figures from schematic block runs) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The model's D(t_phi) is measured on lighter loads than the loop's: kit inverters on
+       ``outp`` and ``outn``, the pulse generator driven from the reference buffer without the
+       edge latch, no wire loads, while the detector zero that fixes the model's t_phi axis is
+       measured on the oscillator's own loads. At ff, code 6, the loop's loads give D = 1.16,
+       2.80 and 4.45 ps at t_phi = -6, -3 and 0 ps against 2.32, 4.01 and 5.35 ps, so the
+       model's D in lock was 3.13 ps against the transistors' 0.54 ps, and its deterministic
+       jitter at ff 2.93 ps against 1.17 ps.
+     - serious
+     - Landed (commit b50db19): the sweep runs on the detector zero's deck, one template for
+       both; ``blocks.injection`` gives 1.151, 2.786 and 4.437 ps at ff, code 6. On these loads
+       D has a bump and a trough ahead of its rise (0.86 ps at -16 ps and 0.30 ps at -9 ps at
+       ff), which the foot taken 0.5 ps above D's early value did not see, so the foot is now the
+       bottom of the rise that holds the lock point. With it ``foot_distance_mismatch`` misses at
+       ff, where mismatch seed 119 locks in the trough (note "Model: the injection characteristic
+       on the loop's loads and pulse path").
+     - ``model`` bench: ``dj_mismatch`` 3.829, 3.721 and 3.661 ps at tt, ss and ff (4.891, 4.86
+       and 4.608 ps before), ``foot_distance_mismatch`` 5.53, 6.98 and -0.05 ps, pending row
+       ``tyrinjectclock:spec:foot_distance_mismatch`` with ``review_pump_offset``;
+       ``injection_slope_ratio`` (M3).
+   * - M2
+     - The model and the transistors lock about 3 ps apart at ff (t_phi -4.55 ps against
+       -7.6 ps); t_phi plus the detector error agrees, so the gap is the static error, and the
+       tracking share was taken at the model's ``vctrl`` (227.5 mV, 1.98 GHz/V) rather than the
+       loop's (224.2 mV, 1.84 GHz/V). The 0.0004 at ff on commit 0c06db6 was two errors
+       cancelling.
+     - serious
+     - Landed: the row ``lock_point_difference`` (at most 1 ps) compares the model's lock point
+       with the transistors' interpolated one (M4); for the step responses the model is moved to
+       the transistors' settled ``vctrl`` by its band offset, which gives it the fine gain and
+       pump currents there. The row misses: t_phi plus the detector error agrees within 0.2 ps
+       at every corner, and the transistors settle with a detector error of +1.55, +2.80 and
+       +1.28 ps against the model's +0.03, -0.01 and +0.07 ps from the pump's DC currents times
+       the reset pulse.
+     - ``loop`` bench: ``lock_point_difference`` 1.71, 2.89 and 1.43 ps at tt, ss and ff, pending
+       row ``tyrinjectclock:spec:lock_point_difference`` with ``review_pump_offset``.
+   * - M3
+     - The first-cycle correction is a secant of an injection share and a tracking share that
+       can cancel, so it cannot tell a 20% error of the injection gain: with D's slope scaled
+       to 0.8 the model's correction at ff equals the transistors'.
+     - serious
+     - Landed: the bench reads the transistors' D in each run as the injected half period
+       against the median of the free ones, and compares its slope across the lock and step runs
+       (about 2 ps of t_phi either side of the settled point) with the model's D across the same
+       span, row ``injection_slope_ratio`` (0.9 to 1.1). The first-cycle correction is kept, each
+       run's response taken against its own drift, with the model's step run started from the
+       same side of its lock as the transistors'.
+     - ``loop`` bench: ``injection_slope_ratio`` 1.009, 1.017 and 0.936;
+       ``first_cycle_correction_diff`` 0.0119, 0.0001 and 0.0034 at tt, ss and ff (0.0514,
+       0.0461 and 0.1018 in the sign-off of commit 4f2c67f), so its pending row is closed.
+   * - M4
+     - The 22-cycle lock run can read settled far from its settled point: with the ff
+       parameters a loop whose detector zero sits 6 ps from the model's reads locked from cycle 2
+       with 0.134 ps of drift a cycle, and its deterministic jitter over cycles 13 to 20 is
+       4.92 ps where it settles at 5.54 ps (V1, W5).
+     - serious
+     - Landed, no new whole-loop run: the lock run is preset below and the step run above the
+       model's settled filter, by the offset that moves the model's t_phi 2 ps (1.24, 1.22 and
+       1.28 mV at tt, ss and ff, since the filter's proportional path takes up most of an
+       offset). The drift of C1's node over each run's settled cycles, interpolated to zero,
+       gives the transistors' settled point and pole; t_phi, jitter and spur are taken on the
+       line between the runs there, and ``dj_pp`` and ``ref_spur`` are the worse of the lock
+       run's and the settled point's. Each run's start uses the oscillator's frequency at its
+       preset until the first divided edge.
+     - ``loop`` bench: pole 0.9768, 0.9877 and 0.9656 (time constants 43, 82 and 29 cycles)
+       against the model's 0.9797, 0.9873 and 0.9686; ``dj_pp`` 1.93, 2.625 and 1.416 ps,
+       ``ref_spur`` -42.31, -39.39 and -44.62 dBc at tt, ss and ff.
+   * - M7
+     - The slow-edge reference runs never give the IP a slow edge: the bench applied its edge
+       setting ahead of its own buffer, so ``ref_in`` saw 8.6 ps with the 30 ps setting at ss
+       and 4.8 ps at ff, and the reference buffer's stage for slow inputs was never exercised in
+       the loop; the slow-edge figures were from commit 386e18b.
+     - medium
+     - Landed: the reference reaches ``ref_in`` through a 1 kOhm source impedance with the
+       setting's edge there (20.2 to 20.4 ps measured at the 20 ps default); the slow-edge runs
+       at ss and ff were repeated.
+     - ``loop`` bench, ``ref_in_edge_ps``; ``make loop`` with 30 ps edges at ss and ff,
+       ``records/loop_settings``.
+   * - M8
+     - The loop bench picks its band against a fixed 0.20 V window bottom, so at ff it locked at
+       ``vctrl`` 0.2242 V, about 14 mV above the window bottom, where the model's fine gain is
+       1.66 GHz/V against the 3.05 GHz/V average; the logic picks the code whose mid-window
+       count is nearest the target.
+     - medium
+     - Landed: the bench reads the window from the bias and picks, on the oscillator alone, the
+       code whose frequency at the window's middle is nearest the target, and trims ``vctrl``
+       within the window's own ends. At ff this is code 5 at 0.3256 V (model fine gain
+       3.55 GHz/V), at tt and ss codes 10 and 17 as before.
+     - ``loop`` bench: ``preset_code``, ``window_mid_v`` (0.3250, 0.3045 and 0.3436 V at tt, ss
+       and ff).
 
 Review of the newcomer's path and the documents
 -----------------------------------------------
