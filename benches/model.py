@@ -63,6 +63,12 @@ def print_parameters(parameters, figures):
               f"dn_ua {parameters.pump_dn_a[index] * 1e6:.3f} "
               f"up_inj_ua {parameters.pump_up_inj_a[index] * 1e6:.3f} "
               f"dn_inj_ua {parameters.pump_dn_inj_a[index] * 1e6:.3f}")
+    balance = figures.get("balance", {})
+    for skew, charge in zip(balance.get("skews_ps", []), balance.get("charges_c", [])):
+        print(f"balance skew_ps {skew:6.2f} charge_fc {charge * 1e15:8.4f}")
+    if balance:
+        print(f"balance_zero_ps = {balance['zero_s'] * 1e12:.3f}")
+    print(f"detector_offset_ps = {parameters.detector_offset_s * 1e12:.3f}")
     print(f"filter_r_kohm = {parameters.filter_r_ohm / 1e3:.4f}")
     print(f"filter_c1_pf = {parameters.filter_c1_f * 1e12:.4f}")
     print(f"filter_c2_pf = {parameters.filter_c2_f * 1e12:.4f}")

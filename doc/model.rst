@@ -58,6 +58,12 @@ three measured points, with injection off or on. A mismatch gives the static off
    e_s = t_{rst}\,\frac{I_{dn} - I_{up}}{I_{up}} \quad (I_{dn} > I_{up}), \qquad
    e_s = -t_{rst}\,\frac{I_{up} - I_{dn}}{I_{dn}} \quad (I_{up} > I_{dn}).
 
+The DC currents do not give the whole offset. The switches' turn-on and turn-off times and the
+two detector outputs' widths differ, and the detector and pump in transient put no net charge on
+``vctrl`` only at a divided edge ``e_0`` late (+1.5 ps at tt against the 0.04 ps of the formula
+above, `model` bench at tt on commit 2ee5e0f). The model's pump therefore sees every divided edge
+``e_0 - e_s`` earlier than the detector error that it reports, so that it settles at ``e_0``.
+
 The pump as built (``charge_pump``) mirrors the 10 uA bias current at ``icp`` into an UP and a DN
 source of 40 uA, and with ``inj_en`` into a second pair of 120 uA, so injection raises the current
 by four. Every source flows at all times and is steered either into ``vctrl`` or into a dummy node
@@ -183,6 +189,12 @@ Parameters
      - ``t_phi0``
      - one reference edge through the injection path and the replica path, and an outp edge
        through the divided path's retimer and edge latch, with the oscillator's own loads
+   * - ``detector_offset_s``
+     - ``e_0 - e_s``
+     - both edge latches, the phase detector and the pump with injection on, fed by the bias cell,
+       with ``vctrl`` held at the lock point's value, divided edges 0, 1 and 2 ps late (widened
+       until the charge changes sign): the net charge over one reference period, the quiet
+       current included, is zero at ``e_0``. Files written before this run existed hold none
    * - ``phase_ok_early_s``, ``phase_ok_late_s``, ``reset_pulse_s``
      - ``w_early``, ``w_late`` and ``t_rst``
      - both edge latches, the phase detector and the pump, errors of 18, 28 and 38 ps either way;

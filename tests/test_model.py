@@ -373,3 +373,34 @@ def test_lock_point_start_needs_its_band():
                                               (40e-6, 40e-6, 0.0)])
 def test_static_offset_sign_and_size(up, dn, expected):
     assert model.static_offset(up, dn, 40e-12) == pytest.approx(expected, abs=1e-18)
+
+
+def test_balance_zero_between_the_bracketing_runs_in_either_order():
+    skews = [0.0, 1e-12, 2e-12]
+    charges = [-0.285e-15, -0.097e-15, 0.095e-15]
+    assert blocks.balance_zero(skews, charges) == pytest.approx(1.505e-12, abs=0.001e-12)
+    assert blocks.balance_zero(skews[::-1], charges[::-1]) == pytest.approx(1.505e-12,
+                                                                          abs=0.001e-12)
+    with pytest.raises(ValueError):
+        blocks.balance_zero(skews, [0.1e-15, 0.2e-15, 0.3e-15])
+
+
+def test_cycle_charge_counts_the_pulse_above_the_quiet_current_and_the_leak_over_the_period():
+    time = np.linspace(0, blocks.BALANCE_STOP, 2301)
+    leak = -4e-9
+    pulse = np.where((time > 0.2e-9) & (time < 0.22e-9), 160e-6, 0.0)
+    charge = blocks.cycle_charge(time, leak + pulse, 4e-9)
+    assert charge == pytest.approx(160e-6 * 20e-12 + leak * 4e-9, rel=0.02)
+    doubled = blocks.cycle_charge(time, leak + 2 * pulse, 4e-9)
+    assert doubled - leak * 4e-9 == pytest.approx(2 * (charge - leak * 4e-9), rel=1e-6)
+    with pytest.raises(Exception):
+        blocks.cycle_charge(time[time > 0.3e-9], pulse[time > 0.3e-9], 4e-9)
+
+
+def test_detector_offset_moves_the_settled_error():
+    parameters = model.typical()
+    before = model.lock_point(parameters, True, 250e6)
+    moved = dataclasses.replace(parameters, detector_offset_s=1.5e-12)
+    after = model.lock_point(moved, True, 250e6, band=before["band"], start=before["loop"])
+    assert after["settled"]
+    assert after["error_s"] - before["error_s"] == pytest.approx(1.5e-12, abs=0.15e-12)

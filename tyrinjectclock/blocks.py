@@ -418,10 +418,7 @@ DETECTOR = """
 .include {drivers}
 .param skew=0
 vsupply vdd 0 {{vdd}}
-vlow vlow 0 0.2
-vmid vmid 0 0.325
-vhigh vhigh 0 0.45
-iicp icp 0 10u
+{bias}
 {reference}
 xclr refsrc clr vdd 0 bench_inverter
 * 20 ps set pulses: at 9 ps the reference latch no longer set at ss with doubled wire loads
@@ -432,12 +429,12 @@ xds divsrc set_div vdd 0 bench_inverter
 xlref set_ref clr ref_edge vdd 0 edge_latch
 xldiv set_div clr div_edge vdd 0 edge_latch
 xpfd ref_edge div_edge up upb dn dnb phase_ok vdd 0 pfd
-xcp up upb dn dnb 0 0 0 0 icp vlow vmid vhigh vctrl vdd 0 charge_pump
-xlf vctrl 0 loop_filter
+xcp up upb dn dnb {inj} 0 0 0 icp vlow vmid vhigh vctrl vdd 0 charge_pump
+{load}
 xokl phase_ok phase_ok_load vdd 0 bench_inverter
-.ic v(vctrl)=0.325 v(xlf.nz)=0.325 v(xlref.qb)={{vdd}} v(xldiv.qb)={{vdd}} v(xpfd.u_qb)={{vdd}}
+.ic {initial}v(xlref.qb)={{vdd}} v(xldiv.qb)={{vdd}} v(xpfd.u_qb)={{vdd}}
 + v(xpfd.d_qb)={{vdd}}
-.tran 2p 0.7n 0 2p
+.tran {step:g} {stop:g} 0 {step:g}
 .control
 option method=trap
 {runs}
@@ -447,6 +444,10 @@ option method=trap
 # the reference high from 0 to 0.5 ns, the set pulses low for 23 ps from 0.2 ns
 DETECTOR_REFERENCE = (1.5e-12, 0.5015e-9)
 DETECTOR_SET = (0.2e-9, 0.223e-9)
+DETECTOR_BIAS = """vlow vlow 0 0.2
+vmid vmid 0 0.325
+vhigh vhigh 0 0.45
+iicp icp 0 10u"""
 
 
 def detector_deck(corner, skews=SKEWS):
@@ -457,7 +458,9 @@ def detector_deck(corner, skews=SKEWS):
         runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
                  f"wrdata det_{index}.txt v(upb) v(dn) v(phase_ok)", "destroy all"]
     return DETECTOR.format(
-        drivers=tuning.DRIVERS, runs="\n".join(runs),
+        drivers=tuning.DRIVERS, runs="\n".join(runs), bias=DETECTOR_BIAS, inj=0,
+        load="xlf vctrl 0 loop_filter", initial="v(vctrl)=0.325 v(xlf.nz)=0.325 ", step=2e-12,
+        stop=0.7e-9,
         reference=Edges(DETECTOR_REFERENCE, FAST_EDGE).source("ref", "refsrc", vdd),
         set_ref=Edges(DETECTOR_SET, FAST_EDGE, high=True).source("ps", "pulsesrc", vdd),
         set_div=Edges(DETECTOR_SET, FAST_EDGE, high=True, after="skew").source(
@@ -493,6 +496,90 @@ def detector(corner, paths, skews=SKEWS, temp=None):
     result["early_s"] = window_edge(early, blocked_early) * 1e-12
     result["late_s"] = window_edge(late, blocked_late) * 1e-12
     return result
+
+
+# charge balance: the detector and the pump with injection on, vctrl held, the pump's reference
+# from the bias; one run a divided-edge skew
+BALANCE_BIAS = """venable enable_in 0 {vdd}
+vinj inj_en 0 {vdd}
+xenable enable_in bias_en vdd 0 bench_buffer
+xbias bias_en nbias icp vlow vmid vhigh vdd 0 bias
+Cw_icp icp 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_ref_edge ref_edge 0 {cwire}
+Cw_div_edge div_edge 0 {cwire}"""
+BALANCE_SKEWS = (0.0, 1.0, 2.0)
+BALANCE_STEP = 0.4e-12
+BALANCE_STOP = 0.46e-9
+# the pump is quiet before the set pulses and again by the stop
+BALANCE_QUIET = (0.15e-9, 0.19e-9)
+
+
+def balance_deck(corner, control, skews):
+    vdd = corner["vdd"]
+    runs = []
+    for index, skew in enumerate(skews):
+        runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
+                 f"wrdata balance_{index}.txt i(vhold)", "destroy all"]
+    return DETECTOR.format(
+        drivers=tuning.DRIVERS, runs="\n".join(runs), bias=BALANCE_BIAS, inj="inj_en",
+        load=f"vhold vctrl 0 {control:.5f}", initial="", step=BALANCE_STEP, stop=BALANCE_STOP,
+        reference=Edges(DETECTOR_REFERENCE, FAST_EDGE).source("ref", "refsrc", vdd),
+        set_ref=Edges(DETECTOR_SET, FAST_EDGE, high=True).source("ps", "pulsesrc", vdd),
+        set_div=Edges(DETECTOR_SET, FAST_EDGE, high=True, after="skew").source(
+            "ds", "divsrc", vdd))
+
+
+def cycle_charge(time, current, period):
+    """Charge into vctrl over one reference period from a run of the balance deck: the pulse's
+    charge above the quiet current, and the quiet current over the whole period."""
+    time, current = np.asarray(time), np.asarray(current)
+    quiet = (time >= BALANCE_QUIET[0]) & (time <= BALANCE_QUIET[1])
+    if quiet.sum() < 3:
+        raise ngspice.SimulationError("balance: too few quiet points")
+    leak = float(np.mean(current[quiet]))
+    keep = time >= BALANCE_QUIET[1]
+    pulse = float(np.trapezoid(current[keep] - leak, time[keep]))
+    return pulse + leak * period
+
+
+def balance_zero(skews, charges):
+    """The skew (s) at which the net charge crosses zero, linear between the bracketing runs."""
+    order = np.argsort(skews)
+    skews, charges = np.asarray(skews)[order], np.asarray(charges)[order]
+    for index in range(len(skews) - 1):
+        low, high = charges[index], charges[index + 1]
+        if low == 0:
+            return float(skews[index])
+        if low * high < 0:
+            return float(skews[index] + (skews[index + 1] - skews[index]) * -low / (high - low))
+    raise ValueError(f"balance: the charge does not cross zero over skews {skews.tolist()}")
+
+
+def detector_offset(corner, control, period, temp=None, skews=BALANCE_SKEWS):
+    """The divided-edge skew (s, positive late) at which the detector and the pump with injection
+    on put no net charge on vctrl over a reference period, vctrl held at control.
+
+    The runs are widened by 2 ps either way until the zero is bracketed, at most three times.
+    """
+    skews = list(skews)
+    for _ in range(4):
+        ngspice.run_settling("balance", balance_deck(corner, control, skews), temp=temp)
+        charges = []
+        for index in range(len(skews)):
+            time, (current,) = ngspice.read_table(ngspice.folder() / f"balance_{index}.txt", 1)
+            if time[-1] < 0.99 * BALANCE_STOP:
+                raise ngspice.SimulationError(f"balance: run at {skews[index]} ps ends early")
+            charges.append(cycle_charge(time, current, period))
+        try:
+            zero = balance_zero([s * 1e-12 for s in skews], charges)
+            return {"zero_s": zero, "skews_ps": skews, "charges_c": charges}
+        except ValueError:
+            skews = [skews[0] - 2.0] + skews + [skews[-1] + 2.0]
+    raise ngspice.SimulationError(f"balance: no zero of the pump charge over skews {skews} ps")
 
 
 def window_edge(passed, blocked):
@@ -761,6 +848,13 @@ def measure_with_figures(corner, parts=PARTS, codes=CODES, temp=None, fine_code=
         parameters.measured.append("detector")
         figures["zero"] = zero
         figures["detector"] = window
+        if "pump" in parts:
+            # the transient's zero beyond the DC currents' mismatch over the reset pulse
+            balance = detector_offset(corner, control, 16 / target, temp=temp)
+            up, dn = parameters.pump_currents(control, True)
+            parameters = dataclasses.replace(parameters, detector_offset_s=balance["zero_s"] - (
+                model.static_offset(up, dn, parameters.reset_pulse_s)))
+            figures["balance"] = balance
     if "bias" in parts:
         parameters = dataclasses.replace(parameters, bias_start_s=bias_start(corner, paths, temp))
         parameters.measured.append("bias")

@@ -69,6 +69,10 @@ class Parameters:
     measured: list = dataclasses.field(default_factory=list)
     supply_v: float = 0.7
 
+    # the detector and pump's zero-charge error in transient beyond the DC currents' mismatch
+    # over the reset pulse; files written before it was measured carry none
+    detector_offset_s: float = 0.0
+
     def save(self, path):
         data = dataclasses.asdict(self)
         text = json.dumps({"generated_by": data.pop("generated_by"), **data}, indent=1)
@@ -443,8 +447,10 @@ class Loop:
             rates = [(begin, first), (reference, second)]
             divided, theta1, tphi, delay, later = self._trajectory(
                 rates, end, max(run_from, begin), pulse, half)
-            segments, pfd, since, slips = self._detector(reference, end, divided,
-                                                         disturbance.get("detector", 0.0))
+            # the pump acts as though the divided edge came detector_offset_s earlier
+            segments, pfd, since, slips = self._detector(
+                reference, end, divided,
+                disturbance.get("detector", 0.0) - parameters.detector_offset_s)
             up, dn = parameters.pump_currents(self.state[0], inj_en)
             state, areas = self._filter(segments, begin, reference, end, up, dn, pumping,
                                         conductance, target)
