@@ -61,7 +61,7 @@ three measured points, with injection off or on. A mismatch gives the static off
 The DC currents do not give the whole offset. The switches' turn-on and turn-off times and the
 two detector outputs' widths differ, and the detector and pump in transient put no net charge on
 ``vctrl`` only at a divided edge ``e_0`` late (+1.5 ps at tt against the 0.04 ps of the formula
-above, `model` bench at tt on commit 2ee5e0f). The model's pump therefore sees every divided edge
+above, ``model`` bench at tt on commit c421228). The model's pump therefore sees every divided edge
 ``e_0 - e_s`` earlier than the detector error that it reports, so that it settles at ``e_0``.
 
 The pump as built (``charge_pump``) mirrors the 10 uA bias current at ``icp`` into an UP and a DN
