@@ -47,7 +47,7 @@ def duty(environment):
 
 
 def edge(environment):
-    """10-90% edge in s from LOOP_EDGE in ps."""
+    """10-90% edge in s at ref_in from LOOP_EDGE in ps."""
     return 1e-12 * number(environment, "LOOP_EDGE", "20", 5, 50, "the edge must lie from 5 to 50 (ps)")
 
 
@@ -68,6 +68,6 @@ def settings(environment):
 
 
 def shape(environment):
-    """Duty and 10-90% edge (s) of the reference from LOOP_DUTY (%) and LOOP_EDGE (ps), by default
-    50% and 20 ps, the ramp of the reference that the sign-off runs had before."""
+    """Duty and 10-90% edge (s) of the reference at ref_in from LOOP_DUTY (%) and LOOP_EDGE (ps), by
+    default 50% and 20 ps as the sign-off runs."""
     return duty(environment), edge(environment)

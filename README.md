@@ -83,7 +83,7 @@ bench of the sign-off of commit 05c1cb5 (8.3 CPU-minutes), `logic` its run on co
 
 | target | what it runs | writes | CPU time |
 |---|---|---|---|
-| `make loop` | the whole transistor loop from the model's settled filter and a 60 ps early start, and its step run (`CORNER=`, `RATIO=12`, `FREF=281.25`, `DUTY=` in %, `EDGE=` in ps, `CYCLES=`, `OUT=`) | `build/loop/` | about 28 minutes a corner |
+| `make loop` | the whole transistor loop from a 60 ps early start and its step run, preset either side of the model's settled filter, with the transistors' own settled lock point and pole (`CORNER=`, `RATIO=12`, `FREF=281.25`, `DUTY=` in %, `EDGE=` at `ref_in` in ps, `CYCLES=`, `OUT=`) | `build/loop/` | about 28 minutes a corner |
 | `make test` | the pytest tests | nothing | about 1 minute |
 | `make signoff` | `signoff run` on the whole configuration | `build/signoff/tyrinjectclock/` | 134 to 152 minutes |
 | `make datasheet` | `doc/datasheet.md`, its plots and the README's results from the sign-off run in `RUN` (default `build/signoff/tyrinjectclock`) and `records/` | `doc/`, README.md | seconds |

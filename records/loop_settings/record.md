@@ -1,8 +1,18 @@
-Moved from the README section Loop at N = 12, at 281.25 MHz and with a slow reference, where it recorded `make loop` runs with `RATIO=`, `FREF=`, `DUTY=` and `EDGE=` of commits 386e18b and 3fdbe8d, and not run again. The figures are from the schematic. Those commits predate the current injection path (the pulse generator and the phase detector changed since), so the figures describe that design, not the current one. The edge setting acts at the input of the bench's own buffer, not at `ref_in`.
+`make loop` with a slow reference, 45% duty and 30 ps edges at `ref_in`, run at ss and ff on commit 141b6a2, both at once beside other benches on eight cores, CPU as the user time of `time`. The reference reaches `ref_in` through the bench's 1 kOhm source impedance with the setting's edge there, so the reference buffer's stage for slow inputs is in the loop. The figures are from the schematic. The model's detector offset came after this commit, so the lock-point difference is that of the model without it.
+
+| setting | corner | commit | locked (from cycle) | 10-90% edge at ref_in | DJ | spur | power | step error | first-cycle correction difference | pole | CPU | wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 45% duty, 30 ps edges | ss | 141b6a2 | yes (3) | 30.36 ps | 2.625 ps | -39.38 dBc | 1.4307 mW | 11.58% | 0.0005 | 0.9877 | 16.8 min | 9.1 min |
+| 45% duty, 30 ps edges | ff | 141b6a2 | yes (1) | 30.29 ps | 1.410 ps | -44.62 dBc | 2.0971 mW | 4.42% | 0.0006 | 0.9656 | 17.5 min | 9.7 min |
+
+With the 20 ps default the same commit's code gave 2.625 ps and -39.39 dBc at ss and 1.416 ps and -44.62 dBc at ff (`loop` bench through `signoff sim` on commit 9d678a4), so the slower edge moves neither.
+
+The runs below are older. Moved from the README section Loop at N = 12, at 281.25 MHz and with a slow reference, where it recorded `make loop` runs with `RATIO=`, `FREF=`, `DUTY=` and `EDGE=` of commits 386e18b and 3fdbe8d, and not run again. The figures are from the schematic. Those commits predate the current injection path (the pulse generator and the phase detector changed since), so the figures describe that design, not the current one. The edge setting acts at the input of the bench's own buffer, not at `ref_in`.
 
 `make loop` also runs the whole transistor loop at N = 12 or at the top of the reference range
 (`RATIO=12`, `FREF=281.25`), or with a reference of another duty cycle and edge (`DUTY=` in %,
-`EDGE=` in ps, 10 to 90%, at the input of the bench's own buffer). The ratio pin, the preset, the
+`EDGE=` in ps, 10 to 90%, at `ref_in` since commit 9d678a4, at the input of the bench's own
+buffer in the runs of this older table). The ratio pin, the preset, the
 reference and the model's step response then follow the setting, and the run goes to a folder of
 its own. The reference is a squared sine without breakpoints, so every setting runs to its end
 (`doc/notes/loop-simulation-time.md`). `loop` bench through `signoff sim`, schematic, two benches
