@@ -518,12 +518,12 @@ BALANCE_STOP = 0.46e-9
 BALANCE_QUIET = (0.15e-9, 0.19e-9)
 
 
-def balance_deck(corner, control, skews):
+def balance_deck(corner, control, skews, name="balance"):
     vdd = corner["vdd"]
     runs = []
     for index, skew in enumerate(skews):
         runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
-                 f"wrdata balance_{index}.txt i(vhold)", "destroy all"]
+                 f"wrdata {name}_{index}.txt i(vhold)", "destroy all"]
     return DETECTOR.format(
         drivers=tuning.DRIVERS, runs="\n".join(runs), bias=BALANCE_BIAS, inj="inj_en",
         load=f"vhold vctrl 0 {control:.5f}", initial="", step=BALANCE_STEP, stop=BALANCE_STOP,
@@ -563,23 +563,28 @@ def detector_offset(corner, control, period, temp=None, skews=BALANCE_SKEWS):
     """The divided-edge skew (s, positive late) at which the detector and the pump with injection
     on put no net charge on vctrl over a reference period, vctrl held at control.
 
-    The runs are widened by 2 ps either way until the zero is bracketed, at most three times.
+    Where the zero is not bracketed, runs 2, 4, 8, 16 and 32 ps beyond the ends are added in turn.
     """
-    skews = list(skews)
-    for _ in range(4):
-        ngspice.run_settling("balance", balance_deck(corner, control, skews), temp=temp)
-        charges = []
-        for index in range(len(skews)):
-            time, (current,) = ngspice.read_table(ngspice.folder() / f"balance_{index}.txt", 1)
+    charges, new = {}, list(skews)
+    for widen in (2.0, 4.0, 8.0, 16.0, 32.0, None):
+        name = f"balance_{len(charges)}"
+        ngspice.run_settling(name, balance_deck(corner, control, new, name), temp=temp)
+        for index, skew in enumerate(new):
+            time, (current,) = ngspice.read_table(ngspice.folder() / f"{name}_{index}.txt", 1)
             if time[-1] < 0.99 * BALANCE_STOP:
-                raise ngspice.SimulationError(f"balance: run at {skews[index]} ps ends early")
-            charges.append(cycle_charge(time, current, period))
+                raise ngspice.SimulationError(f"balance: run at {skew} ps ends early")
+            charges[skew] = cycle_charge(time, current, period)
+        ordered = sorted(charges)
         try:
-            zero = balance_zero([s * 1e-12 for s in skews], charges)
-            return {"zero_s": zero, "skews_ps": skews, "charges_c": charges}
+            zero = balance_zero([s * 1e-12 for s in ordered], [charges[s] for s in ordered])
+            return {"zero_s": zero, "skews_ps": ordered,
+                    "charges_c": [charges[s] for s in ordered]}
         except ValueError:
-            skews = [skews[0] - 2.0] + skews + [skews[-1] + 2.0]
-    raise ngspice.SimulationError(f"balance: no zero of the pump charge over skews {skews} ps")
+            if widen is None:
+                break
+            new = [ordered[0] - widen, ordered[-1] + widen]
+    raise ngspice.SimulationError(f"balance: no zero of the pump charge over skews "
+                                  f"{sorted(charges)} ps")
 
 
 def window_edge(passed, blocked):
