@@ -1008,7 +1008,7 @@ reproduced its first-cycle correction of 0.7471 against the model's 0.8489, from
 D(t_phi) on three decks, and by reading the loop bench against the logic. The architecture plan
 was revised for it in its sections Injection and the tracking loop and Verification. M5 and M6,
 on the charge pump, come with the pump's rework. Figures in the last column are from ``signoff
-sim`` runs of the ``model`` and ``loop`` benches on commit 9d678a4 (schematic; the model's figures
+sim`` runs of the ``model`` and ``loop`` benches on commit dea0297 (schematic; the model's figures
 are model figures from schematic block runs) unless another run is named.
 
 .. list-table::
@@ -1036,8 +1036,10 @@ are model figures from schematic block runs) unless another run is named.
        bottom of the rise that holds the lock point. With it ``foot_distance_mismatch`` misses at
        ff, where mismatch seed 119 locks in the trough (note "Model: the injection characteristic
        on the loop's loads and pulse path").
-     - ``model`` bench: ``dj_mismatch`` 3.829, 3.721 and 3.661 ps at tt, ss and ff (4.891, 4.86
-       and 4.608 ps before), ``foot_distance_mismatch`` 5.53, 6.98 and -0.05 ps, pending row
+     - ``model`` bench on commit 9d678a4: ``dj_mismatch`` 3.829, 3.721 and 3.661 ps at tt, ss
+       and ff (4.891, 4.86 and 4.608 ps before), ``foot_distance_mismatch`` 5.53, 6.98 and
+       -0.05 ps; on commit dea0297, with M2's detector offset, 3.174, 2.986 and 3.085 ps and
+       4.03, 4.76 and -1.16 ps (seeds 119 and 117 in the trough at ff). Pending row
        ``tyrinjectclock:spec:foot_distance_mismatch`` with ``review_pump_offset``;
        ``injection_slope_ratio`` (M3).
    * - M2
@@ -1050,12 +1052,15 @@ are model figures from schematic block runs) unless another run is named.
      - Landed: the row ``lock_point_difference`` (at most 1 ps) compares the model's lock point
        with the transistors' interpolated one (M4); for the step responses the model is moved to
        the transistors' settled ``vctrl`` by its band offset, which gives it the fine gain and
-       pump currents there. The row misses: t_phi plus the detector error agrees within 0.2 ps
-       at every corner, and the transistors settle with a detector error of +1.55, +2.80 and
-       +1.28 ps against the model's +0.03, -0.01 and +0.07 ps from the pump's DC currents times
-       the reset pulse.
-     - ``loop`` bench: ``lock_point_difference`` 1.71, 2.89 and 1.43 ps at tt, ss and ff, pending
-       row ``tyrinjectclock:spec:lock_point_difference`` with ``review_pump_offset``.
+       pump currents there. On commit 9d678a4 the row missed (1.71, 2.89 and 1.43 ps): t_phi plus
+       the detector error agreed within 0.2 ps, and the transistors settled with a detector error
+       of +1.55, +2.80 and +1.28 ps against the model's +0.03, -0.01 and +0.07 ps from the
+       pump's DC currents times the reset pulse. The detector and pump in transient balance
+       their charge only at a divided edge 1.51 ps late at tt and 1.16 ps at ff, from unequal
+       output widths and switch turn-on and turn-off times, so the model bench now measures
+       that zero (``detector_offset_s``, model document section Equations).
+     - ``loop`` bench: ``lock_point_difference`` 0.26, 0.46 and 0.29 ps at tt, ss and ff;
+       ``model`` bench: ``balance_zero_ps`` 1.508, 2.300 and 1.164.
    * - M3
      - The first-cycle correction is a secant of an injection share and a tracking share that
        can cancel, so it cannot tell a 20% error of the injection gain: with D's slope scaled
@@ -1067,9 +1072,11 @@ are model figures from schematic block runs) unless another run is named.
        span, row ``injection_slope_ratio`` (0.9 to 1.1). The first-cycle correction is kept, each
        run's response taken against its own drift, with the model's step run started from the
        same side of its lock as the transistors'.
-     - ``loop`` bench: ``injection_slope_ratio`` 1.009, 1.017 and 0.936;
-       ``first_cycle_correction_diff`` 0.0119, 0.0001 and 0.0034 at tt, ss and ff (0.0514,
-       0.0461 and 0.1018 in the sign-off of commit 4f2c67f), so its pending row is closed.
+     - ``loop`` bench: ``injection_slope_ratio`` 1.057, 1.008 and 1.049;
+       ``first_cycle_correction_diff`` 0.0091, 0.0084 and 0.0554 at tt, ss and ff (0.0119,
+       0.0001 and 0.0034 on commit 9d678a4 before M2's detector offset, 0.0514, 0.0461 and
+       0.1018 in the sign-off of commit 4f2c67f); pending row
+       ``tyrinjectclock:spec:first_cycle_correction_diff`` for ff.
    * - M4
      - The 22-cycle lock run can read settled far from its settled point: with the ff
        parameters a loop whose detector zero sits 6 ps from the model's reads locked from cycle 2
@@ -1079,14 +1086,14 @@ are model figures from schematic block runs) unless another run is named.
      - Landed, no new whole-loop run: the lock run is preset below and the step run above the
        model's settled filter, by the offset that moves the model's t_phi 2 ps (1.24, 1.22 and
        1.28 mV at tt, ss and ff, since the filter's proportional path takes up most of an
-       offset). The drift of C1's node over each run's settled cycles, interpolated to zero,
+       offset; 1.21, 1.14 and 1.21 mV with M2's detector offset). The drift of C1's node over each run's settled cycles, interpolated to zero,
        gives the transistors' settled point and pole; t_phi, jitter and spur are taken on the
        line between the runs there, and ``dj_pp`` and ``ref_spur`` are the worse of the lock
        run's and the settled point's. Each run's start uses the oscillator's frequency at its
        preset until the first divided edge.
-     - ``loop`` bench: pole 0.9768, 0.9877 and 0.9656 (time constants 43, 82 and 29 cycles)
-       against the model's 0.9797, 0.9873 and 0.9686; ``dj_pp`` 1.93, 2.625 and 1.416 ps,
-       ``ref_spur`` -42.31, -39.39 and -44.62 dBc at tt, ss and ff.
+     - ``loop`` bench: pole 0.9779, 0.9883 and 0.9670 (time constants 45, 85 and 30 cycles)
+       against the model's 0.9784, 0.9861 and 0.9663; ``dj_pp`` 1.971, 2.488 and 1.492 ps,
+       ``ref_spur`` -41.87, -40.09 and -44.15 dBc at tt, ss and ff.
    * - M7
      - The slow-edge reference runs never give the IP a slow edge: the bench applied its edge
        setting ahead of its own buffer, so ``ref_in`` saw 8.6 ps with the 30 ps setting at ss
@@ -1096,8 +1103,9 @@ are model figures from schematic block runs) unless another run is named.
      - Landed: the reference reaches ``ref_in`` through a 1 kOhm source impedance with the
        setting's edge there (20.2 to 20.4 ps measured at the 20 ps default); the slow-edge runs
        at ss and ff were repeated.
-     - ``loop`` bench, ``ref_in_edge_ps``; ``make loop`` with 30 ps edges at ss and ff,
-       ``records/loop_settings``.
+     - ``loop`` bench, ``ref_in_edge_ps``; ``make loop`` with 45% duty and 30 ps edges at ss and
+       ff on commit 141b6a2 (30.36 and 30.29 ps at ``ref_in``, 2.625 and 1.410 ps of DJ, the same
+       as with 20 ps edges), ``records/loop_settings``.
    * - M8
      - The loop bench picks its band against a fixed 0.20 V window bottom, so at ff it locked at
        ``vctrl`` 0.2242 V, about 14 mV above the window bottom, where the model's fine gain is
@@ -1107,7 +1115,8 @@ are model figures from schematic block runs) unless another run is named.
      - Landed: the bench reads the window from the bias and picks, on the oscillator alone, the
        code whose frequency at the window's middle is nearest the target, and trims ``vctrl``
        within the window's own ends. At ff this is code 5 at 0.3256 V (model fine gain
-       3.55 GHz/V), at tt and ss codes 10 and 17 as before.
+       3.55 GHz/V), at tt and ss codes 10 and 17 as before (note "Loop bench: the settled point
+       from two runs either side of it").
      - ``loop`` bench: ``preset_code``, ``window_mid_v`` (0.3250, 0.3045 and 0.3436 V at tt, ss
        and ff).
 

@@ -52,5 +52,25 @@ correction exceeds 1 there.
 `loop` bench through `signoff sim`, schematic, commit 9d678a4 (the ff figure of the early start
 from a run of the working tree before the first-edge correction). At ss both runs lie above the
 settled point, which is found 0.8 mV below the lock run. The settled points' t_phi lie 1.4 to 2.9 ps
-before the model's, all of it the settled detector error, which the model's pump does not carry
-(pending row `lock_point_difference`).
+before the model's, all of it the settled detector error, which the model's pump did not carry.
+
+## The detector offset in the model
+
+The model's static error was the pump's DC current mismatch times the reset pulse, 0.04 ps at tt.
+A scratch deck of both edge latches, the phase detector and the pump with injection on, fed by
+the bias cell, with `vctrl` held at the settled point and the divided edge swept from -4 to 4 ps,
+put no net charge on `vctrl` over a reference period only at +1.51 ps at tt and +1.16 ps at ff,
+within 0.13 and 0.18 ps of the loop's settled error. At zero skew the DN output is 0.82 ps wider
+than UP at the switch gates at tt, since the DN latch of the detector sets 1.18 ps ahead of the UP
+latch, and the UP current turns on 3.36 ps after its gate and off 2.08 ps before it (DN 2.91 and
+1.50 ps); switching charge and the DC mismatch are each under 0.03 fC of the 0.27 fC. The same
+deck also puts 16 to 25% more charge per picosecond of error on `vctrl` near lock than the DC
+currents give.
+
+The model bench now runs that deck at the lock point's `vctrl` for divided edges 0, 1 and 2 ps
+late and takes the zero-charge error beyond the DC formula's as `detector_offset_s`, and the
+model's pump sees every divided edge that much earlier. With it the lock points agree within 0.26,
+0.46 and 0.29 ps at tt, ss and ff, the poles within 0.0022, and the first-cycle correction within
+0.0091, 0.0084 and 0.0554 (`loop` bench through `signoff sim`, commit dea0297). The three runs
+cost about 14 CPU-seconds a corner. With the pump fault's halved UP sources the zero lies at
++38 ps, so the deck widens its skews to 32 ps beyond its ends before it gives up.
