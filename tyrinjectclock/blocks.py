@@ -450,21 +450,25 @@ vhigh vhigh 0 0.45
 iicp icp 0 10u"""
 
 
-def detector_deck(corner, skews=SKEWS):
-    """The detector deck, one run a divided-edge skew."""
+def skew_deck(corner, skews, probes, name, **settings):
+    """The detector deck, one run a divided-edge skew, each run's probes written to name_index."""
     vdd = corner["vdd"]
     runs = []
     for index, skew in enumerate(skews):
         runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
-                 f"wrdata det_{index}.txt v(upb) v(dn) v(phase_ok)", "destroy all"]
+                 f"wrdata {name}_{index}.txt {probes}", "destroy all"]
     return DETECTOR.format(
-        drivers=tuning.DRIVERS, runs="\n".join(runs), bias=DETECTOR_BIAS, inj=0,
-        load="xlf vctrl 0 loop_filter", initial="v(vctrl)=0.325 v(xlf.nz)=0.325 ", step=2e-12,
-        stop=0.7e-9,
+        drivers=tuning.DRIVERS, runs="\n".join(runs), **settings,
         reference=Edges(DETECTOR_REFERENCE, FAST_EDGE).source("ref", "refsrc", vdd),
         set_ref=Edges(DETECTOR_SET, FAST_EDGE, high=True).source("ps", "pulsesrc", vdd),
         set_div=Edges(DETECTOR_SET, FAST_EDGE, high=True, after="skew").source(
             "ds", "divsrc", vdd))
+
+
+def detector_deck(corner, skews=SKEWS):
+    return skew_deck(corner, skews, "v(upb) v(dn) v(phase_ok)", "det", bias=DETECTOR_BIAS, inj=0,
+                     load="xlf vctrl 0 loop_filter", initial="v(vctrl)=0.325 v(xlf.nz)=0.325 ",
+                     step=2e-12, stop=0.7e-9)
 
 
 def detector(corner, paths, skews=SKEWS, temp=None):
@@ -519,18 +523,9 @@ BALANCE_QUIET = (0.15e-9, 0.19e-9)
 
 
 def balance_deck(corner, control, skews, name="balance"):
-    vdd = corner["vdd"]
-    runs = []
-    for index, skew in enumerate(skews):
-        runs += [f"alterparam skew={skew * 1e-12:g}", "reset", "run",
-                 f"wrdata {name}_{index}.txt i(vhold)", "destroy all"]
-    return DETECTOR.format(
-        drivers=tuning.DRIVERS, runs="\n".join(runs), bias=BALANCE_BIAS, inj="inj_en",
-        load=f"vhold vctrl 0 {control:.5f}", initial="", step=BALANCE_STEP, stop=BALANCE_STOP,
-        reference=Edges(DETECTOR_REFERENCE, FAST_EDGE).source("ref", "refsrc", vdd),
-        set_ref=Edges(DETECTOR_SET, FAST_EDGE, high=True).source("ps", "pulsesrc", vdd),
-        set_div=Edges(DETECTOR_SET, FAST_EDGE, high=True, after="skew").source(
-            "ds", "divsrc", vdd))
+    return skew_deck(corner, skews, "i(vhold)", name, bias=BALANCE_BIAS, inj="inj_en",
+                     load=f"vhold vctrl 0 {control:.5f}", initial="", step=BALANCE_STEP,
+                     stop=BALANCE_STOP)
 
 
 def cycle_charge(time, current, period):
