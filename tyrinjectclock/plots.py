@@ -230,7 +230,7 @@ def injection(run, output):
 
 
 CYCLE = re.compile(rf"^cycle\s+(\d+) count\s+(\d+) error_ps\s+({NUMBER}) vctrl ({NUMBER}) "
-                   rf"tphi_ps\s+(\S+) model_error_ps\s+({NUMBER})\s*$")
+                   rf"nz ({NUMBER}) tphi_ps\s+(\S+) d_ps\s+(\S+) model_error_ps\s+({NUMBER})\s*$")
 
 
 def lock_transient(run, output, corner="tt"):
@@ -246,7 +246,7 @@ def lock_transient(run, output, corner="tt"):
         if not match:
             raise ValueError(f"{path}:{number}: garbled cycle line {line!r}")
         rows.append((int(match.group(1)), float(match.group(3)), float(match.group(4)),
-                     float(match.group(6))))
+                     float(match.group(8))))
     if len(rows) < 2 or [row[0] for row in rows] != list(range(len(rows))):
         raise ValueError(f"{path}: no run of cycle lines from cycle 0")
     setting = re.search(r"^run: loop at (\S+), whole transistor loop, N = (\d+) at (\S+) MHz .*"
