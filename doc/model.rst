@@ -218,7 +218,8 @@ Results
 -------
 
 The figures of this section are model figures, with the parameters from schematic block runs at
-the same corner, from the ``model`` bench in the sign-off run of commit 05c1cb5. The lock point and
+the same corner, from the ``model`` bench in the sign-off run of the datasheet (a clean clone of commit
+6dfbde9). The lock point and
 the runs after it are at N = 16 and 250 MHz. The lock time, the slope of D at the lock point and
 the mismatch rows of the specification are in the datasheet, section Results, and are not repeated
 here.
@@ -232,41 +233,45 @@ here.
      - ss
      - ff
    * - detuning at the lock point (``delta_ps``)
-     - 3.48 ps
-     - 3.90 ps
-     - 2.70 ps
+     - 1.56 ps
+     - 1.96 ps
+     - 0.98 ps
    * - injection point in lock (``tphi_lock_ps``)
-     - -7.01 ps
-     - -10.09 ps
-     - -5.28 ps
+     - -8.50 ps
+     - -12.23 ps
+     - -6.38 ps
    * - detector's zero (``detector_zero_tphi_ps``)
      - -6.98 ps
      - -9.86 ps
-     - -5.22 ps
+     - -5.21 ps
+   * - zero-charge error of the detector and pump (``balance_zero_ps``)
+     - 1.51 ps
+     - 2.30 ps
+     - 1.16 ps
    * - distance to the foot of D (``foot_distance_ps``)
-     - 8.98 ps
-     - 19.89 ps
-     - 24.71 ps
+     - 7.49 ps
+     - 7.77 ps
+     - 2.59 ps
    * - injection enable: lowest t_phi, cycles to settle within 1 ps
-     - -11.33 ps, 51
-     - -17.82 ps, 124
-     - -7.97 ps, 14
+     - -10.61 ps, 17
+     - -16.82 ps, 87
+     - -7.36 ps, 0
    * - lowest t_phi from a start 60 ps late, 60 ps early (both lock)
-     - -45.09 ps, -19.99 ps
-     - -49.70 ps, -15.06 ps
-     - -23.41 ps, -26.21 ps
+     - -47.41 ps, -24.13 ps
+     - -53.94 ps, -18.01 ps
+     - -25.81 ps, -27.78 ps
    * - largest pole, injection on and off
-     - 0.980, 0.961
-     - 0.990, 0.965
-     - 0.970, 0.950
+     - 0.978, 0.961
+     - 0.988, 0.965
+     - 0.966, 0.950
    * - deterministic jitter, nominal (``dj_model_pp_ps``)
-     - 3.26 ps
-     - 3.65 ps
-     - 2.53 ps
+     - 1.46 ps
+     - 1.84 ps
+     - 0.92 ps
    * - slope of D at the lock point, least seed (``slope_mismatch_min``)
-     - 0.378
-     - 0.318
-     - 0.304
+     - 0.120
+     - 0.204
+     - -0.062
    * - pump offset, worst of 20 seeds at three ``vctrl`` points, injection off or on
      - 6.93 ps
      - 10.92 ps
@@ -277,7 +282,10 @@ here.
      - 0.00 uA
 
 The pump offset misses the plan's 2 ps budget at every corner, by 4.8 to 8.9 ps. It stands pending
-as ``review_pump_offset``, whose entry gives the attempts that were not landed. The dummy buffer's
+as ``review_pump_offset``, whose entry gives the attempts that were not landed. That figure is the
+DC currents' mismatch over the reset pulse, and the nominal detector and pump add their transient
+zero of 1.2 to 2.3 ps on top of it. At ff two seeds lock in the trough of D ahead of its rise,
+where its slope is negative (pending ``foot_distance_mismatch``). The dummy buffer's
 sink runs dry at a window end with some seeds at every corner, so the dummy node does not follow
 ``vctrl`` there (pending ``review_dummy_buffer`` and ``review_buffer_headroom``). Every seed's
 detector paths and pump copy ran at every corner. The deterministic jitter of the transistor loop,

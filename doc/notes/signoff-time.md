@@ -86,3 +86,14 @@ The clean-clone `.ci/run` of commit 4f2c67f, with an empty HOME, took 23.0 minut
 127.2 CPU-minutes of user time (SIGNOFF OPEN, spec 34 of 36, faults 4 of 4), under the budget,
 so four runs of the same work spread from 127 to 152 CPU-minutes; the loop bench's cut is still
 wanted for a margin that holds on every run.
+
+The clean-clone `.ci/run` of commit 6dfbde9 (the model's injection characteristic on the loop's
+loads, the loop bench's runs either side of the settled point and the model's detector offset),
+with an empty HOME, took 27.9 minutes and 141.9 CPU-minutes of user time (SIGNOFF OPEN, spec 35
+of 38, faults 4 of 4). The injection sweep on the larger deck and the charge balance add about a
+minute of CPU to each model measurement, which the model bench, the pump fault and the loop bench
+each make at every corner. The loop bench took 1335, 1294 and 1330 CPU-seconds and 890, 857 and
+891 seconds at tt, ss and ff, within the 15 minutes of a single run by 9 seconds at ff on a loaded
+machine, where the same bench alone through `signoff sim` took 565 to 585 seconds; its serial
+part ahead of the two whole-loop runs (the band search's preset runs, then the block measurements
+beside the two pre-runs) is where time can still be taken out.
