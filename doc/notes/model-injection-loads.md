@@ -86,3 +86,9 @@ took 60 s more at each corner, and the pump fault runs the same bench again at e
 | `inj_free` | 4.2 | 14.3 | 4.4 | 14.8 |
 | `inj_sweep` | 21.1 | 80.6 | 22.0 | 77.2 |
 | `model` bench | 224 | 283 | 219 | 279 |
+
+The foot is now the bottom of the rise of D that holds the lock point, walking down the sweep from
+the lock point while D falls, and no earlier than the old rule's. It reads -15.99 ps at tt and
+-8.97 ps at ff, and `foot_distance_mismatch` then misses at ff (-0.05 ps on commit 9d678a4, seed
+119 in the trough; -1.16 ps with the model's detector offset on commit dea0297), which stands
+pending with the pump's offset that scatters the seeds' lock points.
