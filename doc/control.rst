@@ -211,8 +211,10 @@ From any state but idle and fail, a reference that the watchdog found stopped se
 sequencer to the bias state when it returns, holds it there until the watchdog has let go, and
 then runs the search again.
 
-The bias step enables the bias, clamps ``vctrl`` at mid-window and waits 16 cycles with the
-search's first code, 16, on ``band``.
+The bias step enables the bias, starts the clamp of ``vctrl`` towards mid-window and waits 16
+cycles with the search's first code, 16, on ``band``. The clamp charges the loop filter through its
+resistor, so from a start with ``vctrl`` at 0 V, ``vctrl`` has not reached mid-window when the
+first search window opens, and the first count reads code 16 slow.
 
 The band search is a 5-step binary search with injection off and ``hold_mid`` high. Each step
 applies its code, opens a 48-cycle window at the same edge, and reads the count 4 cycles after the
@@ -221,8 +223,8 @@ bit of the code, as in a successive-approximation converter. The logic keeps the
 whose count is nearest the target, the earlier one on a tie, so that the tracking loop starts
 near the middle of its window and has room to follow drift both ways. A search count below half
 the target is a dead oscillator and ends the search in band fail. This is the only dead-oscillator
-test, since every search count is taken at mid-window, where a live oscillator at code 16 runs
-above half the target at every corner.
+test, since every search count is taken with ``vctrl`` clamped towards mid-window, where a live
+oscillator at code 16 runs above half the target at every corner.
 
 When every probe is slow the search ends at code 31, and when every probe is fast it ends at code
 0, which was not probed. The end code is then counted once more with ``vctrl`` clamped to the end
@@ -296,7 +298,8 @@ The relock after a returning reference is therefore a start, within its 3 us.
 
 While the reference is stopped the detector, left in its DN state by a divided edge with no
 reference edge after it, drives ``vctrl`` to the bottom of the window, and no injection pulse
-comes. The bias wait clamps ``vctrl`` back to mid-window before the search starts.
+comes. The bias wait starts the clamp of ``vctrl`` back towards mid-window before the search
+starts.
 
 ``beat`` changes once per reference cycle and ``div4`` runs at 3·f_ref at N = 12 and 4·f_ref at
 N = 16, so the compare sees a change every 3 or 4 of its cycles in lock. During the search

@@ -66,9 +66,10 @@ First review
      - Five search counts cannot tell a legitimate end code from band fail, and a dead oscillator
        passes every step.
      - serious
-     - One more count at code 0 or 31, and a floor of half the target on every count at
-       mid-window. The end count at code 0 with ``hold_low`` has no floor, since a wider fine
-       range can put it far below half the target while code 0 still reaches the target.
+     - One more count at code 0 or 31, and a floor of half the target on every count with
+       ``vctrl`` clamped towards mid-window. The end count at code 0 with ``hold_low`` has no
+       floor, since a wider fine range can put it far below half the target while code 0 still
+       reaches the target.
      - ``logic`` bench cases ``every_band_too_fast``, ``every_band_too_slow``, ``dead_oscillator``,
        ``oscillator_below_half_target``, ``end_code_0``, ``end_code_31`` and
        ``oscillator_stops_in_search``, sign-off run of commit bfc34da; ``end_code_zero_slow_bottom``
@@ -155,7 +156,8 @@ Second review
    * - S4
      - A search at the window bottom can leave no room to tune down, so later drift breaks DJ.
      - serious
-     - Search with ``vctrl`` mid-window and size the fine range for drift; ``doc/control.rst``.
+     - Search with ``vctrl`` clamped towards mid-window and size the fine range for drift;
+       ``doc/control.rst``.
      - ``model`` bench at tt: the code picked from the tuning at -40 C locked with the tuning at
        125 C and the other way, row ``drift_lock``. It does not hold: the oscillator moves by about
        three codes over the temperature range and the window spans about 2.5 codes. A build with a
@@ -705,7 +707,7 @@ hand calculation, without the code or a simulator; the outcomes were then read a
      - No change: as built the flag stays set until the reference domain answers with
        ``reference_held``, which rises on the same reference edge on which the lock flop clears,
        and the flag falls two ``div4`` edges later (``rtl/control.sv``, read); the sequencer
-       restarts from bias, whose wait clamps ``vctrl`` to mid-window before tracking
+       restarts from bias, whose wait clamps ``vctrl`` towards mid-window before tracking
        (``doc/control.rst``); loss of lock is set where the IP was locked.
      - ``logic`` bench cases ``reference_stops_in_lock_n16`` and ``_n12``: tracking at the band in
        use 20 cycles after the reference returns, no search (sign-off run of commit 77165bf).

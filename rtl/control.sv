@@ -292,7 +292,7 @@ module control (
 
   assign better = step == 3'd0 || search_error < best_error;
   assign probe_best = better ? code : best_code;
-  // The dead floor applies to counts at mid-window only. Code 0 clamped low can run far
+  // The dead floor applies to counts with hold_mid only. Code 0 clamped low can run far
   // below half the target and still hold it inside its range.
   assign check_fail = check_high ? window_count < search_target
                                  : window_count == '0 || window_count > search_target;
@@ -334,9 +334,9 @@ module control (
       best_error_n = '1;
       check_pending_n = 1'b0;
     end else if (starved_sync && state != FAIL) begin
-      // The reference stopped. Bias holds, with vctrl at mid-window and injection off, until
-      // the watchdog has seen the reference again, and the search starts again, since the
-      // reference may return at the other end of its range. Band fail stays until a restart.
+      // The reference stopped. Bias holds, with vctrl clamped towards mid-window and injection
+      // off, until the watchdog has seen the reference again, and the search starts again, since
+      // the reference may return at the other end of its range. Band fail stays until a restart.
       state_n = BIAS;
       timer_n = 9'd1;
       step_n = '0;
